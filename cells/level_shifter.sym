@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -20 -80 60 {}
+L 4 80 -20 80 60 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=IN dir=in}
+L 7 -100 0 -80 0 {}
+T {IN} -75 -6 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=OUT dir=out}
+L 7 80 0 100 0 {}
+T {OUT} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=VDDL dir=inout}
+L 7 80 20 100 20 {}
+T {VDDL} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=GNDL dir=inout}
+L 7 80 40 100 40 {}
+T {GNDL} 75 34 0 1 0.2 0.2 {}
+T {@symname} -40 65 0 0 0.25 0.25 {}
+T {@name} -80 -40 0 0 0.2 0.2 {}

@@ -1,0 +1,152 @@
+import os
+import re
+from dataclasses import dataclass, field
+
+from . import neighbours, spice
+
+CONDITIONS = spice.ROOT / "benches/conditions.spice"
+COLUMN = spice.ROOT / "spice/column.spice"
+ARRAY = spice.ROOT / "benches/array.spice"
+LOGIC = spice.ROOT / "build/logic/capture_cosim.vvp"
+COUNT = 10e-9
+LSB = 1.0 / 1024
+EDGE = 1e-9
+# first half-swing of the bench clock: pulse(0 vddl 0 1n 1n 4n 10n) crosses vddl/2 0.5 ns into each period
+CLOCK_PHASE = 0.5e-9
+CONTROLS = ["az", "reset", "hold"] + [f"trim{bit}" for bit in range(6)]
+RESULT_BITS = 12
+
+
+def conditions():
+    found = {}
+    for line in CONDITIONS.read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for name, word in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                found[name.lower()] = spice.value(word)
+    return found
+
+
+def corner(name, default):
+    """A corner's figure as the sign-off tool passes it to a command bench, or typical by hand."""
+    return float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
+
+
+def pwl(steps):
+    """A PWL source from (time, level) steps, each change taking one edge."""
+    points, last = [], None
+    for time, level in steps:
+        if last is not None and level != last:
+            points.append(f"{time:.12g} {last:.9g}")
+            time += EDGE
+        points.append(f"{time:.12g} {level:.9g}")
+        last = level
+    return "pwl(" + " ".join(points) + ")"
+
+
+@dataclass
+class Controls:
+    """Bench levels of the 1.2 V control lines and of the ramp's reset level, as (time, level) steps."""
+
+    az: list
+    reset: list
+    hold: list
+    vrst: list
+    trim: int = 32
+
+
+def includes(copy):
+    netlist = os.environ.get("SIGNOFF_NETLIST") or str(copy.parent / "cells_for_check.spice")
+    return [spice.header(), f".include {CONDITIONS}", f'.include "{netlist}"', f".include {COLUMN}",
+            f".include {ARRAY}", f".include {copy}", ".options method=gear reltol=1e-4"]
+
+
+def shared_blocks(controls, vddl):
+    """Supplies, bias, control shifters and ramp generator. These lines come first and alike in every deck
+    that holds the ramp, so that a mismatch sample draws the same ramp generator in each."""
+    lines = ["vvdda vdda 0 {vdd}", "vvddl vddl 0 {vddl}", "vvddpix vddpix 0 {vdd}",
+             "iiref vdda iref_source {iref}", "rirefsource iref_source 0 100meg", "rirefseries iref_source iref 10k",
+             "xbias iref vbp vbpc vcl vref vbr vbrc vbf vdda 0 bias"]
+    levels = {"az": controls.az, "reset": controls.reset, "hold": controls.hold}
+    levels |= {f"trim{bit}": [(0, vddl * ((controls.trim >> bit) & 1))] for bit in range(6)}
+    for name in CONTROLS:
+        lines += [f"x{name}_up {name}_logic {name} vddl 0 vdda 0 level_up"]
+    lines += ["xramp ramp vrst reset hold trim0 trim1 trim2 trim3 trim4 trim5 vbr vbrc vbf vdda 0 ramp_generator"]
+    for name in CONTROLS:
+        lines += [f"v{name}_logic {name}_source 0 {pwl(levels[name])}", f"r{name}_logic {name}_source {name}_logic 1k"]
+    lines += [f"vvrst vrst_source 0 {pwl(controls.vrst)}", "rvrst vrst_source vrst 100"]
+    return lines
+
+
+def far_end():
+    """Lines and rails from the shared blocks at the pad to the columns at the far end."""
+    return ["xramp_line ramp ramp_far line ohm=28 farad=141f",
+            "xvref_line vref vref_far line", "xvbp_line vbp vbp_far line", "xvbpc_line vbpc vbpc_far line",
+            "xvcl_line vcl vcl_far line", "xaz_line az az_far line ohm=28 farad=141f",
+            "xgnda_rail 0 gnda_far rail ohm={rail_ohm}", "xvdda_rail vdda vdda_far rail ohm={rail_ohm}",
+            "xgndl_rail 0 gndl_far rail ohm={rail_ohm}", "xvddl_rail vddl vddl_far rail ohm={rail_ohm}"]
+
+
+def ramp_load():
+    """The input networks of the victim and its neighbours, as the ramp sees them while no column is in auto-zero."""
+    return ["xload_victim pix_held ramp_far vref_far load_inp load_inn input_network",
+            f"xload_neighbours pix_held ramp_far vref_far load_inp_n load_inn_n input_network_x{neighbours.FACTOR}",
+            "vpix_held pix_held 0 1.7",
+            "rload_inp load_inp 0 1e9", "rload_inn load_inn 0 1e9", "rload_inp_n load_inp_n 0 1e9",
+            "rload_inn_n load_inn_n 0 1e9"]
+
+
+def columns(victim_fd, neighbour_fd):
+    """Victim and neighbours at the far end, each with its pixel; pixel sinks biased from the pad."""
+    return [f"vfd_victim fd_victim_source 0 {pwl(victim_fd)}", "rfd_victim fd_victim_source fd_victim 1k",
+            f"vfd_neighbours fd_neighbours_source 0 {pwl(neighbour_fd)}",
+            "rfd_neighbours fd_neighbours_source fd_neighbours 1k",
+            "isink vdda vbn_pad 5u", "xsink_master vbn_pad vbn_pad 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1",
+            "xvbn_line vbn_pad vbn line", "cvbn vbn_pad 0 1p",
+            "xpixel_victim fd_victim pix_victim vddpix gnda_far vbn pixel",
+            f"xpixel_neighbours fd_neighbours pix_neighbours vddpix gnda_far vbn pixel_x{neighbours.FACTOR}",
+            "xvictim pix_victim ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_victim vdda_far gnda_far "
+            "vddl_far gndl_far column",
+            "xneighbours pix_neighbours ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_neighbours vdda_far "
+            f"gnda_far vddl_far gndl_far column_x{neighbours.FACTOR}",
+            "cload_victim cmp_victim gndl_far 5f", f"cload_neighbours cmp_neighbours gndl_far {5e-15 * neighbours.FACTOR:g}"]
+
+
+@dataclass
+class Logic:
+    """Count and capture controls: reset_n, enable, load and phase as (time, level) steps, one preset each load."""
+
+    reset_n: list
+    enable: list
+    load: list
+    phase: list
+    presets: list = field(default_factory=list)
+
+
+def logic(plan, vddl):
+    """The capture logic in Icarus through d_cosim, clocked from the bench and fed by the victim's edge."""
+    preset_steps = [[] for _ in range(11)]
+    for time, value in plan.presets:
+        for bit in range(11):
+            preset_steps[bit].append((time, vddl * ((value >> bit) & 1)))
+    lines = ["vclock clock_source 0 pulse(0 {vddl} 0 1n 1n 4n 10n)", "rclock clock_source clock 50", "cclock clock 0 10f"]
+    for name in ("reset_n", "enable", "load", "phase"):
+        lines += [f"v{name} {name}_source 0 {pwl(getattr(plan, name))}", f"r{name} {name}_source {name} 1k",
+                  f"c{name} {name} 0 5f"]
+    for bit in range(11):
+        lines += [f"vpreset{bit} preset{bit}_source 0 {pwl(preset_steps[bit])}", f"rpreset{bit} preset{bit}_source preset{bit} 1k",
+                  f"cpreset{bit} preset{bit} 0 5f"]
+    analog = ["clock", "reset_n", "enable", "load"] + [f"preset{bit}" for bit in range(10, -1, -1)] + ["phase", "cmp_victim"]
+    digital = [f"{name}_d" for name in analog]
+    results = [f"result{bit}" for bit in range(RESULT_BITS - 1, -1, -1)] + ["over_range", "reset_valid", "signal_valid"]
+    lines += [f"ainputs [{' '.join(analog)}] [{' '.join(digital)}] input_bridge",
+              ".model input_bridge adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p",
+              f"alogic [{' '.join(digital)}] [{' '.join(name + '_d' for name in results)}] capture_logic",
+              f'.model capture_logic d_cosim simulation="ivlng" sim_args=["{LOGIC}"] delay=10p',
+              f"aoutputs [{' '.join(name + '_d' for name in results)}] [{' '.join(results)}] output_bridge",
+              ".model output_bridge dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=100p t_fall=100p"]
+    return lines
+
+
+def result_measures(time):
+    names = [f"result{bit}" for bit in range(RESULT_BITS)] + ["over_range", "reset_valid", "signal_valid"]
+    return [f".meas tran level_{name} find v({name}) at={time:.12g}" for name in names]

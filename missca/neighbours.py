@@ -1,0 +1,123 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import netlist, spice
+
+FACTOR = 255
+TOLERANCE = 0.02
+COLUMN = spice.ROOT / "spice/column.spice"
+ARRAY = spice.ROOT / "benches/array.spice"
+CONDITIONS = spice.ROOT / "benches/conditions.spice"
+
+
+def cells_text():
+    """The leaf cells that the sign-off tool supplies, or the netlists built here for tests."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    texts = [path.read_text() for path in sorted((spice.ROOT / "build/netlist").glob("*.spice"))]
+    if not texts:
+        raise spice.SimulationError("no netlists in build/netlist: run make netlists")
+    # xschem comments out its top cell's .subckt and .ends and closes each file with .end
+    return "\n".join(re.sub(r"(?mi)^\.end\s*$", "", re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", text)) for text in texts)
+
+
+def write_copy(folder, cells=None):
+    """Write the 255 neighbours as one multiplied column and one multiplied pixel; return the file."""
+    text = (cells if cells is not None else cells_text()) + COLUMN.read_text() + ARRAY.read_text()
+    path = Path(folder) / "neighbours.spice"
+    path.write_text(netlist.multiplied(text, ["column", "pixel"], FACTOR))
+    return path
+
+
+def nominal_header():
+    """The corner's header without mismatch: the victim's own mismatch is no fault of the copy."""
+    text = spice.header()
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        text = re.sub(r"(?m)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", Path(path).read_text())
+    return text
+
+
+def _fixture(tag, cell, scale):
+    return f"""
+vpix_{tag} pix_{tag} 0 pwl(0 1.8 3.5u 1.8 3.51u 1.81)
+vramp_{tag} ramp_{tag} 0 pwl(0 {{vramp}} 2.2u {{vramp}} 2.21u {{vramp-0.0625}} 3u {{vramp-0.0625}} 3.01u {{vramp-0.0525}} 5u {{vramp-0.0525}} 6.5u {{vramp+0.1}})
+vvref_{tag} vref_{tag} vref 0 pwl(0 0 4u 0 4.01u 10m)
+vvbp_{tag} vbp_{tag} vbp 0 pwl(0 0 4.5u 0 4.51u 10m)
+vvbpc_{tag} vbpc_{tag} vbpc 0
+vvcl_{tag} vcl_{tag} vcl 0
+vaz_{tag} az_{tag} 0 pwl(0 {{vdd}} 2u {{vdd}} 2.01u 0)
+vvdda_{tag} vdda_{tag} 0 {{vdd}}
+vvddl_{tag} vddl_{tag} 0 {{vddl}}
+x{tag} pix_{tag} ramp_{tag} vref_{tag} vbp_{tag} vbpc_{tag} vcl_{tag} az_{tag} cmp_{tag} vdda_{tag} 0 vddl_{tag} 0 {cell}
+cload_{tag} cmp_{tag} 0 {5e-15 * scale:g}
+.meas tran static_{tag} avg i(vvdda_{tag}) from=1.5u to=2u
+.meas tran idle_{tag} avg i(vvdda_{tag}) from=2.6u to=2.95u
+.meas tran ramp_{tag} integ i(vramp_{tag}) from=2.95u to=3.45u
+.meas tran pix_{tag} integ i(vpix_{tag}) from=3.45u to=3.95u
+.meas tran vref_{tag} integ i(vvref_{tag}) from=3.95u to=4.45u
+.meas tran vbp_{tag} integ i(vvbp_{tag}) from=4.45u to=4.95u
+.meas tran flip_{tag} integ i(vvdda_{tag}) from=5u to=6.5u
+.meas tran logic_{tag} integ i(vvddl_{tag}) from=5u to=6.5u
+.meas tran edge_{tag} when v(cmp_{tag})={{vddl/2}} rise=1
+"""
+
+
+QUANTITIES = ["static", "idle", "ramp", "pix", "vref", "vbp", "flip", "logic"]
+
+
+def check_deck(copy):
+    body = [f"* neighbour copy check", nominal_header(), f".include {CONDITIONS}",
+            ".include $SIGNOFF_NETLIST_PLACEHOLDER", f".include {COLUMN}", f".include {copy}",
+            ".options method=gear reltol=1e-4", ".param vramp=1.4",
+            "vdda vdda 0 {vdd}",
+            "iref vdda iref_in {iref}",
+            "rref iref_in iref 1k",
+            "xbias iref vbp vbpc vcl vref vbr vbrc vbf vdda 0 bias",
+            _fixture("victim", "column", 1), _fixture("copy", f"column_x{FACTOR}", FACTOR),
+            ".tran 2n 6.5u", ".end"]
+    return "\n".join(body)
+
+
+def check(folder, copy, cells_path):
+    """Simulate victim and copy side by side; return {quantity: ratio} and the failures."""
+    deck = check_deck(copy).replace("$SIGNOFF_NETLIST_PLACEHOLDER", str(cells_path))
+    log = spice.run(deck, folder, "neighbour_check")
+    found = spice.figures(log)
+    return ratios(found)
+
+
+def ratios(found):
+    """Copy over victim for each quantity, and the quantities outside 2% of 255."""
+    result, failures = {}, []
+    for name in QUANTITIES:
+        victim, copy = found.get(f"{name}_victim"), found.get(f"{name}_copy")
+        if victim is None or copy is None:
+            raise spice.SimulationError(f"the check printed no {name} for the victim or the copy")
+        if victim == 0:
+            raise spice.SimulationError(f"the victim's {name} is zero, so no ratio can be taken")
+        result[name] = copy / victim
+        if abs(result[name] / FACTOR - 1) > TOLERANCE:
+            failures.append(name)
+    if "edge_victim" not in found or "edge_copy" not in found:
+        raise spice.SimulationError("victim or copy did not flip in the check")
+    return result, failures
+
+
+def prepared(folder):
+    """Write the copy, check it, and return its path; exit with a message when the check fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "cells_for_check.spice"
+    cells.write_text(cells_text())
+    copy = write_copy(folder)
+    result, failures = check(folder, copy, cells)
+    for name, ratio in result.items():
+        print(f"copy_ratio_{name} = {ratio:.5g}")
+    if failures:
+        sys.exit(f"neighbour copy check failed: {', '.join(f'{name} {result[name]:.4g}' for name in failures)} "
+                 f"against {FACTOR} within {TOLERANCE:.0%}")
+    return copy

@@ -1,0 +1,58 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+from . import delay, measure, spice
+
+INTEGRATOR = 10e-12
+RESET_CROSSING = 64 * measure.COUNT
+# a full-scale pixel: reset window, transfer and 1024 counts of the signal window apart
+SEPARATION = 128 * measure.COUNT + 1.0e-6 + 1024 * measure.COUNT
+SIGNAL_CROSSING = RESET_CROSSING + 1024 * measure.COUNT
+RESISTOR = re.compile(r"^onoise_n\.(?:[\w]+\.)*nr1$")
+
+
+def ramp_source_variance(frequency, current, crossing):
+    """Voltage variance of the integrator at a crossing from its source's current noise."""
+    gain = crossing * numpy.sinc(frequency * crossing) / INTEGRATOR
+    return measure.integrated_noise(frequency, current, gain ** 2) ** 2
+
+
+def estimate(comparator, source, buffer, integration):
+    frequency = numpy.asarray(comparator["frequency"])
+    weight = measure.cds_weight(frequency, integration, SEPARATION)
+    figures = {"integration_ns": integration * 1e9}
+    figures["comparator_uvrms"] = measure.integrated_noise(frequency, comparator["inoise_spectrum"], weight) * 1e6
+    variance = sum(ramp_source_variance(numpy.asarray(source["frequency"]), source["onoise_spectrum"], time)
+                   for time in (RESET_CROSSING, SIGNAL_CROSSING))
+    buffered = measure.integrated_noise(numpy.asarray(buffer["frequency"]), buffer["onoise_spectrum"],
+                                        measure.cds_weight(buffer["frequency"], integration, SEPARATION))
+    figures["ramp_uvrms"] = math.sqrt(variance + buffered ** 2) * 1e6
+    resistors = [name for name in comparator if RESISTOR.match(name)]
+    if not resistors:
+        raise measure.MeasurementError("no rppd noise source in the comparator's .noise run")
+    total = measure.integrated_noise(frequency, comparator["onoise_spectrum"], weight) ** 2
+    share = sum(measure.integrated_noise(frequency, comparator[name], weight) ** 2 for name in resistors)
+    if share <= 0:
+        raise measure.MeasurementError("the rppd resistors make no noise in .noise")
+    figures["rppd_share_pct"] = 100 * share / total
+    figures["cds_uvrms"] = math.hypot(figures["comparator_uvrms"], figures["ramp_uvrms"])
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    rows = numpy.array(spice.read_table(folder / "noise_step.data", 4))
+    crossing, edge = delay.crossing_and_edge(rows[:, 0], rows[:, 1], rows[:, 3], float(os.environ.get("SIGNOFF_VDDL", 1.2)))
+    figures = estimate(spice.read_raw(folder / "noise_comparator.raw"), spice.read_raw(folder / "noise_ramp_source.raw"),
+                       spice.read_raw(folder / "noise_ramp_buffer.raw"), edge - crossing)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

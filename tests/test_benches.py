@@ -1,0 +1,110 @@
+import math
+
+import numpy
+import pytest
+
+from missca import delay, measure, noise, stage2
+
+COUNT = measure.COUNT
+
+
+def stage2_waves(step_after=0.0, edge_at=2.3e-6, rising=True):
+    """A ramp crossing its auto-zero level at 2.0 us, an output edge and a current that steps after it."""
+    times = numpy.arange(0, 3.2e-6, 1e-9)
+    ramp = numpy.where(times < 1.2e-6, 1.4 - 80 * measure.LSB, 1.4 - 80 * measure.LSB + (times - 1.2e-6) * 97.65625e3)
+    ramp[times < 1.1e-6] = 1.4
+    high = times >= edge_at
+    cmp = numpy.where(high if rising else ~high, 1.2, 0.0)
+    current = numpy.where(times > edge_at + 10e-9, 1.5e-6 * (1 + step_after), 1.5e-6)
+    return times, cmp, current, current.copy(), ramp
+
+
+def test_stage2_known_step_and_delay():
+    figures = stage2.step(*stage2_waves(0.04), 1.2)
+    assert figures["step_pct"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["delay_ns"] == pytest.approx(300, abs=1.5)
+    assert figures["supply_static_ua"] == pytest.approx(1.5)
+
+
+def test_stage2_step_sign_does_not_matter():
+    assert stage2.step(*stage2_waves(-0.04), 1.2)["step_pct"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_stage2_needs_a_rising_edge():
+    with pytest.raises(measure.MeasurementError):
+        stage2.step(*stage2_waves(0.04, rising=False), 1.2)
+
+
+def test_stage2_worst_of_supply_and_ground_in_both_orders():
+    times, cmp, supply, ground, ramp = stage2_waves(0.02)
+    ground = numpy.where(times > 2.31e-6, 1.5e-6 * 1.06, 1.5e-6)
+    assert stage2.step(times, cmp, supply, ground, ramp, 1.2)["step_pct"] == pytest.approx(6.0, rel=1e-3)
+    assert stage2.step(times, cmp, ground, supply, ramp, 1.2)["step_pct"] == pytest.approx(6.0, rel=1e-3)
+
+
+def delay_waves(bottom_ns, top_ns):
+    times = numpy.arange(0, 14e-6, 1e-9)
+    slope = 0.44 * 97.65625e3
+    bottom = numpy.where(times < 1.2e-6, 0.0, (times - 1.2e-6) * slope - 64 * 0.44 * measure.LSB)
+    top = bottom - numpy.where(times > 1.1e-6, 0.44 * 0.97, 0.0)
+    crossing_bottom, crossing_top = 1.2e-6 + 640e-9, 1.2e-6 + 640e-9 + 0.97 / 97.65625e3
+    cmp_bottom = numpy.where(times >= crossing_bottom + bottom_ns * 1e-9, 1.2, 0.0)
+    cmp_top = numpy.where(times >= crossing_top + top_ns * 1e-9, 1.2, 0.0)
+    return times, (bottom, cmp_bottom), (top, cmp_top)
+
+
+def test_delay_difference_known_answer_in_both_orders():
+    figures = delay.difference(*delay_waves(300, 310), 1.2)
+    assert figures["delay_bottom_ns"] == pytest.approx(300, abs=1.5)
+    assert figures["delay_top_ns"] == pytest.approx(310, abs=1.5)
+    assert figures["difference_ns"] == pytest.approx(10, abs=1.5)
+    assert delay.difference(*delay_waves(310, 300), 1.2)["difference_ns"] == pytest.approx(10, abs=1.5)
+    assert figures["runin_bottom_counts"] == pytest.approx(64, abs=0.5)
+
+
+def test_delay_fails_without_an_edge():
+    times, bottom, top = delay_waves(300, 310)
+    with pytest.raises(measure.MeasurementError):
+        delay.difference(times, bottom, (top[0], numpy.zeros_like(times)), 1.2)
+
+
+def white(density, share=0.01):
+    frequency = numpy.logspace(2, 9, 1401)
+    flat = numpy.full(frequency.size, density)
+    comparator = {"frequency": frequency, "inoise_spectrum": flat, "onoise_spectrum": flat,
+                  "onoise_n.xbias.xr1.nr1": flat * math.sqrt(share)}
+    quiet = {"frequency": frequency, "onoise_spectrum": numpy.zeros(frequency.size)}
+    return comparator, quiet
+
+
+def test_noise_of_white_density_through_cds():
+    # two independent box averages of length t: variance 2 d^2 / (2 t)
+    comparator, quiet = white(100e-9)
+    figures = noise.estimate(comparator, quiet, quiet, 250e-9)
+    assert figures["comparator_uvrms"] == pytest.approx(100e-9 / math.sqrt(250e-9) * 1e6, rel=0.03)
+    assert figures["rppd_share_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["cds_uvrms"] == pytest.approx(figures["comparator_uvrms"])
+    longer = noise.estimate(comparator, quiet, quiet, 500e-9)
+    assert longer["comparator_uvrms"] == pytest.approx(figures["comparator_uvrms"] / math.sqrt(2), rel=0.03)
+
+
+def test_noise_of_ramp_source_grows_with_crossing_time():
+    frequency = numpy.logspace(2, 9, 1401)
+    current = {"frequency": frequency, "onoise_spectrum": numpy.full(frequency.size, 1e-13)}
+    comparator, quiet = white(0.0)
+    comparator["onoise_n.xbias.xr1.nr1"] = numpy.full(frequency.size, 1e-12)
+    comparator["onoise_spectrum"] = numpy.full(frequency.size, 1e-11)
+    figures = noise.estimate(comparator, current, quiet, 250e-9)
+    # white current noise i on c for t: variance i^2 t / (2 c^2), summed over both crossings
+    expected = math.sqrt(1e-26 * (noise.RESET_CROSSING + noise.SIGNAL_CROSSING) / 2) / noise.INTEGRATOR
+    assert figures["ramp_uvrms"] == pytest.approx(expected * 1e6, rel=0.05)
+
+
+def test_noise_without_resistor_noise_fails():
+    comparator, quiet = white(100e-9)
+    del comparator["onoise_n.xbias.xr1.nr1"]
+    with pytest.raises(measure.MeasurementError):
+        noise.estimate(comparator, quiet, quiet, 250e-9)
+    comparator, quiet = white(100e-9, share=0.0)
+    with pytest.raises(measure.MeasurementError):
+        noise.estimate(comparator, quiet, quiet, 250e-9)

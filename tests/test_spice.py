@@ -1,0 +1,54 @@
+from pathlib import Path
+
+import pytest
+
+from missca import spice
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_values_with_suffixes():
+    assert spice.value("2f") == pytest.approx(2e-15)
+    assert spice.value("1.5meg") == pytest.approx(1.5e6)
+    assert spice.value("10u") == pytest.approx(1e-5)
+    assert spice.value("-3.3") == pytest.approx(-3.3)
+    with pytest.raises(ValueError):
+        spice.value("vdd")
+
+
+def test_figures_from_a_log():
+    log = "edge_reset          =   1.56162e-06\nlevel_result0       =  1.200000e+00 at=4.8e-06\nnoise here\n"
+    assert spice.figures(log) == {"edge_reset": pytest.approx(1.56162e-6), "level_result0": pytest.approx(1.2)}
+
+
+def test_failed_measure_is_an_error():
+    with pytest.raises(spice.SimulationError):
+        spice.figures(" .meas tran edge when v(a)=0.6 rise=1 failed!\n")
+    with pytest.raises(spice.SimulationError):
+        spice.figures("edge = failed\n")
+
+
+def test_raw_file_keeps_repeated_names_apart():
+    table = spice.read_raw(CASES / "small.raw")
+    assert table["frequency"] == [1e3, 1e4, 1e5]
+    assert table["inoise_spectrum"] == [2e-8, 1e-8, 5e-9]
+    assert table["onoise_n.x1.nr1_flicker"] == [1e-9, 2e-9, 3e-9]
+    assert table["onoise_n.x1.nr1_flicker#2"] == [3e-9, 4e-9, 5e-9]
+
+
+def test_truncated_or_missing_raw_file_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(CASES / "truncated.raw")
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(CASES / "garbled.data")
+    with pytest.raises(FileNotFoundError):
+        spice.read_raw(tmp_path / "absent.raw")
+
+
+def test_garbled_or_empty_table_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(CASES / "garbled.data", 4)
+    empty = tmp_path / "empty.data"
+    empty.write_text("")
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(empty, 4)
