@@ -18,12 +18,14 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     copy, trim, full, pixel = conversion.prepared(folder)
     quiet_reset = window.QUIET * array.LSB
-    quiet = conversion.checked(window.simulate(folder, copy, full, pixel, window.Conversion(MID_SCALE, quiet_reset, MID_SCALE + quiet_reset), trim, "quiet"), "quiet")
+    # the shift is a fraction of a count, so it is read from the victim's edge times and the capture logic stays out
+    quiet = conversion.checked(window.simulate(folder, copy, full, pixel, window.Conversion(MID_SCALE, quiet_reset, MID_SCALE + quiet_reset),
+                                               trim, "quiet", with_logic=False), "quiet")
     shifts = []
     for before in BEFORE:
         neighbours = MID_SCALE - before * array.LSB
         active = conversion.checked(window.simulate(folder, copy, full, pixel, window.Conversion(MID_SCALE, quiet_reset, neighbours), trim,
-                                                    f"before_{before}", neighbours_flip=True), f"before_{before}")
+                                                    f"before_{before}", neighbours_flip=True, with_logic=False), f"before_{before}")
         shifts.append(shift(quiet, active))
         lead = (active["edge_signal"] - active["neighbours_signal"]) / array.COUNT
         print(f"shift_{before}_lsb = {shifts[-1]:.6g}")

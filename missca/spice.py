@@ -63,6 +63,17 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+# the Icarus shim of d_cosim reports a time step that ngspice takes back as a time reversal and carries
+# on; a few picoseconds are harmless against a 10 ns count, so only a longer one voids the run
+REVERSAL = re.compile(rf"^Error: time reversal \(({NUMBER})->({NUMBER})\) in Icarus Shim VPI!$", re.M)
+REVERSAL_LIMIT = 100e-12
+
+
+def tolerated(log):
+    """The log less the shim's reports of time reversals shorter than the limit."""
+    return REVERSAL.sub(lambda match: "" if float(match[1]) - float(match[2]) < REVERSAL_LIMIT else match[0], log)
+
+
 def run(deck, folder, name, minutes=20):
     """Run a deck in batch mode and return its log. Any ngspice error raises SimulationError."""
     folder = Path(folder)
@@ -77,8 +88,8 @@ def run(deck, folder, name, minutes=20):
         raise SimulationError(f"{path} ran out of its {minutes} minutes") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or FAILURE.search(log):
-        bad = FAILURE.search(log)
+    bad = FAILURE.search(tolerated(log))
+    if done.returncode != 0 or bad:
         raise SimulationError(f"{path}: {bad[0].strip() if bad else f'exit code {done.returncode}'}; see {folder / (name + '.log')}")
     return log
 

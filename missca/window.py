@@ -82,7 +82,7 @@ def windows(folder, copy, trim, full, pixel_step, name):
     return reset, plan_window(start, SIGNAL_RELEASE, shift), trajectory
 
 
-def deck(copy, full, pixel, conversion, trim, vddl, neighbours_flip, reset, signal):
+def deck(copy, full, pixel, conversion, trim, vddl, neighbours_flip, reset, signal, with_logic):
     rest = array.conditions()["ramp_rest"]
     stop = signal.release + WINDOW
     control = [(0, vddl), (reset.release, 0), (reset.release + WINDOW, vddl), (signal.release, 0), (stop, vddl)]
@@ -100,7 +100,7 @@ def deck(copy, full, pixel, conversion, trim, vddl, neighbours_flip, reset, sign
     read = stop - 20e-9
     lines = ["* victim column at the far end of the rail with its 255 neighbours", *array.includes(copy),
              *array.shared_blocks(plan, vddl), *array.far_end(), *array.columns(victim_fd, neighbour_fd),
-             *array.logic(logic, vddl), f".tran 2n {stop:.12g}", *array.result_measures(read),
+             *array.logic(logic, vddl) * with_logic, f".tran 2n {stop:.12g}", *array.result_measures(read) * with_logic,
              f".meas tran pixel_rest find v(pix_victim) at={AUTO_ZERO_END:.12g}",
              f".meas tran pixel_reset find v(pix_victim) at={reset.release + WINDOW / 2:.12g}",
              f".meas tran pixel_signal find v(pix_victim) at={signal.release + WINDOW / 2:.12g}",
@@ -112,21 +112,22 @@ def deck(copy, full, pixel, conversion, trim, vddl, neighbours_flip, reset, sign
     return "\n".join(lines), reset, signal
 
 
-def simulate(folder, copy, full, pixel, conversion, trim, name, neighbours_flip=False):
+def simulate(folder, copy, full, pixel, conversion, trim, name, neighbours_flip=False, with_logic=True):
     """Run one CDS pair; return the code, the expected code from the full ramp, and the edge times."""
     vddl = array.corner("vddl", 1.2)
     reset, signal, trajectory = windows(folder, copy, trim, full, conversion.victim, name)
-    text, reset, signal = deck(copy, full, pixel, conversion, trim, vddl, neighbours_flip, reset, signal)
+    text, reset, signal = deck(copy, full, pixel, conversion, trim, vddl, neighbours_flip, reset, signal, with_logic)
     link = Path(folder) / "capture_cosim.vvp"
     if not link.exists():
         link.symlink_to(array.LOGIC)
     text = text.replace(str(array.LOGIC), "./capture_cosim.vvp")
     found = spice.figures(spice.run(text, folder, name, minutes=20))
-    levels = [found[f"level_result{bit}"] for bit in range(array.RESULT_BITS)]
-    code = measure.bits_to_code(levels, vddl)
-    flags = [measure.bits_to_code([found[f"level_{flag}"]], vddl, signed=False) for flag in ("over_range", "reset_valid", "signal_valid")]
-    if flags != [0, 1, 1]:
-        raise measure.MeasurementError(f"{name}: over-range {flags[0]}, reset valid {flags[1]}, signal valid {flags[2]}")
+    code = None
+    if with_logic:
+        code = measure.bits_to_code([found[f"level_result{bit}"] for bit in range(array.RESULT_BITS)], vddl)
+        flags = [measure.bits_to_code([found[f"level_{flag}"]], vddl, signed=False) for flag in ("over_range", "reset_valid", "signal_valid")]
+        if flags != [0, 1, 1]:
+            raise measure.MeasurementError(f"{name}: over-range {flags[0]}, reset valid {flags[1]}, signal valid {flags[2]}")
     rest = found["pixel_rest"]
     expected = (full.ramp_time(full.rest + rest - found["pixel_signal"]) - full.ramp_time(full.rest + rest - found["pixel_reset"])) / array.COUNT
     followed = found["follow"] - (signal.release + measure.time_at_level(*trajectory, signal.start + 40 * array.LSB))

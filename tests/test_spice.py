@@ -52,3 +52,11 @@ def test_garbled_or_empty_table_fails(tmp_path):
     empty.write_text("")
     with pytest.raises(spice.SimulationError):
         spice.read_table(empty, 4)
+
+
+def test_short_time_reversal_of_the_logic_is_tolerated():
+    short = "Error: time reversal (4.567848e-06->4.567845069e-06) in Icarus Shim VPI!\n"
+    long = "Error: time reversal (4.567848e-06->4.5670e-06) in Icarus Shim VPI!\n"
+    assert spice.FAILURE.search(spice.tolerated(short)) is None
+    assert spice.FAILURE.search(spice.tolerated(long))
+    assert spice.FAILURE.search(spice.tolerated(short + "Error: measure failed\n"))

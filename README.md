@@ -1,0 +1,54 @@
+# MISSCA
+
+MISSCA is a 10-bit single-slope column ADC for the readout of a low-light image sensor, built from the
+sg13_hv devices of IHP SG13G2 at 3.3 V with cap_cmim and rppd passives. Each column compares its pixel
+against a ramp shared by 256 columns, captures a global 100 MHz Gray count at its comparator edge in the
+1.2 V domain, and subtracts a reset and a signal conversion (digital CDS). The comparator's second stage
+keeps a constant supply current (RUSH current compensation, after Kato et al., "Circuit Techniques to
+Improve Low-Light Characteristics and High-Accuracy Evaluation System for CMOS Image Sensor", Section 2):
+a PMOS clamp takes whatever current its common-source device does not, so 256 columns flipping together
+do not step the shared analog ground.
+
+```
+ pixel SF ──column line──► C_pix ─┐
+                                  ├─ INP ─┐  stage 1   ┌─────────────┐   ┌─────────┐ CMP_L ┌─────────┐
+ ramp generator ──ramp line► C_ramp┘       ├─(AZ)──────► stage 2     ├──►│ level   ├──────►│ capture │◄── Gray count
+                     VREF ──► C_ref ── INN ┘           │ + clamp     │   │ shifter │ 1.2 V │ 2 x 11 b│
+                                                       └─────────────┘   └─────────┘       └─────────┘
+ bias (VBP VBPC VCL VREF, ramp bias) from one reference current; level_up for the 1.2 V controls
+```
+
+## Results
+
+Figures from `signoff run signoff/missca.toml`, RESULTS_RUN, all on the schematic with estimated wire loads;
+no block is drawn yet. The noise figure is an estimate from .noise, weighted for CDS and for the
+comparator's integration time.
+
+RESULTS_TABLE
+
+## Use
+
+The project needs the `signoff` command (the project's sign-off tool), ngspice 45 with its d_cosim Icarus
+support, xschem, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line reading
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make conversion` | netlists the cells, builds the logic and runs one typical-corner conversion of the victim column in the array; prints the code, the expected code and the error |
+| `make test` | the measurement and logic tests (pytest), then `signoff run` on every configuration in `signoff/` |
+| `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
+
+CI_TIMES
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | leaf cells as xschem schematics and symbols: input_network, comparator, level_shifter, ramp_generator, bias, level_up |
+| `spice/` | the column as a SPICE subcircuit over the leaves |
+| `rtl/` | Gray counter, capture registers, readout subtraction, the d_cosim top and the logic's self-checking testbench |
+| `benches/` | plain ngspice decks (stage2, delay, noise, power), the test array (rails, lines, pixel model) and shared conditions |
+| `missca/` | measurement scripts and the command benches (conversion, interference) with the neighbour copy |
+| `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table and one note for each design failure met |
