@@ -89,3 +89,48 @@ First review
      - low
      - The full-row power run is the longest plain deck; the conversion bench is the longest command.
      - CI time in the README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A window whose count is preset from a straight slope removes the ramp's bow from every transistor
+       code, so a column 2.3 LSB off passes the 2 LSB function row and a correct model misses model
+       agreement.
+     - high
+     - Each window's count is preset from the full-length transistor ramp at the same trim code, corner and
+       load: a short ramp run from the window's own start level finds the level that the ramp has after 40
+       counts, and the count is the time at which the full-length ramp reaches that level. No slope is
+       used. The bench stops when the window's ramp in the array strays more than 0.25 counts from that
+       prediction.
+     - conversion bench, rows function_typical, function and function_mismatch; the model side is pending
+       (``model``, ``missca:spec:model_agreement``)
+   * - S2
+     - A delay bench that gives both crossings the same run-in hides a band limit on the diode nodes, about
+       7 ns against the 5 ns limit.
+     - medium
+     - The delay bench crosses at code 0 after the row's own 64-count run-in and at the top of the range
+       after about a thousand counts of the same transistor ramp, and takes each crossing where the
+       comparator's own input difference returns to its auto-zero value. The band limit sits at the stage
+       2 output.
+     - delay bench, row delay_difference
+   * - S3
+     - With the band limit at the stage 2 output, a .noise run at a settled trip point reports the
+       budgeted 1 MHz bandwidth, while the output integrates for only 20 to 25 counts, so the comparator's
+       thermal noise is about 354 uV rather than 250.
+     - high
+     - The noise bench holds the stage 2 output at mid swing and reads its short-circuit current noise,
+       referred to the pixel, and weights that spectrum by a box average over the integration time that a
+       transient at the same corner measures (crossing to level shifter edge) and by the CDS difference.
+       The measured integration time is 28 to 34 counts, inside the 64-count run-in and the 128-count reset
+       window. The estimate misses the limit at ff_hot.
+     - noise bench, row noise; open at ff_hot (``missca:spec:noise``)
