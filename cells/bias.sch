@@ -91,13 +91,13 @@ C {devices/lab_pin.sym} 20 1370 0 1 {name=l49 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l50 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l51 sig_type=std_logic lab=vref_string}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l52 sig_type=std_logic lab=VDDA}
-T {string current from vbp, 2 uA} 40 1340 0 0 0.2 0.2 {}
+T {vref string current from vbp, 2 uA} 40 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 1400 0 0 {name=R1 w=0.5u l=577u model=rppd body=GNDA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 1370 0 0 {name=l53 sig_type=std_logic lab=vref_string}
-C {devices/lab_pin.sym} 400 1430 0 0 {name=l54 sig_type=std_logic lab=VCL}
+C {devices/lab_pin.sym} 400 1430 0 0 {name=l54 sig_type=std_logic lab=vref_middle}
 T {string upper half, 300 k} 440 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 1400 0 0 {name=R2 w=0.5u l=577u model=rppd body=GNDA spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 800 1370 0 0 {name=l55 sig_type=std_logic lab=VCL}
+C {devices/lab_pin.sym} 800 1370 0 0 {name=l55 sig_type=std_logic lab=vref_middle}
 C {devices/lab_pin.sym} 800 1430 0 0 {name=l56 sig_type=std_logic lab=GNDA}
 T {string lower half, 300 k} 840 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=R3 w=0.5u l=481u model=rppd body=GNDA spiceprefix=X b=0 m=1}
@@ -154,22 +154,22 @@ C {sg13g2_pr/cap_cmim.sym} 800 2000 0 0 {name=C7 model=cap_cmim w=50u l=50u m=3 
 C {devices/lab_pin.sym} 800 1970 0 0 {name=l85 sig_type=std_logic lab=VBF}
 C {devices/lab_pin.sym} 800 2030 0 0 {name=l86 sig_type=std_logic lab=VDDA}
 T {vbf decoupling 11 pF to vdda} 840 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2300 0 0 {name=MRF l=0.45u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2300 0 0 {name=MRF l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2270 0 1 {name=l90 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} -20 2300 0 0 {name=l91 sig_type=std_logic lab=vref_string}
 C {devices/lab_pin.sym} 20 2330 0 1 {name=l92 sig_type=std_logic lab=GNDA}
 C {devices/lab_pin.sym} 20 2300 0 1 {name=l93 sig_type=std_logic lab=VREF}
-T {vref follower, well on its source: 1/gm of about 1 kOhm at 50 uA} 40 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 2300 0 0 {name=MRB l=4u w=10u ng=1 m=25 model=sg13_hv_pmos spiceprefix=X}
+T {vref follower, well on its source: about 300 Ohm at 150 uA against the kick of 255 neighbours} 40 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2300 0 0 {name=MRB l=4u w=10u ng=1 m=75 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 2270 0 1 {name=l94 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 380 2300 0 0 {name=l95 sig_type=std_logic lab=vbv}
 C {devices/lab_pin.sym} 420 2330 0 1 {name=l96 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 420 2300 0 1 {name=l97 sig_type=std_logic lab=VDDA}
-T {follower source: 25 units of its own master, 50 uA} 440 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 2300 0 0 {name=C8 model=cap_cmim w=50u l=50u m=3 spiceprefix=X}
+T {follower source: 75 units of its own master, 150 uA} 440 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 2300 0 0 {name=C8 model=cap_cmim w=50u l=50u m=9 spiceprefix=X}
 C {devices/lab_pin.sym} 800 2270 0 0 {name=l98 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 800 2330 0 0 {name=l99 sig_type=std_logic lab=GNDA}
-T {vref decoupling 11 pF: auto-zero kick settles in tens of ns} 840 2240 0 0 0.2 0.2 {}
+T {vref decoupling 33 pF: auto-zero kick settles in about 10 ns} 840 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2600 0 0 {name=MN5 l=8u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2570 0 1 {name=l100 sig_type=std_logic lab=sink5}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l101 sig_type=std_logic lab=nref}
@@ -192,3 +192,13 @@ C {sg13g2_pr/cap_cmim.sym} 1200 2600 0 0 {name=C9 model=cap_cmim w=50u l=50u m=3
 C {devices/lab_pin.sym} 1200 2570 0 0 {name=l112 sig_type=std_logic lab=vbv}
 C {devices/lab_pin.sym} 1200 2630 0 0 {name=l113 sig_type=std_logic lab=VDDA}
 T {vbv decoupling 11 pF to vdda} 1240 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2900 0 0 {name=MP8 l=12u w=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2870 0 1 {name=l114 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -20 2900 0 0 {name=l115 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 2930 0 1 {name=l116 sig_type=std_logic lab=VCL}
+C {devices/lab_pin.sym} 20 2900 0 1 {name=l117 sig_type=std_logic lab=VDDA}
+T {vcl current from vbp, 2 uA, apart from the vref string: the clamps of 256 columns kick vcl} 40 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 2900 0 0 {name=R5 w=0.5u l=577u model=rppd body=GNDA spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 2870 0 0 {name=l118 sig_type=std_logic lab=VCL}
+C {devices/lab_pin.sym} 400 2930 0 0 {name=l119 sig_type=std_logic lab=GNDA}
+T {vcl resistor, 300 k} 440 2840 0 0 0.2 0.2 {}

@@ -15,12 +15,12 @@ C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=VDDA}
 C {devices/iopin.sym} -400 -80 0 0 {name=p9 lab=GNDA}
 C {devices/iopin.sym} -400 -40 0 0 {name=p10 lab=VDDA2}
 C {devices/iopin.sym} -400 0 0 0 {name=p11 lab=GNDA2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=12u w=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=12u w=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=TAIL}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDDA}
-T {tail 1 uA: two 0.5 uA units, l 12u for low gm} 30 -360 0 0 0.2 0.2 {}
+T {tail 2 uA: four 0.5 uA units, l 12u for low gm} 30 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=M2 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l5 lab=TAIL}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l6 lab=INP}
@@ -33,13 +33,13 @@ C {devices/lab_pin.sym} 380 -400 0 0 {name=l10 lab=INN}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l11 lab=D2}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l12 lab=TAIL}
 T {matches M2} 430 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -400 0 0 {name=M4 l=8u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -400 0 0 {name=M4 l=8u w=0.4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l13 lab=D1}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l14 lab=D1}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l15 lab=GNDA}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l16 lab=GNDA}
-T {l 8u: strong inversion, low gm, small gate on GNDA2} 630 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M5 l=8u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {two 0.4u x 8u units at 1 uA: strong inversion, low gm} 630 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M5 l=8u w=0.4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l17 lab=D2}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l18 lab=D2}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l19 lab=GNDA}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 620 -230 0 1 {name=l29 lab=OUT}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l30 lab=D1}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l31 lab=GNDA2}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l32 lab=GNDA2}
-T {three M4 units: 1.5 uA at balance} 630 -160 0 0 0.2 0.2 {}
+T {three units against the diode's two: 1.5 uA at balance} 630 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M9 l=12u w=2u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l33 lab=VDDA2}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l34 lab=VBP}
@@ -87,10 +87,10 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l46 lab=AZ}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l47 lab=GNDA2}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l48 lab=GNDA2}
 T {holds OUT low in auto-zero, so it starts settled} 630 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1 model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1 model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l49 lab=OUT}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l50 lab=GNDA2}
-T {band limit, returns to GNDA2} 30 240 0 0 0.2 0.2 {}
+T {band limit of about 80 fF, returns to GNDA2} 30 240 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 200 0 0 {name=Cwire1 value=2f m=1}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l51 lab=INP}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l52 lab=GNDA}
