@@ -86,12 +86,12 @@ C {devices/lab_pin.sym} 1980 1100 0 0 {name=l46 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 2020 1130 0 1 {name=l47 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 2020 1100 0 1 {name=l48 sig_type=std_logic lab=VDDA}
 T {l 10u: vsg above the load by its headroom} 2040 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MP3 l=12u w=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MP3 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l49 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l50 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l50 sig_type=std_logic lab=vbv}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l51 sig_type=std_logic lab=vref_string}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l52 sig_type=std_logic lab=VDDA}
-T {vref string current from vbp, 2 uA} 40 1340 0 0 0.2 0.2 {}
+T {vref string current, 2 uA from vbv: the columns kick vbp} 40 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 1400 0 0 {name=R1 w=0.5u l=577u model=rppd body=GNDA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 1370 0 0 {name=l53 sig_type=std_logic lab=vref_string}
 C {devices/lab_pin.sym} 400 1430 0 0 {name=l54 sig_type=std_logic lab=vref_middle}
@@ -138,10 +138,10 @@ C {sg13g2_pr/cap_cmim.sym} 1600 1700 0 0 {name=C3 model=cap_cmim w=50u l=50u m=6
 C {devices/lab_pin.sym} 1600 1670 0 0 {name=l77 sig_type=std_logic lab=VCL}
 C {devices/lab_pin.sym} 1600 1730 0 0 {name=l78 sig_type=std_logic lab=GNDA}
 T {vcl decoupling 22 pF} 1640 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1700 0 0 {name=C4 model=cap_cmim w=50u l=50u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 1700 0 0 {name=C4 model=cap_cmim w=50u l=50u m=24 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1670 0 0 {name=l79 sig_type=std_logic lab=vref_string}
 C {devices/lab_pin.sym} 2000 1730 0 0 {name=l80 sig_type=std_logic lab=GNDA}
-T {string decoupling 30 pF: filters the string's noise} 2040 1640 0 0 0.2 0.2 {}
+T {string decoupling 90 pF: filters the string and its source below 3 kHz, where CDS cancels} 2040 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=C5 model=cap_cmim w=50u l=50u m=3 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1970 0 0 {name=l81 sig_type=std_logic lab=VBR}
 C {devices/lab_pin.sym} 0 2030 0 0 {name=l82 sig_type=std_logic lab=VDDA}

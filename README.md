@@ -20,11 +20,29 @@ do not step the shared analog ground.
 
 ## Results
 
-Figures from `signoff run signoff/missca.toml`, RESULTS_RUN, all on the schematic with estimated wire loads;
+Figures from `signoff run signoff/missca.toml`, run on 2026-12-22 at 00:25 UTC, all on the schematic with estimated wire loads;
 no block is drawn yet. The noise figure is an estimate from .noise, weighted for CDS and for the
 comparator's integration time.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_typical: CDS code error | 2 LSB | 1.07 | | | met |
+| function: CDS code error | 2 LSB | 1.07 | 1.50 | 1.58 | met |
+| function_mismatch: five samples at tt | 2 LSB | 1.16 to 2.13 | | | open |
+| interference: victim shift, neighbours 0, 4, 16, 48 counts ahead | 0.3 LSB | 0.225 | 0.222 | 0.543 | open |
+| stage2_step: supply and ground current step | 10% | 0.51 | 0.67 | 0.41 | met |
+| stage2_step_mismatch: ten samples at tt | 10% | 0.50 to 0.54 | | | met |
+| delay_difference: bottom against top of range | 5 ns | 0.53 | 0.74 | 0.56 | met |
+| noise: one CDS pair, estimate from .noise | 400 uVrms | 300 | 253 | 373 | met |
+| power: column, ramp generator excluded | 20 uW | 13.6 | | | met |
+| offset after auto-zero and CDS (quoted) | | -0.16 | 0.88 | 0.80 | |
+| dnl, inl, model_agreement, full_scale, gains, logic and flow rows | | | | | not built |
+
+The interference stretch row (0.1 LSB) is printed and missed at every corner. The column power of 13.6 uW
+holds stage 1 at 2 uA and stage 2 at 1.5 uA on VDDA, the level shifter on VDDL and 1/256 of the bias block;
+the capture registers and the column's share of the global count are not in it. Every open row and every
+part not built yet stands on `signoff/pending` with its reason, and `doc/failures/` holds a note for each
+design failure met on the way.
 
 ## Use
 

@@ -1,0 +1,38 @@
+# Benches
+
+Every bench runs under the sign-off tool, which supplies the kit's models, the corner and, for mismatch rows, the seed. All figures are from the schematic with estimated wire loads. The bench's own sources reach the IP through a source impedance and with edges of 1 ns or more: the reference current through 10 kOhm beside 100 MOhm, the 1.2 V control lines through 1 kOhm into level_up, the ramp reset level through 100 Ohm, the pixel gate through 1 kOhm, and the count clock through 50 Ohm.
+
+## Test array
+
+The victim column sits at the far end of 16-segment rails of the corner's rail_ohm (5.0 Ohm typical, 5.85 Ohm at the high-end sheet resistance), each segment with its share of 613 fF to the substrate. GNDA, VDDA, GNDL and VDDL each have such a rail. The ramp line (28 Ohm, 141 fF), the AZ line and the lines of VREF, VBP, VBPC and VCL (113 Ohm, 96 fF each) run along the same path, and the bias block, the ramp generator and the control shifters sit at the pad end. The 255 neighbours are one copy of the column and one copy of the pixel, written from the netlist under test with every element multiplied by 255, and they share the victim's far-end nodes.
+
+The copy is checked against the victim before any figure is taken, without mismatch, because the victim's own mismatch is not the copy's. The check compares static VDDA current in and after auto-zero, the charge drawn from RAMP, PIX, VREF and VBP for a 10 mV step, and the charge from VDDA and VDDL over one flip, each 255 times the victim's within 2%. The bench stops otherwise.
+
+The pixel model is an sg13_hv_nmos source follower with its row-select device, a column line of 2 kOhm and 2 pF in five sections, and a 5 uA sink on the column's own GNDA whose gate comes from a master at the pad.
+
+## Conversion timing in the array benches
+
+| Phase | Start | Action |
+|---|---|---|
+| Auto-zero | 0 | AZ high, ramp held at its reset level of 0.40 V on the integrator |
+| Release | 1.0 us | AZ low |
+| Preset | 1.1 us | ramp reset level 64 LSB lower |
+| Reset window | about 1.2 us | ramp runs for 128 counts from the full ramp's own start |
+| Transfer | 2.48 us | ramp back to the reset window's start; pixel gate steps at 2.6 us |
+| Signal preset | 3.4 us | ramp reset level set 64 LSB below the expected crossing |
+| Signal window | about 3.6 us | ramp runs for 128 counts |
+
+Each window's release is moved so that its count falls on the clock grid, and the count is loaded one edge later. The count that a window's counter is preset to is what the full-length transistor ramp at the same trim code, corner and load would have counted at the level that the window's ramp reaches 40 counts after its release; a short ramp run from each window's start level finds that level. In the array run the bench checks that the window's ramp reaches a level 40 LSB above its start within 0.25 counts of that prediction, and stops otherwise.
+
+## Benches and their figures
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| conversion | trim search on the ramp generator alone (six binary steps and a seventh comparison toward 97.66 mV/us), a full-length ramp at the chosen code, then two CDS pairs in the array with quiet neighbours: dark and half scale. The capture logic runs in Icarus through d_cosim. | error_lsb (largest magnitude of code less expected code), offset_lsb (dark), code, trim_code |
+| interference | as conversion at half scale, with the neighbours crossing 0, 4, 16 and 48 counts before the victim in the signal window, against neighbours that cross 200 counts later | shift_lsb, the largest magnitude of the victim's CDS shift taken from its edge times |
+| stage2 | comparator with its input network and level shifter, bias block, ramp from a bench source through 300 Ohm across -80 to +120 counts | step_pct: VDDA2 and GNDA2 current over counts -64 to -48 of the crossing against 8-count averages 2, 8, 32 and 56 counts after the CMP_L edge |
+| delay | two comparators on the transistor ramp: a dark pixel crossing after the row's 64-count run-in, and a pixel 0.97 V down crossing after about a thousand counts | difference_ns, taken where each comparator's own input difference returns to its auto-zero value |
+| noise | .noise at the trip point with the stage 2 output held at mid swing, weighted by a box average over the integration time that a transient at the same corner measures and by the CDS difference of a full-scale pixel; the ramp source's current noise integrated on the 10 pF integrator up to each crossing; the ramp buffer's noise | cds_uvrms, an estimate from .noise, and rppd_share_pct, the share of the weighted noise from rppd resistors |
+| power | one column, its pixel, the bias block and the ramp generator over one 15.6 us row | column_uw: VDDA and VDDL power of the column plus 1/256 of the bias block, ramp generator excluded |
+
+The interference bench leaves the capture logic out. Its figure is a fraction of a count and comes from edge times, and the Icarus shim of d_cosim reports a time reversal where ngspice takes back a step as 256 columns flip. The conversion bench accepts such reports below 100 ps, a hundredth of a count, and fails on a longer one.
