@@ -29,7 +29,7 @@ def test_failed_measure_is_an_error():
 
 
 def test_raw_file_keeps_repeated_names_apart():
-    table = spice.read_raw(CASES / "small.raw")
+    table = spice.read_raw(CASES / "noise_plot.txt")
     assert table["frequency"] == [1e3, 1e4, 1e5]
     assert table["inoise_spectrum"] == [2e-8, 1e-8, 5e-9]
     assert table["onoise_n.x1.nr1_flicker"] == [1e-9, 2e-9, 3e-9]
@@ -38,7 +38,7 @@ def test_raw_file_keeps_repeated_names_apart():
 
 def test_truncated_or_missing_raw_file_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
-        spice.read_raw(CASES / "truncated.raw")
+        spice.read_raw(CASES / "noise_plot_truncated.txt")
     with pytest.raises(spice.SimulationError):
         spice.read_raw(CASES / "garbled.data")
     with pytest.raises(FileNotFoundError):
