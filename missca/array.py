@@ -3,13 +3,9 @@ import re
 from dataclasses import dataclass, field
 
 from . import neighbours, spice
+from .neighbours import ARRAY, COLUMN, CONDITIONS
 
-CONDITIONS = spice.ROOT / "benches/conditions.spice"
-COLUMN = spice.ROOT / "spice/column.spice"
-ARRAY = spice.ROOT / "benches/array.spice"
 LOGIC = spice.ROOT / "build/logic/capture_cosim.vvp"
-COUNT = 10e-9
-LSB = 1.0 / 1024
 EDGE = 1e-9
 # first half-swing of the bench clock: pulse(0 vddl 0 1n 1n 4n 10n) crosses vddl/2 0.5 ns into each period
 CLOCK_PHASE = 0.5e-9

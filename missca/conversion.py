@@ -5,7 +5,7 @@ from pathlib import Path
 from . import array, measure, neighbours, ramp, window
 
 MID_SCALE = 0.5
-QUIET_RESET = window.QUIET * array.LSB
+QUIET_RESET = window.QUIET * measure.LSB
 FOLLOW_LIMIT = 0.25
 
 

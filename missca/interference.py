@@ -1,7 +1,7 @@
 import os
 from pathlib import Path
 
-from . import array, conversion, measure, window
+from . import conversion, measure, window
 
 MID_SCALE = 0.5
 BEFORE = (0, 4, 16, 48)
@@ -10,24 +10,24 @@ BEFORE = (0, 4, 16, 48)
 def shift(quiet, active):
     """Victim code shift in lsb from its edge times: signal edge less reset edge, against quiet neighbours."""
     span = lambda result: (result["edge_signal"] - result["zero_signal"]) - (result["edge_reset"] - result["zero_reset"])
-    return (span(active) - span(quiet)) / array.COUNT
+    return (span(active) - span(quiet)) / measure.COUNT
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/interference"))
     folder.mkdir(parents=True, exist_ok=True)
     copy, trim, full, pixel = conversion.prepared(folder)
-    quiet_reset = window.QUIET * array.LSB
+    quiet_reset = window.QUIET * measure.LSB
     # the shift is a fraction of a count, so it is read from the victim's edge times and the capture logic stays out
     quiet = conversion.checked(window.simulate(folder, copy, full, pixel, window.Conversion(MID_SCALE, quiet_reset, MID_SCALE + quiet_reset),
                                                trim, "quiet", with_logic=False), "quiet")
     shifts = []
     for before in BEFORE:
-        neighbours = MID_SCALE - before * array.LSB
+        neighbours = MID_SCALE - before * measure.LSB
         active = conversion.checked(window.simulate(folder, copy, full, pixel, window.Conversion(MID_SCALE, quiet_reset, neighbours), trim,
                                                     f"before_{before}", neighbours_flip=True, with_logic=False), f"before_{before}")
         shifts.append(shift(quiet, active))
-        lead = (active["edge_signal"] - active["neighbours_signal"]) / array.COUNT
+        lead = (active["edge_signal"] - active["neighbours_signal"]) / measure.COUNT
         print(f"shift_{before}_lsb = {shifts[-1]:.6g}")
         print(f"lead_{before}_counts = {lead:.6g}")
     print(f"shift_lsb = {measure.worst_magnitude(shifts)[0]:.6g}")

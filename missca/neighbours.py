@@ -69,9 +69,9 @@ cload_{tag} cmp_{tag} 0 {5e-15 * scale:g}
 QUANTITIES = ["static", "idle", "ramp", "pix", "vref", "vbp", "flip", "logic"]
 
 
-def check_deck(copy):
-    body = [f"* neighbour copy check", nominal_header(), f".include {CONDITIONS}",
-            ".include $SIGNOFF_NETLIST_PLACEHOLDER", f".include {COLUMN}", f".include {copy}",
+def check_deck(copy, cells):
+    body = ["* neighbour copy check", nominal_header(), f".include {CONDITIONS}",
+            f'.include "{cells}"', f".include {COLUMN}", f".include {copy}",
             ".options method=gear reltol=1e-4", ".param vramp=1.4",
             "vdda vdda 0 {vdd}",
             "iref vdda iref_in {iref}",
@@ -84,8 +84,7 @@ def check_deck(copy):
 
 def check(folder, copy, cells_path):
     """Simulate victim and copy side by side; return {quantity: ratio} and the failures."""
-    deck = check_deck(copy).replace("$SIGNOFF_NETLIST_PLACEHOLDER", str(cells_path))
-    log = spice.run(deck, folder, "neighbour_check")
+    log = spice.run(check_deck(copy, cells_path), folder, "neighbour_check")
     found = spice.figures(log)
     return ratios(found)
 

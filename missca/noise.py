@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy

@@ -9,7 +9,7 @@ HOLD_END = 1.0e-6
 PRESET = 1.1e-6
 RELEASE = 1.2e-6
 TRIAL = 2.2e-6
-FULL = 1300 * array.COUNT
+FULL = 1300 * measure.COUNT
 
 
 def controls(rest, start, release, stop, vddl, trim):
@@ -27,7 +27,7 @@ def deck(copy, plan, stop, probes, vddl, name):
 def run(folder, copy, trim, stop, name, start=None):
     vddl, levels = array.corner("vddl", 1.2), array.conditions()
     rest = levels["ramp_rest"]
-    start = rest - 64 * array.LSB if start is None else start
+    start = rest - 64 * measure.LSB if start is None else start
     plan = controls(rest, start, RELEASE, RELEASE + stop, vddl, trim)
     spice.run(deck(copy, plan, RELEASE + stop, ["v(ramp_far)", "v(xramp.integrator)"], vddl, name), folder, name)
     rows = numpy.array(spice.read_table(Path(folder) / f"{name}.data", 4))
@@ -81,7 +81,7 @@ class FullRamp:
         return float(numpy.interp(self.ramp_time(level), self.times, self.integrator))
 
 
-WINDOW_REFERENCE = 40 * array.COUNT
+WINDOW_REFERENCE = 40 * measure.COUNT
 
 
 def window_shift(folder, copy, trim, full, start, name):

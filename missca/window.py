@@ -1,5 +1,4 @@
 import math
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,7 +13,7 @@ TRANSFER = 2.6e-6
 # the ramp waits below both crossings through the transfer and is preset once the pixel has settled
 SIGNAL_PRESET = 3.4e-6
 SIGNAL_RELEASE = 3.6e-6
-WINDOW = 128 * array.COUNT
+WINDOW = 128 * measure.COUNT
 RUN_IN = 64
 LOAD_AFTER = 50e-9
 QUIET = 200
@@ -59,10 +58,10 @@ class Window:
 def plan_window(start, release, shift):
     """Move the release so that the count that the full-length ramp would show falls on the clock grid."""
     zero = release - shift
-    grid = array.CLOCK_PHASE + round((zero - array.CLOCK_PHASE) / array.COUNT) * array.COUNT
+    grid = array.CLOCK_PHASE + round((zero - array.CLOCK_PHASE) / measure.COUNT) * measure.COUNT
     release += grid - zero
-    steps = math.ceil((release + LOAD_AFTER - grid) / array.COUNT)
-    return Window(start, release, grid + steps * array.COUNT, steps, grid)
+    steps = math.ceil((release + LOAD_AFTER - grid) / measure.COUNT)
+    return Window(start, release, grid + steps * measure.COUNT, steps, grid)
 
 
 @dataclass
@@ -77,7 +76,7 @@ class Conversion:
 def windows(folder, copy, trim, full, pixel_step, name):
     """Reset window at the full ramp's own start; signal window 64 lsb below the victim's crossing."""
     reset = plan_window(full.start, RESET_RELEASE, 0.0)
-    start = full.integrator_at_ramp(full.rest + pixel_step) - RUN_IN * array.LSB
+    start = full.integrator_at_ramp(full.rest + pixel_step) - RUN_IN * measure.LSB
     shift, trajectory = ramp.window_shift(folder, copy, trim, full, start, f"{name}_window_ramp")
     return reset, plan_window(start, SIGNAL_RELEASE, shift), trajectory
 
@@ -107,16 +106,16 @@ def deck(copy, full, pixel, conversion, trim, vddl, neighbours_flip, reset, sign
              f".meas tran edge_reset when v(cmp_victim)={{vddl/2}} rise=1 from={reset.release:.12g}",
              f".meas tran edge_signal when v(cmp_victim)={{vddl/2}} rise=1 from={signal.release:.12g}",
              *[f".meas tran neighbours_signal when v(cmp_neighbours)={{vddl/2}} rise=1 from={signal.release:.12g}"] * neighbours_flip,
-             f".meas tran follow when v(xramp.integrator)={signal.start + 40 * array.LSB:.9g} rise=1 from={signal.release:.12g}",
+             f".meas tran follow when v(xramp.integrator)={signal.start + 40 * measure.LSB:.9g} rise=1 from={signal.release:.12g}",
              ".end"]
-    return "\n".join(lines), reset, signal
+    return "\n".join(lines)
 
 
 def simulate(folder, copy, full, pixel, conversion, trim, name, neighbours_flip=False, with_logic=True):
     """Run one CDS pair; return the code, the expected code from the full ramp, and the edge times."""
     vddl = array.corner("vddl", 1.2)
     reset, signal, trajectory = windows(folder, copy, trim, full, conversion.victim, name)
-    text, reset, signal = deck(copy, full, pixel, conversion, trim, vddl, neighbours_flip, reset, signal, with_logic)
+    text = deck(copy, full, pixel, conversion, trim, vddl, neighbours_flip, reset, signal, with_logic)
     link = Path(folder) / "capture_cosim.vvp"
     if not link.exists():
         link.symlink_to(array.LOGIC)
@@ -129,8 +128,8 @@ def simulate(folder, copy, full, pixel, conversion, trim, name, neighbours_flip=
         if flags != [0, 1, 1]:
             raise measure.MeasurementError(f"{name}: over-range {flags[0]}, reset valid {flags[1]}, signal valid {flags[2]}")
     rest = found["pixel_rest"]
-    expected = (full.ramp_time(full.rest + rest - found["pixel_signal"]) - full.ramp_time(full.rest + rest - found["pixel_reset"])) / array.COUNT
-    followed = found["follow"] - (signal.release + measure.time_at_level(*trajectory, signal.start + 40 * array.LSB))
+    expected = (full.ramp_time(full.rest + rest - found["pixel_signal"]) - full.ramp_time(full.rest + rest - found["pixel_reset"])) / measure.COUNT
+    followed = found["follow"] - (signal.release + measure.time_at_level(*trajectory, signal.start + 40 * measure.LSB))
     return {"code": code, "expected": expected, "edge_reset": found["edge_reset"], "edge_signal": found["edge_signal"],
-            "neighbours_signal": found.get("neighbours_signal"), "follow_counts": followed / array.COUNT,
+            "neighbours_signal": found.get("neighbours_signal"), "follow_counts": followed / measure.COUNT,
             "zero_reset": reset.zero, "zero_signal": signal.zero}
