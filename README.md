@@ -10,12 +10,12 @@ a PMOS clamp takes whatever current its common-source device does not, so 256 co
 do not step the shared analog ground.
 
 ```
- pixel SF ──column line──► C_pix ─┐
-                                  ├─ INP ─┐  stage 1   ┌─────────────┐   ┌─────────┐ CMP_L ┌─────────┐
- ramp generator ──ramp line► C_ramp┘       ├─(AZ)──────► stage 2     ├──►│ level   ├──────►│ capture │◄── Gray count
-                     VREF ──► C_ref ── INN ┘           │ + clamp     │   │ shifter │ 1.2 V │ 2 x 11 b│
-                                                       └─────────────┘   └─────────┘       └─────────┘
- bias (VBP VBPC VCL VREF, ramp bias) from one reference current; level_up for the 1.2 V controls
+ pixel SF ──column line───► C_pix ──┐
+                                    ├── INP ──┐            ┌──────────┐    ┌─────────┐ CMP_L  ┌──────────┐
+ ramp generator ──ramp line► C_ramp ┘         ├─ stage 1 ──► stage 2  ├───►│ level   ├───────►│ capture  │◄── Gray count
+                                              │  (AZ)      │ + clamp  │    │ shifter │ 1.2 V  │ 2 x 11 b │
+                 VREF ─────► C_ref ──── INN ──┘            └──────────┘    └─────────┘        └──────────┘
+ bias: VBP, VBPC, VCL, VREF and the ramp bias from one reference current; level_up for the 1.2 V controls
 ```
 
 ## Results
@@ -39,8 +39,9 @@ comparator's integration time.
 | dnl, inl, model_agreement, full_scale, gains, logic and flow rows | | | | | not built |
 
 The interference stretch row (0.1 LSB) is printed and missed at every corner. The column power of 13.6 uW
-holds stage 1 at 2 uA and stage 2 at 1.5 uA on VDDA, the level shifter on VDDL and 1/256 of the bias block;
-the capture registers and the column's share of the global count are not in it. Every open row and every
+is 11.4 uW of VDDA (stage 1 at 2 uA, stage 2 at 1.5 uA), 0.03 uW of VDDL for the level shifter and 2.1 uW,
+1/256 of the bias block's 163 uA, most of which feeds the VREF follower. The capture registers and the
+column's share of the global count are not in it. Every open row and every
 part not built yet stands on `signoff/pending` with its reason, and `doc/failures/` holds a note for each
 design failure met on the way.
 
@@ -49,6 +50,8 @@ design failure met on the way.
 The project needs the `signoff` command (the project's sign-off tool), ngspice 45 with its d_cosim Icarus
 support, xschem, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line reading
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
+
+On a fresh machine, install the Python packages first with `python3 -m pip install -r requirements.txt`.
 
 | Command | What it does |
 |---|---|
