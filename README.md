@@ -59,7 +59,7 @@ On a fresh machine, install the Python packages first with `python3 -m pip insta
 | `make test` | the measurement and logic tests (pytest), then `signoff run` on every configuration in `signoff/` |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
-In a clean clone on 8 cores, `bash .ci/run` took 306 s from the build to the sign-off verdict on 2026-12-22. The longest bench is the conversion at ss_cold, 204 s for its trim search, full-length ramp and two CDS pairs in the array.
+In a clean clone on 8 cores, `bash .ci/run` took 329 s on 2026-12-22, 325 s of it from the build to the sign-off verdict. The longest bench is the conversion at ss_cold, 204 s for its trim search, full-length ramp and two CDS pairs in the array.
 
 ## Layout of the repository
 
