@@ -17,6 +17,8 @@ WINDOW = 128 * measure.COUNT
 RUN_IN = 64
 LOAD_AFTER = 50e-9
 QUIET = 200
+# the window's ramp must reach this far above its start when the full-length ramp says it will
+FOLLOW = 40 * measure.LSB
 
 
 def pixel_transfer(folder, copy):
@@ -106,7 +108,7 @@ def deck(copy, full, pixel, conversion, trim, vddl, neighbours_flip, reset, sign
              f".meas tran edge_reset when v(cmp_victim)={{vddl/2}} rise=1 from={reset.release:.12g}",
              f".meas tran edge_signal when v(cmp_victim)={{vddl/2}} rise=1 from={signal.release:.12g}",
              *[f".meas tran neighbours_signal when v(cmp_neighbours)={{vddl/2}} rise=1 from={signal.release:.12g}"] * neighbours_flip,
-             f".meas tran follow when v(xramp.integrator)={signal.start + 40 * measure.LSB:.9g} rise=1 from={signal.release:.12g}",
+             f".meas tran follow when v(xramp.integrator)={signal.start + FOLLOW:.9g} rise=1 from={signal.release:.12g}",
              ".end"]
     return "\n".join(lines)
 
@@ -129,7 +131,7 @@ def simulate(folder, copy, full, pixel, conversion, trim, name, neighbours_flip=
             raise measure.MeasurementError(f"{name}: over-range {flags[0]}, reset valid {flags[1]}, signal valid {flags[2]}")
     rest = found["pixel_rest"]
     expected = (full.ramp_time(full.rest + rest - found["pixel_signal"]) - full.ramp_time(full.rest + rest - found["pixel_reset"])) / measure.COUNT
-    followed = found["follow"] - (signal.release + measure.time_at_level(*trajectory, signal.start + 40 * measure.LSB))
+    followed = found["follow"] - (signal.release + measure.time_at_level(*trajectory, signal.start + FOLLOW))
     return {"code": code, "expected": expected, "edge_reset": found["edge_reset"], "edge_signal": found["edge_signal"],
             "neighbours_signal": found.get("neighbours_signal"), "follow_counts": followed / measure.COUNT,
             "zero_reset": reset.zero, "zero_signal": signal.zero}
