@@ -3,9 +3,17 @@ PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory'
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists logic test conversion clean
+.PHONY: all python netlists logic test conversion crossings clean
 
-all: netlists logic
+all: python netlists logic
+
+# the measurement scripts' packages, so that a fresh machine needs no step of its own
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlists: $(CELLS:%=build/netlist/%.spice)
 
@@ -36,6 +44,13 @@ test: all
 # a typical-corner conversion of one column in the array
 conversion: all
 	signoff sim signoff/missca.toml conversion --corner tt --samples 0
+
+# each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI
+CROSSINGS := ss_high_cold,ff_low_hot,ss_cold_bcs,ff_hot_wcs
+
+crossings: all
+	signoff sim crossings/missca.toml stage2 delay noise conversion --corner $(CROSSINGS) --samples 0 -j 2 > build/crossings.log 2>&1; \
+	status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build
