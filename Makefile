@@ -3,9 +3,9 @@ PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory'
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists logic test conversion clean
+.PHONY: all netlists logic layout test conversion clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(CELLS:%=build/netlist/%.spice)
 
@@ -27,6 +27,16 @@ build/logic/capture_cosim.vvp: $(LOGIC)
 build/logic/capture_tb.vvp: $(LOGIC) rtl/capture_tb.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -s capture_tb -o $@ $^
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/comparator.gds
+
+# magic saves into its working folder, so it runs in build/layout
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/comparator.tcl comparator.gds > comparator.log 2>&1
+	@grep -q 'magic drc count: 0$$' build/layout/comparator.log || { tail -20 build/layout/comparator.log; exit 1; }
 
 # the tests, then every sign-off configuration; only SIGNOFF PASS is signed off
 test: all

@@ -61,7 +61,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=M8 l=8u w=0.4u ng=1 m=3 model=
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l29 lab=OUT}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l30 lab=D1}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l31 lab=GNDA2}
-C {devices/lab_pin.sym} 620 -200 0 1 {name=l32 lab=GNDA2}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=l32 lab=GNDA}
 T {three units against the diode's two: 1.5 uA at balance} 630 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M9 l=12u w=2u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l33 lab=VDDA2}
@@ -85,17 +85,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M12 l=0.45u w=0.5u ng=1 m=1 model
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l45 lab=OUT}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l46 lab=AZ}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l47 lab=GNDA2}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l48 lab=GNDA2}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l48 lab=GNDA}
 T {holds OUT low in auto-zero, so it starts settled} 630 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1 model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l49 lab=OUT}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l50 lab=GNDA2}
 T {band limit of about 80 fF, returns to GNDA2} 30 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 200 0 0 {name=Cwire1 value=2f m=1}
-C {devices/lab_pin.sym} 200 170 0 0 {name=l51 lab=INP}
-C {devices/lab_pin.sym} 200 230 0 0 {name=l52 lab=GNDA}
-T {wire load INP} 230 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 200 0 0 {name=Cwire2 value=2f m=1}
-C {devices/lab_pin.sym} 400 170 0 0 {name=l53 lab=INN}
-C {devices/lab_pin.sym} 400 230 0 0 {name=l54 lab=GNDA}
-T {wire load INN} 430 240 0 0 0.2 0.2 {}

@@ -1,0 +1,302 @@
+# comparator layout; run as magic -dnull -noconsole -rcfile RC layout/comparator.tcl OUT.gds
+
+# device sizes as in the schematic: w (total over ng fingers), l, ng, m
+array set size {
+    M1  {2    12   1 4}
+    M2  {16   1    2 1}
+    M3  {16   1    2 1}
+    M4  {0.4  8    1 2}
+    M5  {0.4  8    1 2}
+    M6  {0.5  0.45 1 1}
+    M7  {0.5  0.45 1 1}
+    M8  {0.4  8    1 3}
+    M9  {2    12   1 3}
+    M10 {2    1    1 1}
+    M11 {1    0.45 1 1}
+    M12 {0.5  0.45 1 1}
+    C1  {7.3  7.3}
+}
+
+set gds [lindex $argv end]
+if {![string match *.gds $gds]} { error "usage: layout/comparator.tcl OUT.gds" }
+
+# rules (um): end and shared diffusion, track pitch
+set sd_end 0.34
+set sd_mid 0.38
+set pitch 0.6
+
+proc g {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
+proc rect {layer x0 y0 x1 y1} {
+    box values [g $x0] [g $y0] [g $x1] [g $y1]
+    paint $layer
+}
+proc pad {layer x y r} { rect $layer [expr {$x - $r}] [expr {$y - $r}] [expr {$x + $r}] [expr {$y + $r}] }
+proc via {lower upper cut x y} {
+    pad $lower $x $y 0.15
+    pad $upper $x $y 0.15
+    pad $cut $x $y 0.1
+}
+proc via1 {x y} { via metal1 metal2 via1 $x $y }
+proc via2 {x y} { via metal2 metal3 via2 $x $y }
+proc via3 {x y} { via metal3 metal4 via3 $x $y }
+
+proc fingers {dev} {
+    lassign $::size($dev) w l ng m
+    return [list [expr {double($w) / $ng}] $l $ng $m]
+}
+proc height {l nf} { return [expr {2 * $::sd_end + ($nf - 1) * $::sd_mid + $nf * $l}] }
+proc width {w ntracks} { return [expr {$w + 0.65 + $ntracks * $::pitch}] }
+
+# one column of fingers with horizontal gates: diffs are its nf+1 diffusion nets from the bottom,
+# gates its nf gate nets; its metal2 tracks sit to the right in the order given
+set tracks {}
+proc stack {kind x y w l diffs gates order row} {
+    global sd_end sd_mid pitch tracks
+    if {$kind eq "p"} { set diff hvpdiff; set cont hvpdc } else { set diff hvndiff; set cont hvndc }
+    set nf [llength $gates]
+    rect $diff $x $y [expr {$x + $w}] [expr {$y + [height $l $nf]}]
+    set i 0
+    foreach net $order { set tx($net) [expr {$x + $w + 0.6 + $i * $pitch}]; incr i }
+    set yy $y
+    for {set i 0} {$i <= $nf} {incr i} {
+        set c0 [expr {$i == 0 ? $yy + 0.07 : $yy + 0.11}]
+        set net [lindex $diffs $i]
+        rect metal1 [expr {$x + 0.02}] $c0 $tx($net) [expr {$c0 + 0.16}]
+        rect $cont [expr {$x + 0.07}] $c0 [expr {$x + $w - 0.07}] [expr {$c0 + 0.16}]
+        via1 $tx($net) [expr {$c0 + 0.08}]
+        set yy [expr {$yy + (($i == 0 || $i == $nf) ? $sd_end : $sd_mid)}]
+        if {$i == $nf} break
+        set gc [expr {$yy + $l / 2.0}]
+        rect poly [expr {$x - 0.18}] $yy [expr {$x + $w + 0.37}] [expr {$yy + $l}]
+        rect metal1 [expr {$x + $w + 0.09}] [expr {$gc - 0.08}] $tx([lindex $gates $i]) [expr {$gc + 0.08}]
+        rect pc [expr {$x + $w + 0.14}] [expr {$gc - 0.08}] [expr {$x + $w + 0.30}] [expr {$gc + 0.08}]
+        via1 $tx([lindex $gates $i]) $gc
+        set yy [expr {$yy + $l}]
+    }
+    foreach net $order { lappend tracks [list $row $net $tx($net)] }
+    return [expr {$x + [width $w [llength $order]]}]
+}
+
+# one unit of a device: ng fingers alternating from drain d to source s
+proc unit {kind x y dev d gate s order row} {
+    lassign [fingers $dev] w l ng
+    set diffs [list $d]
+    set gates {}
+    for {set i 1} {$i <= $ng} {incr i} {
+        lappend gates $gate
+        lappend diffs [expr {$i % 2 ? $s : $d}]
+    }
+    return [stack $kind $x $y $w $l $diffs $gates $order $row]
+}
+
+# taps: diffusion with its contact, metal1 from x0 to x1m
+proc tap {type cont x0 x1 x1m y} {
+    rect $type $x0 $y $x1 [expr {$y + 0.5}]
+    rect metal1 [expr {$x0 + 0.02}] [expr {$y + 0.07}] $x1m [expr {$y + 0.43}]
+    rect $cont [expr {$x0 + 0.07}] [expr {$y + 0.07}] [expr {$x1 - 0.07}] [expr {$y + 0.43}]
+}
+
+load comparator
+snap internal
+
+# floorplan, bottom up: substrate tap, nmos row, lower channel, upper channel, pmos row;
+# nets in both rows cross on metal4 jumpers right of the rows, C1 sits right of them
+set lower {INP D1 GNDA AZ OUT GNDA2 D2 INN}
+set upper {VDDA VBP VDDA2 CASCODE VBPC VCL OUT GNDA2 INP D1 TAIL D2 INN}
+set both {INP D1 OUT GNDA2 D2 INN}
+
+lassign [fingers M4] w4 l4 ng4 m4
+lassign [fingers M5] w5 l5 ng5 m5
+lassign [fingers M8] w8 l8 ng8 m8
+set nheight 0
+foreach dev {M4 M5 M6 M7 M8 M12} {
+    lassign [fingers $dev] w l ng
+    set nheight [expr {max($nheight, [height $l $ng])}]
+}
+set yn 1.2
+set ybus [expr {$yn + $nheight + 1.0}]
+foreach net $lower { set bus(n,$net) $ybus; set ybus [expr {$ybus + $pitch}] }
+set ybus [expr {$ybus + 0.3}]
+foreach net $upper { set bus(p,$net) $ybus; set ybus [expr {$ybus + $pitch}] }
+set yp [expr {$ybus + 1.0}]
+
+# pmos row: tail and load units side by side, stage 2 load with its cascode, the clamp in its own
+# well on OUT, then the input pair ABBA between dummies in the well on TAIL
+set x 1.62
+set groups {}
+proc group {net x0 x1 top xm} { lappend ::groups [list $net $x0 $x1 $top $xm] }
+
+lassign [fingers M1] w l ng m
+set x0 $x
+for {set i 0} {$i < $m} {incr i} {
+    set xa $x
+    set x [unit p $x $yp M1 TAIL VBP VDDA {VBP TAIL VDDA} p]
+}
+group VDDA $x0 [expr {$xa + $w}] [expr {$yp + [height $l $ng]}] [expr {$x - 0.65}]
+set x [expr {$xa + $w + 0.62 + 2.0 + 0.62}]
+
+lassign [fingers M9] w l ng m
+set x0 $x
+set top [expr {$yp + [height $l $ng]}]
+for {set i 0} {$i < $m} {incr i} {
+    set x [unit p $x $yp M9 CASCODE VBP VDDA2 {VBP CASCODE VDDA2} p]
+}
+lassign [fingers M10] w l ng m
+for {set i 0} {$i < $m} {incr i} {
+    set xa $x
+    set x [unit p $x $yp M10 OUT VBPC CASCODE {VBPC OUT CASCODE VDDA2} p]
+}
+group VDDA2 $x0 [expr {$xa + $w}] $top [expr {$x - 0.65}]
+set x [expr {max($x, $xa + $w + 0.62 + 2.0 + 0.62)}]
+
+lassign [fingers M11] w l ng m
+set x0 $x
+for {set i 0} {$i < $m} {incr i} {
+    set xa $x
+    set x [unit p $x $yp M11 GNDA2 VCL OUT {VCL GNDA2 OUT} p]
+}
+group OUT $x0 [expr {$xa + $w}] [expr {$yp + [height $l $ng]}] [expr {$x - 0.65}]
+set x [expr {max($x, $xa + $w + 0.62 + 2.0 + 0.62)}]
+
+lassign [fingers M2] w l ng m
+set nside [expr {$ng * $m}]
+set pattern {}
+for {set i 0} {$i < $nside / 2} {incr i} { lappend pattern A B B A }
+if {$nside % 2} { lappend pattern A B }
+array set drain {A D1 B D2}
+array set input {A INP B INN}
+set diffs [list $drain([lindex $pattern 0])]
+set gates {}
+set i 0
+foreach f $pattern {
+    incr i
+    lappend gates $input($f)
+    lappend diffs [expr {$i % 2 ? "TAIL" : $drain($f)}]
+}
+set order {INP INN D1 TAIL D2}
+set hd [height $l 1]
+set hp [height $l [llength $pattern]]
+stack p $x $yp $w $l {TAIL TAIL} {TAIL} $order p
+stack p $x [expr {$yp + $hd + 0.3}] $w $l $diffs $gates $order p
+set x1 [stack p $x [expr {$yp + $hd + $hp + 0.6}] $w $l {TAIL TAIL} {TAIL} $order p]
+group TAIL $x [expr {$x + $w}] [expr {$yp + 2 * $hd + $hp + 0.6}] [expr {$x1 - 0.65}]
+set pright $x1
+
+# nmos row, right-aligned under the pair: AZ switch on OUT, the mirror with M8 in the middle,
+# then the input switches under the inputs that they short
+set units [lrepeat [lindex $size(M12) 3] {M12 OUT AZ GNDA2 {AZ OUT GNDA2}}]
+foreach {dev n} [list M5 [expr {$m5 / 2}] M4 [expr {$m4 / 2}] M8 $m8 M4 [expr {$m4 - $m4 / 2}] M5 [expr {$m5 - $m5 / 2}]] {
+    for {set i 0} {$i < $n} {incr i} {
+        switch $dev {
+            M4 { lappend units {M4 D1 D1 GNDA {D1 GNDA}} }
+            M5 { lappend units {M5 D2 D2 GNDA {D2 GNDA}} }
+            M8 { lappend units {M8 OUT D1 GNDA2 {D1 OUT GNDA2}} }
+        }
+    }
+}
+lappend units {*}[lrepeat [lindex $size(M6) 3] {M6 D1 AZ INP {AZ INP D1}}]
+lappend units {*}[lrepeat [lindex $size(M7) 3] {M7 D2 AZ INN {AZ INN D2}}]
+set nwidth 0
+foreach u $units {
+    lassign $u dev d gate s order
+    set nwidth [expr {$nwidth + [width [lindex [fingers $dev] 0] [llength $order]]}]
+}
+set x [expr {$pright - $nwidth}]
+set nleft $x
+foreach u $units {
+    lassign $u dev d gate s order
+    set x [unit n $x $yn $dev $d $gate $s $order n]
+}
+set nright $x
+
+# wells and their taps
+foreach grp $groups {
+    lassign $grp net x0 x1 top xm
+    set yt [expr {$top + 0.8}]
+    tap hvnsd hvnsc $x0 $x1 $xm $yt
+    rect nwell [expr {$x0 - 0.62}] [expr {$yp - 0.62}] [expr {$x1 + 0.62}] [expr {$yt + 0.5 + 0.62}]
+    set welltop($x0) [expr {$yt + 0.4}]
+    foreach t $tracks {
+        lassign $t row tnet tx
+        if {$row eq "p" && $tx > $x0 && $tx <= $xm + 0.01} {
+            set wellof($tx) $x0
+            if {$tnet eq $net} { via1 $tx [expr {$yt + 0.25}] }
+        }
+    }
+}
+tap hvpsd hvpsc $nleft [expr {$nright - 0.5}] $nright 0.0
+foreach t $tracks {
+    lassign $t row net tx
+    if {$row eq "n" && $net eq "GNDA"} { via1 $tx 0.25 }
+}
+
+# tracks down or up to their channel bus
+foreach t [lsort -unique $tracks] {
+    lassign $t row net tx
+    if {$row eq "n"} {
+        rect metal2 [expr {$tx - 0.15}] 0.05 [expr {$tx + 0.15}] [expr {$bus(n,$net) + 0.15}]
+        via2 $tx $bus(n,$net)
+        lappend span(n,$net) $tx
+    } else {
+        rect metal2 [expr {$tx - 0.15}] [expr {$bus(p,$net) - 0.15}] [expr {$tx + 0.15}] $welltop($wellof($tx))
+        via2 $tx $bus(p,$net)
+        lappend span(p,$net) $tx
+    }
+}
+
+# jumpers for the nets of both rows
+set xj [expr {max($pright, $nright) + 0.5}]
+foreach net $both {
+    lappend span(n,$net) $xj
+    lappend span(p,$net) $xj
+    via3 $xj $bus(n,$net)
+    via3 $xj $bus(p,$net)
+    rect metal4 [expr {$xj - 0.15}] $bus(n,$net) [expr {$xj + 0.15}] $bus(p,$net)
+    set xj [expr {$xj + $pitch}]
+}
+
+# C1: bottom plate on GNDA2 through a tab at its left, top plate to OUT through TopVia1 at its right
+lassign $size(C1) cw cl
+set cx [expr {$xj + 1.5}]
+set cy [expr {($bus(n,GNDA2) + $bus(n,OUT)) / 2.0 - ($cl + 1.2) / 2.0}]
+box values [g $cx] [g $cy] [g $cx] [g $cy]
+magic::gencell sg13g2::cap_cmim XC1 w $cw l $cl
+set pw [expr {$cl + 1.2}]
+set ccy [expr {$cy + $pw / 2.0}]
+set xs [expr {$cx - 0.6}]
+rect metal5 [expr {$xs - 0.3}] [expr {$bus(n,GNDA2) - 0.3}] [expr {$cx + 0.1}] [expr {$bus(n,GNDA2) + 0.3}]
+via3 $xs $bus(n,GNDA2)
+pad metal4 $xs $bus(n,GNDA2) 0.25
+pad via4 $xs $bus(n,GNDA2) 0.1
+lappend span(n,GNDA2) $xs
+set xi [expr {$cx + $cw + 1.2 + 0.85}]
+rect metal5 [expr {$xi - 0.3}] [expr {$bus(n,OUT) - 0.7}] [expr {$xi + 1.3}] [expr {$bus(n,OUT) + 0.7}]
+via3 $xi $bus(n,OUT)
+pad metal4 $xi $bus(n,OUT) 0.25
+pad via4 $xi $bus(n,OUT) 0.1
+pad via5 [expr {$xi + 0.8}] $bus(n,OUT) 0.31
+rect metal6 [expr {$cx + $pw / 2.0}] [expr {$bus(n,OUT) - 0.85}] [expr {$xi + 1.5}] [expr {$bus(n,OUT) + 0.85}]
+lappend span(n,OUT) $xi
+
+# channel buses on metal3, labelled
+foreach key [array names span] {
+    lassign [split $key ,] row net
+    set xs [lsort -real $span($key)]
+    set y $bus($row,$net)
+    set x1 [expr {max([lindex $xs end], [lindex $xs 0] + 0.5)}]
+    rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
+    if {![info exists labelled($net)]} {
+        set labelled($net) 1
+        set lx [lindex $xs 0]
+        box values [g [expr {$lx - 0.15}]] [g [expr {$y - 0.15}]] [g [expr {$lx + 0.15}]] [g [expr {$y + 0.15}]]
+        label $net center metal3
+    }
+}
+
+select top cell
+puts "comparator bbox [box values]"
+drc catchup
+puts "magic drc count: [drc list count total]"
+puts [drc listall why]
+gds write $gds
+quit -noprompt
