@@ -64,6 +64,7 @@ proc stack {kind x y w l diffs gates order row} {
         rect metal1 [expr {$x + 0.02}] $c0 $tx($net) [expr {$c0 + 0.16}]
         rect $cont [expr {$x + 0.07}] $c0 [expr {$x + $w - 0.07}] [expr {$c0 + 0.16}]
         via1 $tx($net) [expr {$c0 + 0.08}]
+        lappend vy($net) [expr {$c0 + 0.08}]
         set yy [expr {$yy + (($i == 0 || $i == $nf) ? $sd_end : $sd_mid)}]
         if {$i == $nf} break
         set gc [expr {$yy + $l / 2.0}]
@@ -71,9 +72,13 @@ proc stack {kind x y w l diffs gates order row} {
         rect metal1 [expr {$x + $w + 0.09}] [expr {$gc - 0.08}] $tx([lindex $gates $i]) [expr {$gc + 0.08}]
         rect pc [expr {$x + $w + 0.14}] [expr {$gc - 0.08}] [expr {$x + $w + 0.30}] [expr {$gc + 0.08}]
         via1 $tx([lindex $gates $i]) $gc
+        lappend vy([lindex $gates $i]) $gc
         set yy [expr {$yy + $l}]
     }
-    foreach net $order { lappend tracks [list $row $net $tx($net)] }
+    foreach net [lsearch -all -inline -not -exact $order -] {
+        if {![info exists vy($net)]} { set vy($net) [expr {$y + 0.25}] }
+        lappend tracks [list $row $net $tx($net) [tcl::mathfunc::min {*}$vy($net)] [tcl::mathfunc::max {*}$vy($net)]]
+    }
     return [expr {$x + [width $w [llength $order]]}]
 }
 
@@ -99,10 +104,10 @@ proc tap {type cont x0 x1 x1m y} {
 load comparator
 snap internal
 
-# floorplan, bottom up: substrate tap, nmos row, lower channel, upper channel, pmos row;
-# nets in both rows cross on metal4 jumpers right of the rows, C1 sits right of them
-set lower {INP D1 GNDA AZ OUT GNDA2 D2 INN}
-set upper {VDDA VBP VDDA2 CASCODE VBPC VCL OUT GNDA2 INP D1 TAIL D2 INN}
+# floorplan, bottom up: substrate tap, nmos row with C1 at its left, lower channel, upper channel,
+# pmos row; nets of both rows cross on metal4 jumpers near their devices; "-" leaves a slot empty
+set lower {INP - D1 GNDA - OUT - AZ GNDA2 D2 - INN}
+set upper {VDDA VBP VDDA2 CASCODE VBPC VCL - OUT - GNDA2 INP - D1 TAIL D2 - INN}
 set both {INP D1 OUT GNDA2 D2 INN}
 
 lassign [fingers M4] w4 l4 ng4 m4
@@ -116,8 +121,10 @@ foreach dev {M4 M5 M6 M7 M8 M12} {
 set yn 1.2
 set ybus [expr {$yn + $nheight + 1.0}]
 foreach net $lower { set bus(n,$net) $ybus; set ybus [expr {$ybus + $pitch}] }
+unset -nocomplain bus(n,-)
 set ybus [expr {$ybus + 0.3}]
 foreach net $upper { set bus(p,$net) $ybus; set ybus [expr {$ybus + $pitch}] }
+unset -nocomplain bus(p,-)
 set yp [expr {$ybus + 1.0}]
 
 # pmos row: tail and load units side by side, stage 2 load with its cascode, the clamp in its own
@@ -144,7 +151,7 @@ for {set i 0} {$i < $m} {incr i} {
 lassign [fingers M10] w l ng m
 for {set i 0} {$i < $m} {incr i} {
     set xa $x
-    set x [unit p $x $yp M10 OUT VBPC CASCODE {VBPC OUT CASCODE VDDA2} p]
+    set x [unit p $x $yp M10 OUT VBPC CASCODE {VBPC CASCODE OUT VDDA2} p]
 }
 group VDDA2 $x0 [expr {$xa + $w}] $top [expr {$x - 0.65}]
 set x [expr {max($x, $xa + $w + 0.62 + 2.0 + 0.62)}]
@@ -173,7 +180,7 @@ foreach f $pattern {
     lappend gates $input($f)
     lappend diffs [expr {$i % 2 ? "TAIL" : $drain($f)}]
 }
-set order {INP INN D1 TAIL D2}
+set order {D1 - INP TAIL INN - D2}
 set hd [height $l 1]
 set hp [height $l [llength $pattern]]
 stack p $x $yp $w $l {TAIL TAIL} {TAIL} $order p
@@ -184,18 +191,18 @@ set pright $x1
 
 # nmos row, right-aligned under the pair: AZ switch on OUT, the mirror with M8 in the middle,
 # then the input switches under the inputs that they short
-set units [lrepeat [lindex $size(M12) 3] {M12 OUT AZ GNDA2 {AZ OUT GNDA2}}]
+set units [lrepeat [lindex $size(M12) 3] {M12 OUT AZ GNDA2 {AZ GNDA2 OUT}}]
 foreach {dev n} [list M5 [expr {$m5 / 2}] M4 [expr {$m4 / 2}] M8 $m8 M4 [expr {$m4 - $m4 / 2}] M5 [expr {$m5 - $m5 / 2}]] {
     for {set i 0} {$i < $n} {incr i} {
         switch $dev {
             M4 { lappend units {M4 D1 D1 GNDA {D1 GNDA}} }
             M5 { lappend units {M5 D2 D2 GNDA {D2 GNDA}} }
-            M8 { lappend units {M8 OUT D1 GNDA2 {D1 OUT GNDA2}} }
+            M8 { lappend units {M8 OUT D1 GNDA2 {D1 GNDA2 OUT}} }
         }
     }
 }
-lappend units {*}[lrepeat [lindex $size(M6) 3] {M6 D1 AZ INP {AZ INP D1}}]
-lappend units {*}[lrepeat [lindex $size(M7) 3] {M7 D2 AZ INN {AZ INN D2}}]
+lappend units {*}[lrepeat [lindex $size(M6) 3] {M6 D1 AZ INP {INP - AZ D1}}]
+lappend units {*}[lrepeat [lindex $size(M7) 3] {M7 D2 AZ INN {INN - AZ D2}}]
 set nwidth 0
 foreach u $units {
     lassign $u dev d gate s order
@@ -215,68 +222,73 @@ foreach grp $groups {
     set yt [expr {$top + 0.8}]
     tap hvnsd hvnsc $x0 $x1 $xm $yt
     rect nwell [expr {$x0 - 0.62}] [expr {$yp - 0.62}] [expr {$x1 + 0.62}] [expr {$yt + 0.5 + 0.62}]
-    set welltop($x0) [expr {$yt + 0.4}]
     foreach t $tracks {
         lassign $t row tnet tx
-        if {$row eq "p" && $tx > $x0 && $tx <= $xm + 0.01} {
-            set wellof($tx) $x0
-            if {$tnet eq $net} { via1 $tx [expr {$yt + 0.25}] }
+        if {$row eq "p" && $tnet eq $net && $tx > $x0 && $tx <= $xm + 0.01} {
+            via1 $tx [expr {$yt + 0.25}]
+            set welltap($tx) [expr {$yt + 0.4}]
         }
     }
 }
 tap hvpsd hvpsc $nleft [expr {$nright - 0.5}] $nright 0.0
-foreach t $tracks {
-    lassign $t row net tx
-    if {$row eq "n" && $net eq "GNDA"} { via1 $tx 0.25 }
-}
 
-# tracks down or up to their channel bus
+# tracks down or up to their channel bus; substrate and well nets on to their tap
 foreach t [lsort -unique $tracks] {
-    lassign $t row net tx
+    lassign $t row net tx y0 y1
     if {$row eq "n"} {
-        rect metal2 [expr {$tx - 0.15}] 0.05 [expr {$tx + 0.15}] [expr {$bus(n,$net) + 0.15}]
+        if {$net eq "GNDA"} { via1 $tx 0.25; set y0 0.25 }
+        rect metal2 [expr {$tx - 0.15}] [expr {$y0 - 0.15}] [expr {$tx + 0.15}] [expr {$bus(n,$net) + 0.15}]
         via2 $tx $bus(n,$net)
         lappend span(n,$net) $tx
     } else {
-        rect metal2 [expr {$tx - 0.15}] [expr {$bus(p,$net) - 0.15}] [expr {$tx + 0.15}] $welltop($wellof($tx))
+        if {[info exists welltap($tx)]} { set y1 $welltap($tx) }
+        rect metal2 [expr {$tx - 0.15}] [expr {$bus(p,$net) - 0.15}] [expr {$tx + 0.15}] [expr {$y1 + 0.15}]
         via2 $tx $bus(p,$net)
         lappend span(p,$net) $tx
     }
 }
 
-# jumpers for the nets of both rows
-set xj [expr {max($pright, $nright) + 0.5}]
+# C1 left of M12: bottom plate up to GNDA2 on a metal5 strip, top plate up to OUT through TopVia1
+lassign $size(C1) cw cl
+set pw [expr {$cl + 1.2}]
+set cx [expr {$nleft - 1.5 - $pw}]
+set cy $yn
+box values [g $cx] [g $cy] [g $cx] [g $cy]
+magic::gencell sg13g2::cap_cmim XC1 w $cw l $cl
+set xg [expr {$cx + 1.0}]
+set yg $bus(n,GNDA2)
+rect metal5 [expr {$xg - 0.3}] [expr {$cy + $pw - 0.5}] [expr {$xg + 0.3}] [expr {$yg + 0.3}]
+via3 $xg $yg
+pad metal4 $xg $yg 0.25
+pad via4 $xg $yg 0.1
+lappend span(n,GNDA2) $xg
+set xo [expr {$cx + $pw / 2.0}]
+set yo $bus(n,OUT)
+rect metal5 [expr {$xo - 0.5}] [expr {$yo - 0.3}] [expr {$xo + 0.5}] [expr {$yo + 1.3}]
+via3 $xo $yo
+pad metal4 $xo $yo 0.25
+pad via4 $xo $yo 0.1
+pad via5 $xo [expr {$yo + 0.8}] 0.31
+rect metal6 [expr {$xo - 0.85}] [expr {$cy + $pw / 2.0}] [expr {$xo + 0.85}] [expr {$yo + 1.45}]
+lappend span(n,OUT) $xo
+
+# jumpers at the mean of each net's tracks, 1.2 um apart
+set cand {}
 foreach net $both {
+    set xs [concat $span(n,$net) $span(p,$net)]
+    lappend cand [list $net [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
+}
+set last -1e9
+foreach c [lsort -real -index 1 $cand] {
+    lassign $c net xj
+    set xj [expr {max($xj, $last + 1.2)}]
+    set last $xj
     lappend span(n,$net) $xj
     lappend span(p,$net) $xj
     via3 $xj $bus(n,$net)
     via3 $xj $bus(p,$net)
     rect metal4 [expr {$xj - 0.15}] $bus(n,$net) [expr {$xj + 0.15}] $bus(p,$net)
-    set xj [expr {$xj + $pitch}]
 }
-
-# C1: bottom plate on GNDA2 through a tab at its left, top plate to OUT through TopVia1 at its right
-lassign $size(C1) cw cl
-set cx [expr {$xj + 1.5}]
-set cy [expr {($bus(n,GNDA2) + $bus(n,OUT)) / 2.0 - ($cl + 1.2) / 2.0}]
-box values [g $cx] [g $cy] [g $cx] [g $cy]
-magic::gencell sg13g2::cap_cmim XC1 w $cw l $cl
-set pw [expr {$cl + 1.2}]
-set ccy [expr {$cy + $pw / 2.0}]
-set xs [expr {$cx - 0.6}]
-rect metal5 [expr {$xs - 0.3}] [expr {$bus(n,GNDA2) - 0.3}] [expr {$cx + 0.1}] [expr {$bus(n,GNDA2) + 0.3}]
-via3 $xs $bus(n,GNDA2)
-pad metal4 $xs $bus(n,GNDA2) 0.25
-pad via4 $xs $bus(n,GNDA2) 0.1
-lappend span(n,GNDA2) $xs
-set xi [expr {$cx + $cw + 1.2 + 0.85}]
-rect metal5 [expr {$xi - 0.3}] [expr {$bus(n,OUT) - 0.7}] [expr {$xi + 1.3}] [expr {$bus(n,OUT) + 0.7}]
-via3 $xi $bus(n,OUT)
-pad metal4 $xi $bus(n,OUT) 0.25
-pad via4 $xi $bus(n,OUT) 0.1
-pad via5 [expr {$xi + 0.8}] $bus(n,OUT) 0.31
-rect metal6 [expr {$cx + $pw / 2.0}] [expr {$bus(n,OUT) - 0.85}] [expr {$xi + 1.5}] [expr {$bus(n,OUT) + 0.85}]
-lappend span(n,OUT) $xi
 
 # channel buses on metal3, labelled
 foreach key [array names span] {

@@ -1,0 +1,57 @@
+comparator alone: stage 2 supply and ground current around the output edge
+.include conditions.spice
+.options method=gear reltol=1e-4
+
+* supplies, with stage 2 on its own ammeters
+vvdda vdda 0 {vdd}
+vvddl vddl 0 {vddl}
+vvdda2 vdda vdda2 0
+vgnda2 gnda2 0 0
+
+* bias: the bias block's masters, each fed by a bench current through 10 kOhm beside 100 MOhm
+xmvbp vbp vbp vdda vdda sg13_hv_pmos w=2u l=12u ng=1 m=4
+ivbp vbp_sink 0 {iref}
+rvbpshunt vbp_sink 0 100meg
+rvbp vbp vbp_sink 10k
+xcvbp vbp vdda cap_cmim w=50u l=50u m=6
+xmvbpc vbpc vbpc vdda vdda sg13_hv_pmos w=1u l=10u ng=1 m=1
+ivbpc vbpc_sink 0 {iref/2}
+rvbpcshunt vbpc_sink 0 100meg
+rvbpc vbpc vbpc_sink 10k
+xcvbpc vbpc vdda cap_cmim w=50u l=50u m=6
+xmvcl vcl vbp vdda vdda sg13_hv_pmos w=2u l=12u ng=1 m=4
+xrvcl vcl 0 0 rppd w=0.5u l=577u m=1 b=0
+xcvcl vcl 0 cap_cmim w=50u l=50u m=6
+
+* auto-zero at the 3.3 V level through 1 kOhm
+vaz az_source 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+raz az_source az 1k
+
+* the input network's capacitors: pixel held, ramp from 80 lsb below the crossing at one lsb per count
+vpix pix_source 0 1.7
+rpix pix_source pix 2k
+cpix pix 0 2p
+vramp ramp_source 0 pwl(0 1.4 1.1u 1.4 1.101u {1.4-80*lsb} 1.2u {1.4-80*lsb} 3.2u {1.4+120*lsb})
+rramp ramp_source ramp 300
+vref_source vref_source 0 1.65
+rref vref_source vref 100
+xcpix inp pix cap_cmim w=5.72u l=5.72u m=2
+xcramp inp ramp cap_cmim w=5.72u l=5.72u m=2
+xcref inn vref cap_cmim w=5.72u l=5.72u m=4
+
+xcomparator inp inn az vbp vbpc vcl out vdda 0 vdda2 gnda2 comparator
+
+* load: the level shifter's devices, as in its cell
+xls1 ls_inverted out 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+xls2 ls_inverted out vddl vddl sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+xls3 cmp_l ls_inverted 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xls4 cmp_l ls_inverted vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xls5 ls_inverted cmp_l vddl vddl sg13_lv_pmos w=0.15u l=3u ng=1 m=1
+cload cmp_l 0 5f
+
+.tran 1n 3.2u
+.control
+run
+wrdata stage2.data v(cmp_l) i(vvdda2) i(vgnda2) v(ramp)
+.endc
+.end
