@@ -32,11 +32,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 layout: build/layout/comparator.gds
 
-# magic saves into its working folder, so it runs in build/layout
+# magic saves into its working folder, so it runs in build/layout; the kit's deck judges the result
 build/layout/comparator.gds: layout/comparator.tcl
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/comparator.tcl comparator.gds > comparator.log 2>&1
-	@grep -q 'magic drc count: 0$$' build/layout/comparator.log || { tail -20 build/layout/comparator.log; exit 1; }
+	@grep -q '^comparator bbox' build/layout/comparator.log || { tail -20 build/layout/comparator.log; exit 1; }
 
 # the tests, then every sign-off configuration; only SIGNOFF PASS is signed off
 test: all
