@@ -1,9 +1,10 @@
 import math
+import re
 
 import numpy
 import pytest
 
-from missca import delay, measure, noise, stage2
+from missca import delay, measure, noise, spice, stage2
 
 COUNT = measure.COUNT
 
@@ -108,3 +109,29 @@ def test_noise_without_resistor_noise_fails():
     comparator, quiet = white(100e-9, share=0.0)
     with pytest.raises(measure.MeasurementError):
         noise.estimate(comparator, quiet, quiet, 250e-9)
+
+
+def kit_devices(lines):
+    """(model, w, l, ng, m) of each kit transistor in xschem or SPICE lines."""
+    found = []
+    for line in lines:
+        fields = dict(re.findall(r"(\w+)=(\S+?)[ }]", line + " "))
+        model = re.search(r"\b(sg13_(?:hv|lv)_[np]mos)\b", line)
+        if model and "w" in fields:
+            found.append((model.group(1), fields["w"], fields["l"], fields["ng"], fields["m"]))
+    return sorted(found)
+
+
+def test_comparator_bench_load_is_its_level_shifter():
+    cell = kit_devices((spice.ROOT / "cells/level_shifter.sch").read_text().splitlines())
+    deck = (spice.ROOT / "benches/comparator_stage2.sp").read_text().splitlines()
+    load = kit_devices(line for line in deck if line.startswith("xls"))
+    assert len(cell) == 5
+    assert load == cell
+
+
+def test_kit_devices_reads_sizes_and_skips_other_lines():
+    lines = ["C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M2 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos}",
+             "xls1 a b 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=2",
+             "C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=INVERTED}"]
+    assert kit_devices(lines) == [("sg13_hv_nmos", "0.3u", "0.45u", "1", "2"), ("sg13_hv_pmos", "0.6u", "0.45u", "1", "1")]
