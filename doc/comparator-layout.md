@@ -66,6 +66,19 @@ All figures are from the extracted layout unless a row says otherwise, with the 
 | noise cds_uvrms | 300 | | 356 | `signoff sim signoff/missca.toml noise --corner C --samples 0` |
 | noise cds_uvrms at ff_low_hot | 376 | | | `signoff sim crossings/missca.toml noise --corner ff_low_hot --samples 0` |
 
+The planted-fault check (`signoff run signoff/missca.toml --only faults -j 2`, 02:20 to 02:42 UTC) first runs every row on a clean copy, with the comparator extracted and the other blocks as schematics:
+
+| Row | Limit | tt | ss_cold | ff_hot | Schematic, for comparison |
+|---|---|---|---|---|---|
+| function: CDS code error | 2 LSB | 1.07 | 0.50 | 1.59 | 1.07, 1.50, 1.58 |
+| function_mismatch: five samples at tt | 2 LSB | 0.52 to 2.62 | | | 1.16 to 2.13 |
+| interference | 0.3 LSB | 0.197 | 0.241 | 0.662 | 0.225, 0.222, 0.543 |
+| stage2_step_mismatch: ten samples at tt | 10% | 2.01 to 2.14 | | | 0.50 to 0.54 |
+| noise | 400 uVrms | 300 | 250 | 356 | 300, 253, 373 |
+| power | 20 uW | 13.6 | | | 13.6 |
+
+The schematic column is the README's run with estimated wire loads. The extracted netlist numbers its devices afresh, so a mismatch sample draws other values than the schematic's sample of the same number.
+
 Wiring capacitance that Magic extracts on the comparator's nets (`signoff extract signoff/comparator.toml comparator`), summed over every other net:
 
 | Net | fF | Largest parts |
