@@ -15,7 +15,7 @@ C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=VDDA}
 C {devices/iopin.sym} -400 -80 0 0 {name=p9 lab=GNDA}
 C {devices/iopin.sym} -400 -40 0 0 {name=p10 lab=VDDA2}
 C {devices/iopin.sym} -400 0 0 0 {name=p11 lab=GNDA2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=12u w=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=12u w=2u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=TAIL}
@@ -25,21 +25,21 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=M2 l=1u w=16u ng=2 m=1 model=s
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l5 lab=TAIL}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l6 lab=INP}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l7 lab=D1}
-C {devices/lab_pin.sym} 220 -400 0 1 {name=l8 lab=TAIL}
-T {w 16u: weak inversion for gm} 230 -360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 -400 0 1 {name=l8 lab=VDDA}
+T {w 16u: weak inversion for gm; well on VDDA, so INN does not follow TAIL} 230 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M3 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l9 lab=TAIL}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l10 lab=INN}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l11 lab=D2}
-C {devices/lab_pin.sym} 420 -400 0 1 {name=l12 lab=TAIL}
+C {devices/lab_pin.sym} 420 -400 0 1 {name=l12 lab=VDDA}
 T {matches M2} 430 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -400 0 0 {name=M4 l=8u w=0.4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -400 0 0 {name=M4 l=8u w=0.4u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l13 lab=D1}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l14 lab=D1}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l15 lab=GNDA}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l16 lab=GNDA}
 T {two 0.4u x 8u units at 1 uA: strong inversion, low gm} 630 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M5 l=8u w=0.4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M5 l=8u w=0.4u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l17 lab=D2}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l18 lab=D2}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l19 lab=GNDA}
