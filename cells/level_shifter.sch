@@ -8,19 +8,19 @@ C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=IN}
 C {devices/opin.sym} -400 -360 0 0 {name=p2 lab=OUT}
 C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=VDDL}
 C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=GNDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDL}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=GNDL}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=X}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDDL}
-T {about 100 nA from VDDL while IN is high} 30 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -400 0 0 {name=M2 l=3u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {about 300 nA from VDDL while IN is high} 30 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -400 0 0 {name=M2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l5 lab=X}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l6 lab=IN}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l7 lab=GNDL}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l8 lab=GNDL}
 T {thick gate sets the threshold against M1} 230 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -400 0 0 {name=M3 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -400 0 0 {name=M3 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l9 lab=X}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l10 lab=IN}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l11 lab=FEEDBACK}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 620 -430 0 1 {name=l13 lab=FEEDBACK}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l14 lab=Y}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l15 lab=GNDL}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l16 lab=GNDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=M5 l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=M5 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l17 lab=VDDL}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l18 lab=GNDL}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l19 lab=Y}
