@@ -42,12 +42,12 @@ C {devices/lab_pin.sym} 220 -230 0 1 {name=l21 lab=Y}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l22 lab=X}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l23 lab=GNDL}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l24 lab=GNDL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M7 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=M7 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l25 lab=VDDL}
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l26 lab=Z}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l26 lab=X}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l27 lab=Y}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l28 lab=VDDL}
-T {finishes the rise of Y, weaker than M6} 430 -160 0 0 0.2 0.2 {}
+T {thick gate: off until X has fallen well below VDDL, then pulls Y up at once} 430 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=M8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l29 lab=Z}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l30 lab=Y}

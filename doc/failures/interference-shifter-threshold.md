@@ -1,0 +1,13 @@
+# Interference through the level shifter and the input pair's wells
+
+After the five attempts in the note on VREF and the logic supply, the interference bench still read 0.225 LSB at tt, 0.222 at ss_cold and 0.543 at ff_hot. Two paths were left. When all neighbours cross with the victim, the thick-gate inverters of 256 level shifters conduct through the slow edge of the stage 2 output, up to 26 uA per column at ff_hot in the 150 ns before the edge, and bounce VDDL and GNDL at the far end. When the neighbours cross 48 counts ahead, their input pairs pull charge through C_ref out of VREF. The input devices had their wells on TAIL, which follows the lower input, so about 30 fF of gate to well capacitance carried the motion of each neighbour's TAIL onto its INN. The neighbours' INN nodes then drifted at 4 to 6 mV/us, at a rate that depends on how far they are from their own crossing, and the 255 of them held VREF 120 uV apart from the quiet case for the whole window (0.2 LSB).
+
+| Attempt | Cause found | Change | Interference after the change |
+|---|---|---|---|
+| 6 | the neighbours' TAIL moves their INN through the gate to well capacitance of M3 | wells of M2 and M3 on VDDA; the same deck then held VREF within 31 uV of the quiet case | shift_48 -0.009 LSB at tt in the hand-run deck of attempt 5's design, from -0.225 |
+| 7 | the thick-gate inverter's crowbar on VDDL and GNDL | a first stage whose pull-up is a 100 nA current source, committed by a feedback path once Y rises, and a second stage whose current source draws the same current while IN is low, so that the supply current is the same in both states | 0.175 LSB at tt, 0.042 at ss_cold, 0.104 at ff_hot |
+| 8 | Y rose from the 100 nA source for 15 to 20 ns after the commit, and that slow ramp was read at the next inverter's threshold, where 1 mV moved the edge by a nanosecond | both current sources at about 300 nA and the input device three times wider, so Y reaches the next threshold within 5 to 14 ns of the commit | see below |
+
+The figures of attempts 7 and 8 come from `signoff sim signoff/missca.toml interference --corner tt --samples 0` and `--corner ss_cold`, and at ff_hot from `signoff sim crossings/missca.toml interference --corner ff_hot --samples 0`, all on the schematic. Each cause was found from the bench's own decks, rerun by hand in a copy of the run folder with the victim's and the lines' voltages written out, quiet against active.
+
+The bench's time step limits what it can resolve. Its decks run `.tran 2n`, and the victim's edge then moves by about a nanosecond with the integration history, which depends on what the neighbours did earlier. With the design of attempt 8, the same decks at tt read a shift_48 of -0.131 LSB at a 2 ns maximum step, -0.024 at 0.5 ns and -0.034 at 0.1 ns; the four cases read 0.000, -0.008, -0.014 and -0.024 LSB at 0.5 ns.
