@@ -4,10 +4,13 @@ After the five attempts in the note on VREF and the logic supply, the interferen
 
 | Attempt | Cause found | Change | Interference after the change |
 |---|---|---|---|
-| 6 | the neighbours' TAIL moves their INN through the gate to well capacitance of M3 | wells of M2 and M3 on VDDA; the same deck then held VREF within 31 uV of the quiet case | shift_48 -0.009 LSB at tt in the hand-run deck of attempt 5's design, from -0.225 |
+| 6 | the neighbours' TAIL moves their INN through the gate to well capacitance of M3 | wells of M2 and M3 on VDDA | shift_48 -0.009 LSB at tt from the signal edges of the first cut's hand-run decks, from -0.225; with attempt 7's design VREF stays within 31 uV of the quiet case |
 | 7 | the thick-gate inverter's crowbar on VDDL and GNDL | a first stage whose pull-up is a 100 nA current source, committed by a feedback path once Y rises, and a second stage whose current source draws the same current while IN is low, so that the supply current is the same in both states | 0.175 LSB at tt, 0.042 at ss_cold, 0.104 at ff_hot |
-| 8 | Y rose from the 100 nA source for 15 to 20 ns after the commit, and that slow ramp was read at the next inverter's threshold, where 1 mV moved the edge by a nanosecond | both current sources at about 300 nA and the input device three times wider, so Y reaches the next threshold within 5 to 14 ns of the commit | see below |
+| 8 | Y rose from the 100 nA source for 15 to 20 ns after the commit, and that slow ramp was read at the next inverter's threshold, where 1 mV moved the edge by a nanosecond | both current sources at about 300 nA and the input device three times wider, so Y reaches the next threshold within 8 to 14 ns of the commit | 0.138 LSB at tt, 0.062 at ss_cold, 0.083 at ff_hot |
+| 9 | the same slow part of Y, now 8 to 14 ns long, still held the edge where the bench's 2 ns time step could not follow it | Y pulled up by a thick PMOS gated by X, which conducts only once X has fallen well below VDDL, so CMP_L follows the commit within 5 to 7 ns | 0.054 LSB at tt, 0.054 at ss_cold, 0.083 at ff_hot |
 
-The figures of attempts 7 and 8 come from `signoff sim signoff/missca.toml interference --corner tt --samples 0` and `--corner ss_cold`, and at ff_hot from `signoff sim crossings/missca.toml interference --corner ff_hot --samples 0`, all on the schematic. Each cause was found from the bench's own decks, rerun by hand in a copy of the run folder with the victim's and the lines' voltages written out, quiet against active.
+The figures of attempts 7 to 9 come from `signoff sim signoff/missca.toml interference --corner tt --samples 0` and `--corner ss_cold`, and at ff_hot from `signoff sim crossings/missca.toml interference --corner ff_hot --samples 0`, all on the schematic. Each cause was found from the bench's own decks, rerun by hand in a copy of the run folder with the victim's and the lines' voltages written out, quiet against active.
 
-The bench's time step limits what it can resolve. Its decks run `.tran 2n`, and the victim's edge then moves by about a nanosecond with the integration history, which depends on what the neighbours did earlier. With the design of attempt 8, the same decks at tt read a shift_48 of -0.131 LSB at a 2 ns maximum step, -0.024 at 0.5 ns and -0.034 at 0.1 ns; the four cases read 0.000, -0.008, -0.014 and -0.024 LSB at 0.5 ns.
+The bench's time step limits what it can resolve. Its decks run `.tran 2n`, and the victim's edge then moves by about a nanosecond with the integration history, which depends on what the neighbours did earlier. With the design of attempt 8, the same decks at tt read a shift_48 of -0.131 LSB at a 2 ns maximum step, -0.024 at 0.5 ns and -0.034 at 0.1 ns. With the design of attempt 9 the four cases at tt read 0.015, -0.046, -0.035 and -0.054 LSB at 2 ns, as the bench does, and 0.019, -0.013, -0.013 and -0.024 LSB at 0.5 ns. A shorter step in the bench's decks costs about three times its run time.
+
+At ff_hot the case of all neighbours crossing with the victim is the largest (0.083 LSB). While X leaves VDDL, the first stage's current source comes out of triode before the second stage's lets go, so each column draws up to twice its static 0.5 uA for a few tens of nanoseconds before it commits, and 256 columns lift GNDL at the far end by a fraction of a millivolt.
