@@ -10,6 +10,7 @@ The weighted output noise at that corner splits roughly as follows: the stage 2 
 | stage 1 at 3 uA: tail six units, diode loads three units each, M8 unchanged at three units, so each diode carries 1.5 uA and M8 still 1.5 uA at balance | 363 uVrms | 276 ns |
 | diode loads and M8 at l 16u, not kept | 413 uVrms | 226 ns |
 | input pair at w 24u, not kept | 371 uVrms | 268 ns |
+| stage 1 tail, stage 2 load and their VBP masters at l 24u for less load noise, not kept: every delay grew by about 13 ns, and with the shifter's threshold lowered until ff_low_hot read 368 uVrms, ss_high_cold read 420 ns in the delay bench | 353 uVrms | 278 ns |
 | new level shifter, whose threshold at this corner is 0.63 V | 377 uVrms | 263 ns |
 
 Each figure is from `signoff sim crossings/missca.toml noise --corner ff_low_hot --samples 0`, an estimate from .noise on the schematic. Stage 1 at 3 uA adds 3.3 uW of column power.
