@@ -87,10 +87,12 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l46 lab=AZ}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l47 lab=GNDA2}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l48 lab=GNDA2}
 T {holds OUT low in auto-zero, so it starts settled} 630 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1 model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 170 0 0 {name=l49 lab=OUT}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l50 lab=GNDA2}
-T {band limit of about 80 fF, returns to GNDA2} 30 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M13 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l49 lab=GNDA2}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l50 lab=OUT}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l55 lab=GNDA2}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l56 lab=GNDA2}
+T {band limit of 65 to 90 fF over the output's rise: gate on OUT over a well on GNDA2, so it tracks the shifter's threshold over process and not the MIM corner; returns to GNDA2, so the load current still reaches ground} 30 240 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 200 0 0 {name=Cwire1 value=2f m=1}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l51 lab=INP}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l52 lab=GNDA}
