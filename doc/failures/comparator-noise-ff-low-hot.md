@@ -12,5 +12,6 @@ The weighted output noise at that corner splits roughly as follows: the stage 2 
 | input pair at w 24u, not kept | 371 uVrms | 268 ns |
 | stage 1 tail, stage 2 load and their VBP masters at l 24u for less load noise, not kept: every delay grew by about 13 ns, and with the shifter's threshold lowered until ff_low_hot read 368 uVrms, ss_high_cold read 420 ns in the delay bench | 353 uVrms | 278 ns |
 | new level shifter, whose threshold at this corner is 0.63 V | 377 uVrms | 263 ns |
+| band limit as MOS gate capacitance instead of MIM | 375 uVrms | 271 ns |
 
 Each figure is from `signoff sim crossings/missca.toml noise --corner ff_low_hot --samples 0`, an estimate from .noise on the schematic. Stage 1 at 3 uA adds 3.3 uW of column power.

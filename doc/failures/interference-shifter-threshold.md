@@ -1,6 +1,6 @@
 # Interference through the level shifter and the input pair's wells
 
-After the five attempts in the note on VREF and the logic supply, the interference bench still read 0.225 LSB at tt, 0.222 at ss_cold and 0.543 at ff_hot. Two paths were left. When all neighbours cross with the victim, the thick-gate inverters of 256 level shifters conduct through the slow edge of the stage 2 output, up to 26 uA per column at ff_hot in the 150 ns before the edge, and bounce VDDL and GNDL at the far end. When the neighbours cross 48 counts ahead, their input pairs pull charge through C_ref out of VREF. The input devices had their wells on TAIL, which follows the lower input, so about 30 fF of gate to well capacitance carried the motion of each neighbour's TAIL onto its INN. The neighbours' INN nodes then drifted at 4 to 6 mV/us, at a rate that depends on how far they are from their own crossing, and the 255 of them held VREF 120 uV apart from the quiet case for the whole window (0.2 LSB).
+After the five attempts recorded in Interference through VREF and the logic supply, the interference bench still read 0.225 LSB at tt, 0.222 at ss_cold and 0.543 at ff_hot. Two paths were left. When all neighbours cross with the victim, the thick-gate inverters of 256 level shifters conduct through the slow edge of the stage 2 output, up to 26 uA per column at ff_hot in the 150 ns before the edge, and bounce VDDL and GNDL at the far end. When the neighbours cross 48 counts ahead, their input pairs pull charge through C_ref out of VREF. The input devices had their wells on TAIL, which follows the lower input, so about 30 fF of gate to well capacitance carried the motion of each neighbour's TAIL onto its INN. The neighbours' INN nodes then drifted at 4 to 6 mV/us, at a rate that depends on how far they are from their own crossing, and the 255 of them held VREF 120 uV apart from the quiet case for the whole window (0.2 LSB).
 
 | Attempt | Cause found | Change | Interference after the change |
 |---|---|---|---|
@@ -8,9 +8,12 @@ After the five attempts in the note on VREF and the logic supply, the interferen
 | 7 | the thick-gate inverter's crowbar on VDDL and GNDL | a first stage whose pull-up is a 100 nA current source, committed by a feedback path once Y rises, and a second stage whose current source draws the same current while IN is low, so that the supply current is the same in both states | 0.175 LSB at tt, 0.042 at ss_cold, 0.104 at ff_hot |
 | 8 | Y rose from the 100 nA source for 15 to 20 ns after the commit, and that slow ramp was read at the next inverter's threshold, where 1 mV moved the edge by a nanosecond | both current sources at about 300 nA and the input device three times wider, so Y reaches the next threshold within 8 to 14 ns of the commit | 0.138 LSB at tt, 0.062 at ss_cold, 0.083 at ff_hot |
 | 9 | the same slow part of Y, now 8 to 14 ns long, still held the edge where the bench's 2 ns time step could not follow it | Y pulled up by a thick PMOS gated by X, which conducts only once X has fallen well below VDDL, so CMP_L follows the commit within 5 to 7 ns | 0.054 LSB at tt, 0.054 at ss_cold, 0.083 at ff_hot |
+| 10 | none new; the band limit became MOS gate capacitance for the delay and noise spread over corners (Comparator band limit: MIM corner and return path) | checked that the interference holds | 0.037 LSB at tt, 0.053 at ss_cold, 0.089 at ff_hot |
 
-The figures of attempts 7 to 9 come from `signoff sim signoff/missca.toml interference --corner tt --samples 0` and `--corner ss_cold`, and at ff_hot from `signoff sim crossings/missca.toml interference --corner ff_hot --samples 0`, all on the schematic. Each cause was found from the bench's own decks, rerun by hand in a copy of the run folder with the victim's and the lines' voltages written out, quiet against active.
+The figures of attempts 7 to 10 come from `signoff sim signoff/missca.toml interference --corner tt --samples 0` and `--corner ss_cold`, and at ff_hot from `signoff sim crossings/missca.toml interference --corner ff_hot --samples 0`, all on the schematic. Each cause was found from the bench's own decks, rerun by hand in a copy of the run folder with the victim's and the lines' voltages written out, quiet against active.
 
 The bench's time step limits what it can resolve. Its decks run `.tran 2n`, and the victim's edge then moves by about a nanosecond with the integration history, which depends on what the neighbours did earlier. With the design of attempt 8, the same decks at tt read a shift_48 of -0.131 LSB at a 2 ns maximum step, -0.024 at 0.5 ns and -0.034 at 0.1 ns. With the design of attempt 9 the four cases at tt read 0.015, -0.046, -0.035 and -0.054 LSB at 2 ns, as the bench does, and 0.019, -0.013, -0.013 and -0.024 LSB at 0.5 ns. A shorter step in the bench's decks costs about three times its run time.
 
-At ff_hot the case of all neighbours crossing with the victim is the largest (0.083 LSB). While X leaves VDDL, the first stage's current source comes out of triode before the second stage's lets go, so each column draws up to twice its static 0.5 uA for a few tens of nanoseconds before it commits, and 256 columns lift GNDL at the far end by a fraction of a millivolt.
+At ff_hot the case of all neighbours crossing with the victim is the largest (0.083 LSB after attempt 9, 0.089 after attempt 10). While X leaves VDDL, the first stage's current source comes out of triode before the second stage's lets go, so each column draws up to twice its static 0.5 uA for a few tens of nanoseconds before it commits, and 256 columns lift GNDL at the far end by a fraction of a millivolt.
+
+With the design of attempt 9, the crossings read 0.050 LSB at ff_low_hot and 0.056 at ss_high_cold, from `signoff sim crossings/missca.toml interference --corner ff_low_hot --samples 0` and `--corner ss_high_cold`.
