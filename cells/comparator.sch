@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=TAIL}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDDA}
-T {tail 2 uA: four 0.5 uA units, l 12u for low gm} 30 -360 0 0 0.2 0.2 {}
+T {tail 3 uA: six 0.5 uA units, l 12u for low gm} 30 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=M2 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l5 lab=TAIL}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l6 lab=INP}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 620 -430 0 1 {name=l13 lab=D1}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l14 lab=D1}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l15 lab=GNDA}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l16 lab=GNDA}
-T {two 0.4u x 8u units at 1 uA: strong inversion, low gm} 630 -360 0 0 0.2 0.2 {}
+T {three 0.4u x 8u units at 1.5 uA: strong inversion, low gm} 630 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M5 l=8u w=0.4u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l17 lab=D2}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l18 lab=D2}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 620 -230 0 1 {name=l29 lab=OUT}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l30 lab=D1}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l31 lab=GNDA2}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l32 lab=GNDA2}
-T {three units against the diode's two: 1.5 uA at balance} 630 -160 0 0 0.2 0.2 {}
+T {as many units as the diode: 1.5 uA at balance} 630 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M9 l=12u w=2u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l33 lab=VDDA2}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l34 lab=VBP}
