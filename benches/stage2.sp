@@ -23,7 +23,7 @@ xaz_up az_logic az vddl 0 vdda 0 level_up
 vpix pix_source 0 1.7
 rpix pix_source pix 2k
 cpix pix 0 2p
-vramp ramp_source 0 pwl(0 1.4 1.1u 1.4 1.101u {1.4-80*lsb} 1.2u {1.4-80*lsb} 3.2u {1.4+120*lsb})
+vramp ramp_source 0 pwl(0 1.4 1.1u 1.4 1.101u {1.4-80*lsb} 1.2u {1.4-80*lsb} 3.6u {1.4+160*lsb})
 rramp ramp_source ramp 300
 
 xinput pix ramp vref inp inn input_network
@@ -31,7 +31,7 @@ xcomparator inp inn az vbp vbpc vcl out vdda 0 vdda2 gnda2 comparator
 xshifter out cmp_l vddl 0 level_shifter
 cload cmp_l 0 5f
 
-.tran 1n 3.2u
+.tran 1n 3.6u
 .control
 run
 wrdata stage2.data v(cmp_l) i(vvdda2) i(vgnda2) v(ramp)

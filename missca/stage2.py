@@ -8,13 +8,14 @@ from . import measure, spice
 
 AUTO_ZERO_END = 1.0e-6
 RAMP_START = 1.2e-6
-AFTER_EDGE = (2, 8, 32, 56)
+# the last window falls after the output has reached the clamp, which can take 80 counts with the gate-capacitance band limit
+AFTER_EDGE = (2, 8, 32, 56, 96)
 WINDOW = 8
 
 
 def step(times, cmp, supply, ground, ramp, vddl):
     """Stage 2 step: static supply and ground current over counts -64 to -48 of the crossing against
-    8-count windows 2, 8, 32 and 56 counts after the output edge; the worst share in percent."""
+    8-count windows 2, 8, 32, 56 and 96 counts after the output edge; the worst share in percent."""
     rest = float(numpy.interp(AUTO_ZERO_END, times, ramp))
     crossing = measure.crossing(times, ramp, rest, "rise", after=RAMP_START)
     edge = measure.crossing(times, cmp, vddl / 2, "rise", after=RAMP_START)

@@ -8,14 +8,14 @@ from missca import delay, measure, noise, stage2
 COUNT = measure.COUNT
 
 
-def stage2_waves(step_after=0.0, edge_at=2.3e-6, rising=True):
+def stage2_waves(step_after=0.0, edge_at=2.3e-6, rising=True, step_delay=10e-9):
     """A ramp crossing its auto-zero level at 2.0 us, an output edge and a current that steps after it."""
-    times = numpy.arange(0, 3.2e-6, 1e-9)
+    times = numpy.arange(0, 3.6e-6, 1e-9)
     ramp = numpy.where(times < 1.2e-6, 1.4 - 80 * measure.LSB, 1.4 - 80 * measure.LSB + (times - 1.2e-6) * 97.65625e3)
     ramp[times < 1.1e-6] = 1.4
     high = times >= edge_at
     cmp = numpy.where(high if rising else ~high, 1.2, 0.0)
-    current = numpy.where(times > edge_at + 10e-9, 1.5e-6 * (1 + step_after), 1.5e-6)
+    current = numpy.where(times > edge_at + step_delay, 1.5e-6 * (1 + step_after), 1.5e-6)
     return times, cmp, current, current.copy(), ramp
 
 
@@ -24,6 +24,12 @@ def test_stage2_known_step_and_delay():
     assert figures["step_pct"] == pytest.approx(4.0, rel=1e-3)
     assert figures["delay_ns"] == pytest.approx(300, abs=1.5)
     assert figures["supply_static_ua"] == pytest.approx(1.5)
+
+
+def test_stage2_step_that_comes_late_is_seen():
+    # a load that runs out of headroom only 80 counts after the edge
+    figures = stage2.step(*stage2_waves(-0.3, step_delay=80 * COUNT), 1.2)
+    assert figures["step_pct"] == pytest.approx(30.0, rel=1e-3)
 
 
 def test_stage2_step_sign_does_not_matter():

@@ -30,7 +30,7 @@ Each window's release is moved so that its count falls on the clock grid, and th
 |---|---|---|
 | conversion | trim search on the ramp generator alone (six binary steps and a seventh comparison toward 97.66 mV/us), a full-length ramp at the chosen code, then two CDS pairs in the array with quiet neighbours: dark and half scale. The capture logic runs in Icarus through d_cosim. | error_lsb (largest magnitude of code less expected code), offset_lsb (dark), code, trim_code |
 | interference | as conversion at half scale, with the neighbours crossing 0, 4, 16 and 48 counts before the victim in the signal window, against neighbours that cross 200 counts later | shift_lsb, the largest magnitude of the victim's CDS shift taken from its edge times |
-| stage2 | comparator with its input network and level shifter, bias block, ramp from a bench source through 300 Ohm across -80 to +120 counts | step_pct: VDDA2 and GNDA2 current over counts -64 to -48 of the crossing against 8-count averages 2, 8, 32 and 56 counts after the CMP_L edge |
+| stage2 | comparator with its input network and level shifter, bias block, ramp from a bench source through 300 Ohm across -80 to +160 counts | step_pct: VDDA2 and GNDA2 current over counts -64 to -48 of the crossing against 8-count averages 2, 8, 32, 56 and 96 counts after the CMP_L edge |
 | delay | two comparators on the transistor ramp: a dark pixel crossing after the row's 64-count run-in, and a pixel 0.97 V down crossing after about a thousand counts | difference_ns, taken where each comparator's own input difference returns to its auto-zero value |
 | noise | .noise at the trip point with the stage 2 output held at mid swing, weighted by a box average over the integration time that a transient at the same corner measures and by the CDS difference of a full-scale pixel; the ramp source's current noise integrated on the 10 pF integrator up to each crossing; the ramp buffer's noise | cds_uvrms, an estimate from .noise, and rppd_share_pct, the share of the weighted noise from rppd resistors |
 | power | one column, its pixel, the bias block and the ramp generator over one 15.6 us row | column_uw: VDDA and VDDL power of the column plus 1/256 of the bias block, ramp generator excluded |

@@ -15,3 +15,5 @@ The band limit is now a thick PMOS, w 8u, l 4u, with its gate on OUT and its sou
 | stage2 step, over all corners and crossings | 0.47% to 0.80% | 0.37% to 0.61% |
 
 Figures are from `signoff sim crossings/missca.toml` with the stage2, delay and noise benches and `--samples 0`, on the schematic.
+
+With the gate-capacitance band limit the planted clamp fault (the clamp's gate on OUT) went unseen: the stage 2 bench read 0.68%, 0.89% and 0.56% at tt, ss_cold and ff_hot. The capacitance grows as OUT rises past 0.8 V, so without a clamp OUT took about 70 counts after the edge to run the load out of headroom, after the bench's last window at 56 to 64 counts. The bench now runs its ramp to +160 counts and adds a window 96 to 104 counts after the edge, once OUT has settled at the clamp; the working comparator still reads 0.37% to 0.61% over all corners and crossings, and the planted fault reads 32% at tt, 44% at ss_cold and 1.5% at ff_hot.
