@@ -16,4 +16,4 @@ The bench's time step limits what it can resolve. Its decks run `.tran 2n`, and 
 
 At ff_hot the case of all neighbours crossing with the victim is the largest (0.083 LSB after attempt 9, 0.089 after attempt 10). While X leaves VDDL, the first stage's current source comes out of triode before the second stage's lets go, so each column draws up to twice its static 0.5 uA for a few tens of nanoseconds before it commits, and 256 columns lift GNDL at the far end by a fraction of a millivolt.
 
-With the design of attempt 9, the crossings read 0.050 LSB at ff_low_hot and 0.056 at ss_high_cold, from `signoff sim crossings/missca.toml interference --corner ff_low_hot --samples 0` and `--corner ss_high_cold`.
+The crossings read 0.050 LSB at ff_low_hot and 0.056 at ss_high_cold with the design of attempt 9, and 0.052 and 0.050 with that of attempt 10, from `signoff sim crossings/missca.toml interference --corner ff_low_hot --samples 0` and `--corner ss_high_cold`.
