@@ -6,7 +6,7 @@ The weighted output noise at that corner splits roughly as follows: the stage 2 
 
 | Change | Noise at ff_low_hot | Integration |
 |---|---|---|
-| input pair wells on VDDA instead of TAIL (less gate capacitance at INP, so less attenuation) | 387 uVrms | 272 ns |
+| input pair wells on VDDA instead of TAIL, made for interference; the noise fell with it | 387 uVrms | 272 ns |
 | stage 1 at 3 uA: tail six units, diode loads three units each, M8 unchanged at three units, so each diode carries 1.5 uA and M8 still 1.5 uA at balance | 363 uVrms | 276 ns |
 | diode loads and M8 at l 16u, not kept | 413 uVrms | 226 ns |
 | input pair at w 24u, not kept | 371 uVrms | 268 ns |
