@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan of MISSCA was reviewed before design work by reviewers who had only the specification and the
-plan, and a second review of the plan followed. Each case below held for the plan. The table gives the
+plan, and a second review of the plan followed. Each case in those two tables held for the plan. The first
+cut of the whole column was then reviewed from its netlists, benches and runs, and the level shifter and
+comparator that its repair changed had a review of their own. The table gives the
 failing case, its severity, the fix that the design carries, and the bench, row or test in this repository
 that covers it, or the pending key where the part is not built yet.
 
@@ -132,5 +134,140 @@ Second review
        referred to the pixel, and weights that spectrum by a box average over the integration time that a
        transient at the same corner measures (crossing to level shifter edge) and by the CDS difference.
        The measured integration time is 28 to 34 counts, inside the 64-count run-in and the 128-count reset
-       window. The estimate misses the limit at ff_hot.
-     - noise bench, row noise; open at ff_hot (``missca:spec:noise``)
+       window.
+     - noise bench, row noise at every corner; the crossings record
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The conversion bench preset each window from the integrator, while the columns see the far end of the
+       ramp line after the follower. At half scale and tt the bench read 513 against 511.94 counts, and near
+       the top of the range about 2.5 LSB high, so about one count of every function figure was the window
+       method.
+     - high
+     - L1_FIX
+     - conversion bench, rows function_typical, function and function_mismatch; the sweep record
+   * - L2
+     - function_mismatch's reason named the C_pix to C_ramp ratio alone, while its worst sample (2.13 LSB)
+       carried the L1 offset too.
+     - medium
+     - L2_FIX
+     - row function_mismatch; the sweep record's mismatch table
+   * - L3
+     - Interference read 0.543 LSB at ff_hot with every neighbour crossing with the victim. The stage 2
+       output approaches the level shifter's threshold at about 2 V/us for some 36 counts, and the crowbar
+       current of 256 thick-gate inverters bounced VDDL and GNDL by 2 mV over that time.
+     - high
+     - A level shifter whose first stage pulls against a current source and commits, with a second stage
+       that draws the same current in either state, so VDDL and GNDL carry no crowbar. A second path, each
+       neighbour's tail dragging its INN through the input pair's well capacitance and so VREF through
+       C_ref, was removed by tying the pair's wells to VDDA.
+     - interference at every corner, on the extracted comparator; the design notes on interference
+   * - L4
+     - Noise at the fast, hot, low-supply crossing read 397 uVrms against 400.
+     - medium
+     - Stage 1 at 3 uA (1.5 uA a side, against the specification's "about 1 uA"), the pair's wells on VDDA
+       for less input capacitance, and a band limit of MOS gate capacitance that follows the process of the
+       shifter's threshold rather than the MIM corner.
+     - noise at every corner; the crossings record
+   * - L5
+     - The comparator delay reached 40 counts (398 ns at ss, 3.0 V and 90 C), which leaves 24 counts of the
+       reset window, before extraction adds capacitance on OUT.
+     - medium
+     - L5_FIX
+     - delay and stage2 benches print the delay on the extracted comparator; the crossings record
+   * - L6
+     - The ramp buffer (500 uA) and the VREF follower (150 uA) draw power that the column power row leaves out
+       by definition.
+     - low
+     - The datasheet quotes the shared blocks' power beside the column's. The datasheet is not written yet.
+     - pending key ``datasheet``
+   * - L7
+     - A fresh machine needed a pip install before ``make conversion``.
+     - low
+     - The Makefile installs the measurement scripts' packages before anything that uses them.
+     - .ci/run from an empty HOME; README
+
+Review of the level shifter and comparator changes
+--------------------------------------------------
+
+The repair of L3 and L4 changed the level shifter's topology, the input pair's wells, the stage 1 current
+and the band-limit capacitor. One reviewer who had only the specification and the changed plan worked cases
+through them on decks of their own, with lumped rails and ideal bias, in 26 ngspice runs. No case stops the
+circuit from working, and the start-up, headroom, output levels, hysteresis against noise and the band-limit
+capacitance over corners were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - Stage 1 runs at 3 uA, 1.5 uA in each diode load, where the specification gives the pair's diode loads
+       at about 1 uA; stages 1 and 2 draw 14.9 uW of the 20 uW column power at tt.
+     - medium
+     - Kept, and stated in the README. At 2 uA the noise at the fast, hot, low-supply crossing read 387 to
+       397 uVrms against 400, with the delay held under 40 counts (design note on that crossing). The power
+       row counts every branch of the column and its share of the bias block.
+     - power; noise at every corner and crossing
+   * - V2
+     - The shifter is free of crowbar current only in its static states. Before the commit M7 fights M6
+       (1.67 uA against 0.456 uA static in a slow sweep at tt and 1.32 V), and at the commit the output
+       inverters draw a peak of 78 to 139 uA, about 20 fC an edge.
+     - medium
+     - None yet. The interference bench carries every neighbour's shifter on the segmented VDDL and GNDL
+       rails with the victim, and reads the result in the victim's edge time.
+     - interference at every corner, extracted comparator
+   * - V3
+     - With 255 neighbours committing together on lumped 5.85 Ohm logic rails without decoupling, GNDL rises by
+       119 mV for about a nanosecond, and VDDL less GNDL falls to 1.0 V at ss, -25 C and 1.08 V.
+     - medium
+     - None yet. The bench's rails are distributed with their capacitance, and the victim's edge moves by
+       less than the interference row allows. The capture registers and their clock load are not on those
+       rails in the interference bench, which reads edge times.
+     - interference; the capture logic's own bench
+   * - V4
+     - The threshold follows GNDL one to one and VDDL at 0.24 V/V, so 1 mV on GNDL moves the edge by 0.5 ns
+       at the output's 2 mV/ns.
+     - medium
+     - None beyond V3. A threshold free of the logic rails needs a reference, which the shifter's four
+       ports do not bring.
+     - interference
+   * - V5
+     - The plan's figures were off: M1 carries 145 to 612 nA, the static thresholds are 0.615 to 0.823 V
+       rising and 0.531 to 0.775 V falling, and the hysteresis is 33 to 102 mV.
+     - low
+     - The level shifter's design note gives the reviewer's corner figures.
+     - design note on the level shifter threshold
+   * - V6
+     - The shifter's own delay is 8 to 15 ns after the static threshold at 18 mV/ns, not 5 to 7 ns.
+     - low
+     - Delay is quoted from the input's crossing only, and the noise estimate is weighted by the edge time
+       that a transient at the same corner measures.
+     - delay, stage2 and noise benches
+   * - V7
+     - With the wells on VDDA the pair still moves INN by 0.9 mV through the crossing (41% less than with the
+       wells on the tail), about 0.23 pC into VREF from 255 columns.
+     - low
+     - VREF comes from a 150 uA follower with its line and decoupling, modelled in the test array.
+     - interference
+   * - V8
+     - Stage 2's ground current dips by 12.8% for about 1 ns at the shifter's commit, charge returned through
+       the shifter's input gate to GNDL.
+     - low
+     - None. The stage 2 step is taken on 8-count averages, and the row asks for the static current.
+     - stage2_step
