@@ -27,29 +27,42 @@ xcvcl vcl 0 cap_cmim w=50u l=50u m=6
 vaz az_source 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 raz az_source az 1k
 
-* the input network's capacitors: pixel held, ramp from 80 lsb below the crossing at one lsb per count
+* pixel held, ramp from 80 lsb below the crossing at one lsb per count
 vpix pix_source 0 1.7
 rpix pix_source pix 2k
 cpix pix 0 2p
-vramp ramp_source 0 pwl(0 1.4 1.1u 1.4 1.101u {1.4-80*lsb} 1.2u {1.4-80*lsb} 3.2u {1.4+120*lsb})
+vramp ramp_source 0 pwl(0 1.4 1.1u 1.4 1.101u {1.4-80*lsb} 1.2u {1.4-80*lsb} 3.6u {1.4+160*lsb})
 rramp ramp_source ramp 300
 vref_source vref_source 0 1.65
 rref vref_source vref 100
-xcpix inp pix cap_cmim w=5.72u l=5.72u m=2
-xcramp inp ramp cap_cmim w=5.72u l=5.72u m=2
-xcref inn vref cap_cmim w=5.72u l=5.72u m=4
+xin_c1 inp pix cap_cmim w=5.72u l=5.72u m=1
+xin_c2 inp pix cap_cmim w=5.72u l=5.72u m=1
+xin_c3 inp ramp cap_cmim w=5.72u l=5.72u m=1
+xin_c4 inp ramp cap_cmim w=5.72u l=5.72u m=1
+xin_c5 inn vref cap_cmim w=5.72u l=5.72u m=1
+xin_c6 inn vref cap_cmim w=5.72u l=5.72u m=1
+xin_c7 inn vref cap_cmim w=5.72u l=5.72u m=1
+xin_c8 inn vref cap_cmim w=5.72u l=5.72u m=1
 
 xcomparator inp inn az vbp vbpc vcl out vdda 0 vdda2 gnda2 comparator
 
-* load: the level shifter's devices, as in its cell
-xls1 ls_inverted out 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-xls2 ls_inverted out vddl vddl sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
-xls3 cmp_l ls_inverted 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xls4 cmp_l ls_inverted vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xls5 ls_inverted cmp_l vddl vddl sg13_lv_pmos w=0.15u l=3u ng=1 m=1
+* load: the level shifter's devices and wire loads, as in its cell
+xls_m1 ls_x 0 vddl vddl sg13_hv_pmos w=0.3u l=5u ng=1 m=1
+xls_m2 ls_x out 0 0 sg13_hv_nmos w=0.3u l=1u ng=1 m=1
+xls_m3 ls_x out ls_feedback 0 sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
+xls_m4 ls_feedback ls_y 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xls_m5 ls_y 0 vddl vddl sg13_hv_pmos w=0.3u l=5u ng=1 m=1
+xls_m6 ls_y ls_x 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xls_m7 ls_y ls_x vddl vddl sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+xls_m8 ls_z ls_y 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xls_m9 ls_z ls_y vddl vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xls_m10 cmp_l ls_z 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xls_m11 cmp_l ls_z vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+cls_wire1 ls_x 0 1f m=1
+cls_wire2 ls_y 0 1f m=1
 cload cmp_l 0 5f
 
-.tran 1n 3.2u
+.tran 1n 3.6u
 .control
 run
 wrdata stage2.data v(cmp_l) i(vvdda2) i(vgnda2) v(ramp)

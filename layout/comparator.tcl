@@ -2,11 +2,11 @@
 
 # device sizes as in the schematic: w (total over ng fingers), l, ng, m
 array set size {
-    M1  {2    12   1 4}
+    M1  {2    12   1 6}
     M2  {16   1    2 1}
     M3  {16   1    2 1}
-    M4  {0.4  8    1 2}
-    M5  {0.4  8    1 2}
+    M4  {0.4  8    1 3}
+    M5  {0.4  8    1 3}
     M6  {0.5  0.45 1 1}
     M7  {0.5  0.45 1 1}
     M8  {0.4  8    1 3}
@@ -14,7 +14,7 @@ array set size {
     M10 {2    1    1 1}
     M11 {1    0.45 1 1}
     M12 {0.5  0.45 1 1}
-    C1  {7.3  7.3}
+    M13 {8    4    1 1}
 }
 
 set gds [lindex $argv end]
@@ -101,18 +101,55 @@ proc tap {type cont x0 x1 x1m y} {
     rect $cont [expr {$x0 + 0.07}] [expr {$y + 0.07}] [expr {$x1 - 0.07}] [expr {$y + 0.43}]
 }
 
+# mirror order: every device's centroid nearest the middle, then M8 nearest the middle; the search
+# stops after a bounded number of orders, which covers every order up to twelve units
+proc mirror {counts} {
+    global mirror_best mirror_left
+    set mirror_best [list 1e9 {}]
+    set mirror_left 100000
+    mirror_place $counts {}
+    return [lindex $mirror_best 1]
+}
+proc mirror_place {counts pattern} {
+    global mirror_best mirror_left
+    if {$mirror_left <= 0} return
+    set open 0
+    foreach {dev n} $counts { incr open $n }
+    if {$open == 0} {
+        incr mirror_left -1
+        set middle [expr {([llength $pattern] - 1) / 2.0}]
+        set moment 0.0
+        set spread 0.0
+        foreach dev [lsort -unique $pattern] {
+            set sum 0.0
+            foreach i [lsearch -all -exact $pattern $dev] {
+                set sum [expr {$sum + $i - $middle}]
+                if {$dev eq "M8"} { set spread [expr {$spread + abs($i - $middle)}] }
+            }
+            set moment [expr {$moment + abs($sum)}]
+        }
+        set score [expr {1000 * $moment + $spread}]
+        if {$score < [lindex $mirror_best 0]} { set mirror_best [list $score $pattern] }
+        return
+    }
+    set i 0
+    foreach {dev n} $counts {
+        if {$n > 0} {
+            mirror_place [lreplace $counts [expr {$i + 1}] [expr {$i + 1}] [expr {$n - 1}]] [concat $pattern $dev]
+        }
+        incr i 2
+    }
+}
+
 load comparator
 snap internal
 
-# floorplan, bottom up: substrate tap, nmos row with C1 at its left, lower channel, upper channel,
-# pmos row; nets of both rows cross on metal4 jumpers near their devices; "-" leaves a slot empty
+# floorplan, bottom up: substrate tap, nmos row, lower channel, upper channel, pmos row; nets of
+# both rows cross on metal4 jumpers near their devices; "-" leaves a slot empty
 set lower {INP - D1 GNDA - OUT - AZ GNDA2 D2 - INN}
 set upper {VDDA VBP VDDA2 CASCODE VBPC VCL - OUT - GNDA2 INP - D1 TAIL D2 - INN}
 set both {INP D1 OUT GNDA2 D2 INN}
 
-lassign [fingers M4] w4 l4 ng4 m4
-lassign [fingers M5] w5 l5 ng5 m5
-lassign [fingers M8] w8 l8 ng8 m8
 set nheight 0
 foreach dev {M4 M5 M6 M7 M8 M12} {
     lassign [fingers $dev] w l ng
@@ -127,20 +164,12 @@ foreach net $upper { set bus(p,$net) $ybus; set ybus [expr {$ybus + $pitch}] }
 unset -nocomplain bus(p,-)
 set yp [expr {$ybus + 1.0}]
 
-# pmos row: tail and load units side by side, stage 2 load with its cascode, the clamp in its own
-# well on OUT, then the input pair ABBA between dummies in the well on TAIL
+# pmos row: stage 2 load with its cascode, the clamp in its own well on OUT, the band limit in its
+# own well on GNDA2, then the tail units and the input pair ABBA between dummies in one well on VDDA
 set x 1.62
 set groups {}
 proc group {net x0 x1 top xm} { lappend ::groups [list $net $x0 $x1 $top $xm] }
-
-lassign [fingers M1] w l ng m
-set x0 $x
-for {set i 0} {$i < $m} {incr i} {
-    set xa $x
-    set x [unit p $x $yp M1 TAIL VBP VDDA {VBP TAIL VDDA} p]
-}
-group VDDA $x0 [expr {$xa + $w}] [expr {$yp + [height $l $ng]}] [expr {$x - 0.65}]
-set x [expr {$xa + $w + 0.62 + 2.0 + 0.62}]
+proc gap {x xa w} { return [expr {max($x, $xa + $w + 0.62 + 2.0 + 0.62)}] }
 
 lassign [fingers M9] w l ng m
 set x0 $x
@@ -154,7 +183,7 @@ for {set i 0} {$i < $m} {incr i} {
     set x [unit p $x $yp M10 OUT VBPC CASCODE {VBPC CASCODE OUT VDDA2} p]
 }
 group VDDA2 $x0 [expr {$xa + $w}] $top [expr {$x - 0.65}]
-set x [expr {max($x, $xa + $w + 0.62 + 2.0 + 0.62)}]
+set x [gap $x $xa $w]
 
 lassign [fingers M11] w l ng m
 set x0 $x
@@ -163,7 +192,23 @@ for {set i 0} {$i < $m} {incr i} {
     set x [unit p $x $yp M11 GNDA2 VCL OUT {VCL GNDA2 OUT} p]
 }
 group OUT $x0 [expr {$xa + $w}] [expr {$yp + [height $l $ng]}] [expr {$x - 0.65}]
-set x [expr {max($x, $xa + $w + 0.62 + 2.0 + 0.62)}]
+set x [gap $x $xa $w]
+
+lassign [fingers M13] w l ng m
+set x0 $x
+for {set i 0} {$i < $m} {incr i} {
+    set xa $x
+    set x [unit p $x $yp M13 GNDA2 OUT GNDA2 {OUT GNDA2} p]
+}
+group GNDA2 $x0 [expr {$xa + $w}] [expr {$yp + [height $l $ng]}] [expr {$x - 0.65}]
+set x [gap $x $xa $w]
+
+lassign [fingers M1] w l ng m
+set x0 $x
+set top [expr {$yp + [height $l $ng]}]
+for {set i 0} {$i < $m} {incr i} {
+    set x [unit p $x $yp M1 TAIL VBP VDDA {VBP TAIL VDDA} p]
+}
 
 lassign [fingers M2] w l ng m
 set nside [expr {$ng * $m}]
@@ -186,19 +231,18 @@ set hp [height $l [llength $pattern]]
 stack p $x $yp $w $l {TAIL TAIL} {TAIL} $order p
 stack p $x [expr {$yp + $hd + 0.3}] $w $l $diffs $gates $order p
 set x1 [stack p $x [expr {$yp + $hd + $hp + 0.6}] $w $l {TAIL TAIL} {TAIL} $order p]
-group TAIL $x [expr {$x + $w}] [expr {$yp + 2 * $hd + $hp + 0.6}] [expr {$x1 - 0.65}]
+set top [expr {max($top, $yp + 2 * $hd + $hp + 0.6)}]
+group VDDA $x0 [expr {$x + $w}] $top [expr {$x1 - 0.65}]
 set pright $x1
 
-# nmos row, right-aligned under the pair: AZ switch on OUT, the mirror with M8 in the middle,
-# then the input switches under the inputs that they short
+# nmos row, right-aligned under the pair: AZ switch on OUT, the mirror, then the input switches
+# under the inputs that they short
 set units [lrepeat [lindex $size(M12) 3] {M12 OUT AZ GNDA2 {AZ GNDA2 OUT}}]
-foreach {dev n} [list M5 [expr {$m5 / 2}] M4 [expr {$m4 / 2}] M8 $m8 M4 [expr {$m4 - $m4 / 2}] M5 [expr {$m5 - $m5 / 2}]] {
-    for {set i 0} {$i < $n} {incr i} {
-        switch $dev {
-            M4 { lappend units {M4 D1 D1 GNDA {D1 GNDA}} }
-            M5 { lappend units {M5 D2 D2 GNDA {D2 GNDA}} }
-            M8 { lappend units {M8 OUT D1 GNDA2 {D1 GNDA2 OUT}} }
-        }
+foreach dev [mirror [list M4 [lindex $size(M4) 3] M5 [lindex $size(M5) 3] M8 [lindex $size(M8) 3]]] {
+    switch $dev {
+        M4 { lappend units {M4 D1 D1 GNDA {D1 GNDA}} }
+        M5 { lappend units {M5 D2 D2 GNDA {D2 GNDA}} }
+        M8 { lappend units {M8 OUT D1 GNDA2 {D1 GNDA2 OUT}} }
     }
 }
 lappend units {*}[lrepeat [lindex $size(M6) 3] {M6 D1 AZ INP {INP - AZ D1}}]
@@ -210,11 +254,14 @@ foreach u $units {
 }
 set x [expr {$pright - $nwidth}]
 set nleft $x
+set mirror_units {}
 foreach u $units {
     lassign $u dev d gate s order
+    if {$dev in {M4 M5 M8}} { lappend mirror_units $dev }
     set x [unit n $x $yn $dev $d $gate $s $order n]
 }
 set nright $x
+puts "mirror order: $mirror_units"
 
 # wells and their taps
 foreach grp $groups {
@@ -248,30 +295,6 @@ foreach t [lsort -unique $tracks] {
     }
 }
 
-# C1 left of M12: bottom plate up to GNDA2 on a metal5 strip, top plate up to OUT through TopVia1
-lassign $size(C1) cw cl
-set pw [expr {$cl + 1.2}]
-set cx [expr {$nleft - 1.5 - $pw}]
-set cy $yn
-box values [g $cx] [g $cy] [g $cx] [g $cy]
-magic::gencell sg13g2::cap_cmim XC1 w $cw l $cl
-set xg [expr {$cx + 1.0}]
-set yg $bus(n,GNDA2)
-rect metal5 [expr {$xg - 0.3}] [expr {$cy + $pw - 0.5}] [expr {$xg + 0.3}] [expr {$yg + 0.3}]
-via3 $xg $yg
-pad metal4 $xg $yg 0.25
-pad via4 $xg $yg 0.1
-lappend span(n,GNDA2) $xg
-set xo [expr {$cx + $pw / 2.0}]
-set yo $bus(n,OUT)
-rect metal5 [expr {$xo - 0.5}] [expr {$yo - 0.3}] [expr {$xo + 0.5}] [expr {$yo + 1.3}]
-via3 $xo $yo
-pad metal4 $xo $yo 0.25
-pad via4 $xo $yo 0.1
-pad via5 $xo [expr {$yo + 0.8}] 0.31
-rect metal6 [expr {$xo - 0.85}] [expr {$cy + $pw / 2.0}] [expr {$xo + 0.85}] [expr {$yo + 1.45}]
-lappend span(n,OUT) $xo
-
 # jumpers at the mean of each net's tracks, 1.2 um apart
 set cand {}
 foreach net $both {
@@ -281,7 +304,7 @@ foreach net $both {
 set last -1e9
 foreach c [lsort -real -index 1 $cand] {
     lassign $c net xj
-    set xj [expr {max($xj, $last + 1.2)}]
+    set xj [expr {round(max($xj, $last + 1.2) * 100) / 100.0}]
     set last $xj
     lappend span(n,$net) $xj
     lappend span(p,$net) $xj

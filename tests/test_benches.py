@@ -118,26 +118,72 @@ def test_noise_without_resistor_noise_fails():
 
 
 def kit_devices(lines):
-    """(model, w, l, ng, m) of each kit transistor in xschem or SPICE lines."""
+    """(model, w, l, ng, m) of each kit transistor and MIM capacitor in xschem or SPICE lines."""
     found = []
     for line in lines:
         fields = dict(re.findall(r"(\w+)=(\S+?)[ }]", line + " "))
-        model = re.search(r"\b(sg13_(?:hv|lv)_[np]mos)\b", line)
+        model = re.search(r"\b(sg13_(?:hv|lv)_[np]mos|cap_cmim)\b", line)
         if model and "w" in fields:
-            found.append((model.group(1), fields["w"], fields["l"], fields["ng"], fields["m"]))
+            found.append((model.group(1), fields["w"], fields["l"], fields.get("ng", "1"), fields["m"]))
     return sorted(found)
+
+
+def placed(cell, ports, prefix):
+    """The element lines of a cell's netlist as a bench places them inline: ports on the bench's nets,
+    inner nets and element names under the prefix, all lower case."""
+    netlist = (spice.ROOT / f"build/netlist/{cell}.spice").read_text().splitlines()
+    pins = next(line for line in netlist if line.startswith("**.subckt ")).split()[2:]
+    assert sorted(pins) == sorted(ports), f"{cell}: ports {pins}"
+    lines = []
+    for line in netlist:
+        words = line.split()
+        if not words or line[0] in "*." or words[0][0] not in "XC":
+            continue
+        count = 2 if words[0][0] == "C" or "cap_cmim" in words else 4
+        nets = [ports.get(net, prefix + net) for net in words[1:count + 1]]
+        lines.append(" ".join([words[0][0] + prefix + words[0][1:]] + nets + words[count + 1:]).lower())
+    return sorted(lines)
+
+
+def inline(deck, prefix):
+    return sorted(" ".join(line.split()).lower() for line in deck if line[1:].lower().startswith(prefix))
 
 
 def test_comparator_bench_load_is_its_level_shifter():
     cell = kit_devices((spice.ROOT / "cells/level_shifter.sch").read_text().splitlines())
+    assert kit_devices((spice.ROOT / "build/netlist/level_shifter.spice").read_text().splitlines()) == cell, \
+        "build/netlist/level_shifter.spice is older than its schematic: run make netlists"
     deck = (spice.ROOT / "benches/comparator_stage2.sp").read_text().splitlines()
-    load = kit_devices(line for line in deck if line.startswith("xls"))
-    assert len(cell) == 5
-    assert load == cell
+    expected = placed("level_shifter", {"IN": "out", "OUT": "cmp_l", "VDDL": "vddl", "GNDL": "0"}, "ls_")
+    assert len(expected) == len(cell) + 2
+    assert inline(deck, "ls_") == expected
+
+
+def test_comparator_bench_inputs_are_its_input_network():
+    cell = kit_devices((spice.ROOT / "cells/input_network.sch").read_text().splitlines())
+    assert kit_devices((spice.ROOT / "build/netlist/input_network.spice").read_text().splitlines()) == cell, \
+        "build/netlist/input_network.spice is older than its schematic: run make netlists"
+    deck = (spice.ROOT / "benches/comparator_stage2.sp").read_text().splitlines()
+    expected = placed("input_network", {"PIX": "pix", "RAMP": "ramp", "VREF": "vref", "INP": "inp", "INN": "inn"}, "in_")
+    assert len(expected) == len(cell) > 0
+    assert inline(deck, "in_") == expected
+
+
+def test_placed_copy_catches_a_moved_net_and_a_resize():
+    deck = (spice.ROOT / "benches/comparator_stage2.sp").read_text().splitlines()
+    expected = placed("level_shifter", {"IN": "out", "OUT": "cmp_l", "VDDL": "vddl", "GNDL": "0"}, "ls_")
+    assert inline(deck, "ls_") == expected
+    swapped = [line.replace("xls_m6 ls_y ls_x", "xls_m6 ls_x ls_y") for line in deck]
+    assert inline(swapped, "ls_") != expected
+    resized = [line.replace("xin_c5 inn vref cap_cmim w=5.72u", "xin_c5 inn vref cap_cmim w=5.8u") for line in deck]
+    assert inline(resized, "in_") != placed("input_network", {"PIX": "pix", "RAMP": "ramp", "VREF": "vref", "INP": "inp", "INN": "inn"}, "in_")
+    assert inline([line for line in deck if not line.startswith("xls_m11")], "ls_") != expected
 
 
 def test_kit_devices_reads_sizes_and_skips_other_lines():
     lines = ["C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M2 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos}",
              "xls1 a b 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=2",
+             "XC1 INP PIX cap_cmim w=5.72u l=5.72u m=1",
              "C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=INVERTED}"]
-    assert kit_devices(lines) == [("sg13_hv_nmos", "0.3u", "0.45u", "1", "2"), ("sg13_hv_pmos", "0.6u", "0.45u", "1", "1")]
+    assert kit_devices(lines) == [("cap_cmim", "5.72u", "5.72u", "1", "1"), ("sg13_hv_nmos", "0.3u", "0.45u", "1", "2"),
+                                  ("sg13_hv_pmos", "0.6u", "0.45u", "1", "1")]
