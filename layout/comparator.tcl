@@ -144,7 +144,7 @@ proc mirror_place {counts pattern} {
 load comparator
 snap internal
 
-# floorplan, bottom up: substrate tap, nmos row, lower channel, upper channel, pmos row; nets of
+# floorplan, bottom up: substrate tap, nmos row with the band limit at its left, lower channel, upper channel, pmos row; nets of
 # both rows cross on metal4 jumpers near their devices; "-" leaves a slot empty
 set lower {INP - D1 GNDA - OUT - AZ GNDA2 D2 - INN}
 set upper {VDDA VBP VDDA2 CASCODE VBPC VCL - OUT - GNDA2 INP - D1 TAIL D2 - INN}
@@ -164,11 +164,11 @@ foreach net $upper { set bus(p,$net) $ybus; set ybus [expr {$ybus + $pitch}] }
 unset -nocomplain bus(p,-)
 set yp [expr {$ybus + 1.0}]
 
-# pmos row: stage 2 load with its cascode, the clamp in its own well on OUT, the band limit in its
-# own well on GNDA2, then the tail units and the input pair ABBA between dummies in one well on VDDA
+# pmos row: stage 2 load with its cascode, the clamp in its own well on OUT, then the tail units and
+# the input pair ABBA between dummies in one well on VDDA
 set x 1.62
 set groups {}
-proc group {net x0 x1 top xm} { lappend ::groups [list $net $x0 $x1 $top $xm] }
+proc group {net x0 x1 top xm {row p}} { lappend ::groups [list $net $x0 $x1 $top $xm $row] }
 proc gap {x xa w} { return [expr {max($x, $xa + $w + 0.62 + 2.0 + 0.62)}] }
 
 lassign [fingers M9] w l ng m
@@ -192,15 +192,6 @@ for {set i 0} {$i < $m} {incr i} {
     set x [unit p $x $yp M11 GNDA2 VCL OUT {VCL GNDA2 OUT} p]
 }
 group OUT $x0 [expr {$xa + $w}] [expr {$yp + [height $l $ng]}] [expr {$x - 0.65}]
-set x [gap $x $xa $w]
-
-lassign [fingers M13] w l ng m
-set x0 $x
-for {set i 0} {$i < $m} {incr i} {
-    set xa $x
-    set x [unit p $x $yp M13 GNDA2 OUT GNDA2 {OUT GNDA2} p]
-}
-group GNDA2 $x0 [expr {$xa + $w}] [expr {$yp + [height $l $ng]}] [expr {$x - 0.65}]
 set x [gap $x $xa $w]
 
 lassign [fingers M1] w l ng m
@@ -261,19 +252,30 @@ foreach u $units {
     set x [unit n $x $yn $dev $d $gate $s $order n]
 }
 set nright $x
+
+# the band limit left of the nmos row in its own well on GNDA2, near OUT's other devices in the lower channel
+lassign [fingers M13] w l ng m
+set x [expr {$nleft - $m * [width $w 2] - 2.0}]
+set x0 $x
+for {set i 0} {$i < $m} {incr i} {
+    set xa $x
+    set x [unit p $x $yn M13 GNDA2 OUT GNDA2 {OUT GNDA2} n]
+}
+group GNDA2 $x0 [expr {$xa + $w}] [expr {$yn + [height $l $ng]}] [expr {$x - 0.65}] n
 puts "mirror order: $mirror_units"
 
 # wells and their taps
 foreach grp $groups {
-    lassign $grp net x0 x1 top xm
+    lassign $grp net x0 x1 top xm wrow
     set yt [expr {$top + 0.8}]
+    set y0 [expr {$wrow eq "p" ? $yp : $yn}]
     tap hvnsd hvnsc $x0 $x1 $xm $yt
-    rect nwell [expr {$x0 - 0.62}] [expr {$yp - 0.62}] [expr {$x1 + 0.62}] [expr {$yt + 0.5 + 0.62}]
+    rect nwell [expr {$x0 - 0.62}] [expr {$y0 - 0.62}] [expr {$x1 + 0.62}] [expr {$yt + 0.5 + 0.62}]
     foreach t $tracks {
         lassign $t row tnet tx
-        if {$row eq "p" && $tnet eq $net && $tx > $x0 && $tx <= $xm + 0.01} {
+        if {$row eq $wrow && $tnet eq $net && $tx > $x0 && $tx <= $xm + 0.01} {
             via1 $tx [expr {$yt + 0.25}]
-            set welltap($tx) [expr {$yt + 0.4}]
+            if {$row eq "p"} { set welltap($tx) [expr {$yt + 0.4}] }
         }
     }
 }
