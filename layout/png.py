@@ -5,8 +5,8 @@ import sys
 import pya
 
 LAYERS = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-# metal5 and above hide the devices, so the picture shows the layers up to metal4 and C1's outline
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (36, 0), (49, 0), (50, 0), (14, 0)}
+# the thick-oxide layer covers every device, so the picture leaves it out
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (49, 0), (50, 0), (14, 0)}
 
 
 def main(gds, png, width=1200):
