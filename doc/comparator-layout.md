@@ -69,6 +69,16 @@ All figures are from the extracted layout unless a row says otherwise, with the 
 
 Every row is met against the specification's limits (stage 2 step 10%, delay difference 5 ns, noise 400 uVrms, interference 0.3 LSB). The interference stretch row (0.1 LSB) is missed at ff_hot, where the schematic met it; the four cases there read 0.215, 0.025, 0.049 and 0.050 LSB with the neighbours 0, 4, 16 and 48 counts ahead (design note: Comparator layout: interference at ff_hot). The planted circuit fault (the clamp's gate on OUT, in schematic and layout alike) reads a stage 2 step of 27.8% at tt and 45.9% at ss_cold on the extracted comparator of a patched copy (`signoff sim signoff/missca.toml stage2 --corner tt,ss_cold --samples 0 -j 2`), and the planted layout fault fails LVS with port OUT short of one sg13_hv_pmos body.
 
+The crossings of the specification's ranges, on the extracted comparator (`signoff sim crossings/missca.toml stage2 delay noise --corner ss_high_cold,ff_low_hot,ss_cold_bcs,ff_hot_wcs --samples 0 -j 2`, 03:43 UTC):
+
+| Figure | ss_high_cold | ff_low_hot | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|
+| stage2 step_pct | 2.10% | 1.32% | 1.99% | 1.48% |
+| delay bench: bottom, difference (ns) | 434.8, 0.65 | 304.2, 0.29 | 383.8, 0.58 | 370.2, 0.54 |
+| noise cds_uvrms, an estimate from .noise | 246 | 350 | 258 | 316 |
+
+The longest delay, 435 ns at ss_high_cold against 381 ns on the schematic, leaves the edge about 108 counts into the 128-count reset window.
+
 Wiring capacitance that Magic extracts on the comparator's nets (`signoff extract signoff/comparator.toml comparator`), summed over every other net:
 
 | Net | fF | Largest parts |
