@@ -77,7 +77,7 @@ The crossings of the specification's ranges, on the extracted comparator (`signo
 | delay bench: bottom, difference (ns) | 434.8, 0.65 | 304.2, 0.29 | 383.8, 0.58 | 370.2, 0.54 |
 | noise cds_uvrms, an estimate from .noise | 246 | 350 | 258 | 316 |
 
-The longest delay, 435 ns at ss_high_cold against 381 ns on the schematic, leaves the edge about 108 counts into the 128-count reset window.
+The longest delay, 435 ns at ss_high_cold against 381 ns on the schematic, puts the edge 105 counts into the 128-count window after the delay bench's run-in of 61.6 counts.
 
 Wiring capacitance that Magic extracts on the comparator's nets (`signoff extract signoff/comparator.toml comparator`), summed over every other net:
 
