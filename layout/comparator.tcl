@@ -144,14 +144,15 @@ proc mirror_place {counts pattern} {
 load comparator
 snap internal
 
-# floorplan, bottom up: substrate tap, nmos row with the band limit at its left, lower channel, upper channel, pmos row; nets of
-# both rows cross on metal4 jumpers near their devices; "-" leaves a slot empty
+# floorplan, bottom up: substrate tap, nmos row with the band limit at its left, lower channel,
+# upper channel, pmos row; nets of both rows cross on metal4 jumpers near their devices; "-" leaves a
+# slot empty
 set lower {INP - D1 GNDA - OUT - AZ GNDA2 D2 - INN}
 set upper {VDDA VBP VDDA2 CASCODE VBPC VCL - OUT - GNDA2 INP - D1 TAIL D2 - INN}
 set both {INP D1 OUT GNDA2 D2 INN}
 
 set nheight 0
-foreach dev {M4 M5 M6 M7 M8 M12} {
+foreach dev {M4 M5 M6 M7 M8 M12 M13} {
     lassign [fingers $dev] w l ng
     set nheight [expr {max($nheight, [height $l $ng])}]
 }
@@ -253,7 +254,7 @@ foreach u $units {
 }
 set nright $x
 
-# the band limit left of the nmos row in its own well on GNDA2, near OUT's other devices in the lower channel
+# band limit left of the nmos row, in its own well on GNDA2
 lassign [fingers M13] w l ng m
 set x [expr {$nleft - $m * [width $w 2] - 2.0}]
 set x0 $x
