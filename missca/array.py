@@ -143,6 +143,13 @@ def logic(plan, vddl):
     return lines
 
 
+RESULTS = [f"result{bit}" for bit in range(RESULT_BITS)] + ["over_range", "reset_valid", "signal_valid"]
+
+
+def result_probes():
+    return [f"v({name})" for name in RESULTS]
+
+
 def result_measures(time):
-    names = [f"result{bit}" for bit in range(RESULT_BITS)] + ["over_range", "reset_valid", "signal_valid"]
-    return [f".meas tran level_{name} find v({name}) at={time:.12g}" for name in names]
+    """Control-block measures of the capture logic's outputs at one time."""
+    return [f"meas tran level_{name} find v({name}) at={time:.12g}" for name in RESULTS]

@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -6,7 +7,9 @@ from . import array, measure, neighbours, ramp, window
 
 MID_SCALE = 0.5
 QUIET_RESET = window.QUIET * measure.LSB
-FOLLOW_LIMIT = 0.25
+# pixel steps of the recorded sweep, from a few millivolts to 10 mV below the top of the range
+SWEEP = (0.005, 0.11, 0.22, 0.33, 0.44, 0.55, 0.66, 0.77, 0.88, 0.99)
+SWEEP_MISS = 2.0
 
 
 def prepared(folder):
@@ -22,26 +25,59 @@ def prepared(folder):
 
 
 def checked(result, name):
-    if abs(result["follow_counts"]) > FOLLOW_LIMIT:
-        sys.exit(f"{name}: the window's ramp strays {result['follow_counts']:.3g} counts from the full-length ramp, "
-                 "so its preset count is not that ramp's")
+    """The result, once every window has read the full-length ramp's count at its crossing within the limit."""
+    stray = window.strays(result)
+    if stray:
+        sys.exit(f"{name}: " + ", ".join(f"the {label} window reads {counts:.3g} counts off the full-length ramp"
+                                         for label, counts in stray.items())
+                 + f" at its crossing, beyond {window.FOLLOW_LIMIT} counts, so its preset count is not that ramp's")
     return result
+
+
+def quiet(step):
+    return window.Conversion(step, QUIET_RESET, step + QUIET_RESET)
+
+
+def follow_worst(results):
+    return measure.worst_magnitude([counts for result in results for counts in result["follow"].values()])[0]
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/conversion"))
     folder.mkdir(parents=True, exist_ok=True)
     copy, trim, full, pixel = prepared(folder)
-    quiet = lambda step: window.Conversion(step, QUIET_RESET, step + QUIET_RESET)
     dark = checked(window.simulate(folder, copy, full, pixel, quiet(0.0), trim, "dark"), "dark")
     middle = checked(window.simulate(folder, copy, full, pixel, quiet(MID_SCALE), trim, "middle"), "middle")
     errors = [result["code"] - result["expected"] for result in (dark, middle)]
     print(f"code = {middle['code']}")
     print(f"expected_code = {middle['expected']:.6g}")
     print(f"dark_code = {dark['code']}")
+    print(f"follow_counts = {follow_worst([dark, middle]):.4g}")
     print(f"offset_lsb = {dark['code'] - dark['expected']:.6g}")
     print(f"error_lsb = {measure.worst_magnitude(errors)[0]:.6g}")
 
 
+def sweep(folder, steps):
+    """Conversions at typical across the range, outside sign-off; a window that strays still stops the run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    copy, trim, full, pixel = prepared(folder)
+    rows = []
+    for index, step in enumerate(steps):
+        result = checked(window.simulate(folder, copy, full, pixel, quiet(step), trim, f"sweep_{index}"), f"sweep_{index}")
+        error = result["code"] - result["expected"]
+        rows.append(f"| {step * 1e3:.0f} | {result['expected']:.2f} | {result['code']} | {error:+.2f} | "
+                    f"{follow_worst([result]):.3f} | {'miss' if abs(error) > SWEEP_MISS else 'met'} |")
+        print(rows[-1], flush=True)
+    table = ["| Input (mV) | Expected | Code | Error (LSB) | Window (counts) | Within 2 LSB |",
+             "|---|---|---|---|---|---|", *rows]
+    (folder / "sweep.md").write_text("\n".join(table) + "\n")
+    print("\n".join(table))
+
+
 if __name__ == "__main__":
-    main()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--sweep", action="store_true")
+    if parser.parse_args().sweep:
+        sweep(Path("build/sweep"), SWEEP)
+    else:
+        main()

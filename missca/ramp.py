@@ -10,6 +10,7 @@ PRESET = 1.1e-6
 RELEASE = 1.2e-6
 TRIAL = 2.2e-6
 FULL = 1300 * measure.COUNT
+RUN_IN = 64
 
 
 def controls(rest, start, release, stop, vddl, trim):
@@ -24,14 +25,21 @@ def deck(copy, plan, stop, probes, vddl, name):
     return "\n".join(lines)
 
 
-def run(folder, copy, trim, stop, name, start=None):
-    vddl, levels = array.corner("vddl", 1.2), array.conditions()
-    rest = levels["ramp_rest"]
-    start = rest - 64 * measure.LSB if start is None else start
-    plan = controls(rest, start, RELEASE, RELEASE + stop, vddl, trim)
-    spice.run(deck(copy, plan, RELEASE + stop, ["v(ramp_far)", "v(xramp.integrator)"], vddl, name), folder, name)
+def start_level(rest):
+    return rest - RUN_IN * measure.LSB
+
+
+def history(folder, copy, plan, stop, name):
+    """The ramp-only deck under a given control plan: times, far end of the ramp line, integrator."""
+    vddl = array.corner("vddl", 1.2)
+    spice.run(deck(copy, plan, stop, ["v(ramp_far)", "v(xramp.integrator)"], vddl, name), folder, name)
     rows = numpy.array(spice.read_table(Path(folder) / f"{name}.data", 4))
     return rows[:, 0], rows[:, 1], rows[:, 3]
+
+
+def run(folder, copy, trim, stop, name):
+    vddl, rest = array.corner("vddl", 1.2), array.conditions()["ramp_rest"]
+    return history(folder, copy, controls(rest, start_level(rest), RELEASE, RELEASE + stop, vddl, trim), RELEASE + stop, name)
 
 
 def slope(times, ramp):
@@ -65,7 +73,8 @@ class FullRamp:
     """A full-length ramp at one trim code: when the integrator and the far end of the line reach a level,
     counted from the release of the ramp."""
 
-    def __init__(self, times, ramp, integrator):
+    def __init__(self, times, ramp, integrator, vrst):
+        self.vrst = vrst
         self.rest = float(numpy.interp(HOLD_END, times, ramp))
         self.start = float(numpy.interp(RELEASE - 10e-9, times, integrator))
         running = times >= RELEASE
@@ -77,21 +86,13 @@ class FullRamp:
     def ramp_time(self, level):
         return measure.time_at_level(self.times, self.ramp, level)
 
+    def rise_time(self, rise):
+        """When the far end of the line stands rise volts above its level during auto-zero."""
+        return self.ramp_time(self.rest + rise)
+
     def integrator_at_ramp(self, level):
         return float(numpy.interp(self.ramp_time(level), self.times, self.integrator))
 
 
-WINDOW_REFERENCE = 40 * measure.COUNT
-
-
-def window_shift(folder, copy, trim, full, start, name):
-    """How much later a ramp released from another start level runs than the full-length ramp, which the
-    reset switch's start transient makes depend on the level. The count of a window starting there is preset
-    from this shift, so that it reads what the full-length ramp would have counted."""
-    times, _, integrator = run(folder, copy, trim, WINDOW_REFERENCE + 0.1e-6, name, start)
-    level = float(numpy.interp(RELEASE + WINDOW_REFERENCE, times, integrator))
-    return full.integrator_time(level) - WINDOW_REFERENCE, (times - RELEASE, integrator)
-
-
 def full(folder, copy, trim):
-    return FullRamp(*run(folder, copy, trim, FULL, "ramp_full"))
+    return FullRamp(*run(folder, copy, trim, FULL, "ramp_full"), start_level(array.conditions()["ramp_rest"]))

@@ -14,11 +14,14 @@ TRANSFER = 2.6e-6
 SIGNAL_PRESET = 3.4e-6
 SIGNAL_RELEASE = 3.6e-6
 WINDOW = 128 * measure.COUNT
-RUN_IN = 64
+RUN_IN = ramp.RUN_IN
 LOAD_AFTER = 50e-9
 QUIET = 200
-# the window's ramp must reach this far above its start when the full-length ramp says it will
-FOLLOW = 40 * measure.LSB
+# every converted window must reach its crossing level at the full-length ramp's count within this
+FOLLOW_LIMIT = 0.1
+# a plan whose own ramp-only run puts each crossing this close to the full ramp's count is kept
+PRESET_TOLERANCE = 0.01
+PLAN_RUNS = 3
 
 
 def pixel_transfer(folder, copy):
@@ -47,8 +50,8 @@ class Pixel:
 
 @dataclass
 class Window:
-    """One conversion window: the ramp starts at an integrator level, released at a time, with the
-    counter loaded at a clock edge so that it reads as if the ramp had run from the start of the row."""
+    """One conversion window: the ramp starts at a reset level, released at a time, with the counter loaded
+    at a clock edge so that it reads as if the ramp had run from the start of the row (zero)."""
 
     start: float
     release: float
@@ -75,20 +78,69 @@ class Conversion:
     neighbours_signal: float
 
 
-def windows(folder, copy, trim, full, pixel_step, name):
-    """Reset window at the full ramp's own start; signal window 64 lsb below the victim's crossing."""
-    reset = plan_window(full.start, RESET_RELEASE, 0.0)
-    start = full.integrator_at_ramp(full.rest + pixel_step) - RUN_IN * measure.LSB
-    shift, trajectory = ramp.window_shift(folder, copy, trim, full, start, f"{name}_window_ramp")
-    return reset, plan_window(start, SIGNAL_RELEASE, shift), trajectory
+@dataclass
+class Line:
+    """The far end of the ramp line over a run, and its level at the end of auto-zero."""
+
+    times: numpy.ndarray
+    levels: numpy.ndarray
+
+    def __post_init__(self):
+        self.rest = float(numpy.interp(AUTO_ZERO_END, self.times, self.levels))
+
+    def time_at_rise(self, rise, window):
+        """When the line first stands rise volts above its rest level inside a window."""
+        time = measure.crossing(self.times, self.levels, self.rest + rise, "rise", after=window.release)
+        if time > window.release + WINDOW:
+            raise measure.MeasurementError(f"the line does not rise {rise:g} V inside the window from {window.release:g} s")
+        return time
 
 
-def deck(copy, full, pixel, conversion, trim, vddl, neighbours_flip, reset, signal, with_logic):
+def preset_error(line, full, window, rise):
+    """Counts that the window's counter reads, less the full-length ramp's, where the line has risen by rise."""
+    return (line.time_at_rise(rise, window) - window.zero - full.rise_time(rise)) / measure.COUNT
+
+
+def control_plan(reset, signal, trim, vddl):
+    """AZ, ramp reset, hold and reset levels of a CDS pair, alike in the array and in its ramp-only run."""
     rest = array.conditions()["ramp_rest"]
     stop = signal.release + WINDOW
     control = [(0, vddl), (reset.release, 0), (reset.release + WINDOW, vddl), (signal.release, 0), (stop, vddl)]
-    plan = array.Controls(az=[(0, vddl), (AUTO_ZERO_END, 0)], reset=control, hold=control,
+    return array.Controls(az=[(0, vddl), (AUTO_ZERO_END, 0)], reset=control, hold=control,
                           vrst=[(0, rest), (ramp.PRESET, reset.start), (SIGNAL_PRESET, signal.start)], trim=trim)
+
+
+def windows(folder, copy, trim, full, pixel_step, name):
+    """Reset window from the full ramp's own start level, signal window 64 lsb below the victim's crossing.
+
+    The follower's bias recovers from a preset step with a time constant of microseconds, so the far end of
+    the line carries each window's history. The counts are preset from a ramp-only run under the array's
+    own control plan, at the level where the victim will cross, and the plan is run again until each
+    window reads the full-length ramp's count there."""
+    vddl = array.corner("vddl", 1.2)
+    rises = (0.0, pixel_step)
+    starts = (full.vrst, full.integrator_at_ramp(full.rest + pixel_step) - RUN_IN * measure.LSB)
+    nominal = (RESET_RELEASE, SIGNAL_RELEASE)
+    shifts = (0.0, full.rise_time(pixel_step) - RUN_IN * measure.COUNT)
+    for attempt in range(PLAN_RUNS):
+        planned = [plan_window(start, release, shift) for start, release, shift in zip(starts, nominal, shifts)]
+        times, far, _ = ramp.history(folder, copy, control_plan(*planned, trim, vddl), planned[1].release + WINDOW,
+                                     f"{name}_history")
+        line = Line(times, far)
+        errors = [preset_error(line, full, window, rise) for window, rise in zip(planned, rises)]
+        if max(abs(error) for error in errors) <= PRESET_TOLERANCE:
+            return planned, line
+        shifts = [shift - error * measure.COUNT for shift, error in zip(shifts, errors)]
+    raise measure.MeasurementError(f"{name}: the window presets still miss the full-length ramp by "
+                                   f"{', '.join(f'{error:.3g}' for error in errors)} counts after {PLAN_RUNS} runs")
+
+
+PROBES = ["ramp_far", "pix_victim", "cmp_victim", "cmp_neighbours"]
+
+
+def deck(copy, pixel, conversion, trim, vddl, neighbours_flip, reset, signal, with_logic, name):
+    stop = signal.release + WINDOW
+    plan = control_plan(reset, signal, trim, vddl)
     victim_fd = [(0, pixel.reset), (TRANSFER, pixel.gate_for_step(conversion.victim))]
     neighbour_fd = [(0, pixel.reset), (QUIET_SHIFT, pixel.gate_for_step(conversion.neighbours_reset)),
                     (TRANSFER, pixel.gate_for_step(conversion.neighbours_signal))]
@@ -98,26 +150,63 @@ def deck(copy, full, pixel, conversion, trim, vddl, neighbours_flip, reset, sign
                               (signal.load - 7e-9, vddl), (signal.load + 3e-9, 0)],
                         phase=[(0, 0), (TRANSFER, vddl)],
                         presets=[(0, reset.preset), (reset.load + 3e-9, signal.preset)])
-    read = stop - 20e-9
+    probes = [f"v({node})" for node in PROBES]
+    # measures go in the control block: with .meas lines as well, ngspice -b runs the transient twice
     lines = ["* victim column at the far end of the rail with its 255 neighbours", *array.includes(copy),
              *array.shared_blocks(plan, vddl), *array.far_end(), *array.columns(victim_fd, neighbour_fd),
-             *array.logic(logic, vddl) * with_logic, f".tran 2n {stop:.12g}", *array.result_measures(read) * with_logic,
-             f".meas tran pixel_rest find v(pix_victim) at={AUTO_ZERO_END:.12g}",
-             f".meas tran pixel_reset find v(pix_victim) at={reset.release + WINDOW / 2:.12g}",
-             f".meas tran pixel_signal find v(pix_victim) at={signal.release + WINDOW / 2:.12g}",
-             f".meas tran edge_reset when v(cmp_victim)={{vddl/2}} rise=1 from={reset.release:.12g}",
-             f".meas tran edge_signal when v(cmp_victim)={{vddl/2}} rise=1 from={signal.release:.12g}",
-             *[f".meas tran neighbours_signal when v(cmp_neighbours)={{vddl/2}} rise=1 from={signal.release:.12g}"] * neighbours_flip,
-             f".meas tran follow when v(xramp.integrator)={signal.start + FOLLOW:.9g} rise=1 from={signal.release:.12g}",
-             ".end"]
+             *array.logic(logic, vddl) * with_logic, f".tran 2n {stop:.12g}",
+             f".save {' '.join(probes + array.result_probes() * with_logic)}", ".control", "run",
+             *array.result_measures(stop - 20e-9) * with_logic, f"wrdata {name}.data {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines)
 
 
+def analysed(waves, full, line, reset, signal, vddl, neighbours_lead=None):
+    """Crossings, edges, expected code and each window's count error at its crossing, from the array's waveforms.
+
+    The victim crosses where the line has risen as far above its auto-zero level as the pixel has fallen.
+    Where the neighbours cross in the signal window (neighbours_lead volts before the victim), the array's line
+    is compared with its ramp-only run no later than their crossing, because their kick is what the
+    interference bench measures."""
+    times = waves["times"]
+    far, pixel, victim = (waves[name] for name in PROBES[:3])
+    array_line = Line(times, far)
+    pixel_rest = float(numpy.interp(AUTO_ZERO_END, times, pixel))
+    result = {"zero_reset": reset.zero, "zero_signal": signal.zero, "follow": {}}
+    for label, window in (("reset", reset), ("signal", signal)):
+        crossing = measure.crossing(times, far + pixel, array_line.rest + pixel_rest, "rise", after=window.release)
+        if crossing > window.release + WINDOW:
+            raise measure.MeasurementError(f"the victim does not cross inside the {label} window")
+        rise = pixel_rest - float(numpy.interp(crossing, times, pixel))
+        checked_rise = rise
+        if label == "signal" and neighbours_lead is not None:
+            checked_rise = min(rise, rise - neighbours_lead)
+        followed = (array_line.time_at_rise(checked_rise, window) - line.time_at_rise(checked_rise, window)) / measure.COUNT
+        result["follow"][label] = preset_error(line, full, window, rise) + followed
+        result[f"rise_{label}"] = rise
+        result[f"crossing_{label}"] = crossing
+        result[f"edge_{label}"] = measure.crossing(times, victim, vddl / 2, "rise", after=window.release)
+    result["expected"] = (full.rise_time(result["rise_signal"]) - full.rise_time(result["rise_reset"])) / measure.COUNT
+    if neighbours_lead is not None:
+        result["neighbours_signal"] = measure.crossing(times, waves["cmp_neighbours"], vddl / 2, "rise", after=signal.release)
+    return result
+
+
+def strays(result):
+    """The windows whose count at the crossing strays from the full-length ramp's by more than the limit."""
+    return {label: counts for label, counts in result["follow"].items()
+            if not numpy.isfinite(counts) or abs(counts) > FOLLOW_LIMIT}
+
+
+def read_waves(path):
+    rows = numpy.array(spice.read_table(path, 2 * len(PROBES)))
+    return {"times": rows[:, 0]} | {name: rows[:, 2 * index + 1] for index, name in enumerate(PROBES)}
+
+
 def simulate(folder, copy, full, pixel, conversion, trim, name, neighbours_flip=False, with_logic=True):
-    """Run one CDS pair; return the code, the expected code from the full ramp, and the edge times."""
+    """Run one CDS pair in the array; return the code, the expected code from the full ramp, edges and window errors."""
     vddl = array.corner("vddl", 1.2)
-    reset, signal, trajectory = windows(folder, copy, trim, full, conversion.victim, name)
-    text = deck(copy, full, pixel, conversion, trim, vddl, neighbours_flip, reset, signal, with_logic)
+    (reset, signal), line = windows(folder, copy, trim, full, conversion.victim, name)
+    text = deck(copy, pixel, conversion, trim, vddl, neighbours_flip, reset, signal, with_logic, name)
     link = Path(folder) / "capture_cosim.vvp"
     if not link.exists():
         link.symlink_to(array.LOGIC)
@@ -129,9 +218,5 @@ def simulate(folder, copy, full, pixel, conversion, trim, name, neighbours_flip=
         flags = [measure.bits_to_code([found[f"level_{flag}"]], vddl, signed=False) for flag in ("over_range", "reset_valid", "signal_valid")]
         if flags != [0, 1, 1]:
             raise measure.MeasurementError(f"{name}: over-range {flags[0]}, reset valid {flags[1]}, signal valid {flags[2]}")
-    rest = found["pixel_rest"]
-    expected = (full.ramp_time(full.rest + rest - found["pixel_signal"]) - full.ramp_time(full.rest + rest - found["pixel_reset"])) / measure.COUNT
-    followed = found["follow"] - (signal.release + measure.time_at_level(*trajectory, signal.start + FOLLOW))
-    return {"code": code, "expected": expected, "edge_reset": found["edge_reset"], "edge_signal": found["edge_signal"],
-            "neighbours_signal": found.get("neighbours_signal"), "follow_counts": followed / measure.COUNT,
-            "zero_reset": reset.zero, "zero_signal": signal.zero}
+    lead = conversion.victim - conversion.neighbours_signal if neighbours_flip else None
+    return analysed(read_waves(Path(folder) / f"{name}.data"), full, line, reset, signal, vddl, lead) | {"code": code}

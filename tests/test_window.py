@@ -1,0 +1,116 @@
+import numpy
+import pytest
+
+from missca import conversion, measure, ramp, window
+
+LSB, COUNT = measure.LSB, measure.COUNT
+SLOPE = LSB / COUNT
+REST, PIXEL_REST, VDDL = 1.0, 1.6, 1.2
+START = REST - ramp.RUN_IN * LSB
+
+
+def full_ramp():
+    times = numpy.arange(0, 14e-6, 1e-9)
+    far = numpy.where(times < ramp.PRESET, REST, START + SLOPE * numpy.clip(times - ramp.RELEASE, 0, None))
+    return ramp.FullRamp(times, far, far - 0.6, START - 0.6)
+
+
+def planned(step):
+    reset = window.plan_window(START - 0.6, window.RESET_RELEASE, 0.0)
+    signal = window.plan_window(START - 0.6 + step, window.SIGNAL_RELEASE, step / SLOPE)
+    return reset, signal
+
+
+def line_level(times, reset, signal, step, lag=0.0, kick=None):
+    """The far end of the line: rest, reset window, parked, signal window delayed by lag seconds."""
+    far = numpy.full(times.size, REST)
+    far[times >= ramp.PRESET] = START
+    running = (times >= reset.release) & (times < reset.release + window.WINDOW)
+    far[running] = START + SLOPE * (times[running] - reset.release)
+    parked = times >= window.SIGNAL_PRESET
+    far[parked] = START + step + SLOPE * numpy.clip(times[parked] - signal.release - lag, 0, None)
+    if kick is not None:
+        far[times >= kick] -= 0.5 * LSB
+    return far
+
+
+def waves(step, lag=0.0, kick=None, delay=300e-9):
+    reset, signal = planned(step)
+    times = numpy.arange(0, signal.release + window.WINDOW, 1e-9)
+    far = line_level(times, reset, signal, step, lag, kick)
+    pixel = numpy.where(times < window.TRANSFER, PIXEL_REST, PIXEL_REST - step)
+    crossings = (reset.release + 64 * COUNT, signal.release + 64 * COUNT + lag)
+    victim = numpy.where(((times >= crossings[0] + delay) & (times < reset.release + window.WINDOW))
+                         | (times >= crossings[1] + delay), VDDL, 0.0)
+    found = {"times": times, "ramp_far": far, "pix_victim": pixel, "cmp_victim": victim, "cmp_neighbours": victim}
+    line = window.Line(times, line_level(times, reset, signal, step))
+    return found, line, reset, signal
+
+
+def analysed(step, lag=0.0, kick=None, lead=None):
+    found, line, reset, signal = waves(step, lag, kick)
+    return window.analysed(found, full_ramp(), line, reset, signal, VDDL, lead)
+
+
+def test_half_scale_expected_code_and_edges():
+    result = analysed(0.5)
+    assert result["expected"] == pytest.approx(512.0, abs=0.01)
+    assert result["follow"]["reset"] == pytest.approx(0.0, abs=0.005)
+    assert result["follow"]["signal"] == pytest.approx(0.0, abs=0.005)
+    reset, signal = planned(0.5)
+    assert result["edge_signal"] - result["edge_reset"] == pytest.approx(signal.release - reset.release, abs=1e-10)
+    assert (result["edge_signal"] - signal.zero) / COUNT == pytest.approx(512 + 64 + 30, abs=0.01)
+
+
+def test_late_line_reads_high_and_early_line_low():
+    assert analysed(0.5, lag=0.3 * COUNT)["follow"]["signal"] == pytest.approx(0.3, abs=0.005)
+    assert analysed(0.5, lag=-0.3 * COUNT)["follow"]["signal"] == pytest.approx(-0.3, abs=0.005)
+    assert analysed(0.5, lag=0.3 * COUNT)["follow"]["reset"] == pytest.approx(0.0, abs=0.005)
+
+
+def test_window_that_strays_fails_in_either_direction():
+    for lag in (0.15, -0.15):
+        result = analysed(0.25, lag=lag * COUNT)
+        assert list(window.strays(result)) == ["signal"]
+        with pytest.raises(SystemExit):
+            conversion.checked(result, "stray")
+    assert conversion.checked(analysed(0.25, lag=0.05 * COUNT), "close")["follow"]["signal"] == pytest.approx(0.05, abs=0.005)
+
+
+def test_worst_window_in_both_orders():
+    early, late = analysed(0.5, lag=-0.04 * COUNT), analysed(0.5, lag=0.07 * COUNT)
+    assert conversion.follow_worst([early, late]) == pytest.approx(0.07, abs=0.005)
+    assert conversion.follow_worst([late, early]) == pytest.approx(0.07, abs=0.005)
+
+
+def test_neighbours_kick_is_left_to_the_interference_bench():
+    reset, signal = planned(0.5)
+    kick = signal.release + 60 * COUNT
+    assert window.strays(analysed(0.5, kick=kick))
+    assert not window.strays(analysed(0.5, kick=kick, lead=16 * LSB))
+
+
+def test_crossing_outside_the_window_fails():
+    found, line, reset, signal = waves(0.5)
+    found["pix_victim"] = numpy.where(found["times"] < window.TRANSFER, PIXEL_REST, PIXEL_REST - 0.5 - 100 * LSB)
+    with pytest.raises(measure.MeasurementError):
+        window.analysed(found, full_ramp(), line, reset, signal, VDDL)
+
+
+def test_garbled_waveform_fails():
+    found, line, reset, signal = waves(0.5)
+    found["ramp_far"] = found["ramp_far"].copy()
+    found["ramp_far"][3000] = numpy.nan
+    with pytest.raises(measure.MeasurementError):
+        window.analysed(found, full_ramp(), line, reset, signal, VDDL)
+    found, line, reset, signal = waves(0.5)
+    del found["pix_victim"]
+    with pytest.raises(KeyError):
+        window.analysed(found, full_ramp(), line, reset, signal, VDDL)
+
+
+def test_missing_comparator_edge_fails():
+    found, line, reset, signal = waves(0.5)
+    found["cmp_victim"] = numpy.zeros(found["times"].size)
+    with pytest.raises(measure.MeasurementError):
+        window.analysed(found, full_ramp(), line, reset, signal, VDDL)
