@@ -3,7 +3,7 @@ PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory'
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists logic test conversion clean
+.PHONY: all netlists logic test conversion sweep clean
 
 all: netlists logic
 
@@ -36,6 +36,10 @@ test: all
 # a typical-corner conversion of one column in the array
 conversion: all
 	signoff sim signoff/missca.toml conversion --corner tt --samples 0
+
+# typical-corner conversions across the range, outside CI; the table lands in build/sweep/sweep.md
+sweep: all
+	$(PYTHON) -m missca.conversion --sweep
 
 clean:
 	rm -rf build

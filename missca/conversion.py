@@ -38,12 +38,18 @@ def quiet(step):
     return window.Conversion(step, QUIET_RESET, step + QUIET_RESET)
 
 
+def edge_code(result):
+    """The code from the victim's edge times, before the count quantises it."""
+    span = lambda label: result[f"edge_{label}"] - result[f"zero_{label}"]
+    return (span("signal") - span("reset")) / measure.COUNT
+
+
 def follow_worst(results):
     return measure.worst_magnitude([counts for result in results for counts in result["follow"].values()])[0]
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/conversion"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/conversion")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     copy, trim, full, pixel = prepared(folder)
     dark = checked(window.simulate(folder, copy, full, pixel, quiet(0.0), trim, "dark"), "dark")
@@ -51,7 +57,9 @@ def main():
     errors = [result["code"] - result["expected"] for result in (dark, middle)]
     print(f"code = {middle['code']}")
     print(f"expected_code = {middle['expected']:.6g}")
+    print(f"edge_code = {edge_code(middle):.6g}")
     print(f"dark_code = {dark['code']}")
+    print(f"dark_edge_code = {edge_code(dark):.6g}")
     print(f"follow_counts = {follow_worst([dark, middle]):.4g}")
     print(f"offset_lsb = {dark['code'] - dark['expected']:.6g}")
     print(f"error_lsb = {measure.worst_magnitude(errors)[0]:.6g}")
@@ -65,11 +73,11 @@ def sweep(folder, steps):
     for index, step in enumerate(steps):
         result = checked(window.simulate(folder, copy, full, pixel, quiet(step), trim, f"sweep_{index}"), f"sweep_{index}")
         error = result["code"] - result["expected"]
-        rows.append(f"| {step * 1e3:.0f} | {result['expected']:.2f} | {result['code']} | {error:+.2f} | "
+        rows.append(f"| {step * 1e3:.0f} | {result['expected']:.2f} | {result['code']} | {error:+.2f} | {edge_code(result):.2f} | "
                     f"{follow_worst([result]):.3f} | {'miss' if abs(error) > SWEEP_MISS else 'met'} |")
         print(rows[-1], flush=True)
-    table = ["| Input (mV) | Expected | Code | Error (LSB) | Window (counts) | Within 2 LSB |",
-             "|---|---|---|---|---|---|", *rows]
+    table = ["| Input (mV) | Expected | Code | Error (LSB) | Edge code | Window (counts) | Within 2 LSB |",
+             "|---|---|---|---|---|---|---|", *rows]
     (folder / "sweep.md").write_text("\n".join(table) + "\n")
     print("\n".join(table))
 
@@ -78,6 +86,6 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--sweep", action="store_true")
     if parser.parse_args().sweep:
-        sweep(Path("build/sweep"), SWEEP)
+        sweep(Path("build/sweep").resolve(), SWEEP)
     else:
         main()

@@ -122,7 +122,7 @@ def windows(folder, copy, trim, full, pixel_step, name):
     starts = (full.vrst, full.integrator_at_ramp(full.rest + pixel_step) - RUN_IN * measure.LSB)
     nominal = (RESET_RELEASE, SIGNAL_RELEASE)
     shifts = (0.0, full.rise_time(pixel_step) - RUN_IN * measure.COUNT)
-    for attempt in range(PLAN_RUNS):
+    for _ in range(PLAN_RUNS):
         planned = [plan_window(start, release, shift) for start, release, shift in zip(starts, nominal, shifts)]
         times, far, _ = ramp.history(folder, copy, control_plan(*planned, trim, vddl), planned[1].release + WINDOW,
                                      f"{name}_history")

@@ -114,3 +114,49 @@ def test_missing_comparator_edge_fails():
     found["cmp_victim"] = numpy.zeros(found["times"].size)
     with pytest.raises(measure.MeasurementError):
         window.analysed(found, full_ramp(), line, reset, signal, VDDL)
+
+
+def test_edge_code_follows_the_edges_not_the_count():
+    result = analysed(0.5)
+    assert conversion.edge_code(result) == pytest.approx(512.0, abs=0.01)
+    late = analysed(0.5, lag=0.3 * COUNT)
+    assert conversion.edge_code(late) == pytest.approx(512.3, abs=0.01)
+
+
+def history_with_lags(lags):
+    """A stand-in for the ramp-only run: the line follows the planned levels, its signal window late by each lag in turn."""
+    calls = []
+
+    def history(folder, copy, plan, stop, name):
+        lag = lags[min(len(calls), len(lags) - 1)] * COUNT
+        calls.append(plan)
+        (_, first), (_, second) = plan.vrst[1:]
+        reset_release, signal_release = plan.reset[1][0], plan.reset[3][0]
+        times = numpy.arange(0, stop, 1e-9)
+        far = numpy.full(times.size, REST)
+        far[times >= ramp.PRESET] = first + 0.6
+        running = (times >= reset_release) & (times < reset_release + window.WINDOW)
+        far[running] += SLOPE * (times[running] - reset_release)
+        parked = times >= window.SIGNAL_PRESET
+        far[parked] = second + 0.6 + SLOPE * numpy.clip(times[parked] - signal_release - lag, 0, None)
+        return times, far, far - 0.6
+
+    return history, calls
+
+
+def test_window_plan_takes_up_the_line_lag(monkeypatch):
+    history, calls = history_with_lags([0.7])
+    monkeypatch.setattr(ramp, "history", history)
+    (reset, signal), line = window.windows(None, None, 35, full_ramp(), 0.5, "lagging")
+    assert len(calls) == 2
+    assert window.preset_error(line, full_ramp(), signal, 0.5) == pytest.approx(0.0, abs=window.PRESET_TOLERANCE)
+    assert (signal.release - signal.zero) / COUNT == pytest.approx(512 - 0.7, abs=0.01)
+    assert calls[-1].vrst[1][1] == pytest.approx(START - 0.6)
+
+
+def test_window_plan_that_never_settles_fails(monkeypatch):
+    history, calls = history_with_lags([0.5, 0.0, 0.5, 0.0])
+    monkeypatch.setattr(ramp, "history", history)
+    with pytest.raises(measure.MeasurementError):
+        window.windows(None, None, 35, full_ramp(), 0.5, "wandering")
+    assert len(calls) == window.PLAN_RUNS

@@ -22,13 +22,13 @@ The pixel model is an sg13_hv_nmos source follower with its row-select device, a
 | Signal preset | 3.4 us | ramp reset level set 64 LSB below the expected crossing |
 | Signal window | about 3.6 us | ramp runs for 128 counts |
 
-Each window's release is moved so that its count falls on the clock grid, and the count is loaded one edge later. The count that a window's counter is preset to is what the full-length transistor ramp at the same trim code, corner and load would have counted at the level that the window's ramp reaches 40 counts after its release; a short ramp run from each window's start level finds that level. In the array run the bench checks that the window's ramp reaches a level 40 LSB above its start within 0.25 counts of that prediction, and stops otherwise.
+Each window's release is moved so that its count falls on the clock grid, and the count is loaded one edge later. The count that a window's counter is preset to is what the full-length transistor ramp at the same trim code, corner and load would have counted where the far end of the ramp line, the node that C_ramp sees, reaches the victim's crossing level. The follower's bias recovers from each preset step over microseconds, so the line carries each window's history. A ramp-only run under the array's own control plan finds that time, and is repeated at the planned releases until both windows agree with the full ramp within 0.01 counts. In the array run the bench finds where the victim crosses (the line risen as far as the pixel has fallen since auto-zero) and stops if the count there is more than 0.1 counts from the full ramp's. Where the neighbours cross in the signal window, the line is compared with its ramp-only run no later than their crossing, because their kick is what the interference bench measures.
 
 ## Benches and their figures
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| conversion | trim search on the ramp generator alone (six binary steps and a seventh comparison toward 97.66 mV/us), a full-length ramp at the chosen code, then two CDS pairs in the array with quiet neighbours: dark and half scale. The capture logic runs in Icarus through d_cosim. | error_lsb (largest magnitude of code less expected code), offset_lsb (dark), code, trim_code |
+| conversion | trim search on the ramp generator alone (six binary steps and a seventh comparison toward 97.66 mV/us), a full-length ramp at the chosen code, then two CDS pairs in the array with quiet neighbours: dark and half scale. The capture logic runs in Icarus through d_cosim. | error_lsb (largest magnitude of code less expected code), offset_lsb (dark), code, edge_code (the code from edge times, unquantised), follow_counts (the worst window's count error at its crossing), trim_code |
 | interference | as conversion at half scale, with the neighbours crossing 0, 4, 16 and 48 counts before the victim in the signal window, against neighbours that cross 200 counts later | shift_lsb, the largest magnitude of the victim's CDS shift taken from its edge times |
 | stage2 | comparator with its input network and level shifter, bias block, ramp from a bench source through 300 Ohm across -80 to +120 counts | step_pct: VDDA2 and GNDA2 current over counts -64 to -48 of the crossing against 8-count averages 2, 8, 32 and 56 counts after the CMP_L edge |
 | delay | two comparators on the transistor ramp: a dark pixel crossing after the row's 64-count run-in, and a pixel 0.97 V down crossing after about a thousand counts | difference_ns, taken where each comparator's own input difference returns to its auto-zero value |
