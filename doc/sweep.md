@@ -1,0 +1,33 @@
+# Conversion sweep
+
+The conversion sweep converts one CDS pair of the victim column at each of ten pixel steps across the 1 V range, from 5 mV to 990 mV, at the typical corner. Each conversion is the conversion bench's own: the victim at the far end of the rails with 255 quiet neighbours, the ramp generator at the trim code that its search finds, the capture logic in Icarus, and each window preset and checked on the far end of the ramp line as Benches, Conversion timing in the array benches, describes. A window whose count at the crossing strays more than 0.1 counts from the full-length ramp stops the sweep. The sweep runs outside CI with `make sweep` and writes its table to build/sweep/sweep.md.
+
+## Figures
+
+| Column | Meaning |
+|---|---|
+| Input | pixel step below its reset level, set on the pixel model's DC transfer |
+| Expected | counts of the full-length transistor ramp between the reset and signal crossing levels |
+| Code | CDS code read from the capture logic |
+| Error | code less expected |
+| Edge code | the code from the victim's edge times, before the count quantises it |
+| Window | the worse of the two windows' count error at the victim's crossing, against the full-length ramp |
+
+## Results
+
+Run with `make sweep` on 2026-12-22 from 02:21 to 02:37 UTC, at tt (3.3 V, 1.2 V, 27 C, 5.0 Ohm rail), on the schematic with estimated wire loads. The trim search chose code 35 (97.52 mV/us).
+
+| Input (mV) | Expected | Code | Error (LSB) | Edge code | Window (counts) | Within 2 LSB |
+|---|---|---|---|---|---|---|
+| 5 | 5.30 | 5 | -0.30 | 5.31 | 0.034 | met |
+| 110 | 112.97 | 113 | +0.03 | 112.97 | 0.034 | met |
+| 220 | 225.61 | 226 | +0.39 | 225.59 | 0.034 | met |
+| 330 | 338.14 | 338 | -0.14 | 338.11 | 0.034 | met |
+| 440 | 450.60 | 451 | +0.40 | 450.55 | 0.034 | met |
+| 550 | 563.03 | 563 | -0.03 | 562.96 | 0.034 | met |
+| 660 | 675.43 | 675 | -0.43 | 675.34 | 0.034 | met |
+| 770 | 787.81 | 788 | +0.19 | 787.71 | 0.034 | met |
+| 880 | 900.19 | 900 | -0.19 | 900.07 | 0.034 | met |
+| 990 | 1012.54 | 1012 | -0.54 | 1012.43 | 0.034 | met |
+
+Every input lies within 2 LSB, and the largest error, -0.54 LSB at 990 mV, is within the quantisation of two captures. The edge code falls behind the expected code by up to 0.12 counts toward the top of the range, a gain error of about 0.01%. The window figure is the reset window's at every input, which is the same window each time. The first cut of the bench read about 2.5 LSB high near the top of the range at tt, from windows preset on the integrator rather than on the line.
