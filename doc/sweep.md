@@ -30,4 +30,17 @@ Run with `make sweep` on 2026-12-22 from 02:21 to 02:37 UTC, at tt (3.3 V, 1.2 V
 | 880 | 900.19 | 900 | -0.19 | 900.07 | 0.034 | met |
 | 990 | 1012.54 | 1012 | -0.54 | 1012.43 | 0.034 | met |
 
-Every input lies within 2 LSB, and the largest error, -0.54 LSB at 990 mV, is within the quantisation of two captures. The edge code falls behind the expected code by up to 0.12 counts toward the top of the range, a gain error of about 0.01%. The window figure is the reset window's at every input, which is the same window each time. The first cut of the bench read about 2.5 LSB high near the top of the range at tt, from windows preset on the integrator rather than on the line.
+Every input lies within 2 LSB, and the largest error, -0.54 LSB at 990 mV, is within the quantisation of two captures. The first cut of the bench read about 2.5 LSB high near the top of the range at tt, from windows preset on the integrator rather than on the line. The window figure is the reset window's at every input, which is the same window each time.
+
+The edge code falls behind the expected code by up to 0.12 counts toward the top of the range. Most of that is the window method itself. The follower's bias has not recovered from the signal window's preset step when the victim crosses, so the line there rises 1.0% faster than the full-length ramp at the same level at 990 mV (98.86 against 97.85 mV/us, read from the same run's waveforms), and the comparator's delay of 36.5 counts shortens by 1.75 ns against the reset window's. A full-length conversion would not see that shortening.
+
+## With mismatch
+
+The function_mismatch row converts at dark and half scale only. Its first sample (seed 1 at tt, trim code 34), rerun with the same draw through the sweep's own code, reads as follows on the schematic, run on 2026-12-22 from 02:53 to 02:58 UTC.
+
+| Input (mV) | Expected | Code | Error (LSB) | Edge code | Window (counts) | Within 2 LSB |
+|---|---|---|---|---|---|---|
+| 500 | 511.87 | 513 | +1.13 | 512.81 | 0.035 | met |
+| 990 | 1012.35 | 1015 | +2.65 | 1014.19 | 0.035 | miss |
+
+The 990 mV input misses. Its edge code stands 1.84 counts above the expected code, twice its 0.94 counts at half scale, which is the gain error of the C_pix to C_ramp ratio. Each capacitor is two 50 fF cap_cmim units, and the kit's mismatch of 1% over the square root of a unit's area in square micrometres gives the ratio 0.18% sigma, 1.8 LSB at full scale.
