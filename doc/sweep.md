@@ -32,7 +32,7 @@ Run with `make sweep` on 2026-12-22 from 02:21 to 02:37 UTC, at tt (3.3 V, 1.2 V
 
 Every input lies within 2 LSB, and the largest error, -0.54 LSB at 990 mV, is within the quantisation of two captures. The first cut of the bench read about 2.5 LSB high near the top of the range at tt, from windows preset on the integrator rather than on the line. The window figure is the reset window's at every input, which is the same window each time.
 
-The edge code falls behind the expected code by up to 0.12 counts toward the top of the range. Most of that is the window method itself. The follower's bias has not recovered from the signal window's preset step when the victim crosses, so the line there rises 1.0% faster than the full-length ramp at the same level at 990 mV (98.86 against 97.85 mV/us, read from the same run's waveforms), and the comparator's delay of 36.5 counts shortens by 1.75 ns against the reset window's. A full-length conversion would not see that shortening.
+The edge code falls behind the expected code by up to 0.12 counts toward the top of the range. Most of that is the window method itself. The follower's bias has not recovered from the signal window's preset step when the victim crosses, so the line there rises 1.0% faster than the full-length ramp at the same level at 990 mV (98.86 against 97.85 mV/us, read from the same run's waveforms), and the comparator's delay of 36.5 counts is 1.75 ns shorter than in the reset window, against 0.40 ns at 5 mV. A full-length conversion would not see that difference.
 
 ## With mismatch
 
