@@ -27,13 +27,13 @@ def corner(name, default):
     return float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
 
 
-def pwl(steps):
+def pwl(steps, edge=EDGE):
     """A PWL source from (time, level) steps, each change taking one edge."""
     points, last = [], None
     for time, level in steps:
         if last is not None and level != last:
             points.append(f"{time:.12g} {last:.9g}")
-            time += EDGE
+            time += edge
         points.append(f"{time:.12g} {level:.9g}")
         last = level
     return "pwl(" + " ".join(points) + ")"
@@ -82,11 +82,19 @@ def far_end():
             "xgndl_rail 0 gndl_far rail ohm={rail_ohm}", "xvddl_rail vddl vddl_far rail ohm={rail_ohm}"]
 
 
-def ramp_load():
-    """The input networks of the victim and its neighbours, as the ramp sees them while no column is in auto-zero."""
-    return ["xload_victim pix_held ramp_far vref_far load_inp load_inn input_network",
-            f"xload_neighbours pix_held ramp_far vref_far load_inp_n load_inn_n input_network_x{neighbours.FACTOR}",
-            "vpix_held pix_held 0 1.7",
+HELD_PIXEL = 1.7
+# the column line falls at about 5 uA on 2 pF; the ramp-only run needs its charge, not its exact shape
+PIXEL_EDGE = 100e-9
+
+
+def ramp_load(victim_levels=None, neighbour_levels=None):
+    """The input networks of the victim and its neighbours, as the ramp sees them while no column is in auto-zero.
+    Their pixel sides follow the given (time, level) steps of the column lines, or stand still."""
+    victim_levels, neighbour_levels = victim_levels or [(0, HELD_PIXEL)], neighbour_levels or [(0, HELD_PIXEL)]
+    return ["xload_victim pix_load_victim ramp_far vref_far load_inp load_inn input_network",
+            f"xload_neighbours pix_load_neighbours ramp_far vref_far load_inp_n load_inn_n input_network_x{neighbours.FACTOR}",
+            f"vpix_load_victim pix_load_victim 0 {pwl(victim_levels, PIXEL_EDGE)}",
+            f"vpix_load_neighbours pix_load_neighbours 0 {pwl(neighbour_levels, PIXEL_EDGE)}",
             "rload_inp load_inp 0 1e9", "rload_inn load_inn 0 1e9", "rload_inp_n load_inp_n 0 1e9",
             "rload_inn_n load_inn_n 0 1e9"]
 

@@ -18,9 +18,9 @@ def controls(rest, start, release, stop, vddl, trim):
     return array.Controls(az=[(0, 0)], reset=steps, hold=steps, vrst=[(0, rest), (PRESET, start)], trim=trim)
 
 
-def deck(copy, plan, stop, probes, vddl, name):
+def deck(copy, plan, stop, probes, vddl, name, pixels=()):
     lines = ["* ramp generator with its line and the input networks of 256 columns", *array.includes(copy),
-             *array.shared_blocks(plan, vddl), *array.far_end(), *array.ramp_load(), f".tran 2n {stop:.12g}",
+             *array.shared_blocks(plan, vddl), *array.far_end(), *array.ramp_load(*pixels), f".tran 2n {stop:.12g}",
              ".control", "run", f"wrdata {name}.data {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -29,10 +29,11 @@ def start_level(rest):
     return rest - RUN_IN * measure.LSB
 
 
-def history(folder, copy, plan, stop, name):
-    """The ramp-only deck under a given control plan: times, far end of the ramp line, integrator."""
+def history(folder, copy, plan, stop, name, pixels=()):
+    """The ramp-only deck under a given control plan, with the column lines' steps where given: times, far end
+    of the ramp line, integrator."""
     vddl = array.corner("vddl", 1.2)
-    spice.run(deck(copy, plan, stop, ["v(ramp_far)", "v(xramp.integrator)"], vddl, name), folder, name)
+    spice.run(deck(copy, plan, stop, ["v(ramp_far)", "v(xramp.integrator)"], vddl, name, pixels), folder, name)
     rows = numpy.array(spice.read_table(Path(folder) / f"{name}.data", 4))
     return rows[:, 0], rows[:, 1], rows[:, 3]
 

@@ -8,7 +8,8 @@ from . import array, measure, ramp, spice
 
 AUTO_ZERO_END = 1.0e-6
 QUIET_SHIFT = 1.05e-6
-RESET_RELEASE = 1.2e-6
+# the line and the follower's bias settle for 200 ns after the reset preset, as after the signal preset
+RESET_RELEASE = 1.3e-6
 TRANSFER = 2.6e-6
 # the ramp waits below both crossings through the transfer and is preset once the pixel has settled
 SIGNAL_PRESET = 3.4e-6
@@ -110,14 +111,22 @@ def control_plan(reset, signal, trim, vddl):
                           vrst=[(0, rest), (ramp.PRESET, reset.start), (SIGNAL_PRESET, signal.start)], trim=trim)
 
 
-def windows(folder, copy, trim, full, pixel_step, name):
+def column_lines(conversion, rest):
+    """Column line levels of the victim and of the neighbours through a CDS pair, as (time, level) steps."""
+    victim = [(0, rest), (TRANSFER, rest - conversion.victim)]
+    neighbours = [(0, rest), (QUIET_SHIFT, rest - conversion.neighbours_reset), (TRANSFER, rest - conversion.neighbours_signal)]
+    return victim, neighbours
+
+
+def windows(folder, copy, trim, full, conversion, pixel_rest, name):
     """Reset window from the full ramp's own start level, signal window 64 lsb below the victim's crossing.
 
     The follower's bias recovers from a preset step with a time constant of microseconds, so the far end of
     the line carries each window's history. The counts are preset from a ramp-only run under the array's
-    own control plan, at the level where the victim will cross, and the plan is run again until each
-    window reads the full-length ramp's count there."""
+    own control plan, with the column lines stepping as in the array, at the level where the victim will cross.
+    The plan is run again until each window reads the full-length ramp's count there."""
     vddl = array.corner("vddl", 1.2)
+    pixel_step = conversion.victim
     rises = (0.0, pixel_step)
     starts = (full.vrst, full.integrator_at_ramp(full.rest + pixel_step) - RUN_IN * measure.LSB)
     nominal = (RESET_RELEASE, SIGNAL_RELEASE)
@@ -125,7 +134,7 @@ def windows(folder, copy, trim, full, pixel_step, name):
     for _ in range(PLAN_RUNS):
         planned = [plan_window(start, release, shift) for start, release, shift in zip(starts, nominal, shifts)]
         times, far, _ = ramp.history(folder, copy, control_plan(*planned, trim, vddl), planned[1].release + WINDOW,
-                                     f"{name}_history")
+                                     f"{name}_history", column_lines(conversion, pixel_rest))
         line = Line(times, far)
         errors = [preset_error(line, full, window, rise) for window, rise in zip(planned, rises)]
         if max(abs(error) for error in errors) <= PRESET_TOLERANCE:
@@ -205,7 +214,7 @@ def read_waves(path):
 def simulate(folder, copy, full, pixel, conversion, trim, name, neighbours_flip=False, with_logic=True):
     """Run one CDS pair in the array; return the code, the expected code from the full ramp, edges and window errors."""
     vddl = array.corner("vddl", 1.2)
-    (reset, signal), line = windows(folder, copy, trim, full, conversion.victim, name)
+    (reset, signal), line = windows(folder, copy, trim, full, conversion, pixel.rest, name)
     text = deck(copy, pixel, conversion, trim, vddl, neighbours_flip, reset, signal, with_logic, name)
     link = Path(folder) / "capture_cosim.vvp"
     if not link.exists():

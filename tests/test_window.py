@@ -127,9 +127,9 @@ def history_with_lags(lags):
     """A stand-in for the ramp-only run: the line follows the planned levels, its signal window late by each lag in turn."""
     calls = []
 
-    def history(folder, copy, plan, stop, name):
+    def history(folder, copy, plan, stop, name, pixels):
         lag = lags[min(len(calls), len(lags) - 1)] * COUNT
-        calls.append(plan)
+        calls.append((plan, pixels))
         (_, first), (_, second) = plan.vrst[1:]
         reset_release, signal_release = plan.reset[1][0], plan.reset[3][0]
         times = numpy.arange(0, stop, 1e-9)
@@ -147,16 +147,20 @@ def history_with_lags(lags):
 def test_window_plan_takes_up_the_line_lag(monkeypatch):
     history, calls = history_with_lags([0.7])
     monkeypatch.setattr(ramp, "history", history)
-    (reset, signal), line = window.windows(None, None, 35, full_ramp(), 0.5, "lagging")
+    (reset, signal), line = window.windows(None, None, 35, full_ramp(), conversion.quiet(0.5), PIXEL_REST, "lagging")
     assert len(calls) == 2
     assert window.preset_error(line, full_ramp(), signal, 0.5) == pytest.approx(0.0, abs=window.PRESET_TOLERANCE)
     assert (signal.release - signal.zero) / COUNT == pytest.approx(512 - 0.7, abs=0.01)
-    assert calls[-1].vrst[1][1] == pytest.approx(START - 0.6)
+    plan, (victim, neighbours) = calls[-1]
+    assert plan.vrst[1][1] == pytest.approx(START - 0.6)
+    assert victim == [(0, PIXEL_REST), (window.TRANSFER, pytest.approx(PIXEL_REST - 0.5))]
+    assert neighbours[1] == (window.QUIET_SHIFT, pytest.approx(PIXEL_REST - window.QUIET * LSB))
+    assert neighbours[2] == (window.TRANSFER, pytest.approx(PIXEL_REST - 0.5 - window.QUIET * LSB))
 
 
 def test_window_plan_that_never_settles_fails(monkeypatch):
     history, calls = history_with_lags([0.5, 0.0, 0.5, 0.0])
     monkeypatch.setattr(ramp, "history", history)
     with pytest.raises(measure.MeasurementError):
-        window.windows(None, None, 35, full_ramp(), 0.5, "wandering")
+        window.windows(None, None, 35, full_ramp(), conversion.quiet(0.5), PIXEL_REST, "wandering")
     assert len(calls) == window.PLAN_RUNS

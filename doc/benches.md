@@ -15,14 +15,14 @@ The pixel model is an sg13_hv_nmos source follower with its row-select device, a
 | Phase | Start | Action |
 |---|---|---|
 | Auto-zero | 0 | AZ high, ramp held at its reset level of 0.40 V on the integrator |
-| Release | 1.0 us | AZ low |
+| Release | 1.0 us | AZ low; the neighbours' pixels step 200 LSB at 1.05 us |
 | Preset | 1.1 us | ramp reset level 64 LSB lower |
-| Reset window | about 1.2 us | ramp runs for 128 counts from the full ramp's own start |
-| Transfer | 2.48 us | ramp back to the reset window's start; pixel gate steps at 2.6 us |
+| Reset window | about 1.3 us | ramp runs for 128 counts from the full ramp's own start level |
+| Transfer | about 2.58 us | ramp back to the reset window's start; pixel gate steps at 2.6 us |
 | Signal preset | 3.4 us | ramp reset level set 64 LSB below the expected crossing |
 | Signal window | about 3.6 us | ramp runs for 128 counts |
 
-Each window's release is moved so that its count falls on the clock grid, and the count is loaded one edge later. The count that a window's counter is preset to is what the full-length transistor ramp at the same trim code, corner and load would have counted where the far end of the ramp line, the node that C_ramp sees, reaches the victim's crossing level. The follower's bias recovers from each preset step over microseconds, so the line carries each window's history. A ramp-only run under the array's own control plan finds that time, and is repeated at the planned releases until both windows agree with the full ramp within 0.01 counts. In the array run the bench finds where the victim crosses (the line risen as far as the pixel has fallen since auto-zero) and stops if the count there is more than 0.1 counts from the full ramp's. Where the neighbours cross in the signal window, the line is compared with its ramp-only run no later than their crossing, because their kick is what the interference bench measures.
+Each window's release is moved so that its count falls on the clock grid, and the count is loaded one edge later. The count that a window's counter is preset to is what the full-length transistor ramp at the same trim code, corner and load would have counted where the far end of the ramp line, the node that C_ramp sees, reaches the victim's crossing level. The follower's bias recovers from each preset step over microseconds, so the line carries each window's history. A ramp-only run under the array's own control plan, with the column lines' steps on its input networks, finds that time, and is repeated at the planned releases until both windows agree with the full ramp within 0.01 counts. Each window starts 200 ns after its preset, so that the line has settled from the step. In the array run the bench finds where the victim crosses (the line risen as far as the pixel has fallen since auto-zero) and stops if the count there is more than 0.1 counts from the full ramp's. Where the neighbours cross in the signal window, the line is compared with its ramp-only run no later than their crossing, because their kick is what the interference bench measures.
 
 ## Benches and their figures
 
