@@ -15,7 +15,7 @@ The conversion sweep converts one CDS pair of the victim column at each of ten p
 
 ## Results
 
-Run with `make sweep` on 2026-12-22 from 02:21 to 02:37 UTC, at tt (3.3 V, 1.2 V, 27 C, 5.0 Ohm rail), on the schematic with estimated wire loads. The trim search chose code 35 (97.52 mV/us).
+Run with `make sweep` on 2026-12-22 from 02:21 to 02:37 UTC, at tt (3.3 V, 1.2 V, 27 C, 5.0 Ohm rail), on the schematic with estimated wire loads. The trim search chose code 35 (97.52 mV/us). The run predates two refinements of the window plan (the input networks of the ramp-only run following the column lines, and the reset window 200 ns after its preset), which at half scale moved the code error from 0.07 to 0.11 LSB and the worst window from 0.034 to 0.022 counts in the conversion bench at tt.
 
 | Input (mV) | Expected | Code | Error (LSB) | Edge code | Window (counts) | Within 2 LSB |
 |---|---|---|---|---|---|---|
