@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy
 import pytest
 
-from missca import conversion, measure, ramp, window
+from missca import conversion, measure, ramp, spice, window
 
 LSB, COUNT = measure.LSB, measure.COUNT
 SLOPE = LSB / COUNT
@@ -164,3 +166,8 @@ def test_window_plan_that_never_settles_fails(monkeypatch):
     with pytest.raises(measure.MeasurementError):
         window.windows(None, None, 35, full_ramp(), conversion.quiet(0.5), PIXEL_REST, "wandering")
     assert len(calls) == window.PLAN_RUNS
+
+
+def test_truncated_waveform_file_fails():
+    with pytest.raises(spice.SimulationError):
+        window.read_waves(Path(__file__).parent / "cases" / "window_waves_truncated.data")
