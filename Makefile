@@ -3,7 +3,7 @@ PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory'
 export PDK ?= ihp-sg13g2
 
-.PHONY: all python netlists logic layout test conversion crossings clean
+.PHONY: all python netlists logic layout test conversion sweep crossings clean
 
 all: python netlists logic layout
 
@@ -54,6 +54,10 @@ test: all
 # a typical-corner conversion of one column in the array
 conversion: all
 	signoff sim signoff/missca.toml conversion --corner tt --samples 0
+
+# typical-corner conversions across the range, outside CI; the table lands in build/sweep/sweep.md
+sweep: all
+	$(PYTHON) -m missca.conversion --sweep
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI
 CROSSINGS := ss_high_cold,ff_low_hot,ss_cold_bcs,ff_hot_wcs
