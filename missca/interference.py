@@ -4,7 +4,12 @@ from pathlib import Path
 from . import conversion, measure, window
 
 MID_SCALE = 0.5
-BEFORE = (0, 4, 16, 48)
+# leads in counts; the worst lies within a count of the victim's own crossing, so that count is sampled finely
+BEFORE = (0, 0.25, 0.5, 1, 4, 16, 48)
+
+
+def label(before):
+    return f"{before:g}".replace(".", "p")
 
 
 def shift(quiet, active):
@@ -25,11 +30,11 @@ def main():
     for before in BEFORE:
         neighbours = MID_SCALE - before * measure.LSB
         active = conversion.checked(window.simulate(folder, copy, full, pixel, window.Conversion(MID_SCALE, quiet_reset, neighbours), trim,
-                                                    f"before_{before}", neighbours_flip=True, with_logic=False), f"before_{before}")
+                                                    f"before_{label(before)}", neighbours_flip=True, with_logic=False), f"before_{label(before)}")
         shifts.append(shift(quiet, active))
         lead = (active["edge_signal"] - active["neighbours_signal"]) / measure.COUNT
-        print(f"shift_{before}_lsb = {shifts[-1]:.6g}")
-        print(f"lead_{before}_counts = {lead:.6g}")
+        print(f"shift_{label(before)}_lsb = {shifts[-1]:.6g}")
+        print(f"lead_{label(before)}_counts = {lead:.6g}")
     print(f"shift_lsb = {measure.worst_magnitude(shifts)[0]:.6g}")
 
 
