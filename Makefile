@@ -3,7 +3,7 @@ PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory'
 export PDK ?= ihp-sg13g2
 
-.PHONY: all python netlists logic layout test conversion sweep crossings clean
+.PHONY: all python netlists logic layout picture test conversion sweep crossings clean
 
 all: python netlists logic layout
 
@@ -45,6 +45,12 @@ build/layout/comparator.gds: layout/comparator.tcl
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/comparator.tcl comparator.gds > comparator.log 2>&1
 	@grep -q '^comparator bbox' build/layout/comparator.log || { tail -20 build/layout/comparator.log; exit 1; }
+
+# the drawn comparator as the PNG in doc/, with the klayout module of the EDA python
+PYTHON_EXE ?= python3
+
+picture: build/layout/comparator.gds
+	$(PYTHON_EXE) layout/png.py $< doc/comparator-layout.png
 
 # the tests, then every sign-off configuration; only SIGNOFF PASS is signed off
 test: all

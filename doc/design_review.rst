@@ -155,14 +155,23 @@ Review of the first cut
        the top of the range about 2.5 LSB high, so about one count of every function figure was the window
        method.
      - high
-     - L1_FIX
+     - Each window's count is preset where the far end of the ramp line reaches the victim's crossing
+       level, from a ramp-only run under the array's own control plan, repeated until both windows agree
+       with the full-length ramp within 0.01 counts. The reset window starts 200 ns after its preset. After
+       the array run the bench stops if the count at the crossing strays more than 0.1 counts. The line
+       still rises up to 1% fast inside the signal window while the follower's bias recovers, which
+       shortens the delay by about 0.14 counts at the top of the range.
      - conversion bench, rows function_typical, function and function_mismatch; the sweep record
    * - L2
      - function_mismatch's reason named the C_pix to C_ramp ratio alone, while its worst sample (2.13 LSB)
        carried the L1 offset too.
      - medium
-     - L2_FIX
-     - row function_mismatch; the sweep record's mismatch table
+     - Re-measured after L1: 0.20 to 1.65 LSB over the five samples at dark and half scale, so the input
+       network keeps its units. Near full scale the first sample reads 2.65 LSB at 990 mV, the ratio's
+       0.18% sigma; units of four times the area would halve it at four times the ramp line's load, and
+       stopped the window check in their one trial. The miss is listed.
+     - row function_mismatch; the sweep record's mismatch table; pending key
+       ``function_full_scale_mismatch``
    * - L3
      - Interference read 0.543 LSB at ff_hot with every neighbour crossing with the victim. The stage 2
        output approaches the level shifter's threshold at about 2 V/us for some 36 counts, and the crowbar
@@ -184,7 +193,10 @@ Review of the first cut
      - The comparator delay reached 40 counts (398 ns at ss, 3.0 V and 90 C), which leaves 24 counts of the
        reset window, before extraction adds capacitance on OUT.
      - medium
-     - L5_FIX
+     - The shifter commits within nanoseconds of its threshold and the band limit follows the MOS process,
+       which narrows the delay's spread. On the extracted comparator the delay bench reads 304 to 435 ns
+       over corners and crossings, the longest at ss_high_cold, where the edge comes 105 counts into the
+       128-count window.
      - delay and stage2 benches print the delay on the extracted comparator; the crossings record
    * - L6
      - The ramp buffer (500 uA) and the VREF follower (150 uA) draw power that the column power row leaves out

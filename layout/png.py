@@ -1,4 +1,4 @@
-"""Draws a GDS with the kit's layer colours into a PNG: python layout/png.py IN.gds OUT.png"""
+"""Draws a GDS with the kit's layer colours into a PNG: make picture, or $PYTHON_EXE layout/png.py IN.gds OUT.png"""
 import os
 import sys
 

@@ -20,56 +20,56 @@ do not step the shared analog ground.
 
 ## Results
 
-Figures from `signoff run signoff/missca.toml`, run on 2026-12-22 at 00:25 UTC, all on the schematic with estimated wire loads;
-no block is drawn yet. The noise figure is an estimate from .noise, weighted for CDS and for the
-comparator's integration time.
+Figures from `signoff run signoff/missca.toml`, run on 2026-12-22 from 03:58 to 04:07 UTC. The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every row; the input network, level shifter, ramp generator, bias and control shifters are schematics with estimated wire loads. The sign-off tool calls such a run "met on the schematic" because not every block is drawn. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function_typical: CDS code error | 2 LSB | 1.07 | | | met |
-| function: CDS code error | 2 LSB | 1.07 | 1.50 | 1.58 | met |
-| function_mismatch: five samples at tt | 2 LSB | 1.16 to 2.13 | | | open |
-| interference: victim shift, neighbours 0, 4, 16, 48 counts ahead | 0.3 LSB | 0.225 | 0.222 | 0.543 | open |
-| stage2_step: supply and ground current step | 10% | 0.51 | 0.67 | 0.41 | met |
-| stage2_step_mismatch: ten samples at tt | 10% | 0.50 to 0.54 | | | met |
-| delay_difference: bottom against top of range | 5 ns | 0.53 | 0.74 | 0.56 | met |
-| noise: one CDS pair, estimate from .noise | 400 uVrms | 300 | 253 | 373 | met |
-| power: column, ramp generator excluded | 20 uW | 13.6 | | | met |
-| offset after auto-zero and CDS (quoted) | | -0.16 | 0.88 | 0.80 | |
-| dnl, inl, model_agreement, full_scale, gains, logic and flow rows | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | Margin at the worst | Status |
+|---|---|---|---|---|---|---|
+| function_typical: CDS code error | 2 LSB | 0.88 | | | 56% | met |
+| function: CDS code error | 2 LSB | 0.88 | 0.49 | 0.37 | 56% (tt) | met |
+| function_mismatch: five samples at tt | 2 LSB | 0.20 to 1.65 | | | 17% (sample 4) | met |
+| interference: victim shift, neighbours 0 to 48 counts ahead | 0.3 LSB | 0.109 | 0.066 | 0.213 | 29% (ff_hot) | met |
+| interference_stretch | 0.1 LSB | 0.109 | 0.066 | 0.213 | | missed at tt and ff_hot, gates nothing |
+| stage2_step: supply and ground current step | 10% | 1.76 | 2.05 | 1.32 | 79% (ss_cold) | met |
+| stage2_step_mismatch: ten samples at tt | 10% | 1.72 to 1.82 | | | 82% | met |
+| delay_difference: bottom against top of range | 5 ns | 0.74 | 0.60 | 1.15 | 77% (ff_hot) | met |
+| noise: one CDS pair, estimate from .noise | 400 uVrms | 286 | 247 | 333 | 17% (ff_hot) | met |
+| power: column, ramp generator excluded | 20 uW | 17.2 | | | 14% | met |
+| offset after auto-zero and CDS (quoted) | | 0.88 | -0.08 | -0.15 | | |
+| dnl, inl, model_agreement, full_scale, gains, logic and flow rows | | | | | | not built |
 
-The interference stretch row (0.1 LSB) is printed and missed at every corner. The column power of 13.6 uW
-is 11.4 uW of VDDA (stage 1 at 2 uA, stage 2 at 1.5 uA), 0.03 uW of VDDL for the level shifter and 2.1 uW,
-1/256 of the bias block's 163 uA, most of which feeds the VREF follower. The capture registers and the
-column's share of the global count are not in it. Every open row and every
-part not built yet stands on `signoff/pending` with its reason, and `doc/failures/` holds a note for each
-design failure met on the way.
+The comparator alone, in its own configuration `signoff/comparator.toml` (run on 2026-12-22 at 04:20 UTC), has zero DRC errors in the kit's deck, matches its schematic in LVS (13 devices, 11 ports, 2800 um2), and reads a stage 2 step of 1.71%, 2.01% and 1.29% at tt, ss_cold and ff_hot on its extraction; its verdict is SIGNOFF PASS. The step on the extraction is larger than the schematic's 0.4% to 0.6% because the output node's charge to the substrate returns through GNDA, which the bench does not count; the supply current alone moves by at most 0.25%.
+
+Each block's shortest bench was also run at four crossings of the specification's ranges outside CI (doc/crossings.md), where every row is met; the hardest figures there are noise of 350 uVrms at ff, 3.0 V, 1.08 V and 90 C, and a comparator delay of 435 ns at ss, 3.6 V, 1.32 V and -25 C, which puts the edge 105 counts into the 128-count reset window. A sweep of ten inputs across the range at tt is recorded in doc/sweep.md.
+
+The column power of 17.2 uW is stage 1 at 3 uA and stage 2 at 1.5 uA from VDDA, the level shifter's 0.3 to 0.6 uA from VDDL, and 1/256 of the bias block. The specification gives the first stage's pair "with diode loads at about 1 uA"; here each diode load carries 1.5 uA, because at 1 uA a side the noise at the fast, hot, low-supply crossing stood at 387 to 397 uVrms against 400 with the delay held under 40 counts (design note: Comparator noise at the fast, hot, low-supply crossing). Stage 2 runs at the specification's 1.5 uA. The capture registers and the column's share of the global count are not in the power figure.
+
+Every open row and every part not built yet stands on `signoff/pending` with its reason, among them the full-scale conversion of the first mismatch sample (2.65 LSB at 990 mV) and the comparator's width against the plan's 5 um column pitch. `doc/failures/` holds a note for each design failure met on the way, and doc/design_review.rst the reviews' cases with their fixes.
 
 ## Use
 
-The project needs the `signoff` command (the project's sign-off tool), ngspice 45 with its d_cosim Icarus
-support, xschem, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line reading
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
-
-On a fresh machine, install the Python packages first with `python3 -m pip install -r requirements.txt`.
+The project needs the `signoff` command (the project's sign-off tool), ngspice 45 with its d_cosim Icarus support, xschem, Icarus Verilog, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line reading `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. Both commands below install the Python packages that the measurement scripts import before they use them.
 
 | Command | What it does |
 |---|---|
-| `make conversion` | netlists the cells, builds the logic and runs one typical-corner conversion of the victim column in the array; prints the code, the expected code and the error |
+| `make conversion` | the main job: netlists the cells, builds the logic and the comparator's layout, and runs one typical-corner conversion of the victim column in the array; prints the code, the expected code and the error |
 | `make test` | the measurement and logic tests (pytest), then `signoff run` on every configuration in `signoff/` |
+| `make crossings`, `make sweep` | outside CI: the shortest benches at the crossings of the ranges, and conversions across the range at tt |
+| `make picture` | redraws doc/comparator-layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
-In a clean clone on 8 cores, `bash .ci/run` took 329 s on 2026-12-22, 325 s of it from the build to the sign-off verdict. The longest bench is the conversion at ss_cold, 204 s for its trim search, full-length ramp and two CDS pairs in the array.
+CI_TIME_LINE
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells as xschem schematics and symbols: input_network, comparator, level_shifter, ramp_generator, bias, level_up |
+| `layout/` | the Magic Tcl script that draws the comparator, and the script that renders it |
 | `spice/` | the column as a SPICE subcircuit over the leaves |
 | `rtl/` | Gray counter, capture registers, readout subtraction, the d_cosim top and the logic's self-checking testbench |
 | `benches/` | plain ngspice decks (stage2, delay, noise, power), the test array (rails, lines, pixel model) and shared conditions |
 | `missca/` | measurement scripts and the command benches (conversion, interference) with the neighbour copy |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and one note for each design failure met |
+| `signoff/` | the sign-off configurations (the column, and the drawn comparator alone), the locked limits and the pending list |
+| `crossings/` | the crossing corners of the operating ranges, run outside CI |
+| `doc/` | the design review table, the layout, crossings and sweep records, the bench descriptions and one note for each design failure met |
