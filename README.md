@@ -57,7 +57,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
 | `make picture` | redraws doc/comparator-layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
-CI_TIME_LINE
+In a clean clone on 8 cores, with an empty HOME, `bash .ci/run` took 600 s on 2026-12-22 (04:24 to 04:34 UTC), 597 s of it from the build to the last verdict, and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the column. The longest bench is the conversion at ss_cold, about 330 s for its neighbour copy check, trim search, full-length ramp, ramp-only runs and two CDS pairs in the array; the interference bench takes 260 to 280 s at each corner for its seven cases.
 
 ## Layout of the repository
 

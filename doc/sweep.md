@@ -15,32 +15,32 @@ The conversion sweep converts one CDS pair of the victim column at each of ten p
 
 ## Results
 
-Run with `make sweep` on 2026-12-22 from 02:21 to 02:37 UTC, at tt (3.3 V, 1.2 V, 27 C, 5.0 Ohm rail), on the schematic with estimated wire loads. The trim search chose code 35 (97.52 mV/us). The run predates two refinements of the window plan (the input networks of the ramp-only run following the column lines, and the reset window 200 ns after its preset), which at half scale moved the code error from 0.07 to 0.11 LSB and the worst window from 0.034 to 0.022 counts in the conversion bench at tt.
+Run with `make sweep` on 2026-12-22 from 04:22 to 04:38 UTC, at tt (3.3 V, 1.2 V, 27 C, 5.0 Ohm rail). The sweep runs outside the sign-off tool, so every block, the comparator too, is its schematic; the comparator's schematic no longer carries wire loads, because its drawn layout replaces it in the sign-off runs. The trim search chose code 35 (97.52 mV/us).
 
 | Input (mV) | Expected | Code | Error (LSB) | Edge code | Window (counts) | Within 2 LSB |
 |---|---|---|---|---|---|---|
-| 5 | 5.30 | 5 | -0.30 | 5.31 | 0.034 | met |
-| 110 | 112.97 | 113 | +0.03 | 112.97 | 0.034 | met |
-| 220 | 225.61 | 226 | +0.39 | 225.59 | 0.034 | met |
-| 330 | 338.14 | 338 | -0.14 | 338.11 | 0.034 | met |
-| 440 | 450.60 | 451 | +0.40 | 450.55 | 0.034 | met |
-| 550 | 563.03 | 563 | -0.03 | 562.96 | 0.034 | met |
-| 660 | 675.43 | 675 | -0.43 | 675.34 | 0.034 | met |
-| 770 | 787.81 | 788 | +0.19 | 787.71 | 0.034 | met |
-| 880 | 900.19 | 900 | -0.19 | 900.07 | 0.034 | met |
-| 990 | 1012.54 | 1012 | -0.54 | 1012.43 | 0.034 | met |
+| 5 | 5.26 | 5 | -0.26 | 5.23 | 0.036 | met |
+| 110 | 112.93 | 113 | +0.07 | 112.89 | 0.036 | met |
+| 220 | 225.57 | 226 | +0.43 | 225.51 | 0.037 | met |
+| 330 | 338.10 | 338 | -0.10 | 338.03 | 0.037 | met |
+| 440 | 450.57 | 451 | +0.43 | 450.47 | 0.036 | met |
+| 550 | 562.99 | 563 | +0.01 | 562.88 | 0.036 | met |
+| 660 | 675.39 | 675 | -0.39 | 675.26 | 0.040 | met |
+| 770 | 787.77 | 788 | +0.23 | 787.61 | 0.038 | met |
+| 880 | 900.14 | 900 | -0.14 | 899.97 | 0.037 | met |
+| 990 | 1012.49 | 1012 | -0.49 | 1012.32 | 0.042 | met |
 
-Every input lies within 2 LSB, and the largest error, -0.54 LSB at 990 mV, is within the quantisation of two captures. The first cut of the bench read about 2.5 LSB high near the top of the range at tt, from windows preset on the integrator rather than on the line. The window figure is the reset window's at every input, which is the same window each time.
+Every input lies within 2 LSB, and the largest error, -0.49 LSB at 990 mV, is within the quantisation of two captures. The first cut of the bench read about 2.5 LSB high near the top of the range at tt, from windows preset on the integrator rather than on the line.
 
-The edge code falls behind the expected code by up to 0.12 counts toward the top of the range. Most of that is the window method itself. The follower's bias has not recovered from the signal window's preset step when the victim crosses, so the line there rises 1.0% faster than the full-length ramp at the same level at 990 mV (98.86 against 97.85 mV/us, read from the same run's waveforms), and the comparator's delay of 36.5 counts is 1.75 ns shorter than in the reset window, against 0.40 ns at 5 mV. A full-length conversion would not see that difference.
+The edge code falls behind the expected code by up to 0.17 counts toward the top of the range. Most of that is the window method itself. The follower's bias has not recovered from the signal window's preset step when the victim crosses, so the line there rises faster than the full-length ramp at the same level. In an earlier sweep on the first cut's comparator (02:21 to 02:37 UTC) the line rose 1.0% faster at 990 mV (98.86 against 97.85 mV/us, read from that run's waveforms), and the comparator's delay was 1.75 ns shorter than in the reset window, against 0.40 ns at 5 mV. A full-length conversion would not see that difference.
 
 ## With mismatch
 
-The function_mismatch row converts at dark and half scale only. Its first sample (seed 1 at tt, trim code 34), rerun with the same draw through the sweep's own code, reads as follows on the schematic, run on 2026-12-22 from 02:53 to 02:58 UTC.
+The function_mismatch row converts at dark and half scale only. Its first sample (seed 1 at tt, trim code 34), rerun with the same draw through the sweep's own code, reads as follows on the schematic, run on 2026-12-22 from 02:53 to 02:58 UTC with the first cut's comparator and level shifter, before the last two refinements of the window plan. It was not rerun on the present design.
 
 | Input (mV) | Expected | Code | Error (LSB) | Edge code | Window (counts) | Within 2 LSB |
 |---|---|---|---|---|---|---|
 | 500 | 511.87 | 513 | +1.13 | 512.81 | 0.035 | met |
 | 990 | 1012.35 | 1015 | +2.65 | 1014.19 | 0.035 | miss |
 
-The 990 mV input misses. Its edge code stands 1.84 counts above the expected code, twice its 0.94 counts at half scale, which is the gain error of the C_pix to C_ramp ratio. Each capacitor is two 50 fF cap_cmim units, and the kit's mismatch of 1% over the square root of a unit's area in square micrometres gives the ratio 0.18% sigma, 1.8 LSB at full scale.
+The 990 mV input misses. Its edge code stands 1.84 counts above the expected code, twice its 0.94 counts at half scale, which is the gain error of the C_pix to C_ramp ratio. Each capacitor is two 50 fF cap_cmim units, and the kit's mismatch of 1% over the square root of a unit's area in square micrometres gives the ratio 0.18% sigma, 1.8 LSB at full scale. The miss stands on the pending list (function_full_scale_mismatch).
