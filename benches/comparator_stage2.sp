@@ -58,6 +58,7 @@ xls_m8 ls_z ls_y 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xls_m9 ls_z ls_y vddl vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 xls_m10 cmp_l ls_z 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xls_m11 cmp_l ls_z vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xls_m12 0 vddl 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1
 cls_wire1 ls_x 0 1f m=1
 cls_wire2 ls_y 0 1f m=1
 cload cmp_l 0 5f

@@ -77,3 +77,9 @@ C {devices/capa.sym} 200 200 0 0 {name=Cwire2 value=1f m=1}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l47 lab=Y}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l48 lab=GNDL}
 T {wire load Y} 230 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M12 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l49 lab=GNDL}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l50 lab=VDDL}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l51 lab=GNDL}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l52 lab=GNDL}
+T {decoupling of about 110 fF: the commit's charge is drawn here, not along VDDL and GNDL} 430 240 0 0 0.2 0.2 {}

@@ -17,3 +17,13 @@ The bench's time step limits what it can resolve. Its decks run `.tran 2n`, and 
 At ff_hot the case of all neighbours crossing with the victim is the largest (0.083 LSB after attempt 9, 0.089 after attempt 10). While X leaves VDDL, the first stage's current source comes out of triode before the second stage's lets go, so each column draws up to twice its static 0.5 uA for a few tens of nanoseconds before it commits, and 256 columns lift GNDL at the far end by a fraction of a millivolt.
 
 The crossings read 0.050 LSB at ff_low_hot and 0.056 at ss_high_cold with the design of attempt 9, and 0.052 and 0.050 with that of attempt 10, from `signoff sim crossings/missca.toml interference --corner ff_low_hot --samples 0` and `--corner ss_high_cold`.
+
+## On the extracted comparator
+
+With the comparator drawn and extracted, and the bench's leads extended to a quarter, a half and one count, the same bench read 0.109 LSB at tt, 0.066 at ss_cold and 0.213 at ff_hot (`signoff run signoff/missca.toml`, 03:58 UTC), above the 0.2 LSB aim at ff_hot. The worst case there is the neighbours crossing within a count of the victim, while the victim's level shifter approaches its commit. A review of the shifter found that its output inverters draw a peak of 78 to 139 uA at the commit, about 20 fC an edge, which 255 neighbours draw along VDDL and GNDL at once.
+
+| Attempt | Cause found | Change | Interference after the change |
+|---|---|---|---|
+| 11 | the commit's charge drawn along the logic rails while the victim's own threshold sits on them | a thin-gate NMOS of w 4u, l 4u (about 110 fF) from VDDL to GNDL in each level shifter, which supplies that charge locally | 0.119 LSB at tt, 0.067 at ss_cold, 0.183 at ff_hot |
+
+These figures come from `signoff sim signoff/missca.toml interference --corner C --samples 0` on the extracted comparator. The change at tt is within the bench's time-step error described above.
