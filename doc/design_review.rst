@@ -180,7 +180,8 @@ Review of the first cut
      - A level shifter whose first stage pulls against a current source and commits, with a second stage
        that draws the same current in either state, so VDDL and GNDL carry no crowbar. A second path, each
        neighbour's tail dragging its INN through the input pair's well capacitance and so VREF through
-       C_ref, was removed by tying the pair's wells to VDDA.
+       C_ref, was removed by tying the pair's wells to VDDA. On the extracted comparator a local decoupling device
+       of about 110 fF from VDDL to GNDL in each shifter supplies the charge of its commit.
      - interference at every corner, on the extracted comparator; the design notes on interference
    * - L4
      - Noise at the fast, hot, low-supply crossing read 397 uVrms against 400.
@@ -241,15 +242,17 @@ capacitance over corners were found sound.
        (1.67 uA against 0.456 uA static in a slow sweep at tt and 1.32 V), and at the commit the output
        inverters draw a peak of 78 to 139 uA, about 20 fC an edge.
      - medium
-     - None yet. The interference bench carries every neighbour's shifter on the segmented VDDL and GNDL
-       rails with the victim, and reads the result in the victim's edge time.
+     - Each shifter has a thin-gate decoupling device of about 110 fF from VDDL to GNDL that supplies the
+       commit's charge locally; the contention and the peak stay. The interference bench carries every
+       neighbour's shifter on the segmented VDDL and GNDL rails with the victim, and reads the result in
+       the victim's edge time (0.213 LSB at ff_hot before the decoupling, 0.183 after).
      - interference at every corner, extracted comparator
    * - V3
      - With 255 neighbours committing together on lumped 5.85 Ohm logic rails without decoupling, GNDL rises by
        119 mV for about a nanosecond, and VDDL less GNDL falls to 1.0 V at ss, -25 C and 1.08 V.
      - medium
-     - None yet. The bench's rails are distributed with their capacitance, and the victim's edge moves by
-       less than the interference row allows. The capture registers and their clock load are not on those
+     - The local decoupling of V2. The bench's rails are distributed with their capacitance, and the
+       victim's edge moves by less than the interference row allows. The capture registers and their clock load are not on those
        rails in the interference bench, which reads edge times.
      - interference; the capture logic's own bench
    * - V4
