@@ -20,15 +20,15 @@ do not step the shared analog ground.
 
 ## Results
 
-Figures from `signoff run signoff/missca.toml`, run on 2026-12-22 from 03:58 to 04:07 UTC. The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every row; the input network, level shifter, ramp generator, bias and control shifters are schematics with estimated wire loads. The sign-off tool calls such a run "met on the schematic" because not every block is drawn. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time.
+Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone, run on 2026-12-22 from 04:52 to 05:02 UTC. The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every row; the input network, level shifter, ramp generator, bias and control shifters are schematics with estimated wire loads. The sign-off tool calls such a run "met on the schematic" because not every block is drawn. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin at the worst | Status |
 |---|---|---|---|---|---|---|
 | function_typical: CDS code error | 2 LSB | 0.88 | | | 56% | met |
 | function: CDS code error | 2 LSB | 0.88 | 0.49 | 0.37 | 56% (tt) | met |
 | function_mismatch: five samples at tt | 2 LSB | 0.20 to 1.65 | | | 17% (sample 4) | met |
-| interference: victim shift, neighbours 0 to 48 counts ahead | 0.3 LSB | 0.109 | 0.066 | 0.213 | 29% (ff_hot) | met |
-| interference_stretch | 0.1 LSB | 0.109 | 0.066 | 0.213 | | missed at tt and ff_hot, gates nothing |
+| interference: victim shift, neighbours 0 to 48 counts ahead | 0.3 LSB | 0.119 | 0.067 | 0.183 | 39% (ff_hot) | met |
+| interference_stretch | 0.1 LSB | 0.119 | 0.067 | 0.183 | | missed at tt and ff_hot, gates nothing |
 | stage2_step: supply and ground current step | 10% | 1.76 | 2.05 | 1.32 | 79% (ss_cold) | met |
 | stage2_step_mismatch: ten samples at tt | 10% | 1.72 to 1.82 | | | 82% | met |
 | delay_difference: bottom against top of range | 5 ns | 0.74 | 0.60 | 1.15 | 77% (ff_hot) | met |
@@ -37,11 +37,11 @@ Figures from `signoff run signoff/missca.toml`, run on 2026-12-22 from 03:58 to 
 | offset after auto-zero and CDS (quoted) | | 0.88 | -0.08 | -0.15 | | |
 | dnl, inl, model_agreement, full_scale, gains, logic and flow rows | | | | | | not built |
 
-The comparator alone, in its own configuration `signoff/comparator.toml` (run on 2026-12-22 at 04:20 UTC), has zero DRC errors in the kit's deck, matches its schematic in LVS (13 devices, 11 ports, 2800 um2), and reads a stage 2 step of 1.71%, 2.01% and 1.29% at tt, ss_cold and ff_hot on its extraction; its verdict is SIGNOFF PASS. The step on the extraction is larger than the schematic's 0.4% to 0.6% because the output node's charge to the substrate returns through GNDA, which the bench does not count; the supply current alone moves by at most 0.25%.
+The comparator alone, in its own configuration `signoff/comparator.toml` (the same CI run), has zero DRC errors in the kit's deck, matches its schematic in LVS (13 devices, 11 ports, 2800 um2), and reads a stage 2 step of 1.71%, 2.01% and 1.29% at tt, ss_cold and ff_hot on its extraction; its verdict is SIGNOFF PASS. The step on the extraction is larger than the schematic's 0.4% to 0.6% because the output node's charge to the substrate returns through GNDA, which the bench does not count; the supply current alone moves by at most 0.25%.
 
 Each block's shortest bench was also run at four crossings of the specification's ranges outside CI (doc/crossings.md), where every row is met; the hardest figures there are noise of 350 uVrms at ff, 3.0 V, 1.08 V and 90 C, and a comparator delay of 435 ns at ss, 3.6 V, 1.32 V and -25 C, which puts the edge 105 counts into the 128-count reset window. A sweep of ten inputs across the range at tt is recorded in doc/sweep.md.
 
-The column power of 17.2 uW is stage 1 at 3 uA and stage 2 at 1.5 uA from VDDA, the level shifter's 0.3 to 0.6 uA from VDDL, and 1/256 of the bias block. The specification gives the first stage's pair "with diode loads at about 1 uA"; here each diode load carries 1.5 uA, because at 1 uA a side the noise at the fast, hot, low-supply crossing stood at 387 to 397 uVrms against 400 with the delay held under 40 counts (design note: Comparator noise at the fast, hot, low-supply crossing). Stage 2 runs at the specification's 1.5 uA. The capture registers and the column's share of the global count are not in the power figure.
+The column power of 17.2 uW is stage 1 at 3 uA and stage 2 at 1.5 uA from VDDA, the level shifter's 0.32 uA from VDDL (0.15 to 0.61 uA over corners), and 1/256 of the bias block. The specification gives the first stage's pair "with diode loads at about 1 uA"; here each diode load carries 1.5 uA, because at 1 uA a side the noise at the fast, hot, low-supply crossing stood at 387 to 397 uVrms against 400 with the delay held under 40 counts (design note: Comparator noise at the fast, hot, low-supply crossing). Stage 2 runs at the specification's 1.5 uA. The capture registers and the column's share of the global count are not in the power figure.
 
 Every open row and every part not built yet stands on `signoff/pending` with its reason, among them the full-scale conversion of the first mismatch sample (2.65 LSB at 990 mV) and the comparator's width against the plan's 5 um column pitch. `doc/failures/` holds a note for each design failure met on the way, and doc/design_review.rst the reviews' cases with their fixes.
 
@@ -57,7 +57,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
 | `make picture` | redraws doc/comparator-layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
-In a clean clone on 8 cores, with an empty HOME, `bash .ci/run` took 600 s on 2026-12-22 (04:24 to 04:34 UTC), 597 s of it from the build to the last verdict, and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the column. The longest bench is the conversion at ss_cold, about 330 s for its neighbour copy check, trim search, full-length ramp, ramp-only runs and two CDS pairs in the array; the interference bench takes 260 to 280 s at each corner for its seven cases.
+In a clean clone on 8 cores, with an empty HOME, `bash .ci/run` took 578 s on 2026-12-22 (04:52 to 05:02 UTC), 577 s of it from the build to the last verdict, and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the column. The longest bench is the conversion at ss_cold, about 290 s for its neighbour copy check, trim search, full-length ramp, ramp-only runs and two CDS pairs in the array; the interference bench takes up to 290 s at each corner for its seven cases.
 
 ## Layout of the repository
 

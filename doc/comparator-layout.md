@@ -67,7 +67,7 @@ All figures are from the extracted layout unless a row says otherwise, with the 
 | noise cds_uvrms, an estimate from .noise | 286 | 247 | 333 | 293, 256, 345 | same |
 | interference shift_lsb | 0.074 | 0.041 | 0.215 | 0.037, 0.053, 0.089 | `signoff sim signoff/missca.toml interference --corner tt,ss_cold,ff_hot --samples 0 -j 2` |
 
-Every row is met against the specification's limits (stage 2 step 10%, delay difference 5 ns, noise 400 uVrms, interference 0.3 LSB). The interference stretch row (0.1 LSB) is missed at ff_hot, where the schematic met it; the four cases there read 0.215, 0.025, 0.049 and 0.050 LSB with the neighbours 0, 4, 16 and 48 counts ahead (design note: Comparator layout: interference at ff_hot). The planted circuit fault (the clamp's gate on OUT, in schematic and layout alike) reads a stage 2 step of 27.8% at tt and 45.9% at ss_cold on the extracted comparator of a patched copy (`signoff sim signoff/missca.toml stage2 --corner tt,ss_cold --samples 0 -j 2`), and the planted layout fault fails LVS with port OUT short of one sg13_hv_pmos body.
+Every row is met against the specification's limits (stage 2 step 10%, delay difference 5 ns, noise 400 uVrms, interference 0.3 LSB). The interference figures of this table predate the level shifter's local decoupling and the bench's leads of a quarter, a half and one count; the README gives the present ones. The interference stretch row (0.1 LSB) is missed at ff_hot, where the schematic met it; the four cases there read 0.215, 0.025, 0.049 and 0.050 LSB with the neighbours 0, 4, 16 and 48 counts ahead (design note: Comparator layout: interference at ff_hot). The planted circuit fault (the clamp's gate on OUT, in schematic and layout alike) reads a stage 2 step of 27.8% at tt and 45.9% at ss_cold on the extracted comparator of a patched copy (`signoff sim signoff/missca.toml stage2 --corner tt,ss_cold --samples 0 -j 2`), and the planted layout fault fails LVS with port OUT short of one sg13_hv_pmos body.
 
 The crossings of the specification's ranges, on the extracted comparator (`signoff sim crossings/missca.toml stage2 delay noise --corner ss_high_cold,ff_low_hot,ss_cold_bcs,ff_hot_wcs --samples 0 -j 2`, 03:43 UTC):
 
