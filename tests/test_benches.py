@@ -139,7 +139,8 @@ def placed(cell, ports, prefix):
         words = line.split()
         if not words or line[0] in "*." or words[0][0] not in "XC":
             continue
-        count = 2 if words[0][0] == "C" or "cap_cmim" in words else 4
+        # nets run up to the model name (a kit device) or the value (a capacitor)
+        count = 2 if words[0][0] == "C" else next(n for n, word in enumerate(words) if "=" in word) - 2
         nets = [ports.get(net, prefix + net) for net in words[1:count + 1]]
         lines.append(" ".join([words[0][0] + prefix + words[0][1:]] + nets + words[count + 1:]).lower())
     return sorted(lines)
@@ -187,3 +188,14 @@ def test_kit_devices_reads_sizes_and_skips_other_lines():
              "C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=INVERTED}"]
     assert kit_devices(lines) == [("cap_cmim", "5.72u", "5.72u", "1", "1"), ("sg13_hv_nmos", "0.3u", "0.45u", "1", "2"),
                                   ("sg13_hv_pmos", "0.6u", "0.45u", "1", "1")]
+
+
+def test_comparator_bench_bias_masters_are_the_bias_blocks():
+    ports = {"IREF": "iref", "VBP": "vbp", "VBPC": "vbpc", "VCL": "vcl", "VREF": "vref", "VBR": "vbr", "VBRC": "vbrc",
+             "VBF": "vbf", "VDDA": "vdda", "GNDA": "0"}
+    bias = {" ".join(line.split()[1:]) for line in placed("bias", ports, "bias_")}
+    deck = (spice.ROOT / "benches/comparator_stage2.sp").read_text().splitlines()
+    masters = [" ".join(line.split()[1:]).lower() for line in deck if line[:3] in ("xmv", "xrv", "xcv")]
+    assert len(masters) == 7
+    assert [master for master in masters if master not in bias] == []
+    assert "vbp vbp vdda vdda sg13_hv_pmos w=2u l=12u ng=1 m=3" not in bias
