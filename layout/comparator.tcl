@@ -172,35 +172,31 @@ set groups {}
 proc group {net x0 x1 top xm {row p}} { lappend ::groups [list $net $x0 $x1 $top $xm $row] }
 proc gap {x xa w} { return [expr {max($x, $xa + $w + 0.62 + 2.0 + 0.62)}] }
 
-lassign [fingers M9] w l ng m
+# every unit of a device side by side in the pmos row; leaves x after the last, xa at its start, and its sizes
+proc units {dev d gate s order} {
+    upvar x x xa xa w w l l ng ng m m
+    lassign [fingers $dev] w l ng m
+    for {set i 0} {$i < $m} {incr i} {
+        set xa $x
+        set x [unit p $x $::yp $dev $d $gate $s $order p]
+    }
+}
+
 set x0 $x
+units M9 CASCODE VBP VDDA2 {VBP CASCODE VDDA2}
 set top [expr {$yp + [height $l $ng]}]
-for {set i 0} {$i < $m} {incr i} {
-    set x [unit p $x $yp M9 CASCODE VBP VDDA2 {VBP CASCODE VDDA2} p]
-}
-lassign [fingers M10] w l ng m
-for {set i 0} {$i < $m} {incr i} {
-    set xa $x
-    set x [unit p $x $yp M10 OUT VBPC CASCODE {VBPC CASCODE OUT VDDA2} p]
-}
+units M10 OUT VBPC CASCODE {VBPC CASCODE OUT VDDA2}
 group VDDA2 $x0 [expr {$xa + $w}] $top [expr {$x - 0.65}]
 set x [gap $x $xa $w]
 
-lassign [fingers M11] w l ng m
 set x0 $x
-for {set i 0} {$i < $m} {incr i} {
-    set xa $x
-    set x [unit p $x $yp M11 GNDA2 VCL OUT {VCL GNDA2 OUT} p]
-}
+units M11 GNDA2 VCL OUT {VCL GNDA2 OUT}
 group OUT $x0 [expr {$xa + $w}] [expr {$yp + [height $l $ng]}] [expr {$x - 0.65}]
 set x [gap $x $xa $w]
 
-lassign [fingers M1] w l ng m
 set x0 $x
+units M1 TAIL VBP VDDA {VBP TAIL VDDA}
 set top [expr {$yp + [height $l $ng]}]
-for {set i 0} {$i < $m} {incr i} {
-    set x [unit p $x $yp M1 TAIL VBP VDDA {VBP TAIL VDDA} p]
-}
 
 lassign [fingers M2] w l ng m
 set nside [expr {$ng * $m}]
