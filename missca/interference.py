@@ -13,9 +13,8 @@ def label(before):
 
 
 def shift(quiet, active):
-    """Victim code shift in lsb from its edge times: signal edge less reset edge, against quiet neighbours."""
-    span = lambda result: (result["edge_signal"] - result["zero_signal"]) - (result["edge_reset"] - result["zero_reset"])
-    return (span(active) - span(quiet)) / measure.COUNT
+    """Victim code shift in lsb from its edge times, against quiet neighbours."""
+    return conversion.edge_code(active) - conversion.edge_code(quiet)
 
 
 def main():

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from missca import conversion, measure, ramp, spice, window
+from missca import conversion, interference, measure, ramp, spice, window
 
 LSB, COUNT = measure.LSB, measure.COUNT
 SLOPE = LSB / COUNT
@@ -171,3 +171,23 @@ def test_window_plan_that_never_settles_fails(monkeypatch):
 def test_truncated_waveform_file_fails():
     with pytest.raises(spice.SimulationError):
         window.read_waves(Path(__file__).parent / "cases" / "window_waves_truncated.data")
+
+
+def edges(reset, signal):
+    return {"edge_reset": 1.5e-6 + reset, "zero_reset": 1.0e-6, "edge_signal": 9.0e-6 + signal, "zero_signal": 3.0e-6}
+
+
+def test_interference_shift_known_answer_and_sign():
+    quiet = edges(0.0, 0.0)
+    later = edges(0.0, 2e-9)
+    assert interference.shift(quiet, later) == pytest.approx(0.2, abs=1e-9)
+    assert interference.shift(later, quiet) == pytest.approx(-0.2, abs=1e-9)
+    # a reset edge that moves with the signal edge is no shift: CDS takes it out
+    assert interference.shift(quiet, edges(2e-9, 2e-9)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_interference_shift_needs_every_edge():
+    broken = edges(0.0, 0.0)
+    del broken["edge_signal"]
+    with pytest.raises(KeyError):
+        interference.shift(edges(0.0, 0.0), broken)
