@@ -20,7 +20,7 @@ do not step the shared analog ground.
 
 ## Results
 
-Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone, run on 2026-12-22 from 04:52 to 05:02 UTC. The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every row; the input network, level shifter, ramp generator, bias and control shifters are schematics with estimated wire loads. The sign-off tool calls such a run "met on the schematic" because not every block is drawn. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time.
+Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone, run on 2026-12-22 from 05:17 to 05:26 UTC. The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every row; the input network, level shifter, ramp generator, bias and control shifters are schematics with estimated wire loads. The sign-off tool calls such a run "met on the schematic" because not every block is drawn. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin at the worst | Status |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
 | `make picture` | redraws doc/comparator-layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
-In a clean clone on 8 cores, with an empty HOME, `bash .ci/run` took 578 s on 2026-12-22 (04:52 to 05:02 UTC), 577 s of it from the build to the last verdict, and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the column. The longest bench is the conversion at ss_cold, about 290 s for its neighbour copy check, trim search, full-length ramp, ramp-only runs and two CDS pairs in the array; the interference bench takes up to 290 s at each corner for its seven cases.
+In a clean clone on 8 cores, with an empty HOME, `bash .ci/run` took 541 s on 2026-12-22 (05:17 to 05:26 UTC), 539 s of it from the build to the last verdict, and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the column. The longest benches are the interference bench, up to 280 s at a corner for its quiet case and seven active cases, and the conversion at ss_cold, about 270 s for its neighbour copy check, trim search, full-length ramp, ramp-only runs and two CDS pairs in the array.
 
 ## Layout of the repository
 
