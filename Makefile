@@ -25,8 +25,9 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@! grep -iE 'error|not found|missing' build/netlist/$*.log
 
 LOGIC := rtl/gray_counter.sv rtl/capture.sv rtl/readout.sv rtl/capture_cosim.sv
+TOP := rtl/gray_counter.sv rtl/capture.sv rtl/readout.sv rtl/sequencer.sv rtl/calibration.sv rtl/missca_logic.sv
 
-logic: build/logic/capture_cosim.vvp build/logic/capture_tb.vvp
+logic: build/logic/capture_cosim.vvp build/logic/capture_tb.vvp build/logic/sequencer_cosim.vvp build/logic/missca_logic.vvp
 
 build/logic/capture_cosim.vvp: $(LOGIC)
 	@mkdir -p build/logic
@@ -35,6 +36,15 @@ build/logic/capture_cosim.vvp: $(LOGIC)
 build/logic/capture_tb.vvp: $(LOGIC) rtl/capture_tb.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -s capture_tb -o $@ $^
+
+build/logic/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $^
+
+# the logic bench compiles its own copy with the model; this one is the top alone, for the flow and a quick check
+build/logic/missca_logic.vvp: $(TOP)
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -s missca_logic -o $@ $^
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

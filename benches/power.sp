@@ -17,27 +17,48 @@ rirefsource iref_source 0 100meg
 rirefseries iref_source iref 10k
 xbias iref vbp vbpc vcl vref vbr vbrc vbf bias_vdda 0 bias
 
-* one row: auto-zero 1 us, release, preset, reset conversion of 128 counts, transfer of 1 us,
-* signal conversion of 1152 counts and the margin
-vaz_logic az_source 0 pwl(0 {vddl} 1u {vddl} 1.001u 0)
+* one row from the sequencer in Icarus, started by the first count clock edge after reset, at 10 ns.
+* the count clock reaches only the logic, so it stays digital: an analog clock source made the run ten
+* times longer for the same figure
+.param row_start=10n
+vclock_control clock_control 0 0
+aclock clock_control clock_d count_clock
+.model count_clock d_osc cntl_array=[-1 1] freq_array=[100meg 100meg] duty_cycle=0.5 init_phase=180
++ rise_delay=10p fall_delay=10p
+vreset_n reset_n_source 0 pwl(0 0 4n 0 5n {vddl})
+rreset_n reset_n_source reset_n 1k
+vstart start_source 0 {vddl}
+rstart start_source start 1k
+vcalibrate calibrate_source 0 0
+rcalibrate calibrate_source calibrate 1k
+asequencer_inputs [reset_n start calibrate] [reset_n_d start_d calibrate_d] sequencer_input_bridge
+.model sequencer_input_bridge adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p
+asequencer [clock_d reset_n_d start_d calibrate_d] [az_d ramp_release_d preset_d clear_n_d count_enable_d
++ count_load_d phase_d window_d readout_d row_done_d] sequencer_logic
+.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer_cosim.vvp"] delay=10p
+* the harness gives the ramp control as its complement, so that the operating point holds the ramp
+aaz_bridge [az_d] [az_source] control_bridge
+.model control_bridge dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=1n t_fall=1n
+aramp_reset_bridge [ramp_release_d] [ramp_reset_source] complement_bridge
+.model complement_bridge dac_bridge out_low={vddl} out_high=0 out_undef={vddl/2} t_rise=1n t_fall=1n
 raz_logic az_source az_logic 1k
 xaz_up az_logic az vddl 0 vdda 0 level_up
-vreset_logic reset_source 0 pwl(0 {vddl} 1.2u {vddl} 1.201u 0 2.48u 0 2.481u {vddl} 3.48u {vddl} 3.481u 0 15u 0 15.001u {vddl})
-rreset_logic reset_source reset_logic 1k
+rreset_logic ramp_reset_source reset_logic 1k
 xreset_up reset_logic reset vddl 0 vdda 0 level_up
-vhold_logic hold_source 0 pwl(0 {vddl} 1.2u {vddl} 1.201u 0 2.48u 0 2.481u {vddl} 3.48u {vddl} 3.481u 0 15u 0 15.001u {vddl})
-rhold_logic hold_source hold_logic 1k
+rhold_logic ramp_reset_source hold_logic 1k
 xhold_up hold_logic hold vddl 0 vdda 0 level_up
 vtrim_logic trim_logic 0 0
 xtrim_up trim_logic trim_low vddl 0 vdda 0 level_up
 vtrim_high trim_high_logic 0 {vddl}
 xtrim_high_up trim_high_logic trim_high vddl 0 vdda 0 level_up
-vvrst vrst_source 0 pwl(0 {ramp_rest} 1.1u {ramp_rest} 1.101u {ramp_rest-64*lsb})
+* the reset level steps 64 lsb down on the sequencer's preset line
+avrst [preset_d] [vrst_source] vrst_bridge
+.model vrst_bridge dac_bridge out_low={ramp_rest} out_high={ramp_rest-64*lsb} out_undef={ramp_rest} t_rise=1n t_fall=1n
 rvrst vrst_source vrst 100
 xramp ramp vrst reset hold trim_low trim_low trim_low trim_low trim_low trim_high vbr vbrc vbf vdda 0 ramp_generator
 
 * pixel at reset, then half scale after the transfer
-vfd fd_source 0 pwl(0 {fd_reset} 2.6u {fd_reset} 2.7u {fd_reset-0.58})
+vfd fd_source 0 pwl(0 {fd_reset} {row_start+2.6u} {fd_reset} {row_start+2.7u} {fd_reset-0.58})
 rfd fd_source fd 1k
 xpixel fd pix vddpix 0 vbn pixel
 isink vdda vbn 5u
@@ -47,10 +68,10 @@ cvbn vbn 0 1p
 xvictim pix ramp vref vbp vbpc vcl az cmp_l column_vdda 0 column_vddl 0 column
 cload cmp_l 0 5f
 
-.tran 2n 15.6u
-.meas tran analog_ua avg i(vcolumn_vdda) from=0 to=15.6u
-.meas tran logic_ua avg i(vcolumn_vddl) from=0 to=15.6u
-.meas tran bias_ua avg i(vbias_vdda) from=0 to=15.6u
+.tran 2n {row_start+15.6u}
+.meas tran analog_ua avg i(vcolumn_vdda) from={row_start} to={row_start+15.6u}
+.meas tran logic_ua avg i(vcolumn_vddl) from={row_start} to={row_start+15.6u}
+.meas tran bias_ua avg i(vbias_vdda) from={row_start} to={row_start+15.6u}
 .meas tran edges when v(cmp_l)={vddl/2} rise=2
 .meas tran column_uw param='(vdd*analog_ua + vddl*logic_ua + vdd*bias_ua/256)*1e6'
 .end

@@ -1,0 +1,53 @@
+`timescale 1ns / 1ps
+
+// one vector each way because Verilator's d_cosim wrapper reorders separate ports;
+// d_cosim maps the first node of each list in the deck onto the most significant bit.
+// d_cosim's outputs read 0 until the logic runs, through the operating point too, so the ramp control
+// leaves as its complement (ramp_release): the operating point then finds the integrator held at its reset level
+module sequencer_cosim (
+    input  logic [3:0] inputs,
+    output logic [9:0] outputs
+);
+
+    logic clock;
+    logic reset_n;
+    logic start;
+    logic calibrate;
+
+    logic        az;
+    logic        ramp_reset;
+    logic        ramp_release;
+    logic        preset;
+    logic        clear_n;
+    logic        count_enable;
+    logic        count_load;
+    logic [10:0] count_preset;
+    logic        phase;
+    logic        window;
+    logic        readout;
+    logic        row_done;
+
+    assign {clock, reset_n, start, calibrate} = inputs;
+
+    sequencer rows (
+        .clock        (clock),
+        .reset_n      (reset_n),
+        .start        (start),
+        .calibrate    (calibrate),
+        .az           (az),
+        .ramp_reset   (ramp_reset),
+        .preset       (preset),
+        .clear_n      (clear_n),
+        .count_enable (count_enable),
+        .count_load   (count_load),
+        .count_preset (count_preset),
+        .phase        (phase),
+        .window       (window),
+        .readout      (readout),
+        .row_done     (row_done)
+    );
+
+    assign ramp_release = !ramp_reset;
+    assign outputs      = {az, ramp_release, preset, clear_n, count_enable, count_load, phase, window, readout, row_done};
+
+endmodule
