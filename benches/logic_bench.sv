@@ -1,0 +1,501 @@
+`timescale 1ns / 1ps
+
+module logic_bench;
+
+    import model_parameters::*;
+
+    localparam real LSB           = 1.0 / 1024.0;
+    localparam real COUNT         = 10.0;
+    localparam real PIXEL_RESET   = 1.6;
+    localparam real TARGET        = 1023.0;
+    localparam real TOLERANCE     = 8.0;
+    localparam real MISSING       = 1.0e9;
+    localparam int  LONGEST_RAMP  = 2047;
+    // seven trials of four 1716-count rows take about 48,000 counts; the whole run stays far below this
+    localparam real WATCHDOG      = 20.0e6;
+
+    logic               clock             = 1'b0;
+    logic               reset_n           = 1'b1;
+    logic               start_row         = 1'b0;
+    logic               calibrate_request = 1'b0;
+    logic               cmp;
+    logic               cmp_bottom;
+    logic               cmp_top;
+    logic               az;
+    logic               ramp_reset;
+    logic               preset;
+    logic        [ 5:0] trim;
+    logic               calibrated;
+    logic signed [11:0] result;
+    logic               over_range;
+    logic               result_valid;
+
+    real   vrst          = VRST_REST;
+    real   ramp;
+    real   victim_pixel  = PIXEL_RESET;
+    real   bottom_pixel  = PIXEL_RESET;
+    real   top_pixel     = PIXEL_RESET;
+    real   victim_signal = 0.0;
+    real   top_level     = 1.0;
+    real   scale [64];
+
+    int    checks          = 0;
+    int    failures        = 0;
+    int    unknown_outputs = 0;
+    string stage           = "start";
+    string ramp_case;
+
+    always #(COUNT / 2) clock = ~clock;
+
+    missca_logic dut (
+        .clock             (clock),
+        .reset_n           (reset_n),
+        .start_row         (start_row),
+        .calibrate_request (calibrate_request),
+        .cmp               (cmp),
+        .cmp_bottom        (cmp_bottom),
+        .cmp_top           (cmp_top),
+        .az                (az),
+        .ramp_reset        (ramp_reset),
+        .preset            (preset),
+        .trim              (trim),
+        .calibrated        (calibrated),
+        .result            (result),
+        .over_range        (over_range),
+        .result_valid      (result_valid)
+    );
+
+    // ramp and columns of the model
+    always @(preset or top_level) begin
+        vrst      = VRST_REST - (preset === 1'b1 ? 64.0 * LSB : 0.0);
+        top_pixel = PIXEL_RESET - (preset === 1'b1 ? top_level : 0.0);
+    end
+
+    // the victim's pixel settles to its signal level while the ramp is held for the transfer
+    always @(posedge az)
+        victim_pixel = PIXEL_RESET;
+
+    always @(posedge ramp_reset)
+        if (preset === 1'b1)
+            victim_pixel = PIXEL_RESET - victim_signal;
+
+    ramp_model ramp_line (
+        .clock      (clock),
+        .ramp_reset (ramp_reset),
+        .trim       (trim),
+        .vrst       (vrst),
+        .level      (ramp)
+    );
+
+    column_model victim (
+        .pixel   (victim_pixel),
+        .ramp    (ramp),
+        .az      (az),
+        .flipped (9'd0),
+        .cmp     (cmp)
+    );
+
+    column_model bottom_reference (
+        .pixel   (bottom_pixel),
+        .ramp    (ramp),
+        .az      (az),
+        .flipped (9'd0),
+        .cmp     (cmp_bottom)
+    );
+
+    column_model top_reference (
+        .pixel   (top_pixel),
+        .ramp    (ramp),
+        .az      (az),
+        .flipped (9'd0),
+        .cmp     (cmp_top)
+    );
+
+    // a second ramp and reference pair under the bench's own row timing, for the exhaustive search
+    logic       reference_az         = 1'b0;
+    logic       reference_ramp_reset = 1'b1;
+    logic       reference_preset     = 1'b0;
+    logic [5:0] reference_trim       = '0;
+    logic       reference_bottom_cmp;
+    logic       reference_top_cmp;
+    real        reference_vrst       = VRST_REST;
+    real        reference_ramp;
+    real        reference_level      = 1.0;
+    real        reference_top_pixel  = PIXEL_RESET;
+    realtime    reference_bottom_time;
+    realtime    reference_top_time;
+
+    always @(reference_preset or reference_level) begin
+        reference_vrst      = VRST_REST - (reference_preset ? 64.0 * LSB : 0.0);
+        reference_top_pixel = PIXEL_RESET - (reference_preset ? reference_level : 0.0);
+    end
+
+    ramp_model reference_ramp_line (
+        .clock      (clock),
+        .ramp_reset (reference_ramp_reset),
+        .trim       (reference_trim),
+        .vrst       (reference_vrst),
+        .level      (reference_ramp)
+    );
+
+    column_model reference_bottom (
+        .pixel   (bottom_pixel),
+        .ramp    (reference_ramp),
+        .az      (reference_az),
+        .flipped (9'd0),
+        .cmp     (reference_bottom_cmp)
+    );
+
+    column_model reference_top (
+        .pixel   (reference_top_pixel),
+        .ramp    (reference_ramp),
+        .az      (reference_az),
+        .flipped (9'd0),
+        .cmp     (reference_top_cmp)
+    );
+
+    // only edges within the window count: the comparator model still delivers an edge that it scheduled
+    // before the ramp was reset
+    always @(posedge reference_bottom_cmp)
+        if (reference_bottom_time < 0.0 && !reference_ramp_reset)
+            reference_bottom_time = $realtime;
+
+    always @(posedge reference_top_cmp)
+        if (reference_top_time < 0.0 && !reference_ramp_reset)
+            reference_top_time = $realtime;
+
+    // calibration rows: their number, their window length and the top edges they miss
+    int      calibration_rows   = 0;
+    int      missing_top_edges  = 0;
+    int      short_windows      = 0;
+    realtime window_start;
+    bit      top_edge_in_window;
+
+    always @(negedge ramp_reset)
+        if (dut.calibrating) begin
+            calibration_rows++;
+            window_start       = $realtime;
+            top_edge_in_window = 1'b0;
+        end
+
+    always @(posedge cmp_top)
+        if (dut.calibrating && !ramp_reset)
+            top_edge_in_window = 1'b1;
+
+    always @(posedge ramp_reset)
+        if (dut.calibrating && calibration_rows > 0) begin
+            if ($realtime - window_start != 1536 * COUNT)
+                short_windows++;
+            if (!top_edge_in_window)
+                missing_top_edges++;
+        end
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    task automatic check(input string name, input bit condition, input string detail);
+        checks++;
+        if (!condition) begin
+            failures++;
+            $display("FAIL %s: %s", name, detail);
+        end
+    endtask
+
+    task automatic finish_run;
+        $display("summary: checks %0d failures %0d unknown_outputs %0d", checks, failures, unknown_outputs);
+        $finish(0);
+    endtask
+
+    initial begin
+        #(WATCHDOG);
+        check("watchdog", 1'b0, $sformatf("no progress in %s", stage));
+        finish_run();
+    end
+
+    // reset test: every output of the top known while reset is held and after it is released
+    task automatic count_unknown(input string name, input bit unknown, inout bit [7:0] seen, input int index,
+                                 input string value);
+        if (unknown && !seen[index]) begin
+            seen[index] = 1'b1;
+            unknown_outputs++;
+            $display("UNKNOWN %s: %s after reset", name, value);
+        end
+    endtask
+
+    task automatic sample_outputs(inout bit [7:0] seen);
+        count_unknown("az", $isunknown(az), seen, 0, $sformatf("%b", az));
+        count_unknown("ramp_reset", $isunknown(ramp_reset), seen, 1, $sformatf("%b", ramp_reset));
+        count_unknown("preset", $isunknown(preset), seen, 2, $sformatf("%b", preset));
+        count_unknown("trim", $isunknown(trim), seen, 3, $sformatf("%b", trim));
+        count_unknown("calibrated", $isunknown(calibrated), seen, 4, $sformatf("%b", calibrated));
+        count_unknown("result", $isunknown(result), seen, 5, $sformatf("%b", result));
+        count_unknown("over_range", $isunknown(over_range), seen, 6, $sformatf("%b", over_range));
+        count_unknown("result_valid", $isunknown(result_valid), seen, 7, $sformatf("%b", result_valid));
+    endtask
+
+    task automatic reset_test;
+        bit [7:0] seen = '0;
+        stage = "reset";
+        #1 reset_n = 1'b0;
+        #(2.5 * COUNT);
+        sample_outputs(seen);
+        @(negedge clock) reset_n = 1'b1;
+        repeat (2) @(negedge clock);
+        sample_outputs(seen);
+        check("reset_values", az === 1'b0 && ramp_reset === 1'b1 && preset === 1'b0 && trim === 6'd32
+                              && calibrated === 1'b0 && result_valid === 1'b0,
+              $sformatf("az %b ramp_reset %b preset %b trim %0d calibrated %b result_valid %b",
+                        az, ramp_reset, preset, trim, calibrated, result_valid));
+    endtask
+
+    // phase order of a row (AZ releases, the ramp is preset 100 ns later, the count starts 100 ns after that)
+    // and the lengths of its phases, over two rows back to back
+    task automatic phase_order;
+        realtime     az_rise;
+        realtime     az_fall;
+        realtime     preset_rise;
+        realtime     release_time;
+        realtime     reset_end;
+        realtime     signal_start;
+        realtime     signal_end;
+        realtime     next_row;
+        logic [10:0] count_after_release;
+        logic [10:0] count_one_later;
+        logic        preset_at_signal_end;
+
+        stage = "phase order";
+        victim_signal = 0.5;
+        @(negedge clock) start_row = 1'b1;
+        @(posedge az) az_rise = $realtime;
+        @(negedge az) az_fall = $realtime;
+        @(posedge preset) preset_rise = $realtime;
+        @(negedge ramp_reset) release_time = $realtime;
+        #(COUNT / 2) count_after_release = dut.gray;
+        #(COUNT) count_one_later = dut.gray;
+        @(posedge ramp_reset) reset_end = $realtime;
+        @(negedge ramp_reset) signal_start = $realtime;
+        @(posedge ramp_reset) begin
+            signal_end           = $realtime;
+            preset_at_signal_end = preset;
+        end
+        @(posedge az) next_row = $realtime;
+        @(negedge clock) start_row = 1'b0;
+
+        check("auto_zero_length", az_fall - az_rise == 100 * COUNT, $sformatf("%0.1f ns", az_fall - az_rise));
+        check("release_before_preset", preset_rise - az_fall == 10 * COUNT,
+              $sformatf("preset %0.1f ns after the AZ release", preset_rise - az_fall));
+        check("preset_before_count", release_time - preset_rise == 10 * COUNT,
+              $sformatf("ramp released %0.1f ns after the preset", release_time - preset_rise));
+        check("count_starts_with_ramp", count_after_release == 11'd0 && count_one_later == 11'd1,
+              $sformatf("gray %b one half count after the release, %b a count later", count_after_release,
+                        count_one_later));
+        check("reset_window_length", reset_end - release_time == 128 * COUNT,
+              $sformatf("%0.1f ns", reset_end - release_time));
+        check("transfer_length", signal_start - reset_end == 100 * COUNT, $sformatf("%0.1f ns", signal_start - reset_end));
+        check("signal_window_length", signal_end - signal_start == 1152 * COUNT,
+              $sformatf("%0.1f ns", signal_end - signal_start));
+        check("preset_through_row", preset_at_signal_end === 1'b1 && preset === 1'b0,
+              $sformatf("preset %b at the end of the signal window, %b at the next auto-zero", preset_at_signal_end,
+                        preset));
+        check("row_length", next_row - az_rise == 1560 * COUNT, $sformatf("%0.1f ns", next_row - az_rise));
+
+        @(posedge result_valid);
+        @(negedge result_valid);
+    endtask
+
+    task automatic convert(input string name, input real signal, output logic signed [11:0] code,
+                           output logic over);
+        stage = name;
+        victim_signal = signal;
+        @(negedge clock) start_row = 1'b1;
+        @(negedge clock) start_row = 1'b0;
+        @(posedge result_valid);
+        #1;
+        code = result;
+        over = over_range;
+        @(negedge result_valid);
+    endtask
+
+    // full scale of one code under the bench's own timing, from the references' edge times
+    task automatic full_scale(input int code, input real level, output real counts);
+        reference_trim        = code[5:0];
+        reference_level       = level;
+        reference_bottom_time = -1.0;
+        reference_top_time    = -1.0;
+        // the preset and the top reference return during auto-zero, where they move no comparator
+        @(posedge clock);
+        reference_az <= 1'b1;
+        @(posedge clock);
+        reference_preset <= 1'b0;
+        repeat (99) @(posedge clock);
+        reference_az <= 1'b0;
+        repeat (10) @(posedge clock);
+        reference_preset <= 1'b1;
+        repeat (10) @(posedge clock);
+        reference_ramp_reset <= 1'b0;
+        for (int elapsed = 0; elapsed < LONGEST_RAMP && reference_top_time < 0.0; elapsed++)
+            @(posedge clock);
+        reference_ramp_reset <= 1'b1;
+        if (reference_bottom_time >= 0.0 && reference_top_time >= 0.0)
+            counts = (reference_top_time - reference_bottom_time) / COUNT;
+        else
+            counts = MISSING;
+    endtask
+
+    task automatic sweep(input real level);
+        real counts;
+        stage = $sformatf("exhaustive search at %0.4f V", level);
+        for (int code = 0; code < 64; code++) begin
+            full_scale(code, level, counts);
+            scale[code] = counts;
+        end
+    endtask
+
+    function automatic int nearest_code;
+        int best = 0;
+        for (int code = 1; code < 64; code++)
+            if (magnitude(scale[code] - TARGET) < magnitude(scale[best] - TARGET))
+                best = code;
+        return best;
+    endfunction
+
+    // the last code whose ramp is still too slow or exact, where the six binary steps end
+    function automatic int final_code;
+        int last = -1;
+        for (int code = 0; code < 64; code++)
+            if (scale[code] >= TARGET)
+                last = code;
+        return last;
+    endfunction
+
+    task automatic calibrate(input string name, input real level, output int code);
+        stage = name;
+        top_level         = level;
+        calibration_rows  = 0;
+        missing_top_edges = 0;
+        short_windows     = 0;
+        @(negedge clock) calibrate_request = 1'b1;
+        @(negedge clock) calibrate_request = 1'b0;
+        @(posedge calibrated);
+        code = trim;
+        check({name, "_rows"}, calibration_rows == 24 || calibration_rows == 28,
+              $sformatf("%0d calibration rows, four for each of six or seven trials", calibration_rows));
+        check({name, "_window"}, short_windows == 0,
+              $sformatf("%0d calibration windows not 1536 counts long", short_windows));
+    endtask
+
+    // calibration against the exhaustive search of the model's full scale over the 64 codes
+    task automatic check_calibration(input string name, input int code);
+        int best = nearest_code();
+        $display("case %s: trim %0d full scale %0.2f counts; nearest code %0d at %0.2f", name, code, scale[code], best,
+                 scale[best]);
+        check({name, "_full_scale"}, magnitude(scale[code] - TARGET) <= TOLERANCE,
+              $sformatf("trim %0d gives %0.2f counts", code, scale[code]));
+        check({name, "_exhaustive"}, magnitude(scale[code] - TARGET) <= magnitude(scale[best] - TARGET) + 1.0,
+              $sformatf("trim %0d gives %0.2f counts, code %0d gives %0.2f", code, scale[code], best, scale[best]));
+    endtask
+
+    // the seventh comparison, with the top reference set so that the target lies a fifth of a code step from
+    // one of the two codes
+    task automatic seventh_comparison(input string name, input bit next_nearer);
+        int  last;
+        int  code;
+        real fraction;
+        real level;
+        real slow_distance;
+        real fast_distance;
+
+        sweep(1.0);
+        last = final_code();
+        if (last < 0 || last > 62) begin
+            check({name, "_case"}, 1'b0, $sformatf("the search would end at %0d, which has no code above", last));
+            return;
+        end
+        fraction = next_nearer ? 0.2 : 0.8;
+        level    = TARGET / (scale[last + 1] + fraction * (scale[last] - scale[last + 1]));
+        sweep(level);
+        slow_distance = scale[last] - TARGET;
+        fast_distance = TARGET - scale[last + 1];
+        check({name, "_case"}, final_code() == last && (next_nearer ? fast_distance + 2.0 < slow_distance
+                                                                    : slow_distance + 2.0 < fast_distance),
+              $sformatf("at %0.4f V code %0d gives %0.2f and code %0d gives %0.2f", level, last, scale[last],
+                        last + 1, scale[last + 1]));
+        calibrate(name, level, code);
+        $display("case %s: top reference %0.4f V, final code %0d at %0.2f, next %0.2f, trim %0d", name, level, last,
+                 scale[last], scale[last + 1], code);
+        check(name, code == (next_nearer ? last + 1 : last),
+              $sformatf("trim %0d, expected %0d", code, next_nearer ? last + 1 : last));
+    endtask
+
+    task automatic conversions;
+        logic signed [11:0] code;
+        logic               over;
+        real                counts_per_volt;
+        real                expected;
+
+        counts_per_volt = scale[trim];
+
+        convert("dark_below_reset", -1.5 * LSB, code, over);
+        check("dark_below_reset", (code == -1 || code == -2) && !over,
+              $sformatf("code %0d over_range %b, expected -1 or -2", code, over));
+
+        convert("minus_two_lsb", -2.0 * LSB, code, over);
+        expected = -2.0 * LSB * counts_per_volt;
+        check("minus_two_lsb", code < 0 && magnitude(code - expected) <= 1.0 && !over,
+              $sformatf("code %0d over_range %b, expected %0.2f", code, over, expected));
+
+        convert("zero", 0.0, code, over);
+        check("zero", code == 0 && !over, $sformatf("code %0d over_range %b", code, over));
+
+        convert("half_scale", 0.5, code, over);
+        expected = 0.5 * counts_per_volt;
+        check("half_scale", magnitude(code - expected) <= 1.0 && !over,
+              $sformatf("code %0d over_range %b, expected %0.2f", code, over, expected));
+
+        // the top of the range lands within a count of the saturation code
+        convert("one_volt", 1.0, code, over);
+        expected = counts_per_volt;
+        check("one_volt", magnitude(code - (expected < 1023.0 ? expected : 1023.0)) <= 1.0
+                          && (expected < 1022.5 ? !over : expected > 1024.5 ? over : 1'b1),
+              $sformatf("code %0d over_range %b, expected %0.2f", code, over, expected));
+
+        convert("over_range", 1.2, code, over);
+        check("over_range", code == 1023 && over, $sformatf("code %0d over_range %b", code, over));
+    endtask
+
+    initial begin
+        int code;
+
+        if (!$value$plusargs("ramp=%s", ramp_case))
+            ramp_case = "none";
+        reset_test();
+
+        if (ramp_case == "typical") begin
+            phase_order();
+
+            sweep(1.0);
+            calibrate("calibration", 1.0, code);
+            check_calibration("calibration", code);
+            check("calibration_edges", missing_top_edges == 0,
+                  $sformatf("%0d calibration rows without a top edge at the typical ramp", missing_top_edges));
+            conversions();
+
+            seventh_comparison("seventh_next_code", 1'b1);
+            seventh_comparison("seventh_final_code", 1'b0);
+        end else if (ramp_case == "slow") begin
+            sweep(1.0);
+            calibrate("slow_calibration", 1.0, code);
+            check_calibration("slow_calibration", code);
+            $display("case slow_calibration: %0d of %0d calibration rows without a top edge", missing_top_edges,
+                     calibration_rows);
+            check("slow_top_missing", missing_top_edges > 0,
+                  "every calibration row saw its top edge, so the case misses its aim");
+        end else begin
+            check("ramp_case", 1'b0, $sformatf("+ramp=%s names no case", ramp_case));
+        end
+
+        finish_run();
+    end
+
+endmodule
