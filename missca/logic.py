@@ -58,10 +58,10 @@ def tools():
         raise BenchError(f"not installed: {', '.join(missing)}")
 
 
-def compile_bench(folder, ramp):
+def compile_bench(folder, ramp, logic=LOGIC):
     """The testbench with the model under one ramp's parameters; any diagnostic of the compiler is an error."""
     output = Path(folder) / f"logic_bench_{ramp}.vvp"
-    sources = [RAMPS[ramp], *MODEL, *LOGIC, BENCH]
+    sources = [RAMPS[ramp], *MODEL, *logic, BENCH]
     done = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "logic_bench", "-o", str(output),
                            *[str(spice.ROOT / source) for source in sources]],
                           capture_output=True, text=True, timeout=MINUTES * 60)
