@@ -314,6 +314,7 @@ module logic_bench;
         #1;
         code = result;
         over = over_range;
+        $display("case %s: %0.6f V reads %0d, over_range %b", name, signal, code, over);
         @(negedge result_valid);
     endtask
 
@@ -464,6 +465,36 @@ module logic_bench;
         check("over_range", code == 1023 && over, $sformatf("code %0d over_range %b", code, over));
     endtask
 
+    // a calibration requested in the middle of a row starts once that row has been read out
+    task automatic request_during_row(input int expected_trim);
+        logic signed [11:0] code;
+        logic               over;
+        real                expected;
+
+        stage = "calibration request during a row";
+        victim_signal     = 0.5;
+        top_level         = 1.0;
+        calibration_rows  = 0;
+        short_windows     = 0;
+        expected          = 0.5 * scale[trim];
+        @(negedge clock) start_row = 1'b1;
+        @(negedge clock) start_row = 1'b0;
+        @(negedge ramp_reset);
+        @(negedge ramp_reset);
+        @(negedge clock) calibrate_request = 1'b1;
+        @(negedge clock) calibrate_request = 1'b0;
+        @(posedge result_valid);
+        #1;
+        code = result;
+        over = over_range;
+        check("request_waits_for_row", magnitude(code - expected) <= 1.0 && !over && !dut.calibrating,
+              $sformatf("the row read %0d over_range %b, expected %0.2f, calibrating %b", code, over, expected,
+                        dut.calibrating));
+        @(posedge calibrated);
+        check("request_during_row", trim == expected_trim && (calibration_rows == 24 || calibration_rows == 28),
+              $sformatf("trim %0d after %0d rows, expected %0d", trim, calibration_rows, expected_trim));
+    endtask
+
     initial begin
         int code;
 
@@ -480,6 +511,7 @@ module logic_bench;
             check("calibration_edges", missing_top_edges == 0,
                   $sformatf("%0d calibration rows without a top edge at the typical ramp", missing_top_edges));
             conversions();
+            request_during_row(code);
 
             seventh_comparison("seventh_next_code", 1'b1);
             seventh_comparison("seventh_final_code", 1'b0);

@@ -51,8 +51,10 @@ First review
      - A six-step binary trim search ends up to one trim step off, over the full-scale limit at ff_hot.
      - medium
      - A seventh comparison keeps the nearer code; each trial averages four conversions.
-     - the conversion bench's trim search makes the seventh comparison; calibration logic and the
-       full_scale row are pending (``calibration``, ``missca:spec:full_scale``)
+     - the conversion bench's trim search makes the seventh comparison; the logic bench checks the
+       calibration against an exhaustive search of the model's full scale and runs the seventh comparison
+       both ways (row logic_bench, planted fault seventh_comparison_farther); the full_scale row is pending
+       (``missca:spec:full_scale``)
    * - R6
      - A synchronous counter in each column draws about 39 uW at 100 MHz.
      - medium
@@ -63,17 +65,20 @@ First review
      - high
      - Calibration has its own 1536-count phase and a missing edge counts as too slow; corner conversions run
        at a trim code found on the transistor ramp.
-     - conversion bench trim search at every corner; calibration pending (``calibration``)
+     - conversion bench trim search at every corner; the logic bench's slow ramp, whose first trial leaves
+       the top reference without an edge (row logic_bench)
    * - R8
      - Auto-zero release and the 64-LSB ramp step on one edge store 70% of the step.
      - medium
      - Auto-zero releases first, the ramp is preset 100 ns later and counts 100 ns after that.
-     - conversion bench order through level_up; offset row
+     - conversion bench order through level_up; offset row; the logic bench times the sequencer's edges
+       (row logic_bench); the power bench takes its phases from the sequencer
    * - R9
      - Codes limited to 0..1023 wrap dark pixels to 1023 and lose pixels beyond 1.09 V.
      - medium
      - A signed 12-bit result with an over-range flag.
-     - capture logic bench (-1, 0, 1023 and over range)
+     - capture logic bench (-1, 0, 1023 and over range); the logic bench converts -1.5 and -2 LSB, 0, 0.5 V,
+       1 V and 1.2 V on the model (row logic_bench)
    * - R10
      - A neighbour copy that multiplies only MOS devices passes a current check while every kick falls 255
        times.
