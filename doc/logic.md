@@ -1,0 +1,79 @@
+# Logic
+
+The logic runs in the 1.2 V domain on the bench's 100 MHz count clock, with an asynchronous active-low reset. One global Gray counter serves every column. The row sequencer makes the phases of each row, each column captures the count at its comparator edge in two 11-bit registers, and the readout subtracts the reset capture from the signal capture. At start-up the calibration binary-searches the ramp generator's six trim bits so that the count between two reference columns at the bottom and top of the 1 V range is 1023. The module missca_logic holds the counter, the sequencer, the calibration and one column's capture and readout. It is what the flow builds and what the logic bench tests. Every register is reset and every output to the analog side comes straight from a register.
+
+## Ports of missca_logic
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clock | input | 1 | 100 MHz count clock |
+| reset_n | input | 1 | asynchronous reset, active low |
+| start_row | input | 1 | begins a row when the sequencer is idle; held high, rows run back to back every 1560 counts |
+| calibrate_request | input | 1 | a rising edge begins a calibration once the row in progress has ended |
+| cmp | input | 1 | the column's comparator edge (CMP_L), asynchronous |
+| cmp_bottom, cmp_top | input | 1 | comparator edges of the two reference columns, asynchronous |
+| az | output | 1 | auto-zero, to level_up |
+| ramp_reset | output | 1 | holds the integrator at VRST; drives the ramp generator's reset and hold through level_up |
+| preset | output | 1 | high from the preset phase to the end of the row; the VRST source steps 64 LSB down on it |
+| trim | output | 6 | ramp trim code; 32 after reset, the trial code during calibration |
+| calibrated | output | 1 | high once a calibration has ended |
+| result | output | 12 | signed code, signal capture less reset capture |
+| over_range | output | 1 | a missing edge or a difference above 1023; result then reads 1023 |
+| result_valid | output | 1 | high through the readout of a normal row, one clock late |
+
+## Row
+
+The sequencer counts each phase in clocks. Every control is registered from the next phase, so it changes on the clock edge that begins a phase. The capture registers stay cleared until the count starts, because the comparator may flip when auto-zero releases and a capture then would hide the crossing. Outside a window the counter is loaded with 0, so the count is 0 on the edge that releases the ramp and 1 a clock later.
+
+| Phase | Counts | az | ramp_reset | preset | clear_n | count | phase |
+|---|---|---|---|---|---|---|---|
+| idle | | 0 | 1 | 0 | 1 | held at 0 | 0 |
+| auto-zero | 100 | 1 | 1 | 0 | 0 | held at 0 | 0 |
+| release | 10 | 0 | 1 | 0 | 0 | held at 0 | 0 |
+| preset | 10 | 0 | 1 | 1 | 0 | held at 0 | 0 |
+| reset window | 128 | 0 | 0 | 1 | 1 | runs | 0 |
+| transfer | 100 | 0 | 1 | 1 | 1 | held at 0 | 1 |
+| signal window | 1152 | 0 | 0 | 1 | 1 | runs | 1 |
+| readout | 60 | 0 | 1 | 1 | 1 | held at 0 | 1 |
+
+A normal row takes 1560 counts (15.6 us). A calibration row has auto-zero, release and preset as above, then one window of 1536 counts with phase at 0, then the readout, 1716 counts in all. The sequencer's window output is high in every window and readout in the readout phase. row_done pulses for one clock after the readout's last count.
+
+## Calibration
+
+Each trial sets the trim code and converts four calibration rows. In each row the two reference edges pass two synchronizer flip-flops each, and the window count at each rising edge is stored. The row's count is the top time less the bottom time. A missing edge, or a top edge before the bottom one, reads 2047, so the trial counts as too slow. The four counts are summed and compared with 4 x 1023 = 4092.
+
+The search tries codes from the most significant bit down and keeps a bit while the sum is at or above 4092, because a higher code gives a faster ramp. After six trials the final code and the next code up are compared, and the one whose sum lies nearer 4092 is kept (a tie keeps the final code). The search has already converted the next code up when it cleared bit 0, and the final code when it kept any bit, so at most one of the two is unknown and a seventh trial converts it. A calibration therefore takes 24 or 28 rows, 0.41 to 0.48 ms. While it runs, the calibration starts the rows itself and start_row is ignored. A request during a row waits until that row has been read out.
+
+| Register | Width | Function |
+|---|---|---|
+| code | 6 | bits kept so far, then the result |
+| trial | 6 | code under trial |
+| sum | 13 | four counts of the trial |
+| slow_sum, fast_sum | 13 | sums of the final code and of the next code up, with a known flag each |
+| bottom_time, top_time | 11 | window counts at the reference edges |
+
+## Verification
+
+The logic bench (`python3 -m missca.logic`, run by `signoff sim signoff/missca.toml logic --corner tt --samples 0`) compiles missca_logic with the real-number model (ramp_model and three column_models: the column and both references) in Icarus with `-g2012 -Wall`, twice. The typical ramp takes the model's typical parameter file and the slow ramp a file of typed-in figures whose mid code runs at 0.70 of the nominal slope, with a trim span wide enough to reach full scale, so that the first trial misses the top edge. Neither file comes from a block run. The top reference's pixel steps 1 V down on the preset line, the column's pixel steps to its signal level in the transfer. A second ramp and reference pair, run by the bench's own timing, gives the full scale of each of the 64 codes from the references' edge times, against which the calibration is checked. Each failed check prints its name. The bench prints failures and unknown_outputs, and it fails on a missing tool, a compiler diagnostic, an unparsed line or a crash.
+
+Results of the run on 2026-12-22 at 06:07 UTC, from the model with typed-in parameters:
+
+| Case | Result | Check |
+|---|---|---|
+| reset test | no output unknown while reset is held or after it is released | unknown_outputs = 0 |
+| phase order | AZ falls 100 ns before the preset, the ramp is released 100 ns after it with the count at 0; phases of 100, 128, 100 and 1152 counts, rows 1560 counts apart | exact times |
+| calibration, typical | trim 32, 1021.03 counts; the exhaustive search's nearest code is 32 | within 8 counts of 1023 and within 1 count of the nearest code |
+| dark pixel, -1.5 LSB | -2 | -1 or -2, no over-range |
+| -2 LSB | -2 | within 1 of -2.0, negative |
+| 0 | 0 | exactly 0 |
+| 0.5 V | 510 | within 1 of 510.52 |
+| 1 V | 1021 | within 1 of 1021.03, no over-range |
+| 1.2 V | 1023, over_range | saturation with over_range |
+| calibration requested during a row | the row reads 510, then trim 32 after its calibration rows | |
+| seventh comparison, next code nearer | final code 31 at 1028.21 counts, next 1021.70: trim 32 | trim is the next code |
+| seventh comparison, final code nearer | final code 31 at 1024.30 counts, next 1017.81: trim 31 | trim is the final code |
+| calibration, slow | 4 of 24 rows without a top edge; trim 59, 1019.08 counts, the nearest code | as typical, and at least one missing edge |
+
+Every calibration row's window lasted 1536 counts. The planted fault seventh_comparison_farther turns the seventh comparison round; the bench then reads trim 31 at 1027.54 counts for the typical ramp and trim 58 at 1030.66 counts for the slow one, and fails four checks. The calibration branch that converts code 0 after a search that kept no bit is not exercised, because neither ramp is fast enough.
+
+The power bench takes its auto-zero, ramp reset and hold, and the VRST step from the sequencer in Icarus through d_cosim, with the count clock as a digital oscillator, and reads 17.2146 uW at tt on the schematic with the comparator extracted, against 17.2042 uW with bench sources.
