@@ -66,8 +66,8 @@ In a clean clone on 8 cores, with an empty HOME, `bash .ci/run` took 541 s on 20
 | `cells/` | leaf cells as xschem schematics and symbols: input_network, comparator, level_shifter, ramp_generator, bias, level_up |
 | `layout/` | the Magic Tcl script that draws the comparator, and the script that renders it |
 | `spice/` | the column as a SPICE subcircuit over the leaves |
-| `rtl/` | Gray counter, capture registers, readout subtraction, the d_cosim top and the logic's self-checking testbench |
-| `benches/` | plain ngspice decks (stage2, delay, noise, power), the test array (rails, lines, pixel model) and shared conditions |
+| `rtl/` | Gray counter, capture registers, readout subtraction, row sequencer, start-up trim calibration, the logic's top (missca_logic), the d_cosim harnesses and the capture logic's testbench |
+| `benches/` | plain ngspice decks (stage2, delay, noise, power), the test array (rails, lines, pixel model), shared conditions and the logic's self-checking testbench around the model |
 | `missca/` | measurement scripts and the command benches (conversion, interference) with the neighbour copy |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the column, and the drawn comparator alone), the locked limits and the pending list |
