@@ -114,11 +114,11 @@ module logic_bench;
     // a second ramp and reference pair under the bench's own row timing, for the exhaustive search
     logic       reference_az         = 1'b0;
     logic       reference_ramp_reset = 1'b1;
-    logic       reference_preset     = 1'b0;
-    logic [5:0] reference_trim       = '0;
+    logic       reference_preset;
+    logic [5:0] reference_trim;
     logic       reference_bottom_cmp;
     logic       reference_top_cmp;
-    real        reference_vrst       = VRST_REST;
+    real        reference_vrst;
     real        reference_ramp;
     real        reference_level      = 1.0;
     real        reference_top_pixel  = PIXEL_RESET;
@@ -502,6 +502,10 @@ module logic_bench;
             ramp_case = "none";
         reset_test();
 
+        // the ramp model sets its held level and its slope only on a change of its inputs, so the reference
+        // ramp's preset, reset level and trim start unset
+        reference_preset = 1'b0;
+
         if (ramp_case == "typical") begin
             phase_order();
 
@@ -523,6 +527,13 @@ module logic_bench;
                      calibration_rows);
             check("slow_top_missing", missing_top_edges > 0,
                   "every calibration row saw its top edge, so the case misses its aim");
+        end else if (ramp_case == "fast") begin
+            sweep(1.0);
+            calibrate("fast_calibration", 1.0, code);
+            check_calibration("fast_calibration", code);
+            check("fast_code_zero", code == 0 && calibration_rows == 28,
+                  $sformatf("trim %0d after %0d rows, expected code 0 after a seventh trial at 0", code,
+                            calibration_rows));
         end else begin
             check("ramp_case", 1'b0, $sformatf("+ramp=%s names no case", ramp_case));
         end

@@ -14,7 +14,8 @@ LOGIC = ["rtl/gray_counter.sv", "rtl/capture.sv", "rtl/readout.sv", "rtl/sequenc
          "rtl/missca_logic.sv"]
 BENCH = "benches/logic_bench.sv"
 # typed-in ramp figures: the model's package of parameters, one file for each case set of the testbench
-RAMPS = {"typical": "tests/cases/model_typical.svh", "slow": "tests/cases/model_slow.svh"}
+RAMPS = {"typical": "tests/cases/model_typical.svh", "slow": "tests/cases/model_slow.svh",
+         "fast": "tests/cases/model_fast.svh"}
 SUMMARY = re.compile(r"summary: checks (\d+) failures (\d+) unknown_outputs (\d+)")
 MINUTES = 5
 
