@@ -56,7 +56,7 @@ The search tries codes from the most significant bit down and keeps a bit while 
 
 The logic bench (`python3 -m missca.logic`, run by `signoff sim signoff/missca.toml logic --corner tt --samples 0`) compiles missca_logic with the real-number model (ramp_model and three column_models: the column and both references) in Icarus with `-g2012 -Wall`, three times. The typical ramp takes the model's typical parameter file. The slow ramp takes a file of typed-in figures whose mid code runs at 0.70 of the nominal slope, with a trim span wide enough to reach full scale, so that the first trial misses the top edge. The fast ramp takes the typical figures on a code 0 that already runs at 1.004 of the nominal slope, so that the search keeps no bit. None of the three files comes from a block run. The top reference's pixel steps 1 V down on the preset line, and the column's pixel steps to its signal level in the transfer. A second ramp and reference pair, run by the bench's own timing, gives the full scale of each of the 64 codes from the references' edge times, against which the calibration is checked. Each failed check prints its name. The bench prints failures and unknown_outputs, and it fails on a missing tool, a compiler diagnostic, an unparsed line or a crash.
 
-Results of the run on 2026-12-22 at 06:14 UTC, from the model with typed-in parameters:
+Results of the run on 2026-12-22 at 06:11 UTC, from the model with typed-in parameters:
 
 | Case | Result | Check |
 |---|---|---|
@@ -75,6 +75,6 @@ Results of the run on 2026-12-22 at 06:14 UTC, from the model with typed-in para
 | calibration, slow | 4 of 24 rows without a top edge; trim 59, 1019.08 counts, the nearest code | as typical, and at least one missing edge |
 | calibration, fast | no bit kept, code 0 converted in a seventh trial; trim 0, 1019.99 counts, the nearest code | as typical, and code 0 after 28 rows |
 
-Every calibration row's window lasted 1536 counts. The planted fault seventh_comparison_farther turns the seventh comparison round; the bench then reads trim 31 at 1027.54 counts for the typical ramp and trim 58 at 1030.66 counts for the slow one, and fails four checks.
+Every calibration row's window lasted 1536 counts. The planted fault seventh_comparison_farther turns the seventh comparison round; the bench then reads trim 31 at 1027.54 counts for the typical ramp, trim 58 at 1030.66 counts for the slow one and trim 1 at 1013.58 counts for the fast one, and fails seven checks.
 
 The power bench takes its auto-zero, ramp reset and hold, and the VRST step from the sequencer in Icarus through d_cosim, with the count clock as a digital oscillator, and reads 17.2146 uW at tt on the schematic with the comparator extracted, against 17.2042 uW with bench sources.
