@@ -11,7 +11,7 @@ module logic_bench;
     localparam real TOLERANCE     = 8.0;
     localparam real MISSING       = 1.0e9;
     localparam int  LONGEST_RAMP  = 2047;
-    // seven trials of four 1716-count rows take about 48,000 counts; the whole run stays far below this
+    // a calibration takes under 0.5 ms and a sweep of the 64 codes under 1 ms, so every run ends within a few ms
     localparam real WATCHDOG      = 20.0e6;
 
     logic               clock             = 1'b0;
@@ -167,7 +167,7 @@ module logic_bench;
     // calibration rows: their number, their window length and the top edges they miss
     int      calibration_rows   = 0;
     int      missing_top_edges  = 0;
-    int      short_windows      = 0;
+    int      window_errors      = 0;
     realtime window_start;
     bit      top_edge_in_window;
 
@@ -185,7 +185,7 @@ module logic_bench;
     always @(posedge ramp_reset)
         if (dut.calibrating && calibration_rows > 0) begin
             if ($realtime - window_start != 1536 * COUNT)
-                short_windows++;
+                window_errors++;
             if (!top_edge_in_window)
                 missing_top_edges++;
         end
@@ -375,15 +375,15 @@ module logic_bench;
         top_level         = level;
         calibration_rows  = 0;
         missing_top_edges = 0;
-        short_windows     = 0;
+        window_errors     = 0;
         @(negedge clock) calibrate_request = 1'b1;
         @(negedge clock) calibrate_request = 1'b0;
         @(posedge calibrated);
         code = trim;
         check({name, "_rows"}, calibration_rows == 24 || calibration_rows == 28,
               $sformatf("%0d calibration rows, four for each of six or seven trials", calibration_rows));
-        check({name, "_window"}, short_windows == 0,
-              $sformatf("%0d calibration windows not 1536 counts long", short_windows));
+        check({name, "_window"}, window_errors == 0,
+              $sformatf("%0d calibration windows not 1536 counts long", window_errors));
     endtask
 
     // calibration against the exhaustive search of the model's full scale over the 64 codes
@@ -475,7 +475,7 @@ module logic_bench;
         victim_signal     = 0.5;
         top_level         = 1.0;
         calibration_rows  = 0;
-        short_windows     = 0;
+        window_errors     = 0;
         expected          = 0.5 * scale[trim];
         @(negedge clock) start_row = 1'b1;
         @(negedge clock) start_row = 1'b0;
