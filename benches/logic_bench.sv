@@ -11,7 +11,7 @@ module logic_bench;
     localparam real TOLERANCE     = 8.0;
     localparam real MISSING       = 1.0e9;
     localparam int  LONGEST_RAMP  = 2047;
-    // a calibration takes under 0.5 ms and a sweep of the 64 codes under 1 ms, so every run ends within a few ms
+    // a calibration takes under 0.5 ms and a sweep of the 64 codes under 1.5 ms, so every run ends within a few ms
     localparam real WATCHDOG      = 20.0e6;
 
     logic               clock             = 1'b0;
