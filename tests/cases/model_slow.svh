@@ -38,8 +38,6 @@ package model_parameters;
     localparam real FIT_LAG2 = 5.0;
     localparam real FIT_LAG3 = 5.0;
     localparam real ATTENUATION = 0.45;
-    localparam real DELAY_LAG = 400.0;
-    localparam real DELAY_CHARGE = 3.0e-3;
     localparam real RELEASE_STEP = 3.5e-3;
     localparam real RATE_NOMINAL = 40.0e-6;
     localparam real DELAY_NOMINAL = 450.0;
