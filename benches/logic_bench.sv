@@ -190,6 +190,23 @@ module logic_bench;
                 missing_top_edges++;
         end
 
+    // the result holds still while it is valid
+    logic signed [11:0] valid_result;
+    logic               valid_over_range;
+    bit                 result_held     = 1'b0;
+    int                 result_changes  = 0;
+
+    always @(negedge clock)
+        if (result_valid === 1'b1) begin
+            if (result_held && (result !== valid_result || over_range !== valid_over_range))
+                result_changes++;
+            valid_result     = result;
+            valid_over_range = over_range;
+            result_held      = 1'b1;
+        end else begin
+            result_held = 1'b0;
+        end
+
     function automatic real magnitude(input real value);
         return value < 0.0 ? -value : value;
     endfunction
@@ -519,6 +536,8 @@ module logic_bench;
 
             seventh_comparison("seventh_next_code", 1'b1);
             seventh_comparison("seventh_final_code", 1'b0);
+            check("result_steady", result_changes == 0,
+                  $sformatf("the result changed %0d times while result_valid was high", result_changes));
         end else if (ramp_case == "slow") begin
             sweep(1.0);
             calibrate("slow_calibration", 1.0, code);

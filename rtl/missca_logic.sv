@@ -122,12 +122,9 @@ module missca_logic (
         .over_range   (over_range)
     );
 
-    // a calibration row converts the references, not this column
-    always_ff @(posedge clock or negedge reset_n) begin
-        if (!reset_n)
-            result_valid <= 1'b0;
-        else
-            result_valid <= readout && phase;
-    end
+    // a calibration row converts the references, not this column, and keeps phase low. readout and phase
+    // are registers and one never rises on the edge where the other falls, so the gate cannot glitch; a
+    // registered copy would still be high on the edge where a row started back to back clears the captures
+    assign result_valid = readout && phase;
 
 endmodule

@@ -19,7 +19,7 @@ The logic runs in the 1.2 V domain on the bench's 100 MHz count clock, with an a
 | calibrated | output | 1 | high once a calibration has ended |
 | result | output | 12 | signed code, signal capture less reset capture |
 | over_range | output | 1 | a missing edge or a difference above 1023; result then reads 1023 |
-| result_valid | output | 1 | high through the readout of a normal row, one clock late |
+| result_valid | output | 1 | high through the readout of a normal row |
 
 ## Row
 
@@ -69,6 +69,7 @@ Results of the run on 2026-12-22 at 06:11 UTC, from the model with typed-in para
 | 0.5 V | 510 | within 1 of 510.52 |
 | 1 V | 1021 | within 1 of 1021.03, no over-range |
 | 1.2 V | 1023, over_range | saturation with over_range |
+| result while result_valid is high | unchanged on every clock, rows back to back included | |
 | calibration requested during a row | the row reads 510, then trim 32 after its calibration rows | |
 | seventh comparison, next code nearer | final code 31 at 1028.21 counts, next 1021.70: trim 32 | trim is the next code |
 | seventh comparison, final code nearer | final code 31 at 1024.30 counts, next 1017.81: trim 31 | trim is the final code |
