@@ -18,6 +18,8 @@ module missca_logic (
     output logic               result_valid
 );
 
+    logic        reset_meta;
+    logic        reset_sync_n;
     logic        sequencer_start;
     logic        sequencer_idle;
     logic        clear_n;
@@ -41,12 +43,23 @@ module missca_logic (
     logic        reset_valid;
     logic        signal_valid;
 
+    // reset takes hold at once and ends on a clock edge, so that every register leaves reset on the same edge
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            reset_meta   <= 1'b0;
+            reset_sync_n <= 1'b0;
+        end else begin
+            reset_meta   <= 1'b1;
+            reset_sync_n <= reset_meta;
+        end
+    end
+
     // the sequencer rests with AZ and the preset low and the capture released only between rows
     assign sequencer_idle = !az && !preset && clear_n;
 
     // a calibration request waits for the row in progress to end, and rows asked for meanwhile are ignored
-    always_ff @(posedge clock or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(posedge clock or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
             request_previous    <= 1'b0;
             calibration_pending <= 1'b0;
         end else begin
@@ -63,7 +76,7 @@ module missca_logic (
 
     gray_counter counter (
         .clock   (clock),
-        .reset_n (reset_n),
+        .reset_n (reset_sync_n),
         .enable  (count_enable),
         .load    (count_load),
         .preset  (count_preset),
@@ -72,7 +85,7 @@ module missca_logic (
 
     sequencer rows (
         .clock        (clock),
-        .reset_n      (reset_n),
+        .reset_n      (reset_sync_n),
         .start        (sequencer_start),
         .calibrate    (calibrating),
         .az           (az),
@@ -90,7 +103,7 @@ module missca_logic (
 
     calibration trim_search (
         .clock       (clock),
-        .reset_n     (reset_n),
+        .reset_n     (reset_sync_n),
         .start       (calibration_start),
         .window      (window),
         .row_done    (row_done),

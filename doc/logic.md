@@ -1,15 +1,15 @@
 # Logic
 
-The logic runs in the 1.2 V domain on the bench's 100 MHz count clock, with an asynchronous active-low reset. One global Gray counter serves every column. The row sequencer makes the phases of each row, each column captures the count at its comparator edge in two 11-bit registers, and the readout subtracts the reset capture from the signal capture. At start-up the calibration binary-searches the ramp generator's six trim bits so that the count between two reference columns at the bottom and top of the 1 V range is 1023. The module missca_logic holds the counter, the sequencer, the calibration and one column's capture and readout. It is what the flow builds and what the logic bench tests. Every register is reset and every output to the analog side comes straight from a register.
+The logic runs in the 1.2 V domain on the bench's 100 MHz count clock, with an asynchronous active-low reset. One global Gray counter serves every column. The row sequencer makes the phases of each row, each column captures the count at its comparator edge in two 11-bit registers, and the readout subtracts the reset capture from the signal capture. At start-up the calibration binary-searches the ramp generator's six trim bits so that the count between two reference columns at the bottom and top of the 1 V range is 1023. The module missca_logic holds the counter, the sequencer, the calibration and one column's capture and readout. It is what the flow builds and what the logic bench tests. Every register is reset through a two-stage reset synchronizer, and every output to the analog side comes straight from a register.
 
 ## Ports of missca_logic
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clock | input | 1 | 100 MHz count clock |
-| reset_n | input | 1 | asynchronous reset, active low |
-| start_row | input | 1 | begins a row when the sequencer is idle; held high, rows run back to back every 1560 counts |
-| calibrate_request | input | 1 | a rising edge begins a calibration once the row in progress has ended |
+| reset_n | input | 1 | reset, active low; takes hold at once and ends on the second clock edge after it rises |
+| start_row | input | 1 | synchronous; begins a row when the sequencer is idle; held high, rows run back to back every 1560 counts |
+| calibrate_request | input | 1 | synchronous; a rising edge begins a calibration once the row in progress has ended |
 | cmp | input | 1 | the column's comparator edge (CMP_L), asynchronous |
 | cmp_bottom, cmp_top | input | 1 | comparator edges of the two reference columns, asynchronous |
 | az | output | 1 | auto-zero, to level_up |
