@@ -56,7 +56,7 @@ The search tries codes from the most significant bit down and keeps a bit while 
 
 The logic bench (`python3 -m missca.logic`, run by `signoff sim signoff/missca.toml logic --corner tt --samples 0`) compiles missca_logic with the real-number model (ramp_model and three column_models: the column and both references) in Icarus with `-g2012 -Wall`, three times. The typical ramp takes the model's typical parameter file. The slow ramp takes a file of typed-in figures whose mid code runs at 0.70 of the nominal slope, with a trim span wide enough to reach full scale, so that the first trial misses the top edge. The fast ramp takes the typical figures on a code 0 that already runs at 1.004 of the nominal slope, so that the search keeps no bit. None of the three files comes from a block run. The top reference's pixel steps 1 V down on the preset line, and the column's pixel steps to its signal level in the transfer. A second ramp and reference pair, run by the bench's own timing, gives the full scale of each of the 64 codes from the references' edge times, against which the calibration is checked. Each failed check prints its name. The bench prints failures and unknown_outputs, and it fails on a missing tool, a compiler diagnostic, an unparsed line or a crash.
 
-Results of the run on 2026-12-22 at 06:11 UTC, from the model with typed-in parameters:
+Results of the run on 2026-12-22 at 06:16 UTC (44 checks), from the model with typed-in parameters:
 
 | Case | Result | Check |
 |---|---|---|
