@@ -1,6 +1,6 @@
 # Logic
 
-The logic runs in the 1.2 V domain on the bench's 100 MHz count clock, with an asynchronous active-low reset. One global Gray counter serves every column. The row sequencer makes the phases of each row, each column captures the count at its comparator edge in two 11-bit registers, and the readout subtracts the reset capture from the signal capture. At start-up the calibration binary-searches the ramp generator's six trim bits so that the count between two reference columns at the bottom and top of the 1 V range is 1023. The module missca_logic holds the counter, the sequencer, the calibration and one column's capture and readout. It is what the flow builds and what the logic bench tests. Every register is reset through a two-stage reset synchronizer, and every output to the analog side comes straight from a register.
+The logic runs in the 1.2 V domain on the bench's 100 MHz count clock, with an asynchronous active-low reset. One global Gray counter serves every column. The row sequencer makes the phases of each row, each column captures the count at its comparator edge in two 11-bit registers, and the readout subtracts the reset capture from the signal capture. At start-up the calibration binary-searches the ramp generator's six trim bits so that the count between two reference columns at the bottom and top of the 1 V range is 1023. The module missca_logic holds the counter, the sequencer, the calibration and one column's capture and readout. It is what the flow builds and what the logic bench tests. Every register has an asynchronous reset, released through a two-stage synchronizer, and every output to the analog side comes straight from a register.
 
 ## Ports of missca_logic
 
