@@ -1,0 +1,46 @@
+set period 10.0
+set io_delay [expr 0.2 * $period]
+
+create_clock -name clock -period $period [get_ports clock]
+
+# the capture registers are clocked by the column's comparator edge; one count is taken as the
+# shortest time between two edges, so that the registers' own enable paths are timed
+create_clock -name cmp -period $period [get_ports cmp]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+set_clock_uncertainty -setup 0.2 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+set_max_fanout 8 [current_design]
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+set asynchronous [get_ports -quiet {cmp_bottom cmp_top}]
+set synchronous {}
+foreach port [all_inputs -no_clocks] {
+    if {[lsearch -exact {cmp_bottom cmp_top} [get_full_name $port]] < 0} {
+        lappend synchronous $port
+    }
+}
+
+set_input_delay $io_delay -clock clock $synchronous
+set_output_delay $io_delay -clock clock [all_outputs]
+
+# the comparator edge samples the registered gray count at any moment of a count: the sample resolves to one
+# of two neighbouring counts only while every bit arrives within half a count of the others, so the crossing
+# is bounded in both directions instead of being cut; hold has no meaning across it
+set_max_delay -ignore_clock_latency [expr $period / 2] -from [get_clocks clock] -to [get_clocks cmp]
+set_max_delay -ignore_clock_latency $period -from [get_clocks cmp] -to [get_clocks clock]
+set_false_path -hold -from [get_clocks clock] -to [get_clocks cmp]
+set_false_path -hold -from [get_clocks cmp] -to [get_clocks clock]
+
+# the reference columns' edges are asynchronous and enter through synchronisers; the input delay only
+# gives them an arrival for the bound
+if {[llength $asynchronous]} {
+    set_input_delay 0 -clock clock $asynchronous
+    set_max_delay $period -from $asynchronous
+    set_false_path -hold -from $asynchronous
+}
