@@ -51,7 +51,8 @@ tee -quiet -file $reports/cells.rpt {report_cell_usage -verbose}
 
 # power over one row of 1560 counts: the count runs through 1280 of them, gray bit k toggling once
 # every 2^(k+1) counts (the top bit every 2^10) and binary bit k once every 2^k; the comparator rises
-# once in each of the two conversions, and each captured bit changes on average once a row
+# once in each of the two conversions, and each captured bit changes on average once a row;
+# other inputs switch twice a row
 set row_counts 1560
 set counting [expr 1280.0 / $row_counts]
 create_clock -name cmp -period [expr 10.0 * $row_counts / 2] [get_ports cmp]
@@ -76,11 +77,24 @@ if {[llength [lsort -unique $count_bits]] != 11} {
     exit 1
 }
 
+# the column's capture logic: its registers and the cells in their data fan-in short of other registers
 set capture [all_registers -cells -clock [get_clocks cmp]]
-set report [open $reports/capture_registers.rpt w]
+set registers {}
+foreach cell [all_registers -cells] {
+    dict set registers [get_full_name $cell] 1
+}
+set capture_logic $capture
+foreach cell [get_fanin -to [all_registers -data_pins -clock [get_clocks cmp]] -only_cells -flat] {
+    if {![dict exists $registers [get_full_name $cell]]} {
+        lappend capture_logic $cell
+    }
+}
+set report [open $reports/capture.rpt w]
 puts $report "capture registers [llength $capture]"
+puts $report "capture cells [llength $capture_logic]"
 close $report
+
 set_power_activity -pins [get_pins -of_objects $capture -filter "direction == output"] \
     -activity [expr 1.0 / $row_counts] -clock [get_clocks clock]
 report_power -digits 6 > $reports/power.rpt
-report_power -instances $capture -digits 6 > $reports/capture_power.rpt
+report_power -instances $capture_logic -digits 6 > $reports/capture_power.rpt

@@ -93,8 +93,10 @@ def timing_setup_clean(text, corner):
         raise ReportError(f"{corner}: the timing setup is not clean:\n{text.strip()}")
 
 
-def capture_registers(text):
-    return int(one_number(text, rf"^capture registers {NUMBER}\s*$", "capture register count"))
+def capture_size(text):
+    """Registers and all cells of the column's capture logic, as the power step counted them."""
+    return (int(one_number(text, rf"^capture registers {NUMBER}\s*$", "capture register count")),
+            int(one_number(text, rf"^capture cells {NUMBER}\s*$", "capture cell count")))
 
 
 def figures(work=WORK, design=DESIGN):
@@ -108,8 +110,8 @@ def figures(work=WORK, design=DESIGN):
     drc = route_violations(read(logs / "5_2_route.log"), read(orfs_reports / "5_route_drc.rpt"))
     antenna = antenna_violations(read(reports / "antenna.rpt"))
     power = read(reports / "power.rpt")
-    registers = capture_registers(read(reports / "capture_registers.rpt"))
-    capture = instances_power(read(reports / "capture_power.rpt"), registers)
+    registers, capture_cells = capture_size(read(reports / "capture.rpt"))
+    capture = instances_power(read(reports / "capture_power.rpt"), capture_cells)
     corners = {"setup": setup_corner, "hold": hold_corner}
     return corners, {
         "setup_slack_ns": setup,
@@ -118,6 +120,7 @@ def figures(work=WORK, design=DESIGN):
         "route_violations": drc,
         "antenna_violations": antenna,
         "capture_registers": registers,
+        "capture_cells": capture_cells,
         "capture_uw": capture * 1e6,
         "logic_uw": total_power(power) * 1e6,
         "cells": cell_count(read(reports / "cells.rpt")),
@@ -139,7 +142,8 @@ def main():
     print(f"note: worst setup slack at the {corners['setup']} corner, worst hold slack at the {corners['hold']} corner, "
           "each with 5% derate and wire RC 11% off nominal")
     print("note: power at the typical corner with the activity of one row of 1560 counts: the count runs 1280 of them, "
-          "the comparator rises twice, each captured bit changes once, other inputs switch twice")
+          "the comparator rises twice, each captured bit changes once, other inputs switch twice; capture_uw is the "
+          "column's capture registers with the cells of their data fan-in")
 
 
 if __name__ == "__main__":

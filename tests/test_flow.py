@@ -85,3 +85,9 @@ def test_unclean_timing_setup_fails():
     flow.timing_setup_clean("\n", "slow")
     with pytest.raises(flow.ReportError):
         flow.timing_setup_clean("Warning: There are 2 unconstrained endpoints.\n", "slow")
+
+
+def test_capture_size():
+    assert flow.capture_size(case("flow_capture.rpt")) == (24, 74)
+    with pytest.raises(flow.ReportError):
+        flow.capture_size("capture registers 24\n")
