@@ -3,7 +3,7 @@ PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory'
 export PDK ?= ihp-sg13g2
 
-.PHONY: all python netlists logic layout picture test conversion sweep crossings clean
+.PHONY: all python netlists logic layout picture test conversion flow sweep crossings clean
 
 all: python netlists logic layout
 
@@ -60,6 +60,10 @@ test: all
 # a typical-corner conversion of one column in the array
 conversion: all
 	signoff sim signoff/missca.toml conversion --corner tt --samples 0
+
+# the logic through the OpenROAD flow, with its slack, violations and power; everything lands in build/flow
+flow:
+	signoff sim signoff/missca.toml flow --corner tt --samples 0
 
 # typical-corner conversions across the range, outside CI; the table lands in build/sweep/sweep.md
 sweep: all

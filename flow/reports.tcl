@@ -89,12 +89,18 @@ foreach cell [get_fanin -to [all_registers -data_pins -clock [get_clocks cmp]] -
         lappend capture_logic $cell
     }
 }
+set capture_area 0.0
+foreach cell $capture_logic {
+    set capture_area [expr $capture_area + [get_property [get_lib_cells */[get_property $cell ref_name]] area]]
+}
 set report [open $reports/capture.rpt w]
 puts $report "capture registers [llength $capture]"
 puts $report "capture cells [llength $capture_logic]"
+puts $report "capture area $capture_area"
 close $report
 
 set_power_activity -pins [get_pins -of_objects $capture -filter "direction == output"] \
     -activity [expr 1.0 / $row_counts] -clock [get_clocks clock]
 report_power -digits 6 > $reports/power.rpt
 report_power -instances $capture_logic -digits 6 > $reports/capture_power.rpt
+report_power -instances $capture -digits 6 > $reports/capture_registers_power.rpt

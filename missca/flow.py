@@ -94,9 +94,10 @@ def timing_setup_clean(text, corner):
 
 
 def capture_size(text):
-    """Registers and all cells of the column's capture logic, as the power step counted them."""
+    """Registers, all cells and cell area in um2 of the column's capture logic, as the power step counted them."""
     return (int(one_number(text, rf"^capture registers {NUMBER}\s*$", "capture register count")),
-            int(one_number(text, rf"^capture cells {NUMBER}\s*$", "capture cell count")))
+            int(one_number(text, rf"^capture cells {NUMBER}\s*$", "capture cell count")),
+            one_number(text, rf"^capture area {NUMBER}\s*$", "capture area"))
 
 
 def figures(work=WORK, design=DESIGN):
@@ -110,8 +111,9 @@ def figures(work=WORK, design=DESIGN):
     drc = route_violations(read(logs / "5_2_route.log"), read(orfs_reports / "5_route_drc.rpt"))
     antenna = antenna_violations(read(reports / "antenna.rpt"))
     power = read(reports / "power.rpt")
-    registers, capture_cells = capture_size(read(reports / "capture.rpt"))
+    registers, capture_cells, capture_area = capture_size(read(reports / "capture.rpt"))
     capture = instances_power(read(reports / "capture_power.rpt"), capture_cells)
+    capture_registers = instances_power(read(reports / "capture_registers_power.rpt"), registers)
     corners = {"setup": setup_corner, "hold": hold_corner}
     return corners, {
         "setup_slack_ns": setup,
@@ -121,7 +123,9 @@ def figures(work=WORK, design=DESIGN):
         "antenna_violations": antenna,
         "capture_registers": registers,
         "capture_cells": capture_cells,
+        "capture_area_um2": capture_area,
         "capture_uw": capture * 1e6,
+        "capture_registers_uw": capture_registers * 1e6,
         "logic_uw": total_power(power) * 1e6,
         "cells": cell_count(read(reports / "cells.rpt")),
         "area_um2": design_area(read(reports / "area.rpt")),

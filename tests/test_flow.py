@@ -88,6 +88,6 @@ def test_unclean_timing_setup_fails():
 
 
 def test_capture_size():
-    assert flow.capture_size(case("flow_capture.rpt")) == (24, 74)
+    assert flow.capture_size(case("flow_capture.rpt")) == (24, 74, 1696.464)
     with pytest.raises(flow.ReportError):
         flow.capture_size("capture registers 24\n")
