@@ -91,3 +91,8 @@ def test_capture_size():
     assert flow.capture_size(case("flow_capture.rpt")) == (24, 74, 1696.464)
     with pytest.raises(flow.ReportError):
         flow.capture_size("capture registers 24\n")
+
+
+def test_flow_without_reports_fails(tmp_path):
+    with pytest.raises(flow.ReportError):
+        flow.figures(work=tmp_path)
