@@ -1,6 +1,6 @@
 # Logic layout flow
 
-The logic top missca_logic (the global Gray counter, the row sequencer, the start-up calibration, one column's capture registers and the readout subtraction) is placed and routed by the stock OpenROAD flow of the ihp-sg13g2 platform, from the unchanged RTL in rtl/, for a 100 MHz count clock at 1.2 V. One script, `flow/run.sh`, runs the flow into build/flow/orfs and then times, checks and measures the routed database into build/flow/signoff. The flow bench (`python3 -m missca.flow`, bench `flow` in the column's sign-off configuration) runs that script, reads its reports and prints the figures. Every run starts from an empty folder, uses one thread, and takes about four and a half minutes, three of them in detailed routing.
+The logic top missca_logic (the global Gray counter, the row sequencer, the start-up calibration, one column's capture registers and the readout subtraction) is placed and routed by the stock OpenROAD flow of the ihp-sg13g2 platform, from the unchanged RTL in rtl/, for a 100 MHz count clock at 1.2 V. One script, `flow/run.sh`, runs the flow into build/flow/orfs and then times, checks and measures the routed database into build/flow/signoff. The flow bench (`python3 -m missca.flow`, bench `flow` in the column's sign-off configuration) runs that script, reads its reports and prints the figures. Every run starts from an empty folder, uses one thread, and takes about four and a half minutes, almost three of them in detailed routing. The layout holds one column's capture logic; the count bus along the 256 columns of the array is not part of it.
 
 ## Flow settings
 
@@ -52,7 +52,7 @@ Power is reported at the typical corner with the switching activity of one row o
 
 ## Results
 
-Figures from `signoff sim signoff/missca.toml flow --corner tt --samples 0`, run on 2026-12-22 from 05:54 to 05:59 UTC.
+Figures from `signoff sim signoff/missca.toml flow --corner tt --samples 0`, run on 2026-12-22 from 06:05 to 06:10 UTC (270 s for the whole bench). An earlier run from 05:54 to 05:59 UTC gave the same slack, violations, cell count and area.
 
 | Figure | Value | Row |
 |---|---|---|
@@ -64,6 +64,7 @@ Figures from `signoff sim signoff/missca.toml flow --corner tt --samples 0`, run
 | die | 286.5 um by 286.5 um | |
 | whole logic power, typical | 1376 uW | |
 | one column's capture logic, typical | 0.74 uW (0.29 uW in the 24 registers) | |
-| flow time, one thread | 276 s | |
+| one column's capture logic, area | 1696 um2 in 74 cells | |
+| flow time, one thread | 264 s | |
 
-The whole logic's power is mostly the 188 registers and their clock tree at 100 MHz, none of it gated. It is drawn once for the array, while the capture figure is drawn by each of the 256 columns.
+The whole logic's power is mostly the 188 registers and their clock tree at 100 MHz, none of it gated. It is drawn once for the array, while the capture figure is drawn by each of the 256 columns. The capture logic's area, at the plan's column pitch of 5 um, is 340 um of column height.
