@@ -1,6 +1,6 @@
 export PLATFORM = ihp-sg13g2
-export DESIGN_NAME ?= missca_logic
-export VERILOG_FILES ?= $(addprefix $(MISSCA_ROOT)/rtl/,gray_counter.sv capture.sv readout.sv sequencer.sv calibration.sv missca_logic.sv)
+export DESIGN_NAME = missca_logic
+export VERILOG_FILES = $(addprefix $(MISSCA_ROOT)/rtl/,gray_counter.sv capture.sv readout.sv sequencer.sv calibration.sv missca_logic.sv)
 export SYNTH_HDL_FRONTEND = slang
 
 # the flow erases SDC_FILE before the clock tree step, so the post-tree repair reads MISSCA_SDC

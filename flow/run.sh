@@ -21,7 +21,7 @@ started=$(date +%s)
 echo "flow_seconds $(( $(date +%s) - started ))" > "$work/signoff/time.txt"
 
 # timing one corner at a time, and power at the typical corner, on the routed database
-results=$work/orfs/results/ihp-sg13g2/${DESIGN_NAME:-missca_logic}/base
+results=$work/orfs/results/ihp-sg13g2/missca_logic/base
 for corner in slow fast typ; do
     MISSCA_CORNER=$corner MISSCA_RESULTS=$results MISSCA_REPORTS=$work/signoff \
         openroad -no_init -threads 1 -exit "$root/flow/reports.tcl" > "$work/signoff/$corner.log" 2>&1 \
