@@ -52,7 +52,7 @@ Power is reported at the typical corner with the switching activity of one row o
 
 ## Results
 
-Figures from `signoff sim signoff/missca.toml flow --corner tt --samples 0`, run on 2026-12-22 from 06:05 to 06:10 UTC (270 s for the whole bench). An earlier run from 05:54 to 05:59 UTC gave the same slack, violations, cell count and area.
+Figures from `signoff sim signoff/missca.toml flow --corner tt --samples 0`, run on 2026-12-22 from 06:15 to 06:20 UTC (269 s for the whole bench). Runs from 05:54 and 06:05 UTC gave the same slack, violations, cell count and area.
 
 | Figure | Value | Row |
 |---|---|---|
@@ -65,6 +65,6 @@ Figures from `signoff sim signoff/missca.toml flow --corner tt --samples 0`, run
 | whole logic power, typical | 1376 uW | |
 | one column's capture logic, typical | 0.74 uW (0.29 uW in the 24 registers) | |
 | one column's capture logic, area | 1696 um2 in 74 cells | |
-| flow time, one thread | 264 s | |
+| flow time, one thread | 265 s | |
 
 The whole logic's power is mostly the 188 registers and their clock tree at 100 MHz, none of it gated. It is drawn once for the array, while the capture figure is drawn by each of the 256 columns. The capture logic's area, at the plan's column pitch of 5 um, is 340 um of column height.
