@@ -10,6 +10,7 @@ vvddpix vddpix 0 {vdd}
 vcolumn_vdda vdda column_vdda 0
 vcolumn_vddl vddl column_vddl 0
 vbias_vdda vdda bias_vdda 0
+vramp_vdda vdda ramp_vdda 0
 
 * bias from the bench reference current
 iiref bias_vdda iref_source {iref}
@@ -55,7 +56,7 @@ xtrim_high_up trim_high_logic trim_high vddl 0 vdda 0 level_up
 avrst [preset_d] [vrst_source] vrst_bridge
 .model vrst_bridge dac_bridge out_low={ramp_rest} out_high={ramp_rest-64*lsb} out_undef={ramp_rest} t_rise=1n t_fall=1n
 rvrst vrst_source vrst 100
-xramp ramp vrst reset hold trim_low trim_low trim_low trim_low trim_low trim_high vbr vbrc vbf vdda 0 ramp_generator
+xramp ramp vrst reset hold trim_low trim_low trim_low trim_low trim_low trim_high vbr vbrc vbf ramp_vdda 0 ramp_generator
 
 * pixel at reset, then half scale after the transfer
 vfd fd_source 0 pwl(0 {fd_reset} {row_start+2.6u} {fd_reset} {row_start+2.7u} {fd_reset-0.58})
@@ -74,4 +75,9 @@ cload cmp_l 0 5f
 .meas tran bias_ua avg i(vbias_vdda) from={row_start} to={row_start+15.6u}
 .meas tran edges when v(cmp_l)={vddl/2} rise=2
 .meas tran column_uw param='(vdd*analog_ua + vddl*logic_ua + vdd*bias_ua/256)*1e6'
+
+* shared blocks, quoted beside the column
+.meas tran ramp_ua avg i(vramp_vdda) from={row_start} to={row_start+15.6u}
+.meas tran ramp_generator_uw param='vdd*ramp_ua*1e6'
+.meas tran bias_uw param='vdd*bias_ua*1e6'
 .end
