@@ -1,0 +1,42 @@
+`timescale 1ns / 1ps
+
+// round figures of a typical ramp until the block runs at tt replace them
+package model_parameters;
+
+    localparam real NEIGHBOURS = 255.0;
+    localparam real VRST_REST = 0.4;
+    localparam real FOLLOWER_SHIFT = 0.9;
+    localparam real FOLLOWER_GAIN = 1.0;
+    localparam real SLOPE_CODE0 = 78.1e-6;
+    localparam real SLOPE_BIT0 = 0.62e-6;
+    localparam real SLOPE_BIT1 = 1.24e-6;
+    localparam real SLOPE_BIT2 = 2.48e-6;
+    localparam real SLOPE_BIT3 = 4.96e-6;
+    localparam real SLOPE_BIT4 = 9.92e-6;
+    localparam real SLOPE_BIT5 = 19.84e-6;
+    localparam real FIT_CODE0 = 0.0;
+    localparam real FIT_CODE1 = 31.0;
+    localparam real FIT_CODE2 = 32.0;
+    localparam real FIT_CODE3 = 63.0;
+    localparam real FIT_SCALE0 = 1.0;
+    localparam real FIT_SCALE1 = 1.0;
+    localparam real FIT_SCALE2 = 1.0;
+    localparam real FIT_SCALE3 = 1.0;
+    localparam real FIT_BOW2_0 = 0.0;
+    localparam real FIT_BOW2_1 = 0.0;
+    localparam real FIT_BOW2_2 = 0.0;
+    localparam real FIT_BOW2_3 = 0.0;
+    localparam real FIT_BOW3_0 = 0.0;
+    localparam real FIT_BOW3_1 = 0.0;
+    localparam real FIT_BOW3_2 = 0.0;
+    localparam real FIT_BOW3_3 = 0.0;
+    localparam real FIT_LAG0 = 5.0;
+    localparam real FIT_LAG1 = 5.0;
+    localparam real FIT_LAG2 = 5.0;
+    localparam real FIT_LAG3 = 5.0;
+    localparam real ATTENUATION = 0.45;
+    localparam real DELAY_LAG = 250.0;
+    localparam real DELAY_CHARGE = 3.0e-3;
+    localparam real GROUND_STEP_ALL = 0.0;
+
+endpackage
