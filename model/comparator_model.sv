@@ -16,9 +16,9 @@ module comparator_model
     realtime crossing;
     logic    armed;
 
-    // band-limited first stage: a fixed lag plus the time the input takes to build its overdrive
+    // a power law in the input's rate at the crossing, the overdrive growing with time after it
     function automatic real delay(input real input_rate);
-        return DELAY_LAG + DELAY_CHARGE / input_rate;
+        return DELAY_NOMINAL * (input_rate / RATE_NOMINAL) ** (-DELAY_EXPONENT);
     endfunction
 
     initial begin

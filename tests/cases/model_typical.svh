@@ -35,8 +35,9 @@ package model_parameters;
     localparam real FIT_LAG2 = 5.0;
     localparam real FIT_LAG3 = 5.0;
     localparam real ATTENUATION = 0.45;
-    localparam real DELAY_LAG = 250.0;
-    localparam real DELAY_CHARGE = 3.0e-3;
+    localparam real RATE_NOMINAL = 40.0e-6;
+    localparam real DELAY_NOMINAL = 380.0;
+    localparam real DELAY_EXPONENT = 0.37;
     localparam real GROUND_STEP_ALL = 0.0;
 
 endpackage

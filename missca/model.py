@@ -1,0 +1,320 @@
+import math
+import os
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+from . import array, conversion, delay, linearity, measure, neighbours, ramp, spice, window
+
+AGREEMENT = (0.005, 0.25, 0.5, 0.75, 0.99)
+DAC_CODES = (0, 1, 2, 4, 8, 16, 32)
+BOW_CODES = (0, 32, 63)
+# the searched code's full ramp also sets the conversions' windows, so it covers the whole range with margin
+FULL_RISE = 1.25
+FULL_LIMIT = 2000
+# the fit covers the rise that a conversion and a calibration trial use, run-in included
+BOW_RISE = 1.15
+FIT_START = 200e-9
+RATES = (0.6, 0.8, 1.0, 1.25, 1.6)
+RATE_STEP = 20e-9
+# input rate in V/ns to which the delay fit is referred, about that of a nominal ramp at the comparator
+RATE_NOMINAL = 40e-6
+GROUND_LEAD = 16
+PER_CODE = 16
+SWEEP_LOW, SWEEP_HIGH = -8, 1040
+# the one exception to two simulations at once: the array conversions of this bench
+WORKERS = 3
+SOURCES = ["model/model_bench.sv", "model/ramp_model.sv", "model/summing_node.sv", "model/ground_model.sv",
+           "model/comparator_model.sv", "model/column_model.sv", "rtl/gray_counter.sv", "rtl/capture.sv", "rtl/readout.sv"]
+
+
+def full_counts(code, slope=None):
+    """Length of a full ramp, so that even the slow corner's ramp rises past BOW_RISE, or from a measured slope."""
+    fixed = 1700 - 8 * code
+    if slope is None:
+        return fixed
+    return max(fixed, min(FULL_LIMIT, math.ceil(FULL_RISE / (slope * measure.COUNT))))
+
+
+def dac(slopes):
+    """Slope at code 0 and the slope that each bit adds alone, from {code: slope}."""
+    base = slopes[0]
+    return base, [slopes[1 << bit] - base for bit in range(6)]
+
+
+def dac_slope(base, bits, code):
+    return base + sum(weight for bit, weight in enumerate(bits) if code >> bit & 1)
+
+
+def follower(times, far, rest):
+    """Far end of the line held through the follower, as shift + gain * vrst, from the rest and preset levels."""
+    held_rest = float(numpy.interp(ramp.HOLD_END, times, far))
+    held_preset = float(numpy.interp(ramp.RELEASE - 10e-9, times, far))
+    gain = (held_rest - held_preset) / (rest - ramp.start_level(rest))
+    return held_rest - gain * rest, gain, held_preset
+
+
+def bow(times, far, held_preset):
+    """Cubic fit of the rise of the far end after the release, up to BOW_RISE, re-expanded about its own start
+    (the lag): rise = u + bow2 u^2 + bow3 u^3 with u = slope (t - lag), t in ns and levels in volts."""
+    elapsed, rise = (times - ramp.RELEASE) * 1e9, far - held_preset
+    if rise[-1] < 0.5:
+        raise measure.MeasurementError(f"the full ramp rises only {rise[-1]:.3g} V")
+    top = min(BOW_RISE, float(rise[-1]))
+    inside = (elapsed >= FIT_START * 1e9) & (rise <= top)
+    inside &= numpy.cumsum(~inside & (elapsed >= FIT_START * 1e9)) == 0
+    if numpy.count_nonzero(inside) < 50:
+        raise measure.MeasurementError("too few points of the full ramp to fit")
+    fit = numpy.polynomial.Polynomial.fit(elapsed[inside], rise[inside], 3).convert()
+    residual = float(numpy.max(numpy.abs(fit(elapsed[inside]) - rise[inside])))
+    guess = -fit.coef[0] / fit.coef[1]
+    roots = [root.real for root in fit.roots() if abs(root.imag) < 1e-9]
+    lag = min(roots, key=lambda root: abs(root - guess))
+    slope = fit.deriv(1)(lag)
+    return {"slope": float(slope), "bow2": float(fit.deriv(2)(lag) / 2 / slope ** 2),
+            "bow3": float(fit.coef[3] / slope ** 3), "lag": float(lag), "residual_lsb": residual / measure.LSB}
+
+
+def comparator_deck(copy, rest, vddl):
+    lines = ["* comparator delay against the input's rate, at the bottom of the range", *array.includes(copy),
+             "vvdda vdda 0 {vdd}", "vvddl vddl 0 {vddl}", "vvddpix vddpix 0 {vdd}",
+             "iiref vdda iref_source {iref}", "rirefsource iref_source 0 100meg", "rirefseries iref_source iref 10k",
+             "xbias iref vbp vbpc vcl vref vbr vbrc vbf vdda 0 bias",
+             "vaz_logic az_source 0 pwl(0 {vddl} 1u {vddl} 1.001u 0)", "raz_logic az_source az_logic 1k",
+             "xaz_up az_logic az vddl 0 vdda 0 level_up",
+             "isink vdda vbn 5u", "xsink_master vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1", "cvbn vbn 0 1p"]
+    start = rest - ramp.RUN_IN * measure.LSB
+    stop = stop_time()
+    probes = []
+    for index, factor in enumerate(RATES):
+        slope = ramp.TARGET * factor
+        top = start + slope * (stop - ramp.RELEASE)
+        # the bench's ramp stands in for the generator here, through the buffer's output resistance and the line
+        lines += [f"vramp{index} ramp{index}_source 0 pwl(0 {rest:.9g} {ramp.PRESET:.9g} {rest:.9g} "
+                  f"{ramp.PRESET + 1e-9:.9g} {start:.9g} {ramp.RELEASE:.9g} {start:.9g} {stop:.9g} {top:.9g})",
+                  f"rramp{index} ramp{index}_source ramp{index} 300",
+                  f"xline{index} ramp{index} ramp_far{index} line ohm=28 farad=141f", f"cneighbours{index} ramp_far{index} 0 12.7p",
+                  f"vfd{index} fd{index}_source 0 {{fd_reset}}", f"rfd{index} fd{index}_source fd{index} 1k",
+                  f"xpixel{index} fd{index} pix{index} vddpix 0 vbn pixel",
+                  f"xinput{index} pix{index} ramp_far{index} vref inp{index} inn{index} input_network",
+                  f"xcomparator{index} inp{index} inn{index} az vbp vbpc vcl out{index} vdda 0 vdda 0 comparator",
+                  f"xshifter{index} out{index} cmp{index} vddl 0 level_shifter", f"cload{index} cmp{index} 0 5f"]
+        probes += [f"v(inp{index},inn{index})", f"v(cmp{index})", f"v(ramp_far{index})"]
+    lines += [f".tran 2n {stop:.9g}", ".control", "run", f"wrdata comparator.data {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def stop_time():
+    return ramp.RELEASE + ramp.RUN_IN * measure.LSB / (ramp.TARGET * min(RATES)) + 1.0e-6
+
+
+def delays(times, columns, vddl):
+    """(input rate in V/ns, delay in ns, ramp rate in V/ns) for each column: (difference, cmp, far end)."""
+    found = []
+    for difference, cmp, far in columns:
+        crossing, edge = delay.crossing_and_edge(times, difference, cmp, vddl)
+        around = numpy.interp([crossing - RATE_STEP, crossing + RATE_STEP], times, difference)
+        line = numpy.interp([crossing - RATE_STEP, crossing + RATE_STEP], times, far)
+        found.append(((around[1] - around[0]) / (2 * RATE_STEP) * 1e-9, (edge - crossing) * 1e9,
+                      (line[1] - line[0]) / (2 * RATE_STEP) * 1e-9))
+    return found
+
+
+def delay_fit(found):
+    """delay = nominal * (rate / RATE_NOMINAL) ** -exponent, least squares in logarithms; returns the delay at
+    the nominal rate (ns), the exponent and the largest residual (ns)."""
+    rates = numpy.array([rate for rate, _, _ in found])
+    measured = numpy.array([delay_ns for _, delay_ns, _ in found])
+    if rates.size < 2 or numpy.any(rates <= 0) or numpy.any(measured <= 0) or numpy.ptp(rates) == 0:
+        raise measure.MeasurementError("the delay fit needs two or more distinct positive rates and delays")
+    slope, intercept = numpy.polyfit(numpy.log(rates / RATE_NOMINAL), numpy.log(measured), 1)
+    fitted = numpy.exp(intercept) * (rates / RATE_NOMINAL) ** slope
+    return float(numpy.exp(intercept)), float(-slope), float(numpy.max(numpy.abs(fitted - measured)))
+
+
+def comparator(folder, copy, rest):
+    vddl = array.corner("vddl", 1.2)
+    spice.run(comparator_deck(copy, rest, vddl), folder, "comparator")
+    rows = numpy.array(spice.read_table(Path(folder) / "comparator.data", 6 * len(RATES)))
+    columns = [(rows[:, 6 * index + 1], rows[:, 6 * index + 3], rows[:, 6 * index + 5]) for index in range(len(RATES))]
+    return delays(rows[:, 0], columns, vddl)
+
+
+def ground_step(quiet, active, slope):
+    """Input-referred step in volts of the sum of ramp and pixel, from the victim's code shift with all
+    neighbours flipped ahead of it; a later crossing is a negative step."""
+    return -(conversion.edge_code(active) - conversion.edge_code(quiet)) * slope * measure.COUNT
+
+
+PARAMETERS = """`timescale 1ns / 1ps
+
+// written by the model bench from its block runs at the corner {corner}
+package model_parameters;
+
+{lines}
+
+endpackage
+"""
+
+
+def parameters(corner, values):
+    lines = [f"    localparam real {name} = {value:.12g};" for name, value in values.items()]
+    return PARAMETERS.format(corner=corner, lines="\n".join(lines))
+
+
+def model_values(rest, shift, gain, base, bits, fits, attenuation, nominal, exponent, step):
+    """The figures of the parameter file. fits is {code: bow fit} at four codes, repeats allowed."""
+    values = {"NEIGHBOURS": float(neighbours.FACTOR), "VRST_REST": rest, "FOLLOWER_SHIFT": shift, "FOLLOWER_GAIN": gain,
+              "SLOPE_CODE0": base}
+    values |= {f"SLOPE_BIT{bit}": weight for bit, weight in enumerate(bits)}
+    codes = sorted(fits)
+    codes += [codes[-1]] * (4 - len(codes))
+    for index, code in enumerate(codes):
+        fit = fits[code]
+        values[f"FIT_CODE{index}"] = float(code)
+        values[f"FIT_SCALE{index}"] = fit["slope"] / dac_slope(base, bits, code)
+        values[f"FIT_BOW2_{index}"] = fit["bow2"]
+        values[f"FIT_BOW3_{index}"] = fit["bow3"]
+        values[f"FIT_LAG{index}"] = fit["lag"]
+    values |= {"ATTENUATION": attenuation, "RATE_NOMINAL": RATE_NOMINAL, "DELAY_NOMINAL": nominal,
+               "DELAY_EXPONENT": exponent, "GROUND_STEP_ALL": step}
+    return values
+
+
+def compile_model(folder):
+    target = Path(folder) / "model_bench.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", str(target),
+                           *[str(spice.ROOT / source) for source in SOURCES]], capture_output=True, text=True)
+    (Path(folder) / "iverilog.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not target.exists():
+        raise spice.SimulationError(f"iverilog failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    return target
+
+
+def run_model(folder, trim, inputs, name, quiet=False):
+    """Codes of the model at the given inputs (volts below the pixel's reset level); over-range reads as 1023."""
+    folder = Path(folder)
+    (folder / f"{name}_inputs.txt").write_text("\n".join(f"{level:.9f}" for level in inputs) + "\n")
+    arguments = ["vvp", "-n", "model_bench.vvp", f"+trim={trim}", f"+inputs={name}_inputs.txt"] + ["+quiet"] * quiet
+    done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise spice.SimulationError(f"the model run {name} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    (folder / "codes.txt").replace(folder / f"{name}_codes.txt")
+    return read_codes(folder / f"{name}_codes.txt", inputs)
+
+
+def read_codes(path, inputs):
+    rows = spice.read_table(path, 3)
+    if len(rows) != len(inputs):
+        raise measure.MeasurementError(f"{path}: {len(rows)} codes for {len(inputs)} inputs")
+    codes = []
+    for (level, code, over), expected in zip(rows, inputs):
+        if abs(level - expected) > 1e-8 or over not in (0, 1):
+            raise measure.MeasurementError(f"{path}: the row for {expected:.9f} V reads {level}, {code}, {over}")
+        codes.append(int(code))
+    return codes
+
+
+def sweep_inputs():
+    """Evenly spread inputs, PER_CODE a code, interleaved so that each row of the bench spans the range."""
+    count = (SWEEP_HIGH - SWEEP_LOW) * PER_CODE
+    levels = (SWEEP_LOW + (numpy.arange(count) + 0.5) / PER_CODE) * measure.LSB
+    rows = math.ceil(count / 64)
+    order = [index for row in range(rows) for index in range(row, count, rows)]
+    return [float(levels[index]) for index in order]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.spiceinit(folder)
+    link = folder / "capture_cosim.vvp"
+    if not link.exists():
+        link.symlink_to(array.LOGIC)
+    rest = array.conditions()["ramp_rest"]
+    copy = neighbours.prepared(folder)
+
+    with ThreadPoolExecutor(max_workers=WORKERS - 1) as pool:
+        def full_run(code, slope=None):
+            return ramp.run(folder, copy, code, full_counts(code, slope) * measure.COUNT, f"full_{code}")
+
+        def trial(code):
+            times, far, _ = ramp.run(folder, copy, code, ramp.TRIAL, f"dac_{code}")
+            return ramp.slope(times, far)
+
+        fulls = {code: pool.submit(full_run, code) for code in BOW_CODES if code < 63}
+        pixel_job = pool.submit(window.pixel_transfer, folder, copy)
+        held = fulls[32].result()
+        rest_far = float(numpy.interp(ramp.HOLD_END, held[0], held[1]))
+        comparator_job = pool.submit(comparator, folder, copy, rest_far)
+        trim, tried = ramp.search(folder, copy)
+        trials = {code: pool.submit(trial, code) for code in DAC_CODES if code not in tried}
+        for code in {63, trim} - set(fulls):
+            fulls[code] = pool.submit(full_run, code, tried.get(code))
+        runs = {code: job.result() for code, job in fulls.items()}
+        slopes = dict(tried) | {code: job.result() for code, job in trials.items()}
+        gates, levels = pixel_job.result()
+        found_delays = comparator_job.result()
+
+    print(f"trim_code = {trim}")
+    shift, gain, _ = follower(*runs[trim][:2], rest)
+    fits = {code: bow(times, far, follower(times, far, rest)[2]) for code, (times, far, _) in runs.items()}
+    base, bits = dac({code: slope * 1e-9 for code, slope in slopes.items()})
+    for code, fit in sorted(fits.items()):
+        print(f"ramp_slope_{code}_mv_per_us = {fit['slope'] * 1e6:.6g}")
+        print(f"ramp_bow2_{code}_per_v = {fit['bow2']:.6g}")
+        print(f"ramp_fit_residual_{code}_lsb = {fit['residual_lsb']:.4g}")
+    full = ramp.FullRamp(*runs[trim], ramp.start_level(rest))
+    pixel = window.Pixel(gates, levels, array.conditions()["fd_reset"])
+
+    conversions = [conversion.quiet(level) for level in AGREEMENT]
+    flip = window.Conversion(conversion.MID_SCALE, conversion.QUIET_RESET, conversion.MID_SCALE - GROUND_LEAD * measure.LSB)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(window.simulate, folder, copy, full, pixel, item, trim, f"agreement_{index}")
+                for index, item in enumerate(conversions)]
+        flip_job = pool.submit(window.simulate, folder, copy, full, pixel, flip, trim, "ground", neighbours_flip=True,
+                               with_logic=False)
+        results = [conversion.checked(job.result(), f"agreement_{index}") for index, job in enumerate(jobs)]
+        flipped = conversion.checked(flip_job.result(), "ground")
+
+    nominal, exponent, residual = delay_fit(found_delays)
+    attenuation = float(numpy.mean([rate / line for rate, _, line in found_delays]))
+    slope = fits[trim]["slope"]
+    middle = results[AGREEMENT.index(conversion.MID_SCALE)]
+    step = ground_step(middle, flipped, slope * 1e9)
+    array_delays = [(result["edge_signal"] - result["crossing_signal"]) * 1e9 for result in results]
+    print(f"attenuation = {attenuation:.5g}")
+    print(f"delay_exponent = {exponent:.5g}")
+    print(f"delay_fit_residual_ns = {residual:.4g}")
+    print(f"comparator_delay_ns = {nominal * (attenuation * slope / RATE_NOMINAL) ** -exponent:.5g}")
+    print(f"array_delay_ns = {numpy.mean(array_delays):.5g}")
+    print(f"ground_step_uv = {step * 1e6:.5g}")
+
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    values = model_values(rest, shift, gain, base, bits, fits, attenuation, nominal, exponent, step)
+    (folder / "model_parameters.svh").write_text(parameters(corner, values))
+    compile_model(folder)
+
+    model_codes = run_model(folder, trim, list(AGREEMENT), "agreement", quiet=True)
+    transistor_codes = [result["code"] for result in results]
+    for level, model_code, transistor_code in zip(AGREEMENT, model_codes, transistor_codes):
+        print(f"code_{level * 1e3:.0f}mv_model = {model_code}")
+        print(f"code_{level * 1e3:.0f}mv_transistor = {transistor_code}")
+    worst, _ = linearity.agreement(model_codes, transistor_codes)
+
+    codes = run_model(folder, trim, sweep_inputs(), "sweep")
+    dnl, dnl_at, inl, inl_at = linearity.peaks(codes)
+    print(f"note: DNL and INL by code density over {PER_CODE} evenly spread inputs a code with the neighbours converting "
+          f"across the range, INL against the endpoint line through the first and last transitions, trim code {trim}")
+    print(f"dnl_code = {dnl_at}")
+    print(f"inl_code = {inl_at}")
+    print(f"dnl_lsb = {dnl:.4g}")
+    print(f"inl_lsb = {inl:.4g}")
+    print(f"agreement_lsb = {worst}")
+
+
+if __name__ == "__main__":
+    main()

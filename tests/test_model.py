@@ -1,0 +1,159 @@
+import shutil
+import subprocess
+
+import numpy
+import pytest
+
+from missca import measure, model, ramp, spice
+from missca.measure import MeasurementError
+
+CASES = spice.ROOT / "tests/cases"
+REST = 0.4
+SLOPE = 97.66e-6
+
+
+def test_dac_reads_each_bit_against_code_zero():
+    slopes = {0: 80.0, 1: 80.5, 2: 81.0, 4: 82.0, 8: 84.0, 16: 88.0, 32: 96.0}
+    base, bits = model.dac(slopes)
+    assert base == 80.0
+    assert bits == [0.5, 1.0, 2.0, 4.0, 8.0, 16.0]
+    assert model.dac_slope(base, bits, 37) == pytest.approx(80.0 + 16.0 + 2.0 + 0.5)
+
+
+def test_dac_needs_every_bit():
+    with pytest.raises(KeyError):
+        model.dac({0: 80.0, 1: 80.5})
+
+
+def far_end(slope=SLOPE, bow2=0.0, bow3=0.0, lag=12.0, shift=0.95, gain=0.98):
+    """A far end held at shift + gain vrst, preset 64 lsb down, then rising with a known bow after a lag."""
+    times = numpy.arange(0, ramp.RELEASE + 16e-6, 2e-9)
+    held = numpy.where(times < ramp.PRESET, shift + gain * REST, shift + gain * ramp.start_level(REST))
+    linear = slope * numpy.clip((times - ramp.RELEASE) * 1e9 - lag, 0, None)
+    return times, held + linear + bow2 * linear ** 2 + bow3 * linear ** 3
+
+
+def test_follower_shift_and_gain():
+    shift, gain, preset = model.follower(*far_end(), REST)
+    assert shift == pytest.approx(0.95, abs=1e-6)
+    assert gain == pytest.approx(0.98, abs=1e-4)
+    assert preset == pytest.approx(0.95 + 0.98 * (REST - 64 * measure.LSB), abs=1e-6)
+
+
+def test_bow_fit_returns_slope_bow_and_lag():
+    times, far = far_end(bow2=-0.02, bow3=0.004)
+    fit = model.bow(times, far, model.follower(times, far, REST)[2])
+    assert fit["slope"] == pytest.approx(SLOPE, rel=1e-4)
+    assert fit["bow2"] == pytest.approx(-0.02, abs=5e-4)
+    assert fit["bow3"] == pytest.approx(0.004, abs=1e-3)
+    assert fit["lag"] == pytest.approx(12.0, abs=0.5)
+    assert fit["residual_lsb"] < 0.01
+
+
+def test_bow_fit_keeps_the_sign_and_size():
+    times, far = far_end(bow2=0.04)
+    fit = model.bow(times, far, model.follower(times, far, REST)[2])
+    assert fit["bow2"] == pytest.approx(0.04, abs=1e-3)
+
+
+def test_bow_fit_of_a_stalled_ramp_fails():
+    times, far = far_end(slope=SLOPE / 10)
+    with pytest.raises(MeasurementError):
+        model.bow(times, far, model.follower(times, far, REST)[2])
+
+
+def comparator_waves(rate, nominal=380e-9, exponent=0.37, attenuation=0.45):
+    times = numpy.arange(0, 5e-6, 1e-9)
+    crossing = 2.0e-6
+    difference = numpy.where(times <= 1.01e-6, 0.0, attenuation * rate * (times - crossing))
+    difference[(times > 1.01e-6) & (times < ramp.RELEASE)] = -0.01
+    edge = crossing + nominal * (attenuation * rate * 1e-9 / model.RATE_NOMINAL) ** -exponent
+    cmp = numpy.where(times >= edge, 1.2, 0.0)
+    return times, difference, cmp, rate * (times - crossing)
+
+
+def test_delays_and_their_fit_give_lag_and_charge():
+    columns, times = [], None
+    for factor in (0.6, 1.0, 1.6):
+        times, difference, cmp, line = comparator_waves(factor * 1e5)
+        columns.append((difference, cmp, line))
+    found = model.delays(times, columns, 1.2)
+    assert [rate for rate, _, _ in found] == pytest.approx([0.45 * factor * 1e-4 for factor in (0.6, 1.0, 1.6)], rel=1e-3)
+    assert [line for _, _, line in found] == pytest.approx([factor * 1e-4 for factor in (0.6, 1.0, 1.6)], rel=1e-3)
+    nominal, exponent, residual = model.delay_fit(found)
+    assert nominal == pytest.approx(380, abs=1.5)
+    assert exponent == pytest.approx(0.37, abs=0.01)
+    assert residual < 1.5
+
+
+def test_delay_fit_needs_distinct_rates():
+    with pytest.raises(MeasurementError):
+        model.delay_fit([(1e-5, 300.0, 2e-5)])
+    with pytest.raises(MeasurementError):
+        model.delay_fit([(1e-5, 300.0, 2e-5), (1e-5, 310.0, 2e-5)])
+
+
+def test_ground_step_sign():
+    quiet = {"edge_signal": 6e-6, "zero_signal": 1e-6, "edge_reset": 2e-6, "zero_reset": 1e-6}
+    later = dict(quiet, edge_signal=6e-6 + 2e-9)
+    earlier = dict(quiet, edge_signal=6e-6 - 2e-9)
+    slope = 0.1e6
+    assert model.ground_step(quiet, later, slope) == pytest.approx(-0.2 * slope * measure.COUNT)
+    assert model.ground_step(quiet, earlier, slope) == pytest.approx(0.2 * slope * measure.COUNT)
+
+
+def test_read_codes_checks_rows(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("0.005000000 5 0\n0.250000000 255 0\n")
+    assert model.read_codes(path, [0.005, 0.25]) == [5, 255]
+    with pytest.raises(MeasurementError):
+        model.read_codes(path, [0.005, 0.25, 0.5])
+    with pytest.raises(MeasurementError):
+        model.read_codes(path, [0.005, 0.3])
+    path.write_text("0.005000000 5\n")
+    with pytest.raises(spice.SimulationError):
+        model.read_codes(path, [0.005])
+    path.write_text("")
+    with pytest.raises(spice.SimulationError):
+        model.read_codes(path, [0.005])
+
+
+def test_sweep_overruns_both_ends_evenly():
+    levels = sorted(model.sweep_inputs())
+    assert levels[0] < 0 and levels[-1] > 1.0
+    steps = numpy.diff(levels)
+    assert steps == pytest.approx(measure.LSB / model.PER_CODE)
+
+
+def typical_model(tmp_path):
+    shutil.copy(CASES / "model_typical.svh", tmp_path / "model_parameters.svh")
+    return model.compile_model(tmp_path)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_model_codes_follow_the_typical_ramp(tmp_path):
+    typical_model(tmp_path)
+    levels = [0.005, 0.25, 0.5, 0.75, 0.99]
+    codes = model.run_model(tmp_path, 32, levels, "points", quiet=True)
+    text = (CASES / "model_typical.svh").read_text()
+    figure = lambda name: float(text.split(f"real {name} = ")[1].split(";")[0])
+    slope = (figure("SLOPE_CODE0") + figure("SLOPE_BIT5")) * figure("FIT_SCALE2")
+    for level, code in zip(levels, codes):
+        assert abs(code - level / (slope * 10)) < 1.5
+    assert codes[2] - codes[0] > 450
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_faster_trim_gives_lower_codes(tmp_path):
+    typical_model(tmp_path)
+    slow = model.run_model(tmp_path, 0, [0.5], "slow", quiet=True)
+    fast = model.run_model(tmp_path, 63, [0.5], "fast", quiet=True)
+    assert slow[0] > fast[0] + 150
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_model_without_trim_fails(tmp_path):
+    typical_model(tmp_path)
+    (tmp_path / "inputs.txt").write_text("0.5\n")
+    done = subprocess.run(["vvp", "-n", "model_bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    assert "no +trim" in done.stdout + done.stderr
