@@ -21,6 +21,10 @@ RATES = (0.6, 0.8, 1.0, 1.25, 1.6)
 RATE_STEP = 20e-9
 # input rate in V/ns to which the delay fit is referred, about that of a nominal ramp at the comparator
 RATE_NOMINAL = 40e-6
+# a last column keeps its ramp at the preset level, so that the comparator's input shows what the release
+# of auto-zero left on it, and whether that drifts over a row
+HELD_UNTIL = 6.0e-6
+HELD_FROM = ramp.PRESET + 0.2e-6
 GROUND_LEAD = 16
 PER_CODE = 16
 SWEEP_LOW, SWEEP_HIGH = -8, 1040
@@ -88,7 +92,7 @@ def comparator_deck(copy, rest, vddl):
     start = rest - ramp.RUN_IN * measure.LSB
     stop = stop_time()
     probes = []
-    for index, factor in enumerate(RATES):
+    for index, factor in enumerate(RATES + (0.0,)):
         slope = ramp.TARGET * factor
         top = start + slope * (stop - ramp.RELEASE)
         # the bench's ramp stands in for the generator here, through the buffer's output resistance and the line
@@ -107,7 +111,7 @@ def comparator_deck(copy, rest, vddl):
 
 
 def stop_time():
-    return ramp.RELEASE + ramp.RUN_IN * measure.LSB / (ramp.TARGET * min(RATES)) + 1.0e-6
+    return max(ramp.RELEASE + ramp.RUN_IN * measure.LSB / (ramp.TARGET * min(RATES)) + 1.0e-6, HELD_UNTIL)
 
 
 def delays(times, columns, vddl):
@@ -134,12 +138,28 @@ def delay_fit(found):
     return float(numpy.exp(intercept)), float(-slope), float(numpy.max(numpy.abs(fitted - measured)))
 
 
+def release_step(times, difference, far, attenuation):
+    """What the release of auto-zero leaves on the comparator's input, less the ramp's own share, averaged once
+    the preset step has settled; returns the step and its spread over the run in volts."""
+    stored = numpy.interp(delay.AUTO_ZERO_END, times, difference)
+    line = numpy.interp(delay.AUTO_ZERO_END, times, far)
+    after = times >= HELD_FROM
+    if numpy.count_nonzero(after) < 20:
+        raise measure.MeasurementError("too few points after the preset step")
+    left = difference[after] - stored - attenuation * (far[after] - line)
+    return float(numpy.mean(left)), float(numpy.ptp(left))
+
+
 def comparator(folder, copy, rest):
+    """Delays against the input's rate, the attenuation from the ramp to the input, and the release step."""
     vddl = array.corner("vddl", 1.2)
     spice.run(comparator_deck(copy, rest, vddl), folder, "comparator")
-    rows = numpy.array(spice.read_table(Path(folder) / "comparator.data", 6 * len(RATES)))
+    rows = numpy.array(spice.read_table(Path(folder) / "comparator.data", 6 * (len(RATES) + 1)))
     columns = [(rows[:, 6 * index + 1], rows[:, 6 * index + 3], rows[:, 6 * index + 5]) for index in range(len(RATES))]
-    return delays(rows[:, 0], columns, vddl)
+    found = delays(rows[:, 0], columns, vddl)
+    attenuation = float(numpy.mean([rate / line for rate, _, line in found]))
+    held = len(RATES)
+    return found, attenuation, release_step(rows[:, 0], rows[:, 6 * held + 1], rows[:, 6 * held + 5], attenuation)
 
 
 def ground_step(quiet, active, slope):
@@ -164,7 +184,7 @@ def parameters(corner, values):
     return PARAMETERS.format(corner=corner, lines="\n".join(lines))
 
 
-def model_values(rest, shift, gain, base, bits, fits, attenuation, nominal, exponent, step):
+def model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, step):
     """The figures of the parameter file. fits is {code: bow fit} at four codes, repeats allowed."""
     values = {"NEIGHBOURS": float(neighbours.FACTOR), "VRST_REST": rest, "FOLLOWER_SHIFT": shift, "FOLLOWER_GAIN": gain,
               "SLOPE_CODE0": base}
@@ -178,7 +198,7 @@ def model_values(rest, shift, gain, base, bits, fits, attenuation, nominal, expo
         values[f"FIT_BOW2_{index}"] = fit["bow2"]
         values[f"FIT_BOW3_{index}"] = fit["bow3"]
         values[f"FIT_LAG{index}"] = fit["lag"]
-    values |= {"ATTENUATION": attenuation, "RATE_NOMINAL": RATE_NOMINAL, "DELAY_NOMINAL": nominal,
+    values |= {"ATTENUATION": attenuation, "RELEASE_STEP": release, "RATE_NOMINAL": RATE_NOMINAL, "DELAY_NOMINAL": nominal,
                "DELAY_EXPONENT": exponent, "GROUND_STEP_ALL": step}
     return values
 
@@ -257,7 +277,7 @@ def main():
         runs = {code: job.result() for code, job in fulls.items()}
         slopes = dict(tried) | {code: job.result() for code, job in trials.items()}
         gates, levels = pixel_job.result()
-        found_delays = comparator_job.result()
+        found_delays, attenuation, (release, release_spread) = comparator_job.result()
 
     print(f"trim_code = {trim}")
     shift, gain, _ = follower(*runs[trim][:2], rest)
@@ -281,7 +301,6 @@ def main():
         flipped = conversion.checked(flip_job.result(), "ground")
 
     nominal, exponent, residual = delay_fit(found_delays)
-    attenuation = float(numpy.mean([rate / line for rate, _, line in found_delays]))
     slope = fits[trim]["slope"]
     middle = results[AGREEMENT.index(conversion.MID_SCALE)]
     step = ground_step(middle, flipped, slope * 1e9)
@@ -289,20 +308,24 @@ def main():
     print(f"attenuation = {attenuation:.5g}")
     print(f"delay_exponent = {exponent:.5g}")
     print(f"delay_fit_residual_ns = {residual:.4g}")
+    print(f"release_step_mv = {release * 1e3:.5g}")
+    print(f"release_spread_uv = {release_spread * 1e6:.4g}")
     print(f"comparator_delay_ns = {nominal * (attenuation * slope / RATE_NOMINAL) ** -exponent:.5g}")
     print(f"array_delay_ns = {numpy.mean(array_delays):.5g}")
     print(f"ground_step_uv = {step * 1e6:.5g}")
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    values = model_values(rest, shift, gain, base, bits, fits, attenuation, nominal, exponent, step)
+    values = model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, step)
     (folder / "model_parameters.svh").write_text(parameters(corner, values))
     compile_model(folder)
 
     model_codes = run_model(folder, trim, list(AGREEMENT), "agreement", quiet=True)
     transistor_codes = [result["code"] for result in results]
-    for level, model_code, transistor_code in zip(AGREEMENT, model_codes, transistor_codes):
+    for level, model_code, result in zip(AGREEMENT, model_codes, results):
         print(f"code_{level * 1e3:.0f}mv_model = {model_code}")
-        print(f"code_{level * 1e3:.0f}mv_transistor = {transistor_code}")
+        print(f"code_{level * 1e3:.0f}mv_transistor = {result['code']}")
+        print(f"edge_code_{level * 1e3:.0f}mv_transistor = {conversion.edge_code(result):.5g}")
+        print(f"expected_code_{level * 1e3:.0f}mv_transistor = {result['expected']:.5g}")
     worst, _ = linearity.agreement(model_codes, transistor_codes)
 
     codes = run_model(folder, trim, sweep_inputs(), "sweep")

@@ -21,6 +21,7 @@ module summing_node
             pixel_stored = pixel;
             difference   = 0.0;
         end else
-            difference = ATTENUATION * ((ramp - ramp_stored) + (pixel - pixel_stored) + ground);
+            // the release of auto-zero leaves a step on the input, so the comparator trips early
+            difference = ATTENUATION * ((ramp - ramp_stored) + (pixel - pixel_stored) + ground) + RELEASE_STEP;
 
 endmodule

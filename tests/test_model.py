@@ -157,3 +157,21 @@ def test_model_without_trim_fails(tmp_path):
     (tmp_path / "inputs.txt").write_text("0.5\n")
     done = subprocess.run(["vvp", "-n", "model_bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
     assert "no +trim" in done.stdout + done.stderr
+
+
+def test_release_step_less_the_ramp_share():
+    times = numpy.arange(0, 6e-6, 2e-9)
+    far = numpy.where(times < ramp.PRESET, 1.0, 1.0 - 64 * measure.LSB)
+    left = numpy.where(times < 1.001e-6, 0.0, 3.5e-3)
+    for sign in (1, -1):
+        step, spread = model.release_step(times, 0.4 * (far - 1.0) + sign * left, far, 0.4)
+        assert step == pytest.approx(sign * 3.5e-3, abs=1e-6)
+        assert spread < 1e-6
+    step, _ = model.release_step(times, 0.8 * (far - 1.0) + left, far, 0.4)
+    assert step == pytest.approx(3.5e-3 - 0.4 * 64 * measure.LSB, abs=1e-6)
+
+
+def test_release_step_needs_the_settled_run():
+    times = numpy.arange(0, 1.2e-6, 2e-9)
+    with pytest.raises(MeasurementError):
+        model.release_step(times, numpy.zeros_like(times), numpy.ones_like(times), 0.4)

@@ -35,6 +35,7 @@ package model_parameters;
     localparam real FIT_LAG2 = 5.0;
     localparam real FIT_LAG3 = 5.0;
     localparam real ATTENUATION = 0.45;
+    localparam real RELEASE_STEP = 3.5e-3;
     localparam real RATE_NOMINAL = 40.0e-6;
     localparam real DELAY_NOMINAL = 380.0;
     localparam real DELAY_EXPONENT = 0.37;
