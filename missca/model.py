@@ -81,31 +81,40 @@ def bow(times, far, held_preset):
             "bow3": float(fit.coef[3] / slope ** 3), "lag": float(lag), "residual_lsb": residual / measure.LSB}
 
 
-def comparator_deck(copy, rest, vddl):
-    lines = ["* comparator delay against the input's rate, at the bottom of the range", *array.includes(copy),
-             "vvdda vdda 0 {vdd}", "vvddl vddl 0 {vddl}", "vvddpix vddpix 0 {vdd}",
-             "iiref vdda iref_source {iref}", "rirefsource iref_source 0 100meg", "rirefseries iref_source iref 10k",
-             "xbias iref vbp vbpc vcl vref vbr vbrc vbf vdda 0 bias",
-             "vaz_logic az_source 0 pwl(0 {vddl} 1u {vddl} 1.001u 0)", "raz_logic az_source az_logic 1k",
-             "xaz_up az_logic az vddl 0 vdda 0 level_up",
-             "isink vdda vbn 5u", "xsink_master vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1", "cvbn vbn 0 1p"]
+def comparator_deck(copy, rest, trim, vddl):
+    """Columns at the far end of the array's lines and rails. Each of the first has its own bench ramp at one
+    rate; the last shares the ramp line, held by the generator at the trim code, with the neighbours' copy, so
+    that what the release of auto-zero leaves on it includes the line's kick from every column."""
     start = rest - ramp.RUN_IN * measure.LSB
     stop = stop_time()
+    controls = array.Controls(az=[(0, vddl), (delay.AUTO_ZERO_END, 0)], reset=[(0, vddl)], hold=[(0, vddl)],
+                              vrst=[(0, array.conditions()["ramp_rest"]), (ramp.PRESET, ramp.start_level(array.conditions()["ramp_rest"]))],
+                              trim=trim)
+    lines = ["* comparator delay against the input's rate, at the bottom of the range", *array.includes(copy),
+             *array.shared_blocks(controls, vddl), *array.far_end(),
+             "isink vdda vbn_pad 5u", "xsink_master vbn_pad vbn_pad 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1",
+             "xvbn_line vbn_pad vbn line", "cvbn vbn_pad 0 1p",
+             "vfd fd_source 0 {fd_reset}", "rfd fd_source fd 1k",
+             f"xpixel_neighbours fd pix_neighbours vddpix gnda_far vbn pixel_x{neighbours.FACTOR}",
+             "xneighbours pix_neighbours ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_neighbours vdda_far "
+             f"gnda_far vddl_far gndl_far column_x{neighbours.FACTOR}",
+             f"cload_neighbours cmp_neighbours gndl_far {5e-15 * neighbours.FACTOR:g}"]
     probes = []
-    for index, factor in enumerate(RATES + (0.0,)):
+    for index, factor in enumerate(RATES):
         slope = ramp.TARGET * factor
         top = start + slope * (stop - ramp.RELEASE)
         # the bench's ramp stands in for the generator here, through the buffer's output resistance and the line
         lines += [f"vramp{index} ramp{index}_source 0 pwl(0 {rest:.9g} {ramp.PRESET:.9g} {rest:.9g} "
                   f"{ramp.PRESET + 1e-9:.9g} {start:.9g} {ramp.RELEASE:.9g} {start:.9g} {stop:.9g} {top:.9g})",
                   f"rramp{index} ramp{index}_source ramp{index} 300",
-                  f"xline{index} ramp{index} ramp_far{index} line ohm=28 farad=141f", f"cneighbours{index} ramp_far{index} 0 12.7p",
-                  f"vfd{index} fd{index}_source 0 {{fd_reset}}", f"rfd{index} fd{index}_source fd{index} 1k",
-                  f"xpixel{index} fd{index} pix{index} vddpix 0 vbn pixel",
-                  f"xinput{index} pix{index} ramp_far{index} vref inp{index} inn{index} input_network",
-                  f"xcomparator{index} inp{index} inn{index} az vbp vbpc vcl out{index} vdda 0 vdda 0 comparator",
-                  f"xshifter{index} out{index} cmp{index} vddl 0 level_shifter", f"cload{index} cmp{index} 0 5f"]
-        probes += [f"v(inp{index},inn{index})", f"v(cmp{index})", f"v(ramp_far{index})"]
+                  f"xline{index} ramp{index} ramp_far{index} line ohm=28 farad=141f"]
+    for index in range(len(RATES) + 1):
+        line = f"ramp_far{index}" if index < len(RATES) else "ramp_far"
+        lines += [f"xpixel{index} fd pix{index} vddpix gnda_far vbn pixel",
+                  f"xtest{index} pix{index} {line} vref_far vbp_far vbpc_far vcl_far az_far cmp{index} "
+                  "vdda_far gnda_far vddl_far gndl_far column",
+                  f"cload{index} cmp{index} gndl_far 5f"]
+        probes += [f"v(xtest{index}.inp,xtest{index}.inn)", f"v(cmp{index})", f"v({line})"]
     lines += [f".tran 2n {stop:.9g}", ".control", "run", f"wrdata comparator.data {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -150,10 +159,10 @@ def release_step(times, difference, far, attenuation):
     return float(numpy.mean(left)), float(numpy.ptp(left))
 
 
-def comparator(folder, copy, rest):
+def comparator(folder, copy, rest, trim):
     """Delays against the input's rate, the attenuation from the ramp to the input, and the release step."""
     vddl = array.corner("vddl", 1.2)
-    spice.run(comparator_deck(copy, rest, vddl), folder, "comparator")
+    spice.run(comparator_deck(copy, rest, trim, vddl), folder, "comparator")
     rows = numpy.array(spice.read_table(Path(folder) / "comparator.data", 6 * (len(RATES) + 1)))
     columns = [(rows[:, 6 * index + 1], rows[:, 6 * index + 3], rows[:, 6 * index + 5]) for index in range(len(RATES))]
     found = delays(rows[:, 0], columns, vddl)
@@ -269,8 +278,8 @@ def main():
         pixel_job = pool.submit(window.pixel_transfer, folder, copy)
         held = fulls[32].result()
         rest_far = float(numpy.interp(ramp.HOLD_END, held[0], held[1]))
-        comparator_job = pool.submit(comparator, folder, copy, rest_far)
         trim, tried = ramp.search(folder, copy)
+        comparator_job = pool.submit(comparator, folder, copy, rest_far, trim)
         trials = {code: pool.submit(trial, code) for code in DAC_CODES if code not in tried}
         for code in {63, trim} - set(fulls):
             fulls[code] = pool.submit(full_run, code, tried.get(code))
