@@ -236,15 +236,17 @@ def run_model(folder, trim, inputs, name, quiet=False):
 
 
 def read_codes(path, inputs):
-    rows = spice.read_table(path, 3)
+    """Codes and edge codes (from the edge times, before the count quantises them) of the model's columns."""
+    rows = spice.read_table(path, 4)
     if len(rows) != len(inputs):
         raise measure.MeasurementError(f"{path}: {len(rows)} codes for {len(inputs)} inputs")
-    codes = []
-    for (level, code, over), expected in zip(rows, inputs):
+    codes, edges = [], []
+    for (level, code, over, edge), expected in zip(rows, inputs):
         if abs(level - expected) > 1e-8 or over not in (0, 1):
             raise measure.MeasurementError(f"{path}: the row for {expected:.9f} V reads {level}, {code}, {over}")
         codes.append(int(code))
-    return codes
+        edges.append(edge)
+    return codes, edges
 
 
 def sweep_inputs():
@@ -328,16 +330,17 @@ def main():
     (folder / "model_parameters.svh").write_text(parameters(corner, values))
     compile_model(folder)
 
-    model_codes = run_model(folder, trim, list(AGREEMENT), "agreement", quiet=True)
+    model_codes, model_edges = run_model(folder, trim, list(AGREEMENT), "agreement", quiet=True)
     transistor_codes = [result["code"] for result in results]
-    for level, model_code, result in zip(AGREEMENT, model_codes, results):
+    for level, model_code, model_edge, result in zip(AGREEMENT, model_codes, model_edges, results):
         print(f"code_{level * 1e3:.0f}mv_model = {model_code}")
+        print(f"edge_code_{level * 1e3:.0f}mv_model = {model_edge:.5g}")
         print(f"code_{level * 1e3:.0f}mv_transistor = {result['code']}")
         print(f"edge_code_{level * 1e3:.0f}mv_transistor = {conversion.edge_code(result):.5g}")
         print(f"expected_code_{level * 1e3:.0f}mv_transistor = {result['expected']:.5g}")
     worst, _ = linearity.agreement(model_codes, transistor_codes)
 
-    codes = run_model(folder, trim, sweep_inputs(), "sweep")
+    codes, _ = run_model(folder, trim, sweep_inputs(), "sweep")
     dnl, dnl_at, inl, inl_at = linearity.peaks(codes)
     print(f"note: DNL and INL by code density over {PER_CODE} evenly spread inputs a code with the neighbours converting "
           f"across the range, INL against the endpoint line through the first and last transitions, trim code {trim}")

@@ -34,6 +34,9 @@ module model_bench;
     logic        [ 8:0] flipped;
     logic [COLUMNS-1:0] cmp;
     logic               quiet;
+    realtime            released      [2];
+    realtime            reset_edge    [COLUMNS];
+    realtime            signal_edge   [COLUMNS];
     real                vrst;
     real                ramp;
     real                pixel         [COLUMNS];
@@ -70,6 +73,13 @@ module model_bench;
         logic        reset_valid;
         logic        signal_valid;
 
+        // first edge in each window, from its release, for the code before the count quantises it
+        always @(posedge cmp[index])
+            if (!phase && reset_edge[index] < 0)
+                reset_edge[index] = $realtime - released[0];
+            else if (phase && signal_edge[index] < 0)
+                signal_edge[index] = $realtime - released[1];
+
         column_model column (
             .pixel  (pixel[index]),
             .ramp   (ramp),
@@ -99,6 +109,19 @@ module model_bench;
         );
     end
 
+    task automatic clear_edges();
+        for (int index = 0; index < COLUMNS; index++) begin
+            reset_edge[index]  = -1.0;
+            signal_edge[index] = -1.0;
+        end
+    endtask
+
+    function automatic real edge_code(input int index);
+        if (reset_edge[index] < 0 || signal_edge[index] < 0)
+            return -9999.0;
+        return (signal_edge[index] - reset_edge[index]) / 10.0;
+    endfunction
+
     task automatic wait_counts(input int counts);
         repeat (counts) @(posedge clock);
     endtask
@@ -107,6 +130,7 @@ module model_bench;
     task automatic window(input int counts);
         count_load <= 1'b1;
         @(posedge clock);
+        released[phase] = $realtime;
         count_load   <= 1'b0;
         count_enable <= 1'b1;
         ramp_reset   <= 1'b0;
@@ -118,6 +142,7 @@ module model_bench;
     task automatic row(input int first, input int file);
         for (int index = 0; index < COLUMNS; index++)
             pixel[index] = PIXEL_REST;
+        clear_edges();
         clear_n <= 1'b0;
         az      <= 1'b1;
         phase   <= 1'b0;
@@ -140,7 +165,8 @@ module model_bench;
         wait_counts(READOUT);
         for (int index = 0; index < COLUMNS; index++)
             if (first + index < inputs.size())
-                $fdisplay(file, "%.9f %0d %0d", inputs[first + index], result[index], over_range[index]);
+                $fdisplay(file, "%.9f %0d %0d %.4f", inputs[first + index], result[index], over_range[index],
+                          edge_code(index));
     endtask
 
     initial begin

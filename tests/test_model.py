@@ -104,13 +104,13 @@ def test_ground_step_sign():
 
 def test_read_codes_checks_rows(tmp_path):
     path = tmp_path / "codes.txt"
-    path.write_text("0.005000000 5 0\n0.250000000 255 0\n")
-    assert model.read_codes(path, [0.005, 0.25]) == [5, 255]
+    path.write_text("0.005000000 5 0 5.2\n0.250000000 255 0 255.4\n")
+    assert model.read_codes(path, [0.005, 0.25]) == ([5, 255], [5.2, 255.4])
     with pytest.raises(MeasurementError):
         model.read_codes(path, [0.005, 0.25, 0.5])
     with pytest.raises(MeasurementError):
         model.read_codes(path, [0.005, 0.3])
-    path.write_text("0.005000000 5\n")
+    path.write_text("0.005000000 5 0\n")
     with pytest.raises(spice.SimulationError):
         model.read_codes(path, [0.005])
     path.write_text("")
@@ -134,20 +134,21 @@ def typical_model(tmp_path):
 def test_model_codes_follow_the_typical_ramp(tmp_path):
     typical_model(tmp_path)
     levels = [0.005, 0.25, 0.5, 0.75, 0.99]
-    codes = model.run_model(tmp_path, 32, levels, "points", quiet=True)
+    codes, edges = model.run_model(tmp_path, 32, levels, "points", quiet=True)
     text = (CASES / "model_typical.svh").read_text()
     figure = lambda name: float(text.split(f"real {name} = ")[1].split(";")[0])
     slope = (figure("SLOPE_CODE0") + figure("SLOPE_BIT5")) * figure("FIT_SCALE2")
-    for level, code in zip(levels, codes):
+    for level, code, edge in zip(levels, codes, edges):
         assert abs(code - level / (slope * 10)) < 1.5
+        assert abs(edge - level / (slope * 10)) < 0.2
     assert codes[2] - codes[0] > 450
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_faster_trim_gives_lower_codes(tmp_path):
     typical_model(tmp_path)
-    slow = model.run_model(tmp_path, 0, [0.5], "slow", quiet=True)
-    fast = model.run_model(tmp_path, 63, [0.5], "fast", quiet=True)
+    slow, _ = model.run_model(tmp_path, 0, [0.5], "slow", quiet=True)
+    fast, _ = model.run_model(tmp_path, 63, [0.5], "fast", quiet=True)
     assert slow[0] > fast[0] + 150
 
 
