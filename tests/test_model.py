@@ -130,17 +130,35 @@ def typical_model(tmp_path):
     return model.compile_model(tmp_path)
 
 
+def edge_code_by_hand(text, code, level):
+    """The model's equations at a code whose full ramp was fitted, solved here for one CDS pair."""
+    figure = lambda name: float(text.split(f"real {name} = ")[1].split(";")[0])
+    index = next(index for index in range(4) if figure(f"FIT_CODE{index}") == code)
+    slope = (figure("SLOPE_CODE0") + sum(figure(f"SLOPE_BIT{bit}") for bit in range(6) if code >> bit & 1)) \
+        * figure(f"FIT_SCALE{index}")
+    bow2, bow3, lag = figure(f"FIT_BOW2_{index}"), figure(f"FIT_BOW3_{index}"), figure(f"FIT_LAG{index}")
+    attenuation, release = figure("ATTENUATION"), figure("RELEASE_STEP")
+    drop = figure("FOLLOWER_GAIN") * 64 * measure.LSB
+
+    def edge(rise):
+        roots = numpy.roots([bow3, bow2, 1.0, -rise])
+        linear = min(root.real for root in roots if abs(root.imag) < 1e-12 and root.real > 0)
+        rate = attenuation * slope * (1 + 2 * bow2 * linear + 3 * bow3 * linear ** 2)
+        delay = figure("DELAY_NOMINAL") * (rate / figure("RATE_NOMINAL")) ** -figure("DELAY_EXPONENT")
+        return lag + linear / slope + delay
+
+    return (edge(drop + level - release / attenuation) - edge(drop - release / attenuation)) / 10
+
+
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_model_codes_follow_the_typical_ramp(tmp_path):
     typical_model(tmp_path)
-    levels = [0.005, 0.25, 0.5, 0.75, 0.99]
-    codes, edges = model.run_model(tmp_path, 32, levels, "points", quiet=True)
     text = (CASES / "model_typical.svh").read_text()
-    figure = lambda name: float(text.split(f"real {name} = ")[1].split(";")[0])
-    slope = (figure("SLOPE_CODE0") + figure("SLOPE_BIT5")) * figure("FIT_SCALE2")
+    levels = [0.005, 0.25, 0.5, 0.75, 0.99]
+    codes, edges = model.run_model(tmp_path, 35, levels, "points", quiet=True)
     for level, code, edge in zip(levels, codes, edges):
-        assert abs(code - level / (slope * 10)) < 1.5
-        assert abs(edge - level / (slope * 10)) < 0.2
+        assert edge == pytest.approx(edge_code_by_hand(text, 35, level), abs=0.02)
+        assert abs(code - edge) < 1
     assert codes[2] - codes[0] > 450
 
 
