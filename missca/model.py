@@ -26,6 +26,8 @@ RATE_NOMINAL = 40e-6
 HELD_UNTIL = 6.0e-6
 HELD_FROM = ramp.PRESET + 0.2e-6
 GROUND_LEAD = 16
+# quiet neighbours cross at least this far behind the victim, beyond its comparator delay
+QUIET_LEAST = 64
 PER_CODE = 16
 SWEEP_LOW, SWEEP_HIGH = -8, 1040
 # the one exception to two simulations at once: the array conversions of this bench
@@ -258,6 +260,16 @@ def sweep_inputs():
     return [float(levels[index]) for index in order]
 
 
+def quiet(level, pixel):
+    """A conversion whose neighbours cross after the victim's edge: 200 lsb behind where the pixel can step
+    that far, or as far as it can near the top of the range at a low supply."""
+    reach = pixel.rest - float(numpy.min(pixel.levels)) - 2e-3
+    neighbours_signal = min(level + conversion.QUIET_RESET, reach)
+    if neighbours_signal - level < QUIET_LEAST * measure.LSB:
+        raise measure.MeasurementError(f"the neighbours' pixels reach {reach:.4g} V, too close behind {level:g} V")
+    return window.Conversion(level, conversion.QUIET_RESET, neighbours_signal)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -301,7 +313,9 @@ def main():
     full = ramp.FullRamp(*runs[trim], ramp.start_level(rest))
     pixel = window.Pixel(gates, levels, array.conditions()["fd_reset"])
 
-    conversions = [conversion.quiet(level) for level in AGREEMENT]
+    conversions = [quiet(level, pixel) for level in AGREEMENT]
+    for level, item in zip(AGREEMENT, conversions):
+        print(f"quiet_lead_{level * 1e3:.0f}mv_lsb = {(item.neighbours_signal - level) / measure.LSB:.4g}")
     flip = window.Conversion(conversion.MID_SCALE, conversion.QUIET_RESET, conversion.MID_SCALE - GROUND_LEAD * measure.LSB)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [pool.submit(window.simulate, folder, copy, full, pixel, item, trim, f"agreement_{index}")

@@ -4,7 +4,7 @@ import subprocess
 import numpy
 import pytest
 
-from missca import measure, model, ramp, spice
+from missca import measure, model, ramp, spice, window
 from missca.measure import MeasurementError
 
 CASES = spice.ROOT / "tests/cases"
@@ -194,3 +194,15 @@ def test_release_step_needs_the_settled_run():
     times = numpy.arange(0, 1.2e-6, 2e-9)
     with pytest.raises(MeasurementError):
         model.release_step(times, numpy.zeros_like(times), numpy.ones_like(times), 0.4)
+
+
+def test_quiet_neighbours_stay_behind_the_victim():
+    gates = numpy.linspace(1.2, 2.6, 141)
+    levels = numpy.linspace(0.3, 1.6, 141)
+    pixel = window.Pixel(gates, levels, 2.6)
+    assert model.quiet(0.5, pixel).neighbours_signal == pytest.approx(0.5 + 200 * measure.LSB)
+    near_top = model.quiet(1.2, pixel)
+    assert near_top.neighbours_signal == pytest.approx(1.3 - 2e-3)
+    assert near_top.neighbours_reset == pytest.approx(200 * measure.LSB)
+    with pytest.raises(MeasurementError):
+        model.quiet(1.25, pixel)

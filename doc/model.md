@@ -1,0 +1,50 @@
+# Real-number model
+
+The model is one column of MISSCA in SystemVerilog with real-valued signals, run in Icarus. It carries what sets the code: the ramp's slope against the trim code and its bow against its rise, the comparator's delay against the rate at its input, the step that the release of auto-zero leaves on that input, and the ground step from neighbours that have flipped. It reuses the capture and readout logic of the column unchanged. Every figure of the model comes from block runs of the transistor circuit that the model bench makes at the same corner, with the netlists that the sign-off tool supplies, and reaches the model as a generated package, `model_parameters`, in the file model_parameters.svh of the run folder. Benches that need fixed figures include a file of their own that defines the same package, such as the typical one in tests/cases.
+
+## Modules
+
+| Module | Inputs | Output | Behaviour |
+|---|---|---|---|
+| ramp_model | clock, ramp_reset, trim[5:0], vrst (V) | level (V), the far end of the ramp line | Held at FOLLOWER_SHIFT + FOLLOWER_GAIN vrst while ramp_reset is high. From its fall the level rises by u + b2 u^2 + b3 u^3, with u = s (t - lag) and t in ns, evaluated on each rising clock edge. The slope s is the binary DAC, SLOPE_CODE0 plus SLOPE_BIT0 to SLOPE_BIT5 for the bits set, times FIT_SCALE; FIT_SCALE, b2, b3 and lag are interpolated in the trim code between the four fitted codes. |
+| summing_node | ramp, pixel, ground (V), az | difference (V), the comparator's input | Stores ramp and pixel while az is high. Otherwise difference = ATTENUATION (ramp rise + pixel change + ground) + RELEASE_STEP, so the comparator trips where the ramp has risen as far as the pixel has fallen, less RELEASE_STEP / ATTENUATION. |
+| comparator_model | difference, az | cmp | At the first rise of difference through zero, interpolated between its last two samples, cmp rises DELAY_NOMINAL (rate / RATE_NOMINAL)^-DELAY_EXPONENT ns later, rate being the slope of difference there in V/ns. It falls while az is high or difference is negative. |
+| ground_model | flipped[8:0] | step (V) | step = GROUND_STEP_ALL flipped / 255, input-referred at the column line, positive toward an earlier crossing. |
+| column_model | pixel, ramp (V), az, flipped[8:0] | cmp | The three above in one column. |
+
+The ramp and the summing node change only on the count clock, so a code sweep of 16 640 conversions in 64 columns takes about 50 s in Icarus.
+
+## Testbench
+
+model_bench runs 64 columns on one ramp_model with the global Gray counter and each column's capture and readout. It drives the row of the conversion timing itself: auto-zero 100 counts, release 10, preset 10 (VRST 64 LSB down), reset window 128, transfer 100, signal window 1152 and readout 60. The count is loaded to zero on the clock edge that releases the ramp. Its columns are each other's neighbours: the flip count is the number of its columns whose comparator is high, scaled to 255, or zero with +quiet.
+
+| Argument | Meaning |
+|---|---|
+| +trim=N | trim code, required |
+| +inputs=FILE | column line steps below the reset level in volts, one a line (default inputs.txt) |
+| +quiet | neighbours never flip |
+
+It writes codes.txt with the input, the signed code, the over-range flag and the edge code (the code from the edge times, before the count quantises it) for each input. The trim code is an argument until the start-up calibration is placed in the testbench. The calibration then converts two reference columns at the bottom and top of the 1 V range in its own rows, and its trim output replaces the argument.
+
+## Block runs and parameters
+
+| Parameters | Block run | Fit |
+|---|---|---|
+| SLOPE_CODE0, SLOPE_BIT0 to 5 | ramp generator with the array's ramp load, 2.2 us trials at code 0 and each bit alone | mean slope of the far end from 0.3 us after the release |
+| FIT_CODE, FIT_SCALE, FIT_BOW2, FIT_BOW3, FIT_LAG | full-length ramps at codes 0, 32, 63 and the searched code, 1200 to 2000 counts | cubic in time over 200 ns to a 1.15 V rise, re-expanded about its own start |
+| FOLLOWER_SHIFT, FOLLOWER_GAIN | the searched code's full-length ramp | far end at the rest and preset levels |
+| ATTENUATION, DELAY_NOMINAL, DELAY_EXPONENT | five columns at the far end of the array's lines, each on a bench ramp at 0.6 to 1.6 times 97.66 mV/us through 300 Ohm, beside the neighbours' copy | input rate over ramp rate; power law of the delay from the input's return to its auto-zero value to the CMP_L edge |
+| RELEASE_STEP | one more column on the shared ramp line, held by the ramp generator at the searched code | input less the ramp's share, from 200 ns after the preset to 6 us |
+| GROUND_STEP_ALL | the array at half scale with the 255 neighbours crossing 16 counts ahead of the victim, against the quiet conversion | victim's edge code shift times the ramp's volts per count |
+
+The bench prints dnl_lsb and inl_lsb from a code density sweep of the model at the searched trim code: 16 evenly spread inputs a code from -8 to 1040 LSB, with the neighbours converting across the range. INL is taken at each code's lower transition against the endpoint line through the first and last transitions, and the end codes are left out of both. agreement_lsb is the largest code difference between the model with quiet neighbours and five array conversions at 5, 250, 500, 750 and 990 mV, each converted exactly as the conversion bench converts.
+
+## Results
+
+Model bench at each corner with `signoff sim signoff/missca.toml model --corner X --samples 0`, on 2026-12-22. The block runs use the extracted comparator and the schematics of the other blocks; DNL and INL are the model's.
+
+RESULTS_TABLE
+
+## Limits of the model
+
+The model carries no noise and no mismatch, so its DNL holds quantisation and the ramp's own shape only. The ground step is linear in the number of neighbours and static once they flip, taken at one lead of 16 counts; the interference bench measures the lead where it peaks. The delay does not depend on the crossing level, which the delay bench holds within 1.2 ns across the range.
