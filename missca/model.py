@@ -318,7 +318,8 @@ def main():
         print(f"quiet_lead_{level * 1e3:.0f}mv_lsb = {(item.neighbours_signal - level) / measure.LSB:.4g}")
     flip = window.Conversion(conversion.MID_SCALE, conversion.QUIET_RESET, conversion.MID_SCALE - GROUND_LEAD * measure.LSB)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(window.simulate, folder, copy, full, pixel, item, trim, f"agreement_{index}")
+        # a ramp too slow for the trim range takes the top input past full scale, where both converters saturate
+        jobs = [pool.submit(window.simulate, folder, copy, full, pixel, item, trim, f"agreement_{index}", saturation=True)
                 for index, item in enumerate(conversions)]
         flip_job = pool.submit(window.simulate, folder, copy, full, pixel, flip, trim, "ground", neighbours_flip=True,
                                with_logic=False)

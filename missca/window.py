@@ -211,8 +211,14 @@ def read_waves(path):
     return {"times": rows[:, 0]} | {name: rows[:, 2 * index + 1] for index, name in enumerate(PROBES)}
 
 
-def simulate(folder, copy, full, pixel, conversion, trim, name, neighbours_flip=False, with_logic=True):
-    """Run one CDS pair in the array; return the code, the expected code from the full ramp, edges and window errors."""
+def flags_accepted(over_range, reset_valid, signal_valid, saturation=False):
+    """Both captures must be valid; a code past full scale is accepted only where the saturation code is."""
+    return reset_valid == 1 and signal_valid == 1 and (over_range == 0 or saturation)
+
+
+def simulate(folder, copy, full, pixel, conversion, trim, name, neighbours_flip=False, with_logic=True, saturation=False):
+    """Run one CDS pair in the array; return the code, the expected code from the full ramp, edges and window errors.
+    With saturation, a code past full scale reads as the readout's saturation code, as at the column's output."""
     vddl = array.corner("vddl", 1.2)
     (reset, signal), line = windows(folder, copy, trim, full, conversion, pixel.rest, name)
     text = deck(copy, pixel, conversion, trim, vddl, neighbours_flip, reset, signal, with_logic, name)
@@ -225,7 +231,7 @@ def simulate(folder, copy, full, pixel, conversion, trim, name, neighbours_flip=
     if with_logic:
         code = measure.bits_to_code([found[f"level_result{bit}"] for bit in range(array.RESULT_BITS)], vddl)
         flags = [measure.bits_to_code([found[f"level_{flag}"]], vddl, signed=False) for flag in ("over_range", "reset_valid", "signal_valid")]
-        if flags != [0, 1, 1]:
+        if not flags_accepted(*flags, saturation):
             raise measure.MeasurementError(f"{name}: over-range {flags[0]}, reset valid {flags[1]}, signal valid {flags[2]}")
     lead = conversion.victim - conversion.neighbours_signal if neighbours_flip else None
     return analysed(read_waves(Path(folder) / f"{name}.data"), full, line, reset, signal, vddl, lead) | {"code": code}

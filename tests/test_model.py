@@ -125,8 +125,8 @@ def test_sweep_overruns_both_ends_evenly():
     assert steps == pytest.approx(measure.LSB / model.PER_CODE)
 
 
-def typical_model(tmp_path):
-    shutil.copy(CASES / "model_typical.svh", tmp_path / "model_parameters.svh")
+def typical_model(tmp_path, case="model_typical.svh"):
+    shutil.copy(CASES / case, tmp_path / "model_parameters.svh")
     return model.compile_model(tmp_path)
 
 
@@ -160,6 +160,14 @@ def test_model_codes_follow_the_typical_ramp(tmp_path):
         assert edge == pytest.approx(edge_code_by_hand(text, 35, level), abs=0.02)
         assert abs(code - edge) < 1
     assert codes[2] - codes[0] > 450
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_slow_ramp_at_its_own_code(tmp_path):
+    typical_model(tmp_path, "model_slow.svh")
+    text = (CASES / "model_slow.svh").read_text()
+    _, edges = model.run_model(tmp_path, 51, [0.25, 0.99], "points", quiet=True)
+    assert edges == pytest.approx([edge_code_by_hand(text, 51, level) for level in (0.25, 0.99)], abs=0.02)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")

@@ -191,3 +191,11 @@ def test_interference_shift_needs_every_edge():
     del broken["edge_signal"]
     with pytest.raises(KeyError):
         interference.shift(edges(0.0, 0.0), broken)
+
+
+def test_flags_accept_saturation_only_where_asked():
+    assert window.flags_accepted(0, 1, 1)
+    assert not window.flags_accepted(1, 1, 1)
+    assert window.flags_accepted(1, 1, 1, saturation=True)
+    for missing in ((0, 0, 1), (0, 1, 0), (1, 0, 1)):
+        assert not window.flags_accepted(*missing, saturation=True)

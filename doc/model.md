@@ -43,7 +43,21 @@ The bench prints dnl_lsb and inl_lsb from a code density sweep of the model at t
 
 Model bench at each corner with `signoff sim signoff/missca.toml model --corner X --samples 0`, on 2026-12-22. The block runs use the extracted comparator and the schematics of the other blocks; DNL and INL are the model's.
 
-RESULTS_TABLE
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| trim code of the transistor search | 35 | 51 | 20 | |
+| dnl_lsb, peak magnitude | 0.064 | 0.058 | 0.058 | 0.5 |
+| inl_lsb, peak magnitude, endpoint line | 0.459 | 0.397 | 0.528 | 2 |
+| agreement_lsb | 1 | 0 | 1 | 1 |
+| ramp bow b2 at the searched code (1/V) | 0.0053 | 0.0051 | 0.0055 | |
+| attenuation, ramp to comparator input | 0.398 | 0.404 | 0.390 | |
+| release step at the comparator input (mV) | 3.26 | 2.66 | 4.29 | |
+| comparator delay at the conversion's rate (ns) | 379.9 | 388.0 | 356.6 | |
+| edge after the ideal crossing, model against array (ns) | 295.9 against 297.8 | 320.6 against 322.8 | 244.0 against 245.4 | |
+| ground step with 255 neighbours flipped (uV at the column line) | -28 | -52 | -67 | |
+| wall time, CPU time (s) | 368, 787 | 394, 815 | 382, 826 | |
+
+At tt the model's delay at the delay bench's own ramp (code 32, 95.73 mV/us) is 382.4 ns against the delay bench's 384.9 ns at the bottom of the range. The five transistor codes and the model's agree exactly at ss_cold. At tt and ff_hot one input differs by one code: at ff_hot the edge codes at 250 mV are 255.36 (model) and 255.56 (array) and fall either side of a count, and at tt the model's edge codes sit 0.1 to 0.3 LSB below the array's, where the conversion bench quotes an offset of 0.88 LSB after auto-zero and CDS. The DNL figure is the resolution of the sweep, one input in sixteen, because the model carries no noise.
 
 ## Limits of the model
 
