@@ -30,7 +30,7 @@ GROUND_LEAD = 16
 QUIET_LEAST = 64
 PER_CODE = 16
 SWEEP_LOW, SWEEP_HIGH = -8, 1040
-# the one exception to two simulations at once: the array conversions of this bench
+# ngspice runs at once; the six array conversions take most of the bench's time
 WORKERS = 3
 SOURCES = ["model/model_bench.sv", "model/ramp_model.sv", "model/summing_node.sv", "model/ground_model.sv",
            "model/comparator_model.sv", "model/column_model.sv", "rtl/gray_counter.sv", "rtl/capture.sv", "rtl/readout.sv"]

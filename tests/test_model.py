@@ -214,3 +214,12 @@ def test_quiet_neighbours_stay_behind_the_victim():
     assert near_top.neighbours_reset == pytest.approx(200 * measure.LSB)
     with pytest.raises(MeasurementError):
         model.quiet(1.25, pixel)
+
+
+def test_full_ramp_lengths():
+    assert model.full_counts(0) == 1700
+    assert model.full_counts(63) == 1196
+    slow = 0.7 * measure.LSB / measure.COUNT
+    assert model.full_counts(63, slow) == pytest.approx(model.FULL_RISE / (0.7 * measure.LSB), abs=1)
+    assert model.full_counts(63, slow / 10) == model.FULL_LIMIT
+    assert model.full_counts(0, 2 * measure.LSB / measure.COUNT) == 1700
