@@ -55,9 +55,13 @@ Model bench at each corner with `signoff sim signoff/missca.toml model --corner 
 | comparator delay at the conversion's rate (ns) | 379.9 | 388.0 | 356.6 | |
 | edge after the ideal crossing, model against array (ns) | 295.9 against 297.8 | 320.6 against 322.8 | 244.0 against 245.4 | |
 | ground step with 255 neighbours flipped (uV at the column line) | -28 | -52 | -67 | |
-| wall time, CPU time (s) | 368, 787 | 394, 815 | 382, 826 | |
+| wall time, CPU time (s) | 332, 701 | 394, 815 | 382, 826 | |
 
-At tt the model's delay at the delay bench's own ramp (code 32, 95.73 mV/us) is 382.4 ns against the delay bench's 384.9 ns at the bottom of the range. The five transistor codes and the model's agree exactly at ss_cold. At tt and ff_hot one input differs by one code: at ff_hot the edge codes at 250 mV are 255.36 (model) and 255.56 (array) and fall either side of a count, and at tt the model's edge codes sit 0.1 to 0.3 LSB below the array's, where the conversion bench quotes an offset of 0.88 LSB after auto-zero and CDS. The DNL figure is the resolution of the sweep, one input in sixteen, because the model carries no noise.
+At tt the model's delay at the delay bench's own ramp (code 32, 95.73 mV/us) is 382.4 ns against the delay bench's 384.9 ns at the bottom of the range. The five transistor codes and the model's agree exactly at ss_cold. At tt and ff_hot one input differs by one code, at 250 mV in both. The edge codes there are 256.07 (model) and 256.25 (array) at tt and 255.36 and 255.56 at ff_hot, and the two converters' reset edges sit at different phases of the count, so each quantises to a different code. Over the five inputs and three corners the model's edge codes lie within 0.2 LSB of the array's. The DNL figure is the resolution of the sweep, one input in sixteen, because the model carries no noise.
+
+## Planted fault
+
+The planted fault ramp_follower_well_on_supply ties the ramp follower's well to VDDA instead of its source. At tt the far end of the ramp line then rises at 67.9 mV/us at code 32 against 95.7 mV/us, the trim search ends at code 63 (81.0 mV/us), and the ramp bows the other way (b2 of -0.0126 per volt). The model bench reads an INL of 9.0 LSB and a DNL of 0.60 LSB, while the model still agrees with the array within 1 LSB, the top input saturating in both. Its fault entry expects the inl row to fail. It was run at tt only, in a patched copy of the project.
 
 ## Limits of the model
 
