@@ -57,7 +57,7 @@ Model bench at each corner with `signoff sim signoff/missca.toml model --corner 
 | ground step with 255 neighbours flipped (uV at the column line) | -28 | -52 | -67 | |
 | wall time, CPU time (s) | 332, 701 | 394, 815 | 382, 826 | |
 
-At tt the model's delay at the delay bench's own ramp (code 32, 95.73 mV/us) is 382.4 ns against the delay bench's 384.9 ns at the bottom of the range. The five transistor codes and the model's agree exactly at ss_cold. At tt and ff_hot one input differs by one code, at 250 mV in both. The edge codes there are 256.07 (model) and 256.25 (array) at tt and 255.36 and 255.56 at ff_hot, and the two converters' reset edges sit at different phases of the count, so each quantises to a different code. Over the five inputs and three corners the model's edge codes lie within 0.2 LSB of the array's. The DNL figure is the resolution of the sweep, one input in sixteen, because the model carries no noise.
+At tt the model's delay at the delay bench's own ramp (code 32, 95.73 mV/us) is 382.4 ns against the delay bench's 384.9 ns at the bottom of the range. The five transistor codes and the model's agree exactly at ss_cold. At tt and ff_hot one input differs by one code, at 250 mV in both. The edge codes there are 256.07 (model) and 256.25 (array) at tt and 255.36 and 255.56 at ff_hot, and the two converters' reset edges sit at different phases of the count, so each quantises to a different code. Over the five inputs and three corners the model's edge codes lie within 0.25 LSB of the array's. The DNL figure is the resolution of the sweep, one input in sixteen, because the model carries no noise.
 
 ## Planted fault
 
