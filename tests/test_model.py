@@ -223,3 +223,12 @@ def test_full_ramp_lengths():
     assert model.full_counts(63, slow) == pytest.approx(model.FULL_RISE / (0.7 * measure.LSB), abs=1)
     assert model.full_counts(63, slow / 10) == model.FULL_LIMIT
     assert model.full_counts(0, 2 * measure.LSB / measure.COUNT) == 1700
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_edge_due_after_the_window_never_arrives(tmp_path):
+    typical_model(tmp_path)
+    codes, edges = model.run_model(tmp_path, 35, [1.02, 1.05], "late", quiet=True)
+    assert codes == [1023, 1023]
+    assert edges[0] > 1040
+    assert edges[1] == -9999
