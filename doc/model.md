@@ -12,7 +12,7 @@ The model is one column of MISSCA in SystemVerilog with real-valued signals, run
 | ground_model | flipped[8:0] | step (V) | step = GROUND_STEP_ALL flipped / 255, input-referred at the column line, positive toward an earlier crossing. |
 | column_model | pixel, ramp (V), az, flipped[8:0] | cmp | The three above in one column. |
 
-The ramp and the summing node change only on the count clock, so a code sweep of 16 640 conversions in 64 columns takes about 50 s in Icarus.
+The ramp and the summing node change only on the count clock, so a code sweep of 16 640 conversions in 64 columns takes about a minute in Icarus.
 
 ## Testbench
 
