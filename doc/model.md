@@ -47,7 +47,7 @@ Model bench at each corner with `signoff sim signoff/missca.toml model --corner 
 |---|---|---|---|---|
 | trim code of the transistor search | 35 | 51 | 20 | |
 | dnl_lsb, peak magnitude | 0.064 | 0.058 | 0.058 | 0.5 |
-| inl_lsb, peak magnitude, endpoint line | 0.459 | 0.397 | 0.528 | 2 |
+| inl_lsb, peak magnitude, endpoint line | 0.459 | 0.395 | 0.528 | 2 |
 | agreement_lsb | 1 | 0 | 1 | 1 |
 | ramp bow b2 at the searched code (1/V) | 0.0053 | 0.0051 | 0.0055 | |
 | attenuation, ramp to comparator input | 0.398 | 0.404 | 0.390 | |
@@ -55,7 +55,7 @@ Model bench at each corner with `signoff sim signoff/missca.toml model --corner 
 | comparator delay at the conversion's rate (ns) | 379.9 | 388.0 | 356.6 | |
 | edge after the ideal crossing, model against array (ns) | 295.9 against 297.8 | 320.6 against 322.8 | 244.0 against 245.4 | |
 | ground step with 255 neighbours flipped (uV at the column line) | -28 | -52 | -67 | |
-| wall time, CPU time (s) | 332, 701 | 394, 815 | 382, 826 | |
+| wall time, CPU time (s) | 332, 701 | 367, 782 | 325, 683 | |
 
 At tt the model's delay at the delay bench's own ramp (code 32, 95.73 mV/us) is 382.4 ns against the delay bench's 384.9 ns at the bottom of the range. The five transistor codes and the model's agree exactly at ss_cold. At tt and ff_hot one input differs by one code, at 250 mV in both. The edge codes there are 256.07 (model) and 256.25 (array) at tt and 255.36 and 255.56 at ff_hot, and the two converters' reset edges sit at different phases of the count, so each quantises to a different code. Over the five inputs and three corners the model's edge codes lie within 0.25 LSB of the array's. The DNL figure is the resolution of the sweep, one input in sixteen, because the model carries no noise.
 
