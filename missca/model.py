@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -270,6 +271,38 @@ def quiet(level, pixel):
     return window.Conversion(level, conversion.QUIET_RESET, neighbours_signal)
 
 
+CALIBRATION = ["model/ramp_model.sv", "model/summing_node.sv", "model/comparator_model.sv", "model/ground_model.sv",
+               "model/column_model.sv", "rtl/gray_counter.sv", "rtl/capture.sv", "rtl/readout.sv", "rtl/sequencer.sv",
+               "rtl/calibration.sv", "rtl/missca_logic.sv", "model/calibration_bench.sv"]
+CALIBRATED = re.compile(r"^(trim_code|calibration_rows|model_counts) = (\S+)$", re.M)
+
+
+def calibrate(folder):
+    """The start-up calibration (missca_logic) on the model in Icarus: the chosen code, its rows and the model's
+    full scale at that code."""
+    program = Path(folder) / "calibration_bench.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-s", "calibration_bench", "-o", str(program),
+                           str(Path(folder) / "model_parameters.svh"), *[str(spice.ROOT / source) for source in CALIBRATION]],
+                          capture_output=True, text=True)
+    (Path(folder) / "calibration_iverilog.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or done.stdout.strip() or done.stderr.strip():
+        raise spice.SimulationError(f"iverilog failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    done = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True, timeout=600)
+    (Path(folder) / "calibration.log").write_text(done.stdout + done.stderr)
+    return calibration_result(done.stdout + done.stderr)
+
+
+def calibration_result(text):
+    if "FATAL" in text or re.search(r"\berror\b", text, re.I):
+        raise spice.SimulationError(f"the calibration bench failed: {text.strip()[-400:]}")
+    found = {name: float(word) for name, word in CALIBRATED.findall(text)}
+    if set(found) != {"trim_code", "calibration_rows", "model_counts"}:
+        raise measure.MeasurementError(f"the calibration bench printed {sorted(found)}")
+    if not (found["trim_code"].is_integer() and 0 <= found["trim_code"] <= 63):
+        raise measure.MeasurementError(f"trim code {found['trim_code']:g} is not a 6-bit code")
+    return int(found["trim_code"]), int(found["calibration_rows"]), found["model_counts"]
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -355,10 +388,14 @@ def main():
         print(f"expected_code_{level * 1e3:.0f}mv_transistor = {result['expected']:.5g}")
     worst, _ = linearity.agreement(model_codes, transistor_codes)
 
-    codes, _ = run_model(folder, trim, sweep_inputs(), "sweep")
+    calibrated, _, calibrated_counts = calibrate(folder)
+    print(f"calibrated_trim_code = {calibrated}")
+    print(f"calibrated_model_counts = {calibrated_counts:.6g}")
+    codes, _ = run_model(folder, calibrated, sweep_inputs(), "sweep")
     dnl, dnl_at, inl, inl_at = linearity.peaks(codes)
     print(f"note: DNL and INL by code density over {PER_CODE} evenly spread inputs a code with the neighbours converting "
-          f"across the range, INL against the endpoint line through the first and last transitions, trim code {trim}")
+          f"across the range, INL against the endpoint line through the first and last transitions, at the trim code {calibrated} that "
+          f"the start-up calibration chose on the model")
     print(f"dnl_code = {dnl_at}")
     print(f"inl_code = {inl_at}")
     print(f"dnl_lsb = {dnl:.4g}")

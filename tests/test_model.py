@@ -150,7 +150,6 @@ def edge_code_by_hand(text, code, level):
     return (edge(drop + level - release / attenuation) - edge(drop - release / attenuation)) / 10
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_model_codes_follow_the_typical_ramp(tmp_path):
     typical_model(tmp_path)
     text = (CASES / "model_typical.svh").read_text()
@@ -162,7 +161,6 @@ def test_model_codes_follow_the_typical_ramp(tmp_path):
     assert codes[2] - codes[0] > 450
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_slow_ramp_at_its_own_code(tmp_path):
     typical_model(tmp_path, "model_ss_cold.svh")
     text = (CASES / "model_ss_cold.svh").read_text()
@@ -170,7 +168,6 @@ def test_slow_ramp_at_its_own_code(tmp_path):
     assert edges == pytest.approx([edge_code_by_hand(text, 51, level) for level in (0.25, 0.99)], abs=0.02)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_faster_trim_gives_lower_codes(tmp_path):
     typical_model(tmp_path)
     slow, _ = model.run_model(tmp_path, 0, [0.5], "slow", quiet=True)
@@ -178,7 +175,6 @@ def test_faster_trim_gives_lower_codes(tmp_path):
     assert slow[0] > fast[0] + 150
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_model_without_trim_fails(tmp_path):
     typical_model(tmp_path)
     (tmp_path / "inputs.txt").write_text("0.5\n")
@@ -225,7 +221,6 @@ def test_full_ramp_lengths():
     assert model.full_counts(0, 2 * measure.LSB / measure.COUNT) == 1700
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_edge_due_after_the_window_never_arrives(tmp_path):
     typical_model(tmp_path)
     codes, edges = model.run_model(tmp_path, 35, [1.02, 1.05], "late", quiet=True)

@@ -1,0 +1,69 @@
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+from . import array, measure, model, neighbours, ramp, spice
+
+TARGET = 1023
+MID_CODE = 32
+RANGE = 1.0
+# the calibration rows convert the two references alone, so no neighbour flips in this bench
+NO_NEIGHBOURS = 0.0
+
+
+def full_scale(times, far, rest, offset):
+    """Counts of a full-length ramp between the crossings of the bottom and top references: the far end of the
+    line risen by 0 and by 1 V from its auto-zero level, less the input offset that the release leaves."""
+    running = times >= ramp.RELEASE
+    bottom = measure.time_at_level(times[running], far[running], rest - offset)
+    top = measure.time_at_level(times[running], far[running], rest + RANGE - offset)
+    return (top - bottom) / measure.COUNT
+
+
+def gain_percent(counts):
+    return (counts / TARGET - 1.0) * 100.0
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/fullscale")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.spiceinit(folder)
+    rest = array.conditions()["ramp_rest"]
+    copy = neighbours.prepared(folder)
+
+    # block runs for the model's ramp and comparator
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fulls = {code: pool.submit(ramp.run, folder, copy, code, model.full_counts(code) * measure.COUNT, f"full_{code}")
+                 for code in model.BOW_CODES}
+        trials = {code: pool.submit(ramp.run, folder, copy, code, ramp.TRIAL, f"dac_{code}") for code in model.DAC_CODES}
+        runs = {code: job.result() for code, job in fulls.items()}
+        rest_far = float(numpy.interp(ramp.HOLD_END, runs[MID_CODE][0], runs[MID_CODE][1]))
+        found, attenuation, (release, _) = model.comparator(folder, copy, rest_far, MID_CODE)
+        slopes = {code: ramp.slope(*job.result()[:2]) * 1e-9 for code, job in trials.items()}
+    nominal, exponent, _ = model.delay_fit(found)
+    shift, gain, _ = model.follower(*runs[MID_CODE][:2], rest)
+    fits = {code: model.bow(times, far, model.follower(times, far, rest)[2]) for code, (times, far, _) in runs.items()}
+    base, bits = model.dac(slopes)
+    values = model.model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, NO_NEIGHBOURS)
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    (folder / "model_parameters.svh").write_text(model.parameters(corner, values))
+
+    # calibration on the model, then the transistor ramp again at its code
+    trim, rows, model_counts = model.calibrate(folder)
+    times, far, _ = ramp.run(folder, copy, trim, model.full_counts(trim) * measure.COUNT, f"rerun_{trim}")
+    offset = release / attenuation
+    counts = full_scale(times, far, float(numpy.interp(ramp.HOLD_END, times, far)), offset)
+    untrimmed = full_scale(runs[MID_CODE][0], runs[MID_CODE][1], rest_far, offset)
+    print(f"trim_code = {trim}")
+    print(f"calibration_rows = {rows}")
+    print(f"model_counts = {model_counts:.6g}")
+    print(f"untrimmed_counts = {untrimmed:.6g}")
+    print(f"gain_untrimmed_pct = {gain_percent(untrimmed):.4g}")
+    print(f"gain_trimmed_pct = {gain_percent(counts):.4g}")
+    print(f"counts = {counts:.6g}")
+
+
+if __name__ == "__main__":
+    main()
