@@ -3,7 +3,7 @@ PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory'
 export PDK ?= ihp-sg13g2
 
-.PHONY: all python netlists logic layout picture test conversion flow sweep crossings clean
+.PHONY: all python netlists logic layout picture plots test conversion flow sweep crossings clean
 
 all: python netlists logic layout
 
@@ -61,6 +61,10 @@ PYTHON_EXE ?= python3
 
 picture: build/layout/comparator.gds
 	$(PYTHON_EXE) layout/png.py $< doc/comparator-layout.png
+
+# the datasheet's plots in doc/, from the typical corner of the last `make test`
+plots: python
+	$(PYTHON) -m missca.plots build/signoff/missca/spec doc
 
 # the tests, then every sign-off configuration; only SIGNOFF PASS is signed off
 test: all
