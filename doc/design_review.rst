@@ -6,7 +6,7 @@ plan, and a second review of the plan followed. Each case in those two tables he
 cut of the whole column was then reviewed from its netlists, benches and runs, and the level shifter and
 comparator that its repair changed had a review of their own. The table gives the
 failing case, its severity, the fix that the design carries, and the bench, row or test in this repository
-that covers it, or the pending key where the part is not built yet.
+that covers it, or the pending key where the part is not built or not met.
 
 First review
 ------------
@@ -53,8 +53,8 @@ First review
      - A seventh comparison keeps the nearer code; each trial averages four conversions.
      - the conversion bench's trim search makes the seventh comparison; the logic bench checks the
        calibration against an exhaustive search of the model's full scale and runs the seventh comparison
-       both ways (row logic_bench, planted fault seventh_comparison_farther); the full_scale row is pending
-       (``missca:spec:full_scale``)
+       both ways (row logic_bench, planted fault seventh_comparison_farther); the fullscale bench runs the
+       calibration on the model and reruns the transistor ramp at its code (row full_scale)
    * - R6
      - A synchronous counter in each column draws about 39 uW at 100 MHz.
      - medium
@@ -119,8 +119,8 @@ Second review
        counts, and the count is the time at which the full-length ramp reaches that level. No slope is
        used. The bench stops when the window's ramp in the array strays more than 0.25 counts from that
        prediction.
-     - conversion bench, rows function_typical, function and function_mismatch; the model side is pending
-       (``model``, ``missca:spec:model_agreement``)
+     - conversion bench, rows function_typical, function and function_mismatch; the model bench converts
+       the array as the conversion bench does (row model_agreement)
    * - S2
      - A delay bench that gives both crossings the same run-in hides a band limit on the diode nodes, about
        7 ns against the 5 ns limit.
@@ -208,12 +208,13 @@ Review of the first cut
      - The ramp buffer (500 uA) and the VREF follower (150 uA) draw power that the column power row leaves out
        by definition.
      - low
-     - The datasheet quotes the shared blocks' power beside the column's. The datasheet is not written yet.
-     - pending key ``datasheet``
+     - The datasheet quotes the shared blocks' power beside the column's, from the power bench.
+     - power bench (ramp_generator_uw, bias_uw); the datasheet, Power
    * - L7
      - A fresh machine needed a pip install before ``make conversion``.
      - low
-     - The Makefile installs the measurement scripts' packages before anything that uses them.
+     - The Makefile installs the measurement scripts' packages (numpy, pytest, matplotlib) before anything
+       that uses them.
      - .ci/run from an empty HOME; README
 
 Review of the level shifter and comparator changes

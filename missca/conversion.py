@@ -85,7 +85,9 @@ def sweep(folder, steps):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--sweep", action="store_true")
-    if parser.parse_args().sweep:
-        sweep(Path("build/sweep").resolve(), SWEEP)
+    parser.add_argument("--steps", type=float, nargs="+", default=SWEEP, help="pixel steps of the sweep, volts")
+    arguments = parser.parse_args()
+    if arguments.sweep:
+        sweep(Path("build/sweep").resolve(), arguments.steps)
     else:
         main()

@@ -24,7 +24,9 @@ model_bench runs 64 columns on one ramp_model with the global Gray counter and e
 | +inputs=FILE | column line steps below the reset level in volts, one a line (default inputs.txt) |
 | +quiet | neighbours never flip |
 
-It writes codes.txt with the input, the signed code, the over-range flag and the edge code (the code from the edge times, before the count quantises it) for each input. The trim code is an argument until the start-up calibration is placed in the testbench. The calibration then converts two reference columns at the bottom and top of the 1 V range in its own rows, and its trim output replaces the argument.
+It writes codes.txt with the input, the signed code, the over-range flag and the edge code (the code from the edge times, before the count quantises it) for each input. The trim code is an argument, so that the agreement run can use the code of the transistor search.
+
+calibration_bench runs the start-up calibration of missca_logic on the model. Its two reference columns are column_model instances on one ramp_model whose trim is the logic's trim output. The bottom reference's pixel stands at its reset level, and the top reference's pixel falls 1 V on the preset, so their crossings lie 0 and 1 V up the ramp. The bench prints the trim code that the calibration chose, the number of calibration rows and model_counts, the mean time between the two reference edges at that code in counts, before the count quantises it.
 
 ## Block runs and parameters
 
@@ -37,7 +39,19 @@ It writes codes.txt with the input, the signed code, the over-range flag and the
 | RELEASE_STEP | one more column on the shared ramp line, held by the ramp generator at the searched code | input less the ramp's share, from 200 ns after the preset to 6 us |
 | GROUND_STEP_ALL | the array at half scale with the 255 neighbours crossing 16 counts ahead of the victim, against the quiet conversion | victim's edge code shift times the ramp's volts per count |
 
-The bench prints dnl_lsb and inl_lsb from a code density sweep of the model at the searched trim code: 16 evenly spread inputs a code from -8 to 1040 LSB, with the neighbours converting across the range. INL is taken at each code's lower transition against the endpoint line through the first and last transitions, and the end codes are left out of both. agreement_lsb is the largest code difference between the model with quiet neighbours and five array conversions at 5, 250, 500, 750 and 990 mV, each converted exactly as the conversion bench converts.
+The model bench then runs calibration_bench and prints dnl_lsb and inl_lsb from a code density sweep of the model at the trim code that the calibration chose: 16 evenly spread inputs a code from -8 to 1040 LSB, with the neighbours converting across the range. INL is taken at each code's lower transition against the endpoint line through the first and last transitions, and the end codes are left out of both. agreement_lsb is the largest code difference between the model with quiet neighbours and five array conversions at 5, 250, 500, 750 and 990 mV, each converted exactly as the conversion bench converts.
+
+## Full scale bench
+
+The fullscale bench makes the ramp and comparator block runs of the model bench (full-length ramps at codes 0, 32 and 63, the DAC trials, and the comparator run at code 32), writes the model's parameters with no ground step, since the calibration rows convert the two references alone, and runs calibration_bench. It then reruns the transistor ramp generator at the chosen code for a full-length ramp and prints its full scale.
+
+| Figure | Meaning |
+|---|---|
+| trim_code, calibration_rows | the calibration's result on the model and its rows |
+| model_counts | the model's full scale at that code, mean over its calibration rows |
+| counts | the rerun transistor ramp's counts between the levels where the two references cross, 0 and 1 V above its auto-zero level less the release step over the attenuation; judged as full_scale |
+| untrimmed_counts | the same at code 32, from its own full-length ramp |
+| gain_untrimmed_pct, gain_trimmed_pct | untrimmed_counts and counts against 1023, in percent |
 
 ## Results
 
