@@ -172,11 +172,11 @@ Review of the first cut
        carried the L1 offset too.
      - medium
      - Re-measured after L1: 0.20 to 1.65 LSB over the five samples at dark and half scale, so the input
-       network keeps its units. Near full scale the first sample reads 2.65 LSB at 990 mV, the ratio's
-       0.18% sigma; units of four times the area would halve it at four times the ramp line's load, and
-       stopped the window check in their one trial. The miss is listed.
-     - row function_mismatch; the sweep record's mismatch table; pending key
-       ``function_full_scale_mismatch``
+       network keeps its units. At 990 mV the five samples read -0.66 to +1.70 LSB on the present design,
+       the ratio's 0.18% sigma being most of the error; the first cut had read 2.65 LSB there. Units of four
+       times the area would halve the ratio's part at four times the ramp line's load, and stopped the window
+       check in their one trial.
+     - row function_mismatch; the sweep record's mismatch table
    * - L3
      - Interference read 0.543 LSB at ff_hot with every neighbour crossing with the victim. The stage 2
        output approaches the level shifter's threshold at about 2 V/us for some 36 counts, and the crowbar

@@ -86,8 +86,9 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--sweep", action="store_true")
     parser.add_argument("--steps", type=float, nargs="+", default=SWEEP, help="pixel steps of the sweep, volts")
+    parser.add_argument("--folder", default="build/sweep", help="run folder of the sweep")
     arguments = parser.parse_args()
     if arguments.sweep:
-        sweep(Path("build/sweep").resolve(), arguments.steps)
+        sweep(Path(arguments.folder).resolve(), arguments.steps)
     else:
         main()

@@ -47,14 +47,15 @@ Every open row and every part not built yet stands on `signoff/pending` with its
 
 ## Use
 
-The project needs the `signoff` command (the project's sign-off tool), ngspice 45 with its d_cosim Icarus support, xschem, Icarus Verilog, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line reading `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. Both commands below install the Python packages that the measurement scripts import before they use them.
+The project needs the `signoff` command (the project's sign-off tool), ngspice 45 with its d_cosim Icarus support, xschem, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line reading `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. Both commands below install the Python packages that the measurement scripts import before they use them.
 
 | Command | What it does |
 |---|---|
 | `make conversion` | the main job: netlists the cells, builds the logic and the comparator's layout, and runs one typical-corner conversion of the victim column in the array; prints the code, the expected code and the error |
 | `make test` | the measurement and logic tests (pytest), then `signoff run` on every configuration in `signoff/` |
+| `make flow` | the logic through the stock OpenROAD flow, with its slack, violations and power, in build/flow |
 | `make crossings`, `make sweep` | outside CI: the shortest benches at the crossings of the ranges, and conversions across the range at tt |
-| `make picture` | redraws doc/comparator-layout.png from the built GDS |
+| `make plots`, `make picture` | redraw the datasheet's plots from the typical corner of the last `make test`, and doc/comparator-layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
 In a clean clone on 8 cores, with an empty HOME, `bash .ci/run` took 541 s on 2026-12-22 (05:17 to 05:26 UTC), 539 s of it from the build to the last verdict, and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the column. The longest benches are the interference bench, up to 280 s at a corner for its quiet case and seven active cases, and the conversion at ss_cold, about 270 s for its neighbour copy check, trim search, full-length ramp, ramp-only runs and two CDS pairs in the array.
@@ -67,9 +68,11 @@ In a clean clone on 8 cores, with an empty HOME, `bash .ci/run` took 541 s on 20
 | `layout/` | the Magic Tcl script that draws the comparator, and the script that renders it |
 | `spice/` | the column as a SPICE subcircuit over the leaves |
 | `rtl/` | Gray counter, capture registers, readout subtraction, row sequencer, start-up trim calibration, the logic's top (missca_logic), the d_cosim harnesses and the capture logic's testbench |
+| `model/` | the real-number SystemVerilog model of a column and its ramp, the model's testbench and the calibration testbench |
+| `flow/` | the script and settings that take the logic through the stock OpenROAD flow and report its slack and power |
 | `benches/` | plain ngspice decks (stage2, delay, noise, power), the test array (rails, lines, pixel model), shared conditions and the logic's self-checking testbench around the model |
-| `missca/` | measurement scripts and the command benches (conversion, interference) with the neighbour copy |
+| `missca/` | measurement scripts, the command benches (conversion, interference, model, fullscale, logic, flow) with the neighbour copy, and the datasheet's plots |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the column, and the drawn comparator alone), the locked limits and the pending list |
 | `crossings/` | the crossing corners of the operating ranges, run outside CI |
-| `doc/` | the design review table, the layout, crossings and sweep records, the bench descriptions and one note for each design failure met |
+| `doc/` | the datasheet and its plots, the design review table, the model, logic and flow references, the layout, crossings and sweep records, the bench descriptions and one note for each design failure met |

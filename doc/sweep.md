@@ -36,11 +36,23 @@ The edge code falls behind the expected code by up to 0.17 counts toward the top
 
 ## With mismatch
 
-The function_mismatch row converts at dark and half scale only. Its first sample (seed 1 at tt, trim code 34), rerun with the same draw through the sweep's own code, reads as follows on the schematic, run on 2026-12-22 from 02:53 to 02:58 UTC with the first cut's comparator and level shifter, before the last two refinements of the window plan. It was not rerun on the present design.
+The function_mismatch row converts at dark and half scale only, so the five samples of that row (seeds 1 to 5 at tt) were also converted at 990 mV. Each ran through the sweep's own code with its sample's header and netlists from `signoff sim signoff/missca.toml conversion --corner tt --samples 5` (14:51 to 14:58 UTC), which are the extracted comparator and the schematics of the other blocks, for example
 
-| Input (mV) | Expected | Code | Error (LSB) | Edge code | Window (counts) | Within 2 LSB |
-|---|---|---|---|---|---|---|
-| 500 | 511.87 | 513 | +1.13 | 512.81 | 0.035 | met |
-| 990 | 1012.35 | 1015 | +2.65 | 1014.19 | 0.035 | miss |
+    SIGNOFF_HEADER=SAMPLE/header.spice SIGNOFF_NETLIST=SAMPLE/cells.spice SIGNOFF_CORNER=tt SIGNOFF_VDD=3.3 \
+    SIGNOFF_TEMP=27 SIGNOFF_SEED=1 SIGNOFF_VDDL=1.2 SIGNOFF_RAIL_OHM=5.0 \
+    python3 -m missca.conversion --sweep --steps 0.5 0.99 --folder build/sweep_sample1
 
-The 990 mV input misses. Its edge code stands 1.84 counts above the expected code, twice its 0.94 counts at half scale, which is the gain error of the C_pix to C_ramp ratio. Each capacitor is two 50 fF cap_cmim units, and the kit's mismatch of 1% over the square root of a unit's area in square micrometres gives the ratio 0.18% sigma, 1.8 LSB at full scale. The miss stands on the pending list (function_full_scale_mismatch).
+on 2026-12-22 from 14:43 to 15:06 UTC. The 500 mV conversion of sample 1 reads the same code as its sign-off run.
+
+| Sample | Trim code | Input (mV) | Expected | Code | Error (LSB) | Edge code | Window (counts) | Within 2 LSB |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 34 | 500 | 511.83 | 513 | +1.17 | 512.79 | 0.039 | met |
+| 1 | 34 | 990 | 1012.30 | 1014 | +1.70 | 1014.17 | 0.034 | met |
+| 2 | 33 | 990 | 1009.66 | 1009 | -0.66 | 1008.96 | 0.053 | met |
+| 3 | 34 | 990 | 1012.26 | 1012 | -0.26 | 1012.32 | 0.057 | met |
+| 4 | 35 | 990 | 1009.40 | 1011 | +1.60 | 1011.19 | 0.037 | met |
+| 5 | 37 | 990 | 1009.72 | 1010 | +0.28 | 1009.77 | 0.035 | met |
+
+Every sample lies within 2 LSB at 990 mV. The margin is small in samples 1 and 4, whose edge codes stand 1.87 and 1.79 counts above the expected code. In sample 1 that is twice its 0.96 counts at half scale, the gain error of the C_pix to C_ramp ratio. Each capacitor is two 50 fF cap_cmim units, and the kit's mismatch of 1% over the square root of a unit's area in square micrometres gives the ratio 0.18% sigma, 1.8 LSB at full scale.
+
+An earlier run of sample 1 at 990 mV (02:53 to 02:58 UTC, the first cut's comparator and level shifter, before the last two refinements of the window plan) read 2.65 LSB. Sample 5's first run stopped because the bench's pixel transfer, swept over 1.4 V of gate, could not step the quiet neighbours 200 LSB beyond 990 mV with that sample's draw, so the sweep now spans 1.6 V.
