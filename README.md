@@ -20,30 +20,38 @@ do not step the shared analog ground.
 
 ## Results
 
-Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone, run on 2026-12-22 from 05:17 to 05:26 UTC. The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every row; the input network, level shifter, ramp generator, bias and control shifters are schematics with estimated wire loads. The sign-off tool calls such a run "met on the schematic" because not every block is drawn. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time.
+Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone, run on 2026-12-22 from 15:08 UTC. The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor row; the input network, level shifter, ramp generator, bias and control shifters are schematics with estimated wire loads. The sign-off tool calls such a run "met on the schematic" because not every block is drawn. The model rows come from the real-number model, whose parameters the same run takes from block runs at the same corner. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time.
 
-| Row | Limit | tt | ss_cold | ff_hot | Margin at the worst | Status |
+| Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| function_typical: CDS code error | 2 LSB | 0.88 | | | 56% | met |
-| function: CDS code error | 2 LSB | 0.88 | 0.49 | 0.37 | 56% (tt) | met |
-| function_mismatch: five samples at tt | 2 LSB | 0.20 to 1.65 | | | 17% (sample 4) | met |
-| interference: victim shift, neighbours 0 to 48 counts ahead | 0.3 LSB | 0.119 | 0.067 | 0.183 | 39% (ff_hot) | met |
-| interference_stretch | 0.1 LSB | 0.119 | 0.067 | 0.183 | | missed at tt and ff_hot, gates nothing |
-| stage2_step: supply and ground current step | 10% | 1.76 | 2.05 | 1.32 | 79% (ss_cold) | met |
-| stage2_step_mismatch: ten samples at tt | 10% | 1.72 to 1.82 | | | 82% | met |
-| delay_difference: bottom against top of range | 5 ns | 0.74 | 0.60 | 1.15 | 77% (ff_hot) | met |
-| noise: one CDS pair, estimate from .noise | 400 uVrms | 286 | 247 | 333 | 17% (ff_hot) | met |
-| power: column, ramp generator excluded | 20 uW | 17.2 | | | 14% | met |
-| offset after auto-zero and CDS (quoted) | | 0.88 | -0.08 | -0.15 | | |
-| dnl, inl, model_agreement, full_scale, gains, logic and flow rows | | | | | | not built |
+| function_typical: CDS code error | 2 LSB | 0.88 | | | transistors | met |
+| function: CDS code error | 2 LSB | 0.88 | 0.49 | 0.37 | transistors | met |
+| function_mismatch: five samples at tt | 2 LSB | 0.20 to 1.65 | | | transistors | met |
+| interference: victim shift, neighbours 0 to 48 counts ahead | 0.3 LSB | 0.119 | 0.067 | 0.183 | transistors | met |
+| interference_stretch | 0.1 LSB | 0.119 | 0.067 | 0.183 | transistors | missed at tt and ff_hot, gates nothing |
+| stage2_step: supply and ground current step | 10% | 1.76 | 2.05 | 1.32 | transistors | met |
+| stage2_step_mismatch: ten samples at tt | 10% | 1.72 to 1.82 | | | transistors | met |
+| delay_difference: bottom against top of range | 5 ns | 0.74 | 0.60 | 1.15 | transistors | met |
+| noise: one CDS pair, estimate from .noise | 400 uVrms | 286 | 247 | 333 | transistors | met |
+| power: column, ramp generator excluded | 20 uW | 17.2 | | | transistors | met |
+| dnl: peak after calibration | 0.5 LSB | 0.064 | 0.061 | 0.058 | model | met |
+| inl: peak after calibration | 2 LSB | 0.458 | 0.407 | 0.528 | model | met |
+| model_agreement: five inputs | 1 LSB | 1 | 0 | 1 | model and transistors | met |
+| full_scale: after calibration | 1015 to 1031 counts | 1022.8 | 1025.3 | 1019.7 | model, ramp generator rerun on transistors | met |
+| offset after auto-zero and CDS (quoted) | | 0.88 LSB | -0.08 LSB | -0.15 LSB | transistors | |
+| gain before and after trim (quoted) | | +1.78%, -0.02% | +11.41%, +0.22% | -7.80%, -0.32% | model, ramp generator on transistors | |
+| logic_bench: failed checks of 44 | 0 | 0 | | | RTL with the model | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | RTL | met |
+| flow_setup, flow_hold: worst slack, slow and fast corners, 5% derate | at least 0 | 2.292 ns, 0.115 ns | | | routed logic | met |
+| flow_violations: routing and antenna | 0 | 0 | | | routed logic | met |
 
-The comparator alone, in its own configuration `signoff/comparator.toml` (the same CI run), has zero DRC errors in the kit's deck, matches its schematic in LVS (13 devices, 11 ports, 2800 um2), and reads a stage 2 step of 1.71%, 2.01% and 1.29% at tt, ss_cold and ff_hot on its extraction; its verdict is SIGNOFF PASS. The step on the extraction is larger than the schematic's 0.4% to 0.6% because the output node's charge to the substrate returns through GNDA, which the bench does not count; the supply current alone moves by at most 0.25%.
+The comparator alone, in its own configuration `signoff/comparator.toml` (the same CI run), has zero DRC errors in the kit's deck, matches its schematic in LVS (13 devices, 11 ports, 2800 um2), and reads a stage 2 step of 1.71%, 2.01% and 1.29% at tt, ss_cold and ff_hot on its extraction; its verdict is SIGNOFF PASS. The step on the extraction is larger than the schematic's 0.4% to 0.6% because the output node's charge to the substrate returns through GNDA, which the bench does not count; the supply current alone moves by at most 0.25%. All four planted faults (the clamp's gate on its output, the clamp's well on the supply in the layout, the seventh comparison keeping the farther code, the ramp follower's well on the supply) were caught in the same run.
 
-Each block's shortest bench was also run at four crossings of the specification's ranges outside CI (doc/crossings.md), where every row is met; the hardest figures there are noise of 350 uVrms at ff, 3.0 V, 1.08 V and 90 C, and a comparator delay of 435 ns at ss, 3.6 V, 1.32 V and -25 C, which puts the edge 105 counts into the 128-count reset window. A sweep of ten inputs across the range at tt is recorded in doc/sweep.md.
+Each block's shortest bench was also run at four crossings of the specification's ranges outside CI (Crossings of the operating ranges), where every row is met; the hardest figures there are noise of 350 uVrms at ff, 3.0 V, 1.08 V and 90 C, and a comparator delay of 435 ns at ss, 3.6 V, 1.32 V and -25 C, which puts the edge 105 counts into the 128-count reset window. Conversions across the range at tt, and of the five mismatch samples at 990 mV (-0.66 to +1.70 LSB), are recorded in Conversion sweep.
 
-The column power of 17.2 uW is stage 1 at 3 uA and stage 2 at 1.5 uA from VDDA, the level shifter's 0.32 uA from VDDL (0.15 to 0.61 uA over corners), and 1/256 of the bias block. The specification gives the first stage's pair "with diode loads at about 1 uA"; here each diode load carries 1.5 uA, because at 1 uA a side the noise at the fast, hot, low-supply crossing stood at 387 to 397 uVrms against 400 with the delay held under 40 counts (design note: Comparator noise at the fast, hot, low-supply crossing). Stage 2 runs at the specification's 1.5 uA. The capture registers and the column's share of the global count are not in the power figure.
+The column power of 17.2 uW is stage 1 at 3 uA and stage 2 at 1.5 uA from VDDA, the level shifter's 0.32 uA from VDDL (0.15 to 0.61 uA over corners), and 1/256 of the bias block. The specification gives the first stage's pair "with diode loads at about 1 uA"; here each diode load carries 1.5 uA, because at 1 uA a side the noise at the fast, hot, low-supply crossing stood at 387 to 397 uVrms against 400 with the delay held under 40 counts (design note: Comparator noise at the fast, hot, low-supply crossing). Stage 2 runs at the specification's 1.5 uA. The shared ramp generator draws 1631 uW (6.4 uW a column), and the logic 1381 uW for the array plus 0.72 uW in each column's capture registers; the datasheet (Power) sets them beside the column.
 
-Every open row and every part not built yet stands on `signoff/pending` with its reason, among them the full-scale conversion of the first mismatch sample (2.65 LSB at 990 mV) and the comparator's width against the plan's 5 um column pitch. `doc/failures/` holds a note for each design failure met on the way, and doc/design_review.rst the reviews' cases with their fixes.
+Two items stand on `signoff/pending` with their reasons: the timing-shift offset between odd and even columns, which the specification names as later work, and the comparator's width (about 63 um) against the plan's 5 um column pitch. The datasheet (MISSCA datasheet) is the reference manual with pins, timing, calibration, power and plots. `doc/failures/` holds a note for each design failure met on the way, and the design review table the reviews' cases with their fixes.
 
 ## Use
 
@@ -58,7 +66,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
 | `make plots`, `make picture` | redraw the datasheet's plots from the typical corner of the last `make test`, and doc/comparator-layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
-In a clean clone on 8 cores, with an empty HOME, `bash .ci/run` took 541 s on 2026-12-22 (05:17 to 05:26 UTC), 539 s of it from the build to the last verdict, and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the column. The longest benches are the interference bench, up to 280 s at a corner for its quiet case and seven active cases, and the conversion at ss_cold, about 270 s for its neighbour copy check, trim search, full-length ramp, ramp-only runs and two CDS pairs in the array.
+In a clean clone on 8 cores, with an empty HOME, `bash .ci/run` took 1496 s on 2026-12-22 (15:08 to 15:33 UTC) and ended SIGNOFF PASS for the comparator and for the column; the two items on `signoff/pending` are the project's own and fail no check. The column's specification rows took 814 s and its three planted faults 656 s, most of it the ramp follower fault, which reruns the model bench at every corner. The longest benches are the model bench, 5 minutes at tt on its own (14:08 to 14:13 UTC) for its block runs, five array conversions, the calibration and the code density sweep, and the interference bench, up to 280 s at a corner.
 
 ## Layout of the repository
 

@@ -52,19 +52,18 @@ Power is reported at the typical corner with the switching activity of one row o
 
 ## Results
 
-Figures from `signoff sim signoff/missca.toml flow --corner tt --samples 0`, run on 2026-12-22 from 06:15 to 06:20 UTC (269 s for the whole bench). Runs from 05:54 and 06:05 UTC gave the same slack, violations, cell count and area.
+Figures from the flow bench inside `signoff run signoff/missca.toml` in `bash .ci/run`, run in a clean clone on 2026-12-22 between 15:08 and 15:22 UTC (326 s for the flow). An earlier run with `signoff sim signoff/missca.toml flow --corner tt --samples 0` at 06:26 UTC on the same logic gave the same slack, violations, cell count and area.
 
 | Figure | Value | Row |
 |---|---|---|
-| worst setup slack, slow corner | 2.097 ns | flow_setup, at least 0 |
-| worst hold slack, fast corner | 0.110 ns | flow_hold, at least 0 |
+| worst setup slack, slow corner | 2.292 ns | flow_setup, at least 0 |
+| worst hold slack, fast corner | 0.115 ns | flow_hold, at least 0 |
 | routing and antenna violations | 0 | flow_violations, at most 0 |
-| cells, fill excluded | 1563 | |
-| standard-cell area | 23359 um2 | |
-| die | 286.5 um by 286.5 um | |
-| whole logic power, typical | 1376 uW | |
-| one column's capture logic, typical | 0.74 uW (0.29 uW in the 24 registers) | |
-| one column's capture logic, area | 1696 um2 in 74 cells | |
-| flow time, one thread | 265 s | |
+| cells, fill excluded | 1601 | |
+| standard-cell area | 23545 um2 | |
+| die | 287.6 um by 287.6 um | |
+| whole logic power, typical | 1382 uW | |
+| one column's capture logic, typical | 0.72 uW (0.29 uW in the 24 registers) | |
+| one column's capture logic, area | 1671 um2 in 69 cells | |
 
-The whole logic's power is mostly the 188 registers and their clock tree at 100 MHz, none of it gated. It is drawn once for the array, while the capture figure is drawn by each of the 256 columns. The capture logic's area, at the plan's column pitch of 5 um, is 340 um of column height.
+The whole logic's power is mostly the 188 registers and their clock tree at 100 MHz, none of it gated. It is drawn once for the array, while the capture figure is drawn by each of the 256 columns. The capture logic's area, at the plan's column pitch of 5 um, is 334 um of column height.

@@ -55,13 +55,14 @@ The fullscale bench makes the ramp and comparator block runs of the model bench 
 
 ## Results
 
-Model bench at each corner with `signoff sim signoff/missca.toml model --corner X --samples 0`, on 2026-12-22. The block runs use the extracted comparator and the schematics of the other blocks; DNL and INL are the model's.
+Model bench at each corner with `signoff sim signoff/missca.toml model --corner X --samples 0`, on 2026-12-22 before the calibration was placed in it. The trim, DNL, INL and agreement rows are from the model bench inside `signoff run signoff/missca.toml` in `bash .ci/run` (clean clone, 15:08 to 15:33 UTC), with the calibration in place; its other figures equal the earlier runs'. The block runs use the extracted comparator and the schematics of the other blocks; DNL and INL are the model's.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | trim code of the transistor search | 35 | 51 | 20 | |
-| dnl_lsb, peak magnitude | 0.064 | 0.058 | 0.058 | 0.5 |
-| inl_lsb, peak magnitude, endpoint line | 0.459 | 0.395 | 0.528 | 2 |
+| trim code of the calibration on the model | 35 | 50 | 20 | |
+| dnl_lsb, peak magnitude | 0.064 | 0.061 | 0.058 | 0.5 |
+| inl_lsb, peak magnitude, endpoint line | 0.458 | 0.407 | 0.528 | 2 |
 | agreement_lsb | 1 | 0 | 1 | 1 |
 | ramp bow b2 at the searched code (1/V) | 0.0053 | 0.0051 | 0.0055 | |
 | attenuation, ramp to comparator input | 0.398 | 0.404 | 0.390 | |
@@ -75,7 +76,7 @@ At tt the model's delay at the delay bench's own ramp (code 32, 95.73 mV/us) is 
 
 ## Planted fault
 
-The planted fault ramp_follower_well_on_supply ties the ramp follower's well to VDDA instead of its source. At tt the far end of the ramp line then rises at 67.9 mV/us at code 32 against 95.7 mV/us, the trim search ends at code 63 (81.0 mV/us), and the ramp bows the other way (b2 of -0.0126 per volt). The model bench reads an INL of 9.0 LSB and a DNL of 0.60 LSB, while the model still agrees with the array within 1 LSB, the top input saturating in both. Its fault entry expects the inl row to fail. It was run at tt only, in a patched copy of the project.
+The planted fault ramp_follower_well_on_supply ties the ramp follower's well to VDDA instead of its source. At tt the far end of the ramp line then rises at 67.9 mV/us at code 32 against 95.7 mV/us, the trim search ends at code 63 (81.0 mV/us), and the ramp bows the other way (b2 of -0.0126 per volt). The model bench reads an INL of 9.0 LSB and a DNL of 0.60 LSB, while the model still agrees with the array within 1 LSB, the top input saturating in both. Its fault entry expects the inl row to fail. In the sign-off run of .ci/run (15:08 to 15:33 UTC) the fault read an INL of 5.54 to 9.00 LSB over the three corners, so the inl row failed at every corner.
 
 ## Limits of the model
 

@@ -1,0 +1,160 @@
+# MISSCA datasheet
+
+MISSCA is a 10-bit single-slope column ADC for the readout of a low-light image sensor on IHP SG13G2. Each of 256 columns compares its pixel, through a pair of coupling capacitors, against a ramp that one transistor ramp generator drives for the whole array. A global Gray count at 100 MHz runs in the 1.2 V domain, and each column captures it at its comparator edge, once for the pixel's reset level and once for its signal level. The code is the difference of the two captures (digital CDS), 12 bits signed with an over-range flag.
+
+The comparator's second stage keeps a constant supply current. Its common-source device and a PMOS clamp from the output to ground share one cascoded current-source load, so whatever current the device does not take flows through the clamp, and the stage draws the same current from VDDA and into GNDA in either output state (RUSH current compensation, after Kato et al., "Circuit Techniques to Improve Low-Light Characteristics and High-Accuracy Evaluation System for CMOS Image Sensor", Section 2). 255 columns flipping together therefore do not step the shared analog ground under a column that is still converting. The output swing is clamped to about 1.5 V, and a level shifter on VDDL reads it into the 1.2 V domain.
+
+At start-up a calibration converts two reference columns, whose pixels stand at the bottom and at the top of the 1 V range, and binary-searches the ramp generator's six trim bits for a full scale of 1023 counts.
+
+## Blocks
+
+| Block | Cell | Contents | Supply |
+|---|---|---|---|
+| Input network | input_network | C_pix and C_ramp of two 5.72 um cap_cmim units each (about 100 fF), C_ref of four (about 200 fF) | |
+| Comparator | comparator | PMOS pair at 3 uA with diode loads, stage 2 with its cascoded load and clamp branch (1.5 uA in all), two auto-zero switches, band limit by a MOS gate capacitance on the output | VDDA |
+| Level shifter | level_shifter | constant-current first stage and second stage on VDDL, local decoupling | VDDL |
+| Ramp generator | ramp_generator | cascoded PMOS source with rppd degeneration and a 6-bit binary trim DAC, 10 pF cap_cmim integrator, reset and hold switches, PMOS source follower at 500 uA | VDDA, shared |
+| Bias | bias | masters for VBP, VBPC, VCL and the ramp source from one reference current, the VREF follower, decoupling | VDDA, shared |
+| Control shifters | level_up | 1.2 V to 3.3 V for AZ, ramp reset and hold and the six trim bits | VDDL and VDDA, shared |
+| Logic | missca_logic | Gray counter, row sequencer, start-up calibration, one column's capture registers and readout subtraction | VDDL |
+
+## Pins of a column
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| PIX | input | analog | column line from the pixel source follower |
+| RAMP | input | analog | shared ramp line |
+| VREF | input | analog | return of C_ref, from the bias block's follower |
+| VBP, VBPC, VCL | input | bias | stage 1 tail and stage 2 load, load cascode, clamp gate |
+| AZ | input | 3.3 V | auto-zero, high during auto-zero |
+| CMP_L | output | 1.2 V | comparator edge to the capture registers |
+| VDDA, GNDA | supply | 3.3 V | analog supply and ground |
+| VDDL, GNDL | supply | 1.2 V | level shifter |
+
+The ports of missca_logic are listed in the logic reference (Logic, Ports of missca_logic).
+
+## Operating conditions
+
+| Condition | Minimum | Typical | Maximum |
+|---|---|---|---|
+| VDDA | 3.0 V | 3.3 V | 3.6 V |
+| VDDL | 1.08 V | 1.2 V | 1.32 V |
+| Temperature | -25 C | 27 C | 90 C |
+| Count clock | | 100 MHz | |
+| Reference current into the bias block | | 2 uA | |
+| Integrator level held during auto-zero (VRST) | | 0.40 V | |
+| Ground rail from the farthest column to the pad | | 5.0 Ohm | 5.85 Ohm |
+| Input range, pixel fall below its reset level | 0 | | 1 V (1023 counts) |
+
+Corners are named as in the sign-off configuration: tt is typical process at 3.3 V, 1.2 V and 27 C; ss_cold is slow process with worst-case passives at 3.0 V, 1.08 V and -25 C; ff_hot is fast process with best-case passives at 3.6 V, 1.32 V and 90 C.
+
+## Row timing
+
+One row takes 1560 counts (15.6 us). The sequencer changes every control on the clock edge that begins a phase.
+
+| Phase | Counts | AZ | Ramp | Count |
+|---|---|---|---|---|
+| Auto-zero | 100 | high | held at VRST | held at 0 |
+| Release | 10 | low | held at VRST | held at 0 |
+| Preset | 10 | low | held 64 LSB below VRST | held at 0 |
+| Reset window | 128 | low | rises | runs |
+| Transfer | 100 | low | held 64 LSB below VRST | held at 0 |
+| Signal window | 1152 | low | rises through the 1 V range | runs |
+| Readout | 60 | low | held | held at 0 |
+
+The ramp rises 97.66 mV/us at full scale, one LSB (0.977 mV) a count. A dark pixel crosses 64 counts into each window, and the result is the signal capture less the reset capture. A dark pixel may read -1 or -2, and a pixel that does not cross in the signal window, or crosses more than 1023 counts after its reset crossing, reads 1023 with over_range set.
+
+## Calibration
+
+A calibration row has the auto-zero, release and preset phases of a normal row and then one window of 1536 counts, 1716 counts in all. The two reference columns' edges pass two-stage synchronizers, and the calibration counts clocks between them. A missing top edge reads as the longest count, so the trial counts as too slow. Each trial sums four rows and compares the sum with 4 x 1023. The search sets the trim bits from the top down and keeps a bit while the sum is at or above the target, because a higher code gives a faster ramp. A seventh comparison between the final code and the next code up keeps the nearer. A calibration takes 24 or 28 rows, 0.41 to 0.48 ms.
+
+The fullscale bench judges the calibration's result. It runs the calibration on the real-number model, whose ramp and comparator come from block runs of the transistor circuit at the same corner, and reruns the transistor ramp generator at the chosen code (Real-number model, Full scale bench).
+
+| Corner | Trim code | Full scale at code 32 | Full scale at the chosen code |
+|---|---|---|---|
+| tt | 35 | 1041.2 counts (+1.78%) | 1022.8 counts (-0.02%) |
+| ss_cold | 50 | 1139.7 counts (+11.41%) | 1025.3 counts (+0.22%) |
+| ff_hot | 20 | 943.2 counts (-7.80%) | 1019.7 counts (-0.32%) |
+
+## Results
+
+Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone, run on 2026-12-22 from 15:08 UTC. The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor run, and the input network, level shifter, ramp generator, bias and control shifters as schematics with estimated wire loads. The model's parameters come from block runs of the same sign-off run at the same corner.
+
+| Row | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|
+| function_typical: CDS code error | 2 LSB | 0.88 | | | schematic, comparator extracted |
+| function: CDS code error, dark and half scale | 2 LSB | 0.88 | 0.49 | 0.37 | schematic, comparator extracted |
+| function_mismatch: five samples at tt | 2 LSB | 0.20 to 1.65 | | | schematic, comparator extracted |
+| interference: victim shift, 255 neighbours flipping | 0.3 LSB | 0.119 | 0.067 | 0.183 | schematic, comparator extracted |
+| stage2_step: supply and ground current step | 10% | 1.76 | 2.05 | 1.32 | schematic, comparator extracted |
+| stage2_step_mismatch: ten samples at tt | 10% | 1.72 to 1.82 | | | schematic, comparator extracted |
+| delay_difference: bottom against top of range | 5 ns | 0.74 | 0.60 | 1.15 | schematic, comparator extracted |
+| noise: one CDS pair, estimate from .noise | 400 uVrms | 286 | 247 | 333 | schematic, comparator extracted |
+| power: column, ramp generator excluded | 20 uW | 17.2 | | | schematic, comparator extracted |
+| dnl: peak after calibration | 0.5 LSB | 0.064 | 0.061 | 0.058 | model |
+| inl: peak after calibration, endpoint line | 2 LSB | 0.458 | 0.407 | 0.528 | model |
+| model_agreement: five inputs | 1 LSB | 1 | 0 | 1 | model against schematic, comparator extracted |
+| full_scale: after calibration | 1015 to 1031 counts | 1022.8 | 1025.3 | 1019.7 | model's calibration, schematic ramp generator rerun |
+| offset after auto-zero and CDS (quoted) | | 0.88 LSB | -0.08 LSB | -0.15 LSB | schematic, comparator extracted |
+| gain before trim, code 32 (quoted) | | 1.78% | 11.41% | -7.80% | schematic ramp generator |
+| gain after trim (quoted) | | -0.02% | 0.22% | -0.32% | model's calibration, schematic ramp generator rerun |
+| logic_bench: failed checks of 44 | 0 | 0 | | | RTL and model in Icarus |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
+| flow_setup: worst of slow and fast corners, 5% derate | at least 0 ns | 2.292 | | | routed logic, OpenROAD |
+| flow_hold: worst of slow and fast corners, 5% derate | at least 0 ns | 0.115 | | | routed logic, OpenROAD |
+| flow_violations: routing and antenna | 0 | 0 | | | routed logic, OpenROAD |
+
+Every row with a limit is met at every corner where it is judged. The stretch row interference_stretch (0.1 LSB) is printed and gates nothing. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time, because ngspice has no periodic noise analysis. DNL and INL come from the model only. The function rows convert at dark and half scale. At 990 mV the five mismatch samples read -0.66 to +1.70 LSB in runs outside CI (Conversion sweep, With mismatch), most of it the gain of the C_pix to C_ramp ratio.
+
+## Power
+
+The column power row leaves the shared ramp generator out. The table gives the shared blocks beside the column at tt. The analog figures come from the power bench of the sign-off run above (schematic, comparator extracted), and the logic's from the flow bench's power report on the routed logic.
+
+| Consumer | Power | Share of one column |
+|---|---|---|
+| column: comparator and level shifter, with 1/256 of the bias block | 17.2 uW | 17.2 uW |
+| ramp generator, its source follower at 500 uA | 1631 uW | 6.4 uW |
+| bias block, with the VREF follower at 150 uA | 537 uW | 2.1 uW, inside the column figure |
+| logic shared by the array: Gray count, sequencer, calibration, readout | 1381 uW | 5.4 uW |
+| capture registers of one column, with their fan-in | 0.72 uW | 0.72 uW |
+
+A column with its share of every shared block and of the logic draws about 29.7 uW.
+
+## Plots
+
+The plots are drawn by `make plots` (missca/plots.py) from the typical corner of the sign-off run above.
+
+![stage 2 supply current around a flip](stage2-current.png)
+
+The stage 2 supply current (VDDA2) moves by less than 0.3% around the flip. The ground current's dip and spike are the output node's charge returning through GNDA2.
+
+![ramp bow against its rise](ramp-bow.png)
+
+The far end of the ramp line bows from a straight line by at most 0.6 LSB over the 1 V range, at every trim code. The model carries the bow as a cubic in the linear rise.
+
+![comparator delay against the input's rate](comparator-delay.png)
+
+The comparator delay falls with the rate of the input at its crossing, which is the overdrive the comparator sees after a given time. The model's power law fits the five block runs within 0.7 ns at tt.
+
+![DNL and INL of the model](linearity.png)
+
+The DNL steps by 1/16 LSB, the resolution of the code density sweep, because the model carries no noise. The INL follows the ramp's bow against the endpoint line.
+
+![code error across the range](code-error.png)
+
+The code error is the model's code less 1023 counts a volt. The quantised codes scatter over one LSB, and the edge times before quantisation show the bow and the offset that the calibration leaves.
+
+## Layout
+
+The comparator is drawn in Magic from a Tcl script, with its input pair in common centroid, and is about 63 um by 44 um (Comparator layout).
+
+![drawn comparator](comparator-layout.png)
+
+## Known limitations
+
+| Item | Figure | Status |
+|---|---|---|
+| gain mismatch near full scale | -0.66 to +1.70 LSB at 990 mV over the five mismatch samples at tt | within 2 LSB, run outside CI (Conversion sweep, With mismatch) |
+| column pitch | the comparator is about 63 um wide, against the plan's 5 um column pitch | on signoff/pending (layout_pitch) |
+| timing shift between odd and even columns | not built | on signoff/pending (timing_shift) |
+
