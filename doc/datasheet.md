@@ -62,7 +62,7 @@ One row takes 1560 counts (15.6 us). The sequencer changes every control on the 
 | Signal window | 1152 | low | rises through the 1 V range | runs |
 | Readout | 60 | low | held | held at 0 |
 
-The ramp rises 97.66 mV/us at full scale, one LSB (0.977 mV) a count. A dark pixel crosses 64 counts into each window, and the result is the signal capture less the reset capture. A dark pixel may read -1 or -2, and a pixel that does not cross in the signal window, or crosses more than 1023 counts after its reset crossing, reads 1023 with over_range set.
+The ramp rises 97.66 mV/us at full scale, one LSB (0.977 mV) a count. A dark pixel crosses 64 counts into each window, and the result is the signal capture less the reset capture. The result is signed, so a pixel that stands 1.5 LSB above its reset level reads -1 or -2. A pixel that does not cross in the signal window, or crosses more than 1023 counts after its reset crossing, reads 1023 with over_range set.
 
 ## Calibration
 
