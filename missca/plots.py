@@ -1,11 +1,12 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
 import matplotlib
 import numpy
 
-from . import delay, linearity, measure, model, ramp, spice
+from . import linearity, measure, model, ramp, spice
 
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
@@ -26,11 +27,22 @@ def save(axes, path, title):
     print(f"wrote {path}")
 
 
+def logic_supply(run):
+    """VDDL of the run's corner, from the deck or header that the sign-off tool wrote into its folder."""
+    for name in ("header.spice", "run.sp"):
+        path = Path(run) / name
+        if path.exists():
+            found = re.search(r"(?m)^\.param\s+vddl\s*=\s*(\S+)", path.read_text())
+            if found:
+                return float(found.group(1))
+    raise measure.MeasurementError(f"{run}: no .param vddl in header.spice or run.sp")
+
+
 def stage2_current(run, path):
     """VDDA2 and GNDA2 current of stage 2 against counts from the CMP_L edge, from a stage2 bench run."""
     rows = numpy.array(spice.read_table(Path(run) / "stage2.data", 8))
     times = rows[:, 0]
-    edge = measure.crossing(times, rows[:, 1], 0.6, "rise", after=RAMP_START)
+    edge = measure.crossing(times, rows[:, 1], logic_supply(run) / 2, "rise", after=RAMP_START)
     counts = (times - edge) / measure.COUNT
     shown = (counts > -80) & (counts < 120)
     _, axes = figure()
@@ -64,7 +76,7 @@ def comparator_delay(run, path):
     """Comparator delay after the crossing against the input's rate, from the model bench's comparator run."""
     rows = numpy.array(spice.read_table(Path(run) / "comparator.data", 6 * (len(model.RATES) + 1)))
     columns = [(rows[:, 6 * index + 1], rows[:, 6 * index + 3], rows[:, 6 * index + 5]) for index in range(len(model.RATES))]
-    found = model.delays(rows[:, 0], columns, 1.2)
+    found = model.delays(rows[:, 0], columns, logic_supply(run))
     rates = numpy.array([rate for rate, _, _ in found])
     delays = numpy.array([value for _, value, _ in found])
     nominal, exponent, _ = model.delay_fit(found)

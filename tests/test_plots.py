@@ -39,3 +39,14 @@ def test_missing_run_fails(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "no run of the stage2 bench" in done.stderr
+
+
+def test_logic_supply_of_the_corner(tmp_path):
+    (tmp_path / "header.spice").write_text("* ss_cold\n.temp -25\n.param vdd=3.0\n.param vddl=1.08\n")
+    assert plots.logic_supply(tmp_path) == pytest.approx(1.08)
+
+
+def test_missing_logic_supply_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("* stage2\n.param vdd=3.3\n")
+    with pytest.raises(plots.measure.MeasurementError):
+        plots.logic_supply(tmp_path)
