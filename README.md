@@ -66,7 +66,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
 | `make plots`, `make picture` | redraw the datasheet's plots from the typical corner of the last `make test`, and doc/comparator-layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
-In a clean clone on 8 cores, with an empty HOME, `bash .ci/run` took 1496 s on 2026-12-22 (15:08 to 15:33 UTC) and ended SIGNOFF PASS for the comparator and for the column; the two items on `signoff/pending` are the project's own and fail no check. The column's specification rows took 814 s and its three planted faults 656 s, most of it the ramp follower fault, which reruns the model bench at every corner. The longest benches are the model bench, 5 minutes at tt on its own (14:08 to 14:13 UTC) for its block runs, five array conversions, the calibration and the code density sweep, and the interference bench, up to 280 s at a corner.
+In a clean clone on 8 cores, with an empty HOME, `bash .ci/run` took 1496 s on 2026-12-22 (15:08 to 15:33 UTC) and ended SIGNOFF PASS for the comparator and for the column; the two items on `signoff/pending` are the project's own and fail no check. A second clean-clone run after the plots' last change, from 15:42 to 16:09 UTC, took 1587 s, passed alike and gave the same figures. In the first run the column's specification rows took 814 s and its three planted faults 656 s, most of it the ramp follower fault, which reruns the model bench at every corner. The longest benches are the model bench, 5 minutes at tt on its own (14:08 to 14:13 UTC) for its block runs, five array conversions, the calibration and the code density sweep, and the interference bench, up to 280 s at a corner.
 
 ## Layout of the repository
 
