@@ -1,6 +1,7 @@
 import os
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from . import neighbours, spice
 from .neighbours import ARRAY, COLUMN, CONDITIONS
@@ -48,6 +49,18 @@ class Controls:
     hold: list
     vrst: list
     trim: int = 32
+
+
+@dataclass
+class Prepared:
+    """The test array once prepared: its run folder, the checked neighbour copy, the trim code, the full-length
+    ramp at that code and the pixel's transfer. The last three are filled in as the preparation finds them."""
+
+    folder: Path
+    copy: Path
+    trim: int = 32
+    full: object = None
+    pixel: object = None
 
 
 def includes(copy):

@@ -14,14 +14,14 @@ SWEEP_MISS = 2.0
 
 def prepared(folder):
     """Neighbour copy checked, trim found on the transistor ramp, full-length ramp and pixel transfer."""
-    copy = neighbours.prepared(folder)
-    trim, tried = ramp.search(folder, copy)
-    print(f"trim_code = {trim}")
-    print(f"trim_slope_mv_per_us = {tried[trim] * 1e-3:.6g}")
-    full = ramp.full(folder, copy, trim)
-    gates, levels = window.pixel_transfer(folder, copy)
-    pixel = window.Pixel(gates, levels, array.conditions()["fd_reset"])
-    return copy, trim, full, pixel
+    bench = array.Prepared(Path(folder), neighbours.prepared(folder))
+    bench.trim, tried = ramp.search(bench)
+    print(f"trim_code = {bench.trim}")
+    print(f"trim_slope_mv_per_us = {tried[bench.trim] * 1e-3:.6g}")
+    bench.full = ramp.full(bench, bench.trim)
+    gates, levels = window.pixel_transfer(bench)
+    bench.pixel = window.Pixel(gates, levels, array.conditions()["fd_reset"])
+    return bench
 
 
 def checked(result, name):
@@ -51,9 +51,9 @@ def follow_worst(results):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/conversion")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    copy, trim, full, pixel = prepared(folder)
-    dark = checked(window.simulate(folder, copy, full, pixel, quiet(0.0), trim, "dark"), "dark")
-    middle = checked(window.simulate(folder, copy, full, pixel, quiet(MID_SCALE), trim, "middle"), "middle")
+    bench = prepared(folder)
+    dark = checked(window.simulate(bench, quiet(0.0), "dark"), "dark")
+    middle = checked(window.simulate(bench, quiet(MID_SCALE), "middle"), "middle")
     errors = [result["code"] - result["expected"] for result in (dark, middle)]
     print(f"code = {middle['code']}")
     print(f"expected_code = {middle['expected']:.6g}")
@@ -68,10 +68,10 @@ def main():
 def sweep(folder, steps):
     """Conversions at typical across the range, outside sign-off; a window that strays still stops the run."""
     folder.mkdir(parents=True, exist_ok=True)
-    copy, trim, full, pixel = prepared(folder)
+    bench = prepared(folder)
     rows = []
     for index, step in enumerate(steps):
-        result = checked(window.simulate(folder, copy, full, pixel, quiet(step), trim, f"sweep_{index}"), f"sweep_{index}")
+        result = checked(window.simulate(bench, quiet(step), f"sweep_{index}"), f"sweep_{index}")
         error = result["code"] - result["expected"]
         rows.append(f"| {step * 1e3:.0f} | {result['expected']:.2f} | {result['code']} | {error:+.2f} | {edge_code(result):.2f} | "
                     f"{follow_worst([result]):.3f} | {'miss' if abs(error) > SWEEP_MISS else 'met'} |")

@@ -31,16 +31,16 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
     rest = array.conditions()["ramp_rest"]
-    copy = neighbours.prepared(folder)
+    bench = array.Prepared(folder, neighbours.prepared(folder))
 
     # block runs for the model's ramp and comparator
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fulls = {code: pool.submit(ramp.run, folder, copy, code, model.full_counts(code) * measure.COUNT, f"full_{code}")
+        fulls = {code: pool.submit(ramp.run, bench, code, model.full_counts(code) * measure.COUNT, f"full_{code}")
                  for code in model.BOW_CODES}
-        trials = {code: pool.submit(ramp.run, folder, copy, code, ramp.TRIAL, f"dac_{code}") for code in model.DAC_CODES}
+        trials = {code: pool.submit(ramp.run, bench, code, ramp.TRIAL, f"dac_{code}") for code in model.DAC_CODES}
         runs = {code: job.result() for code, job in fulls.items()}
         rest_far = float(numpy.interp(ramp.HOLD_END, runs[MID_CODE][0], runs[MID_CODE][1]))
-        found, attenuation, (release, _) = model.comparator(folder, copy, rest_far, MID_CODE)
+        found, attenuation, (release, _) = model.comparator(bench, rest_far, MID_CODE)
         slopes = {code: ramp.slope(*job.result()[:2]) * 1e-9 for code, job in trials.items()}
     nominal, exponent, _ = model.delay_fit(found)
     shift, gain, _ = model.follower(*runs[MID_CODE][:2], rest)
@@ -52,7 +52,7 @@ def main():
 
     # calibration on the model, then the transistor ramp again at its code
     trim, rows, model_counts = model.calibrate(folder)
-    times, far, _ = ramp.run(folder, copy, trim, model.full_counts(trim) * measure.COUNT, f"rerun_{trim}")
+    times, far, _ = ramp.run(bench, trim, model.full_counts(trim) * measure.COUNT, f"rerun_{trim}")
     offset = release / attenuation
     counts = full_scale(times, far, float(numpy.interp(ramp.HOLD_END, times, far)), offset)
     untrimmed = full_scale(runs[MID_CODE][0], runs[MID_CODE][1], rest_far, offset)

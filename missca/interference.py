@@ -20,15 +20,15 @@ def shift(quiet, active):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/interference"))
     folder.mkdir(parents=True, exist_ok=True)
-    copy, trim, full, pixel = conversion.prepared(folder)
+    bench = conversion.prepared(folder)
     quiet_reset = window.QUIET * measure.LSB
     # the shift is a fraction of a count, so it is read from the victim's edge times and the capture logic stays out
-    quiet = conversion.checked(window.simulate(folder, copy, full, pixel, window.Conversion(MID_SCALE, quiet_reset, MID_SCALE + quiet_reset),
-                                               trim, "quiet", with_logic=False), "quiet")
+    quiet = conversion.checked(window.simulate(bench, window.Conversion(MID_SCALE, quiet_reset, MID_SCALE + quiet_reset),
+                                               "quiet", with_logic=False), "quiet")
     shifts = []
     for before in BEFORE:
         neighbours = MID_SCALE - before * measure.LSB
-        active = conversion.checked(window.simulate(folder, copy, full, pixel, window.Conversion(MID_SCALE, quiet_reset, neighbours), trim,
+        active = conversion.checked(window.simulate(bench, window.Conversion(MID_SCALE, quiet_reset, neighbours),
                                                     f"before_{label(before)}", neighbours_flip=True, with_logic=False), f"before_{label(before)}")
         shifts.append(shift(quiet, active))
         lead = (active["edge_signal"] - active["neighbours_signal"]) / measure.COUNT

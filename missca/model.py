@@ -162,11 +162,11 @@ def release_step(times, difference, far, attenuation):
     return float(numpy.mean(left)), float(numpy.ptp(left))
 
 
-def comparator(folder, copy, rest, trim):
+def comparator(prepared, rest, trim):
     """Delays against the input's rate, the attenuation from the ramp to the input, and the release step."""
     vddl = array.corner("vddl", 1.2)
-    spice.run(comparator_deck(copy, rest, trim, vddl), folder, "comparator")
-    rows = numpy.array(spice.read_table(Path(folder) / "comparator.data", 6 * (len(RATES) + 1)))
+    spice.run(comparator_deck(prepared.copy, rest, trim, vddl), prepared.folder, "comparator")
+    rows = numpy.array(spice.read_table(Path(prepared.folder) / "comparator.data", 6 * (len(RATES) + 1)))
     columns = [(rows[:, 6 * index + 1], rows[:, 6 * index + 3], rows[:, 6 * index + 5]) for index in range(len(RATES))]
     found = delays(rows[:, 0], columns, vddl)
     attenuation = float(numpy.mean([rate / line for rate, _, line in found]))
@@ -311,22 +311,22 @@ def main():
     if not link.exists():
         link.symlink_to(array.LOGIC)
     rest = array.conditions()["ramp_rest"]
-    copy = neighbours.prepared(folder)
+    bench = array.Prepared(folder, neighbours.prepared(folder))
 
     with ThreadPoolExecutor(max_workers=WORKERS - 1) as pool:
         def full_run(code, slope=None):
-            return ramp.run(folder, copy, code, full_counts(code, slope) * measure.COUNT, f"full_{code}")
+            return ramp.run(bench, code, full_counts(code, slope) * measure.COUNT, f"full_{code}")
 
         def trial(code):
-            times, far, _ = ramp.run(folder, copy, code, ramp.TRIAL, f"dac_{code}")
+            times, far, _ = ramp.run(bench, code, ramp.TRIAL, f"dac_{code}")
             return ramp.slope(times, far)
 
         fulls = {code: pool.submit(full_run, code) for code in BOW_CODES if code < 63}
-        pixel_job = pool.submit(window.pixel_transfer, folder, copy)
+        pixel_job = pool.submit(window.pixel_transfer, bench)
         held = fulls[32].result()
         rest_far = float(numpy.interp(ramp.HOLD_END, held[0], held[1]))
-        trim, tried = ramp.search(folder, copy)
-        comparator_job = pool.submit(comparator, folder, copy, rest_far, trim)
+        trim, tried = ramp.search(bench)
+        comparator_job = pool.submit(comparator, bench, rest_far, trim)
         trials = {code: pool.submit(trial, code) for code in DAC_CODES if code not in tried}
         for code in {63, trim} - set(fulls):
             fulls[code] = pool.submit(full_run, code, tried.get(code))
@@ -343,19 +343,18 @@ def main():
         print(f"ramp_slope_{code}_mv_per_us = {fit['slope'] * 1e6:.6g}")
         print(f"ramp_bow2_{code}_per_v = {fit['bow2']:.6g}")
         print(f"ramp_fit_residual_{code}_lsb = {fit['residual_lsb']:.4g}")
-    full = ramp.FullRamp(*runs[trim], ramp.start_level(rest))
-    pixel = window.Pixel(gates, levels, array.conditions()["fd_reset"])
+    bench.trim, bench.full = trim, ramp.FullRamp(*runs[trim], ramp.start_level(rest))
+    bench.pixel = window.Pixel(gates, levels, array.conditions()["fd_reset"])
 
-    conversions = [quiet(level, pixel) for level in AGREEMENT]
+    conversions = [quiet(level, bench.pixel) for level in AGREEMENT]
     for level, item in zip(AGREEMENT, conversions):
         print(f"quiet_lead_{level * 1e3:.0f}mv_lsb = {(item.neighbours_signal - level) / measure.LSB:.4g}")
     flip = window.Conversion(conversion.MID_SCALE, conversion.QUIET_RESET, conversion.MID_SCALE - GROUND_LEAD * measure.LSB)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         # a ramp too slow for the trim range takes the top input past full scale, where both converters saturate
-        jobs = [pool.submit(window.simulate, folder, copy, full, pixel, item, trim, f"agreement_{index}", saturation=True)
+        jobs = [pool.submit(window.simulate, bench, item, f"agreement_{index}", saturation=True)
                 for index, item in enumerate(conversions)]
-        flip_job = pool.submit(window.simulate, folder, copy, full, pixel, flip, trim, "ground", neighbours_flip=True,
-                               with_logic=False)
+        flip_job = pool.submit(window.simulate, bench, flip, "ground", neighbours_flip=True, with_logic=False)
         results = [conversion.checked(job.result(), f"agreement_{index}") for index, job in enumerate(jobs)]
         flipped = conversion.checked(flip_job.result(), "ground")
 

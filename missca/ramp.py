@@ -29,18 +29,18 @@ def start_level(rest):
     return rest - RUN_IN * measure.LSB
 
 
-def history(folder, copy, plan, stop, name, pixels=()):
+def history(prepared, plan, stop, name, pixels=()):
     """The ramp-only deck under a given control plan, with the column lines' steps where given: times, far end
     of the ramp line, integrator."""
     vddl = array.corner("vddl", 1.2)
-    spice.run(deck(copy, plan, stop, ["v(ramp_far)", "v(xramp.integrator)"], vddl, name, pixels), folder, name)
-    rows = numpy.array(spice.read_table(Path(folder) / f"{name}.data", 4))
+    spice.run(deck(prepared.copy, plan, stop, ["v(ramp_far)", "v(xramp.integrator)"], vddl, name, pixels), prepared.folder, name)
+    rows = numpy.array(spice.read_table(Path(prepared.folder) / f"{name}.data", 4))
     return rows[:, 0], rows[:, 1], rows[:, 3]
 
 
-def run(folder, copy, trim, stop, name):
+def run(prepared, trim, stop, name):
     vddl, rest = array.corner("vddl", 1.2), array.conditions()["ramp_rest"]
-    return history(folder, copy, controls(rest, start_level(rest), RELEASE, RELEASE + stop, vddl, trim), RELEASE + stop, name)
+    return history(prepared, controls(rest, start_level(rest), RELEASE, RELEASE + stop, vddl, trim), RELEASE + stop, name)
 
 
 def slope(times, ramp):
@@ -50,14 +50,14 @@ def slope(times, ramp):
     return (levels[1] - levels[0]) / (stop - start)
 
 
-def search(folder, copy):
+def search(prepared):
     """Six-step binary search of the trim code on the transistor ramp, then the nearer of the result and
     its upper neighbour. Returns the code and the slopes tried."""
     tried = {}
 
     def trial(code):
         if code not in tried:
-            times, ramp, _ = run(folder, copy, code, TRIAL, f"trim_{code}")
+            times, ramp, _ = run(prepared, code, TRIAL, f"trim_{code}")
             tried[code] = slope(times, ramp)
         return tried[code]
 
@@ -95,5 +95,5 @@ class FullRamp:
         return float(numpy.interp(self.ramp_time(level), self.times, self.integrator))
 
 
-def full(folder, copy, trim):
-    return FullRamp(*run(folder, copy, trim, FULL, "ramp_full"), start_level(array.conditions()["ramp_rest"]))
+def full(prepared, trim):
+    return FullRamp(*run(prepared, trim, FULL, "ramp_full"), start_level(array.conditions()["ramp_rest"]))

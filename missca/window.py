@@ -25,14 +25,14 @@ PRESET_TOLERANCE = 0.01
 PLAN_RUNS = 3
 
 
-def pixel_transfer(folder, copy):
+def pixel_transfer(prepared):
     """Column line level against the pixel's gate, for the bench to set its pixel steps in lsb."""
-    lines = ["* pixel transfer", *array.includes(copy), "vvddpix vddpix 0 {vdd}", "vfd fd 0 {fd_reset}",
+    lines = ["* pixel transfer", *array.includes(prepared.copy), "vvddpix vddpix 0 {vdd}", "vfd fd 0 {fd_reset}",
              "isink vddpix vbn 5u", "xsink_master vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1",
              "xpixel fd pix vddpix 0 vbn pixel", ".dc vfd {fd_reset-1.6} {fd_reset} 10m",
              ".control", "run", "wrdata pixel.data v(pix)", ".endc", ".end"]
-    spice.run("\n".join(lines), folder, "pixel_transfer")
-    rows = numpy.array(spice.read_table(Path(folder) / "pixel.data", 2))
+    spice.run("\n".join(lines), prepared.folder, "pixel_transfer")
+    rows = numpy.array(spice.read_table(Path(prepared.folder) / "pixel.data", 2))
     return rows[:, 0], rows[:, 1]
 
 
@@ -118,14 +118,14 @@ def column_lines(conversion, rest):
     return victim, neighbours
 
 
-def windows(folder, copy, trim, full, conversion, pixel_rest, name):
+def windows(prepared, conversion, name):
     """Reset window from the full ramp's own start level, signal window 64 lsb below the victim's crossing.
 
     The follower's bias recovers from a preset step with a time constant of microseconds, so the far end of
     the line carries each window's history. The counts are preset from a ramp-only run under the array's
     own control plan, with the column lines stepping as in the array, at the level where the victim will cross.
     The plan is run again until each window reads the full-length ramp's count there."""
-    vddl = array.corner("vddl", 1.2)
+    vddl, full = array.corner("vddl", 1.2), prepared.full
     pixel_step = conversion.victim
     rises = (0.0, pixel_step)
     starts = (full.vrst, full.integrator_at_ramp(full.rest + pixel_step) - RUN_IN * measure.LSB)
@@ -133,8 +133,8 @@ def windows(folder, copy, trim, full, conversion, pixel_rest, name):
     shifts = (0.0, full.rise_time(pixel_step) - RUN_IN * measure.COUNT)
     for _ in range(PLAN_RUNS):
         planned = [plan_window(start, release, shift) for start, release, shift in zip(starts, nominal, shifts)]
-        times, far, _ = ramp.history(folder, copy, control_plan(*planned, trim, vddl), planned[1].release + WINDOW,
-                                     f"{name}_history", column_lines(conversion, pixel_rest))
+        times, far, _ = ramp.history(prepared, control_plan(*planned, prepared.trim, vddl), planned[1].release + WINDOW,
+                                     f"{name}_history", column_lines(conversion, prepared.pixel.rest))
         line = Line(times, far)
         errors = [preset_error(line, full, window, rise) for window, rise in zip(planned, rises)]
         if max(abs(error) for error in errors) <= PRESET_TOLERANCE:
@@ -147,9 +147,10 @@ def windows(folder, copy, trim, full, conversion, pixel_rest, name):
 PROBES = ["ramp_far", "pix_victim", "cmp_victim", "cmp_neighbours"]
 
 
-def deck(copy, pixel, conversion, trim, vddl, neighbours_flip, reset, signal, with_logic, name):
+def deck(prepared, conversion, vddl, reset, signal, with_logic, name):
     stop = signal.release + WINDOW
-    plan = control_plan(reset, signal, trim, vddl)
+    plan = control_plan(reset, signal, prepared.trim, vddl)
+    pixel = prepared.pixel
     victim_fd = [(0, pixel.reset), (TRANSFER, pixel.gate_for_step(conversion.victim))]
     neighbour_fd = [(0, pixel.reset), (QUIET_SHIFT, pixel.gate_for_step(conversion.neighbours_reset)),
                     (TRANSFER, pixel.gate_for_step(conversion.neighbours_signal))]
@@ -161,7 +162,7 @@ def deck(copy, pixel, conversion, trim, vddl, neighbours_flip, reset, signal, wi
                         presets=[(0, reset.preset), (reset.load + 3e-9, signal.preset)])
     probes = [f"v({node})" for node in PROBES]
     # measures go in the control block: with .meas lines as well, ngspice -b runs the transient twice
-    lines = ["* victim column at the far end of the rail with its 255 neighbours", *array.includes(copy),
+    lines = ["* victim column at the far end of the rail with its 255 neighbours", *array.includes(prepared.copy),
              *array.shared_blocks(plan, vddl), *array.far_end(), *array.columns(victim_fd, neighbour_fd),
              *array.logic(logic, vddl) * with_logic, f".tran 2n {stop:.12g}",
              f".save {' '.join(probes + array.result_probes() * with_logic)}", ".control", "run",
@@ -216,12 +217,13 @@ def flags_accepted(over_range, reset_valid, signal_valid, saturation=False):
     return reset_valid == 1 and signal_valid == 1 and (over_range == 0 or saturation)
 
 
-def simulate(folder, copy, full, pixel, conversion, trim, name, neighbours_flip=False, with_logic=True, saturation=False):
+def simulate(prepared, conversion, name, neighbours_flip=False, with_logic=True, saturation=False):
     """Run one CDS pair in the array; return the code, the expected code from the full ramp, edges and window errors.
     With saturation, a code past full scale reads as the readout's saturation code, as at the column's output."""
     vddl = array.corner("vddl", 1.2)
-    (reset, signal), line = windows(folder, copy, trim, full, conversion, pixel.rest, name)
-    text = deck(copy, pixel, conversion, trim, vddl, neighbours_flip, reset, signal, with_logic, name)
+    folder = prepared.folder
+    (reset, signal), line = windows(prepared, conversion, name)
+    text = deck(prepared, conversion, vddl, reset, signal, with_logic, name)
     link = Path(folder) / "capture_cosim.vvp"
     if not link.exists():
         link.symlink_to(array.LOGIC)
@@ -234,4 +236,4 @@ def simulate(folder, copy, full, pixel, conversion, trim, name, neighbours_flip=
         if not flags_accepted(*flags, saturation):
             raise measure.MeasurementError(f"{name}: over-range {flags[0]}, reset valid {flags[1]}, signal valid {flags[2]}")
     lead = conversion.victim - conversion.neighbours_signal if neighbours_flip else None
-    return analysed(read_waves(Path(folder) / f"{name}.data"), full, line, reset, signal, vddl, lead) | {"code": code}
+    return analysed(read_waves(Path(folder) / f"{name}.data"), prepared.full, line, reset, signal, vddl, lead) | {"code": code}

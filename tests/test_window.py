@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from missca import conversion, interference, measure, ramp, spice, window
+from missca import array, conversion, interference, measure, ramp, spice, window
 
 LSB, COUNT = measure.LSB, measure.COUNT
 SLOPE = LSB / COUNT
@@ -15,6 +15,11 @@ def full_ramp():
     times = numpy.arange(0, 14e-6, 1e-9)
     far = numpy.where(times < ramp.PRESET, REST, START + SLOPE * numpy.clip(times - ramp.RELEASE, 0, None))
     return ramp.FullRamp(times, far, far - 0.6, START - 0.6)
+
+
+def prepared():
+    pixel = window.Pixel(numpy.array([0.0, 3.0]), numpy.array([PIXEL_REST - 2.6, PIXEL_REST + 0.4]), 2.6)
+    return array.Prepared(None, None, 35, full_ramp(), pixel)
 
 
 def planned(step):
@@ -129,7 +134,7 @@ def history_with_lags(lags):
     """A stand-in for the ramp-only run: the line follows the planned levels, its signal window late by each lag in turn."""
     calls = []
 
-    def history(folder, copy, plan, stop, name, pixels):
+    def history(prepared, plan, stop, name, pixels):
         lag = lags[min(len(calls), len(lags) - 1)] * COUNT
         calls.append((plan, pixels))
         (_, first), (_, second) = plan.vrst[1:]
@@ -149,7 +154,7 @@ def history_with_lags(lags):
 def test_window_plan_takes_up_the_line_lag(monkeypatch):
     history, calls = history_with_lags([0.7])
     monkeypatch.setattr(ramp, "history", history)
-    (reset, signal), line = window.windows(None, None, 35, full_ramp(), conversion.quiet(0.5), PIXEL_REST, "lagging")
+    (reset, signal), line = window.windows(prepared(), conversion.quiet(0.5), "lagging")
     assert len(calls) == 2
     assert window.preset_error(line, full_ramp(), signal, 0.5) == pytest.approx(0.0, abs=window.PRESET_TOLERANCE)
     assert (signal.release - signal.zero) / COUNT == pytest.approx(512 - 0.7, abs=0.01)
@@ -164,7 +169,7 @@ def test_window_plan_that_never_settles_fails(monkeypatch):
     history, calls = history_with_lags([0.5, 0.0, 0.5, 0.0])
     monkeypatch.setattr(ramp, "history", history)
     with pytest.raises(measure.MeasurementError):
-        window.windows(None, None, 35, full_ramp(), conversion.quiet(0.5), PIXEL_REST, "wandering")
+        window.windows(prepared(), conversion.quiet(0.5), "wandering")
     assert len(calls) == window.PLAN_RUNS
 
 
