@@ -55,8 +55,12 @@ c5 FAR 0 {farad/5}
 
 * pixel source follower with its row select, column line and current sink
 * the sink sits on the column's own ground with its gate biased from the pad, so a
-* ground step at the column moves the pixel output as it would on a chip
-.subckt pixel FD PIX VDDPIX GNDA VBN
+* ground step at the column moves the pixel output as it would on a chip. each sink
+* samples that bias during auto-zero and holds it through the row (column bias sampling,
+* after Hyeon et al., "A Low-Power CMOS Image Sensor With Multiple-Column-Parallel Readout
+* Structure", Section III): a shared line would carry the steps of 255 column lines into
+* every sink. the hold capacitor returns to the pad ground, as the line did
+.subckt pixel FD PIX VDDPIX GNDA VBN AZ
 xfollower VDDPIX FD source GNDA sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 xselect source VDDPIX top GNDA sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 rline1 top l1 400
@@ -69,5 +73,7 @@ rline4 l3 l4 400
 cline4 l4 GNDA 400f
 rline5 l4 PIX 400
 cline5 PIX GNDA 400f
-xsink PIX VBN GNDA GNDA sg13_hv_nmos w=2u l=4u ng=1 m=1
+xsample VBN AZ hold GNDA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xhold hold 0 cap_cmim w=10u l=10u m=1
+xsink PIX hold GNDA GNDA sg13_hv_nmos w=2u l=4u ng=1 m=1
 .ends pixel

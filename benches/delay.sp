@@ -37,7 +37,7 @@ cneighbours ramp_far 0 12.7p
 * bottom: a dark pixel crosses at code 0 after the 64-count run-in
 vfd_bottom fd_bottom_source 0 {fd_reset}
 rfd_bottom fd_bottom_source fd_bottom 1k
-xpixel_bottom fd_bottom pix_bottom vddpix 0 vbn pixel
+xpixel_bottom fd_bottom pix_bottom vddpix 0 vbn az pixel
 xinput_bottom pix_bottom ramp_far vref inp_bottom inn_bottom input_network
 xcomparator_bottom inp_bottom inn_bottom az vbp vbpc vcl out_bottom vdda 0 vdda 0 comparator
 xshifter_bottom out_bottom cmp_bottom vddl 0 level_shifter
@@ -46,7 +46,7 @@ cload_bottom cmp_bottom 0 5f
 * top: a pixel 0.97 v below its reset level crosses after about a thousand counts
 vfd_top fd_top_source 0 pwl(0 {fd_reset} 1.05u {fd_reset} 1.15u {fd_reset-1.12})
 rfd_top fd_top_source fd_top 1k
-xpixel_top fd_top pix_top vddpix 0 vbn pixel
+xpixel_top fd_top pix_top vddpix 0 vbn az pixel
 xinput_top pix_top ramp_far vref inp_top inn_top input_network
 xcomparator_top inp_top inn_top az vbp vbpc vcl out_top vdda 0 vdda 0 comparator
 xshifter_top out_top cmp_top vddl 0 level_shifter

@@ -61,7 +61,7 @@ xramp ramp vrst reset hold trim_low trim_low trim_low trim_low trim_low trim_hig
 * pixel at reset, then half scale after the transfer
 vfd fd_source 0 pwl(0 {fd_reset} {row_start+2.6u} {fd_reset} {row_start+2.7u} {fd_reset-0.58})
 rfd fd_source fd 1k
-xpixel fd pix vddpix 0 vbn pixel
+xpixel fd pix vddpix 0 vbn az pixel
 isink vdda vbn 5u
 xsink_master vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 cvbn vbn 0 1p

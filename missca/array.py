@@ -119,8 +119,8 @@ def columns(victim_fd, neighbour_fd):
             "rfd_neighbours fd_neighbours_source fd_neighbours 1k",
             "isink vdda vbn_pad 5u", "xsink_master vbn_pad vbn_pad 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1",
             "xvbn_line vbn_pad vbn line", "cvbn vbn_pad 0 1p",
-            "xpixel_victim fd_victim pix_victim vddpix gnda_far vbn pixel",
-            f"xpixel_neighbours fd_neighbours pix_neighbours vddpix gnda_far vbn pixel_x{neighbours.FACTOR}",
+            "xpixel_victim fd_victim pix_victim vddpix gnda_far vbn az_far pixel",
+            f"xpixel_neighbours fd_neighbours pix_neighbours vddpix gnda_far vbn az_far pixel_x{neighbours.FACTOR}",
             "xvictim pix_victim ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_victim vdda_far gnda_far "
             "vddl_far gndl_far column",
             "xneighbours pix_neighbours ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_neighbours vdda_far "

@@ -98,7 +98,7 @@ def comparator_deck(copy, rest, trim, vddl):
              "isink vdda vbn_pad 5u", "xsink_master vbn_pad vbn_pad 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1",
              "xvbn_line vbn_pad vbn line", "cvbn vbn_pad 0 1p",
              "vfd fd_source 0 {fd_reset}", "rfd fd_source fd 1k",
-             f"xpixel_neighbours fd pix_neighbours vddpix gnda_far vbn pixel_x{neighbours.FACTOR}",
+             f"xpixel_neighbours fd pix_neighbours vddpix gnda_far vbn az_far pixel_x{neighbours.FACTOR}",
              "xneighbours pix_neighbours ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_neighbours vdda_far "
              f"gnda_far vddl_far gndl_far column_x{neighbours.FACTOR}",
              f"cload_neighbours cmp_neighbours gndl_far {5e-15 * neighbours.FACTOR:g}"]
@@ -113,7 +113,7 @@ def comparator_deck(copy, rest, trim, vddl):
                   f"xline{index} ramp{index} ramp_far{index} line ohm=28 farad=141f"]
     for index in range(len(RATES) + 1):
         line = f"ramp_far{index}" if index < len(RATES) else "ramp_far"
-        lines += [f"xpixel{index} fd pix{index} vddpix gnda_far vbn pixel",
+        lines += [f"xpixel{index} fd pix{index} vddpix gnda_far vbn az_far pixel",
                   f"xtest{index} pix{index} {line} vref_far vbp_far vbpc_far vcl_far az_far cmp{index} "
                   "vdda_far gnda_far vddl_far gndl_far column",
                   f"cload{index} cmp{index} gndl_far 5f"]

@@ -29,7 +29,7 @@ def pixel_transfer(prepared):
     """Column line level against the pixel's gate, for the bench to set its pixel steps in lsb."""
     lines = ["* pixel transfer", *array.includes(prepared.copy), "vvddpix vddpix 0 {vdd}", "vfd fd 0 {fd_reset}",
              "isink vddpix vbn 5u", "xsink_master vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1",
-             "xpixel fd pix vddpix 0 vbn pixel", ".dc vfd {fd_reset-1.6} {fd_reset} 10m",
+             "vaz az 0 {vdd}", "xpixel fd pix vddpix 0 vbn az pixel", ".dc vfd {fd_reset-1.6} {fd_reset} 10m",
              ".control", "run", "wrdata pixel.data v(pix)", ".endc", ".end"]
     spice.run("\n".join(lines), prepared.folder, "pixel_transfer")
     rows = numpy.array(spice.read_table(Path(prepared.folder) / "pixel.data", 2))
