@@ -59,7 +59,7 @@ rvrst vrst_source vrst 100
 xramp ramp vrst reset hold trim_low trim_low trim_low trim_low trim_low trim_high vbr vbrc vbf ramp_vdda 0 ramp_generator
 
 * pixel at reset, then half scale after the transfer
-vfd fd_source 0 pwl(0 {fd_reset} {row_start+2.6u} {fd_reset} {row_start+2.7u} {fd_reset-0.58})
+vfd fd_source 0 pwl(0 {fd_reset} {row_start+3.56u} {fd_reset} {row_start+3.66u} {fd_reset-0.58})
 rfd fd_source fd 1k
 xpixel fd pix vddpix 0 vbn pixel
 isink vdda vbn 5u
@@ -69,15 +69,15 @@ cvbn vbn 0 1p
 xvictim pix ramp vref vbp vbpc vcl az cmp_l column_vdda 0 column_vddl 0 column
 cload cmp_l 0 5f
 
-.tran 2n {row_start+15.6u}
-.meas tran analog_ua avg i(vcolumn_vdda) from={row_start} to={row_start+15.6u}
-.meas tran logic_ua avg i(vcolumn_vddl) from={row_start} to={row_start+15.6u}
-.meas tran bias_ua avg i(vbias_vdda) from={row_start} to={row_start+15.6u}
+.tran 2n {row_start+17.52u}
+.meas tran analog_ua avg i(vcolumn_vdda) from={row_start} to={row_start+17.52u}
+.meas tran logic_ua avg i(vcolumn_vddl) from={row_start} to={row_start+17.52u}
+.meas tran bias_ua avg i(vbias_vdda) from={row_start} to={row_start+17.52u}
 .meas tran edges when v(cmp_l)={vddl/2} rise=2
 .meas tran column_uw param='(vdd*analog_ua + vddl*logic_ua + vdd*bias_ua/256)*1e6'
 
 * shared blocks, quoted beside the column
-.meas tran ramp_ua avg i(vramp_vdda) from={row_start} to={row_start+15.6u}
+.meas tran ramp_ua avg i(vramp_vdda) from={row_start} to={row_start+17.52u}
 .meas tran ramp_generator_uw param='vdd*ramp_ua*1e6'
 .meas tran bias_uw param='vdd*bias_ua*1e6'
 .end

@@ -9,6 +9,8 @@ module missca_logic (
     input  logic               cmp_bottom,
     input  logic               cmp_top,
     output logic               az,
+    output logic               plate_supply_n,
+    output logic               plate_reference_n,
     output logic               ramp_reset,
     output logic               preset,
     output logic [5:0]         trim,
@@ -84,21 +86,23 @@ module missca_logic (
     );
 
     sequencer rows (
-        .clock        (clock),
-        .reset_n      (reset_sync_n),
-        .start        (sequencer_start),
-        .calibrate    (calibrating),
-        .az           (az),
-        .ramp_reset   (ramp_reset),
-        .preset       (preset),
-        .clear_n      (clear_n),
-        .count_enable (count_enable),
-        .count_load   (count_load),
-        .count_preset (count_preset),
-        .phase        (phase),
-        .window       (window),
-        .readout      (readout),
-        .row_done     (row_done)
+        .clock             (clock),
+        .reset_n           (reset_sync_n),
+        .start             (sequencer_start),
+        .calibrate         (calibrating),
+        .az                (az),
+        .plate_supply_n    (plate_supply_n),
+        .plate_reference_n (plate_reference_n),
+        .ramp_reset        (ramp_reset),
+        .preset            (preset),
+        .clear_n           (clear_n),
+        .count_enable      (count_enable),
+        .count_load        (count_load),
+        .count_preset      (count_preset),
+        .phase             (phase),
+        .window            (window),
+        .readout           (readout),
+        .row_done          (row_done)
     );
 
     calibration trim_search (

@@ -6,6 +6,8 @@ module sequencer (
     input  logic        start,
     input  logic        calibrate,
     output logic        az,
+    output logic        plate_supply_n,
+    output logic        plate_reference_n,
     output logic        ramp_reset,
     output logic        preset,
     output logic        clear_n,
@@ -21,11 +23,13 @@ module sequencer (
     localparam int AUTO_ZERO_COUNTS          = 100;
     localparam int RELEASE_COUNTS            = 10;
     localparam int PRESET_COUNTS             = 10;
-    localparam int RESET_WINDOW_COUNTS       = 128;
+    localparam int RESET_WINDOW_COUNTS       = 224;
     localparam int TRANSFER_COUNTS           = 100;
-    localparam int SIGNAL_WINDOW_COUNTS      = 1152;
+    localparam int SIGNAL_WINDOW_COUNTS      = 1248;
     localparam int CALIBRATION_WINDOW_COUNTS = 1536;
     localparam int READOUT_COUNTS            = 60;
+    // clocks between the two plate switches' edges, so that they never conduct together
+    localparam int PLATE_BREAK_COUNTS        = 2;
 
     typedef enum logic [3:0] {
         IDLE,
@@ -108,6 +112,8 @@ module sequencer (
 
     // controls of each phase
     logic az_next;
+    logic plate_supply_n_next;
+    logic plate_reference_n_next;
     logic ramp_reset_next;
     logic preset_next;
     logic clear_n_next;
@@ -116,25 +122,33 @@ module sequencer (
     logic readout_next;
 
     always_comb begin
-        az_next         = 1'b0;
-        ramp_reset_next = 1'b1;
-        preset_next     = 1'b1;
-        clear_n_next    = 1'b1;
-        count_next      = 1'b0;
-        phase_next      = 1'b0;
-        readout_next    = 1'b0;
+        az_next                = 1'b0;
+        plate_supply_n_next    = 1'b1;
+        plate_reference_n_next = 1'b0;
+        ramp_reset_next        = 1'b1;
+        preset_next            = 1'b1;
+        clear_n_next           = 1'b1;
+        count_next             = 1'b0;
+        phase_next             = 1'b0;
+        readout_next           = 1'b0;
         case (state_next)
             IDLE: preset_next = 1'b0;
             // the capture registers stay cleared until the count starts, because the comparator may flip when
             // auto-zero releases and a capture then would shadow the crossing
             AUTO_ZERO: begin
-                az_next      = 1'b1;
-                preset_next  = 1'b0;
-                clear_n_next = 1'b0;
+                az_next                = 1'b1;
+                // an odd column's shift plate leaves VREF on the first edge and charges to VDDA while AZ is high
+                plate_supply_n_next    = remaining_next > 11'(AUTO_ZERO_COUNTS - 1 - PLATE_BREAK_COUNTS);
+                plate_reference_n_next = 1'b1;
+                preset_next            = 1'b0;
+                clear_n_next           = 1'b0;
             end
             RELEASE: begin
-                preset_next  = 1'b0;
-                clear_n_next = 1'b0;
+                // and returns to VREF once AZ is open, which steps the comparator input down by the shift
+                plate_supply_n_next    = remaining_next <= 11'(RELEASE_COUNTS - 1 - PLATE_BREAK_COUNTS);
+                plate_reference_n_next = remaining_next > 11'(RELEASE_COUNTS - 1 - 2 * PLATE_BREAK_COUNTS);
+                preset_next            = 1'b0;
+                clear_n_next           = 1'b0;
             end
             PRESET: clear_n_next = 1'b0;
             RESET_WINDOW, CALIBRATION_WINDOW: begin
@@ -158,27 +172,31 @@ module sequencer (
     // registered, so that no decoder glitch reaches the analog control lines
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
-            az           <= 1'b0;
-            ramp_reset   <= 1'b1;
-            preset       <= 1'b0;
-            clear_n      <= 1'b0;
-            count_enable <= 1'b0;
-            count_load   <= 1'b1;
-            phase        <= 1'b0;
-            window       <= 1'b0;
-            readout      <= 1'b0;
-            row_done     <= 1'b0;
+            az                <= 1'b0;
+            plate_supply_n    <= 1'b1;
+            plate_reference_n <= 1'b0;
+            ramp_reset        <= 1'b1;
+            preset            <= 1'b0;
+            clear_n           <= 1'b0;
+            count_enable      <= 1'b0;
+            count_load        <= 1'b1;
+            phase             <= 1'b0;
+            window            <= 1'b0;
+            readout           <= 1'b0;
+            row_done          <= 1'b0;
         end else begin
-            az           <= az_next;
-            ramp_reset   <= ramp_reset_next;
-            preset       <= preset_next;
-            clear_n      <= clear_n_next;
-            count_enable <= count_next;
-            count_load   <= !count_next;
-            phase        <= phase_next;
-            window       <= count_next;
-            readout      <= readout_next;
-            row_done     <= state == READOUT && remaining == 0;
+            az                <= az_next;
+            plate_supply_n    <= plate_supply_n_next;
+            plate_reference_n <= plate_reference_n_next;
+            ramp_reset        <= ramp_reset_next;
+            preset            <= preset_next;
+            clear_n           <= clear_n_next;
+            count_enable      <= count_next;
+            count_load        <= !count_next;
+            phase             <= phase_next;
+            window            <= count_next;
+            readout           <= readout_next;
+            row_done          <= state == READOUT && remaining == 0;
         end
     end
 
