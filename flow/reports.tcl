@@ -49,12 +49,12 @@ close $report
 tee -quiet -file $reports/area.rpt {report_design_area}
 tee -quiet -file $reports/cells.rpt {report_cell_usage -verbose}
 
-# power over one row of 1560 counts: the count runs through 1280 of them, gray bit k toggling once
+# power over one row of 1752 counts: the count runs through 1472 of them, gray bit k toggling once
 # every 2^(k+1) counts (the top bit every 2^10) and binary bit k once every 2^k; the comparator rises
 # once in each of the two conversions, and each captured bit changes on average once a row;
 # other inputs switch twice a row
-set row_counts 1560
-set counting [expr 1280.0 / $row_counts]
+set row_counts 1752
+set counting [expr 1472.0 / $row_counts]
 create_clock -name cmp -period [expr 10.0 * $row_counts / 2] [get_ports cmp]
 set_propagated_clock [all_clocks]
 set_power_activity -input -activity [expr 2.0 / $row_counts] -clock [get_clocks clock]

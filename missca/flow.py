@@ -145,7 +145,7 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"note: worst setup slack at the {corners['setup']} corner, worst hold slack at the {corners['hold']} corner, "
           "each with 5% derate and wire RC 11% off nominal")
-    print("note: power at the typical corner with the activity of one row of 1560 counts: the count runs 1280 of them, "
+    print("note: power at the typical corner with the activity of one row of 1752 counts: the count runs 1472 of them, "
           "the comparator rises twice, each captured bit changes once, other inputs switch twice; capture_uw is the "
           "column's capture registers with the cells of their data fan-in")
 
