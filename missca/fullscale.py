@@ -27,6 +27,8 @@ def gain_percent(counts):
 
 
 def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    timing_shift = model.shift_counts(corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/fullscale")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
@@ -46,8 +48,8 @@ def main():
     shift, gain, _ = model.follower(*runs[MID_CODE][:2], rest)
     fits = {code: model.bow(times, far, model.follower(times, far, rest)[2]) for code, (times, far, _) in runs.items()}
     base, bits = model.dac(slopes)
-    values = model.model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, NO_NEIGHBOURS)
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    values = model.model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, NO_NEIGHBOURS,
+                                timing_shift)
     (folder / "model_parameters.svh").write_text(model.parameters(corner, values))
 
     # calibration on the model, then the transistor ramp again at its code

@@ -30,6 +30,9 @@ GROUND_LEAD = 16
 # quiet neighbours cross at least this far behind the victim, beyond its comparator delay
 QUIET_LEAST = 64
 PER_CODE = 16
+# the odd columns' timing shift C_shift (VDDA - VREF) / C_ramp in counts at each corner's VDDA, typed in from the
+# design figures until a block run of the column measures it
+SHIFT_COUNTS = {"tt": 78.0, "ss_cold": 58.0, "ff_hot": 97.0}
 SWEEP_LOW, SWEEP_HIGH = -8, 1040
 # ngspice runs at once; the six array conversions take most of the bench's time
 WORKERS = 3
@@ -196,8 +199,16 @@ def parameters(corner, values):
     return PARAMETERS.format(corner=corner, lines="\n".join(lines))
 
 
-def model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, step):
-    """The figures of the parameter file. fits is {code: bow fit} at four codes, repeats allowed."""
+def shift_counts(corner):
+    """The odd columns' timing shift at a corner; a corner without one has no model."""
+    if corner not in SHIFT_COUNTS:
+        raise measure.MeasurementError(f"no timing shift typed in for the corner {corner!r}")
+    return SHIFT_COUNTS[corner]
+
+
+def model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, step, timing_shift):
+    """The figures of the parameter file. fits is {code: bow fit} at four codes, repeats allowed; timing_shift is
+    the odd columns' shift in counts."""
     values = {"NEIGHBOURS": float(neighbours.FACTOR), "VRST_REST": rest, "FOLLOWER_SHIFT": shift, "FOLLOWER_GAIN": gain,
               "SLOPE_CODE0": base}
     values |= {f"SLOPE_BIT{bit}": weight for bit, weight in enumerate(bits)}
@@ -211,7 +222,7 @@ def model_values(rest, shift, gain, base, bits, fits, attenuation, release, nomi
         values[f"FIT_BOW3_{index}"] = fit["bow3"]
         values[f"FIT_LAG{index}"] = fit["lag"]
     values |= {"ATTENUATION": attenuation, "RELEASE_STEP": release, "RATE_NOMINAL": RATE_NOMINAL, "DELAY_NOMINAL": nominal,
-               "DELAY_EXPONENT": exponent, "GROUND_STEP_ALL": step}
+               "DELAY_EXPONENT": exponent, "GROUND_STEP_ALL": step, "SHIFT_COUNTS": timing_shift}
     return values
 
 
@@ -225,11 +236,13 @@ def compile_model(folder):
     return target
 
 
-def run_model(folder, trim, inputs, name, quiet=False):
-    """Codes of the model at the given inputs (volts below the pixel's reset level); over-range reads as 1023."""
+def run_model(folder, trim, inputs, name, quiet=False, odd=False):
+    """Codes, edge codes and reset edges of the model at the given inputs (volts below the pixel's reset level), on
+    even columns or on odd ones; over-range reads as 1023."""
     folder = Path(folder)
     (folder / f"{name}_inputs.txt").write_text("\n".join(f"{level:.9f}" for level in inputs) + "\n")
     arguments = ["vvp", "-n", "model_bench.vvp", f"+trim={trim}", f"+inputs={name}_inputs.txt"] + ["+quiet"] * quiet
+    arguments += ["+odd"] * odd
     done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
@@ -239,17 +252,19 @@ def run_model(folder, trim, inputs, name, quiet=False):
 
 
 def read_codes(path, inputs):
-    """Codes and edge codes (from the edge times, before the count quantises them) of the model's columns."""
-    rows = spice.read_table(path, 4)
+    """Codes, edge codes (from the edge times, before the count quantises them) and reset edges (counts from the
+    ramp's release to the edge in the reset window) of the model's columns."""
+    rows = spice.read_table(path, 5)
     if len(rows) != len(inputs):
         raise measure.MeasurementError(f"{path}: {len(rows)} codes for {len(inputs)} inputs")
-    codes, edges = [], []
-    for (level, code, over, edge), expected in zip(rows, inputs):
+    codes, edges, resets = [], [], []
+    for (level, code, over, edge, reset), expected in zip(rows, inputs):
         if abs(level - expected) > 1e-8 or over not in (0, 1):
             raise measure.MeasurementError(f"{path}: the row for {expected:.9f} V reads {level}, {code}, {over}")
         codes.append(int(code))
         edges.append(edge)
-    return codes, edges
+        resets.append(reset)
+    return codes, edges, resets
 
 
 def sweep_inputs():
@@ -304,6 +319,8 @@ def calibration_result(text):
 
 
 def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    timing_shift = shift_counts(corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
@@ -373,12 +390,11 @@ def main():
     print(f"array_delay_ns = {numpy.mean(array_delays):.5g}")
     print(f"ground_step_uv = {step * 1e6:.5g}")
 
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    values = model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, step)
+    values = model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, step, timing_shift)
     (folder / "model_parameters.svh").write_text(parameters(corner, values))
     compile_model(folder)
 
-    model_codes, model_edges = run_model(folder, trim, list(AGREEMENT), "agreement", quiet=True)
+    model_codes, model_edges, model_resets = run_model(folder, trim, list(AGREEMENT), "agreement", quiet=True)
     transistor_codes = [result["code"] for result in results]
     for level, model_code, model_edge, result in zip(AGREEMENT, model_codes, model_edges, results):
         print(f"code_{level * 1e3:.0f}mv_model = {model_code}")
@@ -388,10 +404,22 @@ def main():
         print(f"expected_code_{level * 1e3:.0f}mv_transistor = {result['expected']:.5g}")
     worst, _ = linearity.agreement(model_codes, transistor_codes)
 
+    # the same inputs on odd columns, whose shift the CDS pair cancels
+    odd_codes, odd_edges, odd_resets = run_model(folder, trim, list(AGREEMENT), "agreement_odd", quiet=True, odd=True)
+    for level, odd_code, odd_edge in zip(AGREEMENT, odd_codes, odd_edges):
+        print(f"code_{level * 1e3:.0f}mv_odd = {odd_code}")
+        print(f"edge_code_{level * 1e3:.0f}mv_odd = {odd_edge:.5g}")
+    odd_even, _ = linearity.agreement(odd_codes, model_codes)
+    print(f"reset_edge_even_counts = {max(model_resets):.5g}")
+    print(f"reset_edge_odd_counts = {max(odd_resets):.5g}")
+    print(f"odd_even_lsb = {odd_even}")
+    print(f"note: odd columns carry a timing shift of {timing_shift:g} counts, typed in for the corner {corner}, not from a "
+          "block run")
+
     calibrated, _, calibrated_counts = calibrate(folder)
     print(f"calibrated_trim_code = {calibrated}")
     print(f"calibrated_model_counts = {calibrated_counts:.6g}")
-    codes, _ = run_model(folder, calibrated, sweep_inputs(), "sweep")
+    codes, _, _ = run_model(folder, calibrated, sweep_inputs(), "sweep")
     dnl, dnl_at, inl, inl_at = linearity.peaks(codes)
     print(f"note: DNL and INL by code density over {PER_CODE} evenly spread inputs a code with the neighbours converting "
           f"across the range, INL against the endpoint line through the first and last transitions, at the trim code {calibrated} that "

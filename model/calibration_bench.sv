@@ -17,6 +17,8 @@ module calibration_bench;
     logic               cmp_bottom;
     logic               cmp_top;
     logic               az;
+    logic               plate_supply_n;
+    logic               plate_reference_n;
     logic               ramp_reset;
     logic               preset;
     logic        [ 5:0] trim;
@@ -40,6 +42,8 @@ module calibration_bench;
         .cmp_bottom        (cmp_bottom),
         .cmp_top           (cmp_top),
         .az                (az),
+        .plate_supply_n    (plate_supply_n),
+        .plate_reference_n (plate_reference_n),
         .ramp_reset        (ramp_reset),
         .preset            (preset),
         .trim              (trim),
@@ -63,20 +67,27 @@ module calibration_bench;
         .level      (ramp)
     );
 
+    // both references are even columns; a shared parity is what matters, since the calibration counts between them
     column_model bottom_reference (
-        .pixel   (PIXEL_RESET),
-        .ramp    (ramp),
-        .az      (az),
-        .flipped (9'd0),
-        .cmp     (cmp_bottom)
+        .pixel             (PIXEL_RESET),
+        .ramp              (ramp),
+        .az                (az),
+        .odd               (1'b0),
+        .plate_supply_n    (plate_supply_n),
+        .plate_reference_n (plate_reference_n),
+        .flipped           (9'd0),
+        .cmp               (cmp_bottom)
     );
 
     column_model top_reference (
-        .pixel   (top_pixel),
-        .ramp    (ramp),
-        .az      (az),
-        .flipped (9'd0),
-        .cmp     (cmp_top)
+        .pixel             (top_pixel),
+        .ramp              (ramp),
+        .az                (az),
+        .odd               (1'b0),
+        .plate_supply_n    (plate_supply_n),
+        .plate_reference_n (plate_reference_n),
+        .flipped           (9'd0),
+        .cmp               (cmp_top)
     );
 
     // unquantised full scale of each calibration row, the time between the reference edges, by trim code

@@ -15,15 +15,19 @@ module model_bench;
     localparam int  AUTO_ZERO     = 100;
     localparam int  RELEASE       = 10;
     localparam int  PRESET        = 10;
-    localparam int  RESET_WINDOW  = 128;
+    localparam int  RESET_WINDOW  = 224;
     localparam int  TRANSFER      = 100;
-    localparam int  SIGNAL_WINDOW = 1152;
+    localparam int  SIGNAL_WINDOW = 1248;
     localparam int  READOUT       = 60;
+    localparam int  PLATE_BREAK   = 2;
     localparam real PIXEL_REST    = 1.6;
 
     logic               clock = 1'b0;
     logic               reset_n;
     logic               az;
+    logic               plate_supply_n;
+    logic               plate_reference_n;
+    logic               odd;
     logic               ramp_reset;
     logic               clear_n;
     logic               count_enable;
@@ -81,11 +85,14 @@ module model_bench;
                 signal_edge[index] = $realtime - released[1];
 
         column_model column (
-            .pixel  (pixel[index]),
-            .ramp   (ramp),
-            .az     (az),
-            .flipped(flipped),
-            .cmp    (cmp[index])
+            .pixel            (pixel[index]),
+            .ramp             (ramp),
+            .az               (az),
+            .odd              (odd),
+            .plate_supply_n   (plate_supply_n),
+            .plate_reference_n(plate_reference_n),
+            .flipped          (flipped),
+            .cmp              (cmp[index])
         );
 
         capture capture (
@@ -122,6 +129,10 @@ module model_bench;
         return (signal_edge[index] - reset_edge[index]) / 10.0;
     endfunction
 
+    function automatic real reset_edge_counts(input int index);
+        return reset_edge[index] < 0 ? -9999.0 : reset_edge[index] / 10.0;
+    endfunction
+
     task automatic wait_counts(input int counts);
         repeat (counts) @(posedge clock);
     endtask
@@ -143,14 +154,22 @@ module model_bench;
         for (int index = 0; index < COLUMNS; index++)
             pixel[index] = PIXEL_REST;
         clear_edges();
-        clear_n <= 1'b0;
-        az      <= 1'b1;
-        phase   <= 1'b0;
-        vrst     = VRST_REST;
-        wait_counts(AUTO_ZERO);
+        clear_n           <= 1'b0;
+        az                <= 1'b1;
+        plate_reference_n <= 1'b1;
+        phase             <= 1'b0;
+        vrst               = VRST_REST;
+        wait_counts(PLATE_BREAK);
+        plate_supply_n <= 1'b0;
+        wait_counts(AUTO_ZERO - PLATE_BREAK);
         clear_n <= 1'b1;
         az      <= 1'b0;
-        wait_counts(RELEASE);
+        // an odd column's plate steps from VDDA to VREF after the release, break before make
+        wait_counts(PLATE_BREAK);
+        plate_supply_n <= 1'b1;
+        wait_counts(PLATE_BREAK);
+        plate_reference_n <= 1'b0;
+        wait_counts(RELEASE - 2 * PLATE_BREAK);
         vrst = VRST_REST - 64 * LSB;
         wait_counts(PRESET - 1);
         window(RESET_WINDOW);
@@ -165,8 +184,8 @@ module model_bench;
         wait_counts(READOUT);
         for (int index = 0; index < COLUMNS; index++)
             if (first + index < inputs.size())
-                $fdisplay(file, "%.9f %0d %0d %.4f", inputs[first + index], result[index], over_range[index],
-                          edge_code(index));
+                $fdisplay(file, "%.9f %0d %0d %.4f %.4f", inputs[first + index], result[index], over_range[index],
+                          edge_code(index), reset_edge_counts(index));
     endtask
 
     initial begin
@@ -179,6 +198,7 @@ module model_bench;
             $fatal(1, "no +trim");
         trim  = code[5:0];
         quiet = $test$plusargs("quiet");
+        odd   = $test$plusargs("odd");
         if (!$value$plusargs("inputs=%s", path))
             path = "inputs.txt";
         file = $fopen(path, "r");
@@ -190,14 +210,16 @@ module model_bench;
         if (inputs.size() == 0)
             $fatal(1, "%s holds no inputs", path);
 
-        reset_n      = 1'b0;
-        count_enable = 1'b0;
-        count_load   = 1'b0;
-        ramp_reset   = 1'b1;
-        az           = 1'b1;
-        clear_n      = 1'b0;
-        phase        = 1'b0;
-        vrst         = VRST_REST;
+        reset_n           = 1'b0;
+        count_enable      = 1'b0;
+        count_load        = 1'b0;
+        ramp_reset        = 1'b1;
+        az                = 1'b1;
+        plate_supply_n    = 1'b1;
+        plate_reference_n = 1'b0;
+        clear_n           = 1'b0;
+        phase             = 1'b0;
+        vrst              = VRST_REST;
         #20 reset_n = 1'b1;
         @(posedge clock);
 

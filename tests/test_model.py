@@ -104,12 +104,15 @@ def test_ground_step_sign():
 
 def test_read_codes_checks_rows(tmp_path):
     path = tmp_path / "codes.txt"
-    path.write_text("0.005000000 5 0 5.2\n0.250000000 255 0 255.4\n")
-    assert model.read_codes(path, [0.005, 0.25]) == ([5, 255], [5.2, 255.4])
+    path.write_text("0.005000000 5 0 5.2 94.1\n0.250000000 255 0 255.4 94.2\n")
+    assert model.read_codes(path, [0.005, 0.25]) == ([5, 255], [5.2, 255.4], [94.1, 94.2])
     with pytest.raises(MeasurementError):
         model.read_codes(path, [0.005, 0.25, 0.5])
     with pytest.raises(MeasurementError):
         model.read_codes(path, [0.005, 0.3])
+    path.write_text("0.005000000 5 0 5.2\n")
+    with pytest.raises(spice.SimulationError):
+        model.read_codes(path, [0.005])
     path.write_text("0.005000000 5 0\n")
     with pytest.raises(spice.SimulationError):
         model.read_codes(path, [0.005])
@@ -130,15 +133,20 @@ def typical_model(tmp_path, case="model_typical.svh"):
     return model.compile_model(tmp_path)
 
 
-def edge_code_by_hand(text, code, level):
-    """The model's equations at a code whose full ramp was fitted, solved here for one CDS pair."""
-    figure = lambda name: float(text.split(f"real {name} = ")[1].split(";")[0])
+def figure_of(text, name):
+    return float(text.split(f"real {name} = ")[1].split(";")[0])
+
+
+def edge_code_by_hand(text, code, level, odd=False):
+    """The model's equations at a code whose full ramp was fitted, solved here for one CDS pair; returns the edge code
+    and the reset edge in counts from the release. An odd column's plate leaves it the shift further to rise."""
+    figure = lambda name: figure_of(text, name)
     index = next(index for index in range(4) if figure(f"FIT_CODE{index}") == code)
     slope = (figure("SLOPE_CODE0") + sum(figure(f"SLOPE_BIT{bit}") for bit in range(6) if code >> bit & 1)) \
         * figure(f"FIT_SCALE{index}")
     bow2, bow3, lag = figure(f"FIT_BOW2_{index}"), figure(f"FIT_BOW3_{index}"), figure(f"FIT_LAG{index}")
     attenuation, release = figure("ATTENUATION"), figure("RELEASE_STEP")
-    drop = figure("FOLLOWER_GAIN") * 64 * measure.LSB
+    drop = figure("FOLLOWER_GAIN") * 64 * measure.LSB + odd * figure("SHIFT_COUNTS") * measure.LSB
 
     def edge(rise):
         roots = numpy.roots([bow3, bow2, 1.0, -rise])
@@ -147,31 +155,69 @@ def edge_code_by_hand(text, code, level):
         delay = figure("DELAY_NOMINAL") * (rate / figure("RATE_NOMINAL")) ** -figure("DELAY_EXPONENT")
         return lag + linear / slope + delay
 
-    return (edge(drop + level - release / attenuation) - edge(drop - release / attenuation)) / 10
+    reset = edge(drop - release / attenuation)
+    return (edge(drop + level - release / attenuation) - reset) / 10, reset / 10
 
 
 def test_model_codes_follow_the_typical_ramp(tmp_path):
     typical_model(tmp_path)
     text = (CASES / "model_typical.svh").read_text()
     levels = [0.005, 0.25, 0.5, 0.75, 0.99]
-    codes, edges = model.run_model(tmp_path, 35, levels, "points", quiet=True)
-    for level, code, edge in zip(levels, codes, edges):
-        assert edge == pytest.approx(edge_code_by_hand(text, 35, level), abs=0.02)
+    codes, edges, resets = model.run_model(tmp_path, 35, levels, "points", quiet=True)
+    for level, code, edge, reset in zip(levels, codes, edges, resets):
+        assert (edge, reset) == pytest.approx(edge_code_by_hand(text, 35, level), abs=0.02)
         assert abs(code - edge) < 1
     assert codes[2] - codes[0] > 450
+
+
+def test_odd_columns_cross_later_by_the_shift(tmp_path):
+    typical_model(tmp_path)
+    text = (CASES / "model_typical.svh").read_text()
+    assert figure_of(text, "SHIFT_COUNTS") == 78
+    levels = [0.005, 0.5, 0.99]
+    even, _, even_resets = model.run_model(tmp_path, 35, levels, "even", quiet=True)
+    odd, odd_edges, odd_resets = model.run_model(tmp_path, 35, levels, "odd", quiet=True, odd=True)
+    for level, edge, reset in zip(levels, odd_edges, odd_resets):
+        assert (edge, reset) == pytest.approx(edge_code_by_hand(text, 35, level, odd=True), abs=0.02)
+    # both windows move alike, so the CDS codes agree while the reset edges lie the shift apart
+    assert all(abs(odd_code - even_code) <= 1 for odd_code, even_code in zip(odd, even))
+    assert [odd - even for odd, even in zip(odd_resets, even_resets)] == pytest.approx([78] * 3, abs=1)
+
+
+def test_parameter_file_without_shift_fails(tmp_path):
+    text = (CASES / "model_typical.svh").read_text()
+    (tmp_path / "model_parameters.svh").write_text(
+        "\n".join(line for line in text.splitlines() if "SHIFT_COUNTS" not in line))
+    with pytest.raises(spice.SimulationError):
+        model.compile_model(tmp_path)
+
+
+def test_shift_counts_by_corner():
+    assert [model.shift_counts(corner) for corner in ("ss_cold", "tt", "ff_hot")] == [58, 78, 97]
+    with pytest.raises(MeasurementError):
+        model.shift_counts("ff_cold")
+
+
+def test_parameter_text_carries_the_shift():
+    values = model.model_values(0.4, 0.65, 0.99, 7.7e-5, [1e-7] * 6, {32: {"slope": 9.6e-5, "bow2": 0.005,
+                                "bow3": -0.002, "lag": 8.0}}, 0.4, 3e-3, 375.0, 0.37, -2.8e-5, model.shift_counts("tt"))
+    assert "    localparam real SHIFT_COUNTS = 78;" in model.parameters("tt", values).splitlines()
+    with pytest.raises(TypeError):
+        model.model_values(0.4, 0.65, 0.99, 7.7e-5, [1e-7] * 6, {32: {"slope": 9.6e-5, "bow2": 0.005, "bow3": -0.002,
+                           "lag": 8.0}}, 0.4, 3e-3, 375.0, 0.37, -2.8e-5)
 
 
 def test_slow_ramp_at_its_own_code(tmp_path):
     typical_model(tmp_path, "model_ss_cold.svh")
     text = (CASES / "model_ss_cold.svh").read_text()
-    _, edges = model.run_model(tmp_path, 51, [0.25, 0.99], "points", quiet=True)
-    assert edges == pytest.approx([edge_code_by_hand(text, 51, level) for level in (0.25, 0.99)], abs=0.02)
+    _, edges, _ = model.run_model(tmp_path, 51, [0.25, 0.99], "points", quiet=True)
+    assert edges == pytest.approx([edge_code_by_hand(text, 51, level)[0] for level in (0.25, 0.99)], abs=0.02)
 
 
 def test_faster_trim_gives_lower_codes(tmp_path):
     typical_model(tmp_path)
-    slow, _ = model.run_model(tmp_path, 0, [0.5], "slow", quiet=True)
-    fast, _ = model.run_model(tmp_path, 63, [0.5], "fast", quiet=True)
+    slow, _, _ = model.run_model(tmp_path, 0, [0.5], "slow", quiet=True)
+    fast, _, _ = model.run_model(tmp_path, 63, [0.5], "fast", quiet=True)
     assert slow[0] > fast[0] + 150
 
 
@@ -223,7 +269,8 @@ def test_full_ramp_lengths():
 
 def test_edge_due_after_the_window_never_arrives(tmp_path):
     typical_model(tmp_path)
-    codes, edges = model.run_model(tmp_path, 35, [1.02, 1.05], "late", quiet=True)
+    # at 1.15 V the input crosses 16 counts before the 1248-count window ends and its edge is due 22 counts after
+    codes, edges, _ = model.run_model(tmp_path, 35, [1.02, 1.15], "late", quiet=True)
     assert codes == [1023, 1023]
     assert edges[0] > 1040
     assert edges[1] == -9999

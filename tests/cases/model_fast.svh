@@ -42,5 +42,7 @@ package model_parameters;
     localparam real DELAY_NOMINAL = 380.0;
     localparam real DELAY_EXPONENT = 0.37;
     localparam real GROUND_STEP_ALL = 0.0;
+    // the odd columns' timing shift at 3.6 V
+    localparam real SHIFT_COUNTS = 97.0;
 
 endpackage

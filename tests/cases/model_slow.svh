@@ -43,5 +43,8 @@ package model_parameters;
     localparam real DELAY_NOMINAL = 450.0;
     localparam real DELAY_EXPONENT = 0.37;
     localparam real GROUND_STEP_ALL = 0.0;
+    // the largest timing shift, at 3.6 V, beside the longest delay, so that an odd column's edges come as late
+    // in their windows as the design allows
+    localparam real SHIFT_COUNTS = 97.0;
 
 endpackage

@@ -40,5 +40,7 @@ package model_parameters;
     localparam real DELAY_NOMINAL = 386.132663077;
     localparam real DELAY_EXPONENT = 0.375167227387;
     localparam real GROUND_STEP_ALL = -5.20500642391e-05;
+    // typed in, not from a block run: the odd columns' timing shift C_shift (VDDA - VREF) / C_ramp at 3.0 V
+    localparam real SHIFT_COUNTS = 58.0;
 
 endpackage

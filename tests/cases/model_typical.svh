@@ -40,5 +40,7 @@ package model_parameters;
     localparam real DELAY_NOMINAL = 375.515917649;
     localparam real DELAY_EXPONENT = 0.36983423813;
     localparam real GROUND_STEP_ALL = -2.79710194839e-05;
+    // typed in, not from a block run: the odd columns' timing shift C_shift (VDDA - VREF) / C_ramp at 3.3 V
+    localparam real SHIFT_COUNTS = 78.0;
 
 endpackage
