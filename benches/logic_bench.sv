@@ -19,9 +19,13 @@ module logic_bench;
     logic               start_row         = 1'b0;
     logic               calibrate_request = 1'b0;
     logic               cmp;
+    logic               even_cmp;
+    logic               odd_cmp;
     logic               cmp_bottom;
     logic               cmp_top;
     logic               az;
+    logic               plate_supply_n;
+    logic               plate_reference_n;
     logic               ramp_reset;
     logic               preset;
     logic        [ 5:0] trim;
@@ -38,6 +42,7 @@ module logic_bench;
     real   victim_signal = 0.0;
     real   top_level     = 1.0;
     real   scale [64];
+    bit    victim_odd    = 1'b0;
 
     int    checks          = 0;
     int    failures        = 0;
@@ -56,6 +61,8 @@ module logic_bench;
         .cmp_bottom        (cmp_bottom),
         .cmp_top           (cmp_top),
         .az                (az),
+        .plate_supply_n    (plate_supply_n),
+        .plate_reference_n (plate_reference_n),
         .ramp_reset        (ramp_reset),
         .preset            (preset),
         .trim              (trim),
@@ -87,28 +94,51 @@ module logic_bench;
         .level      (ramp)
     );
 
+    // an even and an odd victim on one pixel; the logic captures the one under test
     column_model victim (
-        .pixel   (victim_pixel),
-        .ramp    (ramp),
-        .az      (az),
-        .flipped (9'd0),
-        .cmp     (cmp)
+        .pixel             (victim_pixel),
+        .ramp              (ramp),
+        .az                (az),
+        .odd               (1'b0),
+        .plate_supply_n    (plate_supply_n),
+        .plate_reference_n (plate_reference_n),
+        .flipped           (9'd0),
+        .cmp               (even_cmp)
     );
 
+    column_model odd_victim (
+        .pixel             (victim_pixel),
+        .ramp              (ramp),
+        .az                (az),
+        .odd               (1'b1),
+        .plate_supply_n    (plate_supply_n),
+        .plate_reference_n (plate_reference_n),
+        .flipped           (9'd0),
+        .cmp               (odd_cmp)
+    );
+
+    assign cmp = victim_odd ? odd_cmp : even_cmp;
+
     column_model bottom_reference (
-        .pixel   (bottom_pixel),
-        .ramp    (ramp),
-        .az      (az),
-        .flipped (9'd0),
-        .cmp     (cmp_bottom)
+        .pixel             (bottom_pixel),
+        .ramp              (ramp),
+        .az                (az),
+        .odd               (1'b0),
+        .plate_supply_n    (plate_supply_n),
+        .plate_reference_n (plate_reference_n),
+        .flipped           (9'd0),
+        .cmp               (cmp_bottom)
     );
 
     column_model top_reference (
-        .pixel   (top_pixel),
-        .ramp    (ramp),
-        .az      (az),
-        .flipped (9'd0),
-        .cmp     (cmp_top)
+        .pixel             (top_pixel),
+        .ramp              (ramp),
+        .az                (az),
+        .odd               (1'b0),
+        .plate_supply_n    (plate_supply_n),
+        .plate_reference_n (plate_reference_n),
+        .flipped           (9'd0),
+        .cmp               (cmp_top)
     );
 
     // a second ramp and reference pair under the bench's own row timing, for the exhaustive search
@@ -139,19 +169,25 @@ module logic_bench;
     );
 
     column_model reference_bottom (
-        .pixel   (bottom_pixel),
-        .ramp    (reference_ramp),
-        .az      (reference_az),
-        .flipped (9'd0),
-        .cmp     (reference_bottom_cmp)
+        .pixel             (bottom_pixel),
+        .ramp              (reference_ramp),
+        .az                (reference_az),
+        .odd               (1'b0),
+        .plate_supply_n    (1'b1),
+        .plate_reference_n (1'b0),
+        .flipped           (9'd0),
+        .cmp               (reference_bottom_cmp)
     );
 
     column_model reference_top (
-        .pixel   (reference_top_pixel),
-        .ramp    (reference_ramp),
-        .az      (reference_az),
-        .flipped (9'd0),
-        .cmp     (reference_top_cmp)
+        .pixel             (reference_top_pixel),
+        .ramp              (reference_ramp),
+        .az                (reference_az),
+        .odd               (1'b0),
+        .plate_supply_n    (1'b1),
+        .plate_reference_n (1'b0),
+        .flipped           (9'd0),
+        .cmp               (reference_top_cmp)
     );
 
     // only edges within the window count: the comparator model still delivers an edge that it scheduled
@@ -207,6 +243,115 @@ module logic_bench;
             result_held = 1'b0;
         end
 
+    // plate controls against AZ in every row: SW2 opens with AZ, SW1 closes two clocks later, SW1 opens two
+    // clocks after AZ falls and SW2 closes two clocks after that; each row is judged when its preset rises
+    realtime az_rise_time        = -1.0;
+    realtime az_fall_time        = -1.0;
+    realtime supply_on_time      = -1.0;
+    realtime supply_off_time     = -1.0;
+    realtime reference_off_time  = -1.0;
+    realtime reference_on_time   = -1.0;
+    int      plate_rows          = 0;
+    int      reference_off_late  = 0;
+    int      supply_on_late      = 0;
+    int      supply_off_late     = 0;
+    int      reference_on_late   = 0;
+    string   plate_spacing       = "";
+    // set once the reset test has released the logic
+    bit      running             = 1'b0;
+
+    always @(posedge az)
+        if (running)
+            az_rise_time = $realtime;
+
+    always @(negedge az)
+        if (running)
+            az_fall_time = $realtime;
+
+    always @(negedge plate_supply_n)
+        if (running)
+            supply_on_time = $realtime;
+
+    always @(posedge plate_supply_n)
+        if (running)
+            supply_off_time = $realtime;
+
+    always @(posedge plate_reference_n)
+        if (running)
+            reference_off_time = $realtime;
+
+    always @(negedge plate_reference_n)
+        if (running)
+            reference_on_time = $realtime;
+
+    always @(posedge preset)
+        if (running) begin
+            plate_rows++;
+            if (reference_off_time != az_rise_time)
+                reference_off_late++;
+            if (supply_on_time - az_rise_time != 2 * COUNT)
+                supply_on_late++;
+            if (supply_off_time - az_fall_time != 2 * COUNT)
+                supply_off_late++;
+            if (reference_on_time - supply_off_time != 2 * COUNT)
+                reference_on_late++;
+            if (plate_spacing == "" && (reference_off_late + supply_on_late + supply_off_late + reference_on_late) > 0)
+                plate_spacing = $sformatf({"row at %0.1f ns: SW2 off %0.1f and SW1 on %0.1f ns after AZ rose, ",
+                                           "SW1 off %0.1f and SW2 on %0.1f ns after it fell"},
+                                          az_rise_time, reference_off_time - az_rise_time, supply_on_time - az_rise_time,
+                                          supply_off_time - az_fall_time, reference_on_time - az_fall_time);
+        end
+
+    // plate levels sampled between clock edges; an unknown level breaks every rule. The logic idles where AZ and
+    // the preset are low and the release phase is over
+    int plate_overlaps          = 0;
+    int supply_outside_az       = 0;
+    int reference_during_az     = 0;
+    int plate_moved_in_row      = 0;
+    int plate_moved_in_idle     = 0;
+    int az_low_counts           = 0;
+
+    always @(negedge clock)
+        if (running) begin
+            az_low_counts = az === 1'b1 ? 0 : az_low_counts + 1;
+            if (plate_supply_n === 1'b0 && plate_reference_n === 1'b0)
+                plate_overlaps++;
+            if (plate_supply_n !== 1'b1 && az !== 1'b1 && az_low_counts > 2)
+                supply_outside_az++;
+            if (plate_reference_n !== 1'b1 && az === 1'b1)
+                reference_during_az++;
+            if (preset === 1'b1 && !(plate_supply_n === 1'b1 && plate_reference_n === 1'b0))
+                plate_moved_in_row++;
+            if (az === 1'b0 && preset === 1'b0 && az_low_counts > 10
+                && !(plate_supply_n === 1'b1 && plate_reference_n === 1'b0))
+                plate_moved_in_idle++;
+        end
+
+    // each victim's edge in the reset window, in counts from the ramp's release
+    realtime window_release;
+    int      window_index;
+    real     even_reset_edge;
+    real     odd_reset_edge;
+
+    always @(posedge az) begin
+        window_index    = 0;
+        even_reset_edge = -1.0;
+        odd_reset_edge  = -1.0;
+    end
+
+    always @(negedge ramp_reset) begin
+        window_release = $realtime;
+        window_index++;
+    end
+
+    always @(posedge even_cmp)
+        if (ramp_reset === 1'b0 && window_index == 1 && even_reset_edge < 0.0)
+            even_reset_edge = ($realtime - window_release) / COUNT;
+
+    always @(posedge odd_cmp)
+        if (ramp_reset === 1'b0 && window_index == 1 && odd_reset_edge < 0.0)
+            odd_reset_edge = ($realtime - window_release) / COUNT;
+
     function automatic real magnitude(input real value);
         return value < 0.0 ? -value : value;
     endfunction
@@ -231,7 +376,7 @@ module logic_bench;
     end
 
     // reset test: every output of the top known while reset is held and after it is released
-    task automatic count_unknown(input string name, input bit unknown, inout bit [7:0] seen, input int index,
+    task automatic count_unknown(input string name, input bit unknown, inout bit [9:0] seen, input int index,
                                  input string value);
         if (unknown && !seen[index]) begin
             seen[index] = 1'b1;
@@ -240,7 +385,7 @@ module logic_bench;
         end
     endtask
 
-    task automatic sample_outputs(inout bit [7:0] seen);
+    task automatic sample_outputs(inout bit [9:0] seen);
         count_unknown("az", $isunknown(az), seen, 0, $sformatf("%b", az));
         count_unknown("ramp_reset", $isunknown(ramp_reset), seen, 1, $sformatf("%b", ramp_reset));
         count_unknown("preset", $isunknown(preset), seen, 2, $sformatf("%b", preset));
@@ -249,17 +394,29 @@ module logic_bench;
         count_unknown("result", $isunknown(result), seen, 5, $sformatf("%b", result));
         count_unknown("over_range", $isunknown(over_range), seen, 6, $sformatf("%b", over_range));
         count_unknown("result_valid", $isunknown(result_valid), seen, 7, $sformatf("%b", result_valid));
+        count_unknown("plate_supply_n", $isunknown(plate_supply_n), seen, 8, $sformatf("%b", plate_supply_n));
+        count_unknown("plate_reference_n", $isunknown(plate_reference_n), seen, 9, $sformatf("%b", plate_reference_n));
     endtask
 
     task automatic reset_test;
-        bit [7:0] seen = '0;
+        bit [9:0] seen = '0;
+        logic     supply_held;
+        logic     reference_held;
         stage = "reset";
         #1 reset_n = 1'b0;
         #(2.5 * COUNT);
         sample_outputs(seen);
+        supply_held    = plate_supply_n;
+        reference_held = plate_reference_n;
         @(negedge clock) reset_n = 1'b1;
         repeat (2) @(negedge clock);
+        running = 1'b1;
         sample_outputs(seen);
+        // the plate rests on VREF, SW1 off and SW2 on, through reset and after it
+        check("reset_plate", supply_held === 1'b1 && reference_held === 1'b0 && plate_supply_n === 1'b1
+                             && plate_reference_n === 1'b0,
+              $sformatf("plate_supply_n %b plate_reference_n %b while reset is held, %b %b after", supply_held,
+                        reference_held, plate_supply_n, plate_reference_n));
         check("reset_values", az === 1'b0 && ramp_reset === 1'b1 && preset === 1'b0 && trim === 6'd32
                               && calibrated === 1'b0 && result_valid === 1'b0,
               $sformatf("az %b ramp_reset %b preset %b trim %0d calibrated %b result_valid %b",
@@ -307,15 +464,15 @@ module logic_bench;
         check("count_starts_with_ramp", count_after_release == 11'd0 && count_one_later == 11'd1,
               $sformatf("gray %b one half count after the release, %b a count later", count_after_release,
                         count_one_later));
-        check("reset_window_length", reset_end - release_time == 128 * COUNT,
+        check("reset_window_length", reset_end - release_time == 224 * COUNT,
               $sformatf("%0.1f ns", reset_end - release_time));
         check("transfer_length", signal_start - reset_end == 100 * COUNT, $sformatf("%0.1f ns", signal_start - reset_end));
-        check("signal_window_length", signal_end - signal_start == 1152 * COUNT,
+        check("signal_window_length", signal_end - signal_start == 1248 * COUNT,
               $sformatf("%0.1f ns", signal_end - signal_start));
         check("preset_through_row", preset_at_signal_end === 1'b1 && preset === 1'b0,
               $sformatf("preset %b at the end of the signal window, %b at the next auto-zero", preset_at_signal_end,
                         preset));
-        check("row_length", next_row - az_rise == 1560 * COUNT, $sformatf("%0.1f ns", next_row - az_rise));
+        check("row_length", next_row - az_rise == 1752 * COUNT, $sformatf("%0.1f ns", next_row - az_rise));
 
         @(posedge result_valid);
         @(negedge result_valid);
@@ -512,6 +669,52 @@ module logic_bench;
               $sformatf("trim %0d after %0d rows, expected %0d", trim, calibration_rows, expected_trim));
     endtask
 
+    // plate controls of every row of the run, normal and calibration rows alike
+    task automatic plate_checks;
+        check("plate_rows", plate_rows > 0, "no row reached its preset");
+        check("plate_reference_off_with_az", reference_off_late == 0,
+              $sformatf("%0d of %0d rows; first: %s", reference_off_late, plate_rows, plate_spacing));
+        check("plate_supply_on_after_az", supply_on_late == 0,
+              $sformatf("%0d of %0d rows; first: %s", supply_on_late, plate_rows, plate_spacing));
+        check("plate_supply_off_after_release", supply_off_late == 0,
+              $sformatf("%0d of %0d rows; first: %s", supply_off_late, plate_rows, plate_spacing));
+        check("plate_reference_on_after_supply_off", reference_on_late == 0,
+              $sformatf("%0d of %0d rows; first: %s", reference_on_late, plate_rows, plate_spacing));
+        check("plate_break_before_make", plate_overlaps == 0,
+              $sformatf("both plate switches on for %0d clocks", plate_overlaps));
+        check("plate_supply_only_in_auto_zero", supply_outside_az == 0,
+              $sformatf("SW1 on for %0d clocks past the second clock after AZ fell", supply_outside_az));
+        check("plate_reference_off_in_auto_zero", reference_during_az == 0,
+              $sformatf("SW2 on or unknown for %0d clocks while AZ was high", reference_during_az));
+        check("plate_held_through_row", plate_moved_in_row == 0,
+              $sformatf("plate off VREF for %0d clocks from a preset through its readout", plate_moved_in_row));
+        check("plate_idle", plate_moved_in_idle == 0,
+              $sformatf("plate off VREF for %0d clocks between rows", plate_moved_in_idle));
+    endtask
+
+    // an odd column reads what an even one reads, its edges later by the shift in both windows
+    task automatic odd_conversion(input string name, input real signal);
+        logic signed [11:0] even_code;
+        logic signed [11:0] odd_code;
+        logic               even_over;
+        logic               odd_over;
+        real                shift;
+
+        convert({name, "_even"}, signal, even_code, even_over);
+        victim_odd = 1'b1;
+        convert({name, "_odd"}, signal, odd_code, odd_over);
+        victim_odd = 1'b0;
+        shift = SHIFT_COUNTS * scale[trim] / 1024.0;
+        $display("case %s_odd: reset edges %0.2f counts (even) and %0.2f (odd) after the release, window 224",
+                 name, even_reset_edge, odd_reset_edge);
+        check({name, "_odd"}, magnitude(odd_code - even_code) <= 1 && odd_over === even_over,
+              $sformatf("odd code %0d over_range %b, even %0d over_range %b", odd_code, odd_over, even_code, even_over));
+        check({name, "_odd_shift"}, even_reset_edge > 0.0 && odd_reset_edge > 0.0
+                                    && magnitude(odd_reset_edge - even_reset_edge - shift) <= 1.5,
+              $sformatf("reset edges %0.2f and %0.2f counts, %0.2f apart, expected %0.2f", even_reset_edge,
+                        odd_reset_edge, odd_reset_edge - even_reset_edge, shift));
+    endtask
+
     initial begin
         int code;
 
@@ -534,10 +737,15 @@ module logic_bench;
             conversions();
             request_during_row(code);
 
+            odd_conversion("zero", 0.0);
+            odd_conversion("half_scale", 0.5);
+            odd_conversion("one_volt", 1.0);
+
             seventh_comparison("seventh_next_code", 1'b1);
             seventh_comparison("seventh_final_code", 1'b0);
             check("result_steady", result_changes == 0,
                   $sformatf("the result changed %0d times while result_valid was high", result_changes));
+            plate_checks();
         end else if (ramp_case == "slow") begin
             sweep(1.0);
             calibrate("slow_calibration", 1.0, code);
@@ -546,6 +754,10 @@ module logic_bench;
                      calibration_rows);
             check("slow_top_missing", missing_top_edges > 0,
                   "every calibration row saw its top edge, so the case misses its aim");
+            // the longest delay with the largest shift puts an odd column's edges latest in their windows
+            odd_conversion("slow_zero", 0.0);
+            odd_conversion("slow_one_volt", 1.0);
+            plate_checks();
         end else if (ramp_case == "fast") begin
             sweep(1.0);
             calibrate("fast_calibration", 1.0, code);
@@ -553,6 +765,7 @@ module logic_bench;
             check("fast_code_zero", code == 0 && calibration_rows == 28,
                   $sformatf("trim %0d after %0d rows, expected code 0 after a seventh trial at 0", code,
                             calibration_rows));
+            plate_checks();
         end else begin
             check("ramp_case", 1'b0, $sformatf("+ramp=%s names no case", ramp_case));
         end

@@ -20,8 +20,23 @@ SUMMARY = re.compile(r"summary: checks (\d+) failures (\d+) unknown_outputs (\d+
 MINUTES = 5
 
 
+PHASES = ("AUTO_ZERO", "RELEASE", "PRESET", "RESET_WINDOW", "TRANSFER", "SIGNAL_WINDOW", "READOUT")
+WINDOWS = ("RESET_WINDOW", "SIGNAL_WINDOW")
+
+
 class BenchError(RuntimeError):
     pass
+
+
+def row_counts(text):
+    """Counts of a normal row and of its two windows, from the sequencer's phase lengths."""
+    lengths = {}
+    for phase in PHASES:
+        found = re.findall(rf"^\s*localparam int {phase}_COUNTS\s*=\s*(\d+);", text, re.M)
+        if len(found) != 1:
+            raise BenchError(f"the sequencer gives {len(found)} lengths of {phase.lower().replace('_', ' ')}")
+        lengths[phase] = int(found[0])
+    return sum(lengths.values()), sum(lengths[phase] for phase in WINDOWS)
 
 
 def parse(text):

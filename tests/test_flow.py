@@ -1,8 +1,9 @@
+import re
 from pathlib import Path
 
 import pytest
 
-from missca import flow
+from missca import flow, logic
 
 CASES = Path(__file__).parent / "cases"
 
@@ -96,3 +97,10 @@ def test_capture_size():
 def test_flow_without_reports_fails(tmp_path):
     with pytest.raises(flow.ReportError):
         flow.figures(work=tmp_path)
+
+
+def test_power_activity_follows_the_sequencer_row():
+    row, counting = logic.row_counts((flow.ROOT / "rtl/sequencer.sv").read_text())
+    text = (flow.ROOT / "flow/reports.tcl").read_text()
+    assert re.findall(r"(?m)^set row_counts (\d+)$", text) == [str(row)]
+    assert re.findall(r"(?m)^set counting \[expr ([\d.]+) / \$row_counts\]$", text) == [f"{counting:.1f}"]

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// a stand-in top for the reset test's own test: trim has no reset and result is never driven
+// a stand-in top for the reset test's own test: trim and plate_reference_n have no reset and result is never driven
 module missca_logic (
     input  logic               clock,
     input  logic               reset_n,
@@ -10,6 +10,8 @@ module missca_logic (
     input  logic               cmp_bottom,
     input  logic               cmp_top,
     output logic               az,
+    output logic               plate_supply_n,
+    output logic               plate_reference_n,
     output logic               ramp_reset,
     output logic               preset,
     output logic [5:0]         trim,
@@ -24,7 +26,8 @@ module missca_logic (
 
     assign calibrating  = 1'b0;
     assign gray         = '0;
-    assign az           = 1'b0;
+    assign az             = 1'b0;
+    assign plate_supply_n = 1'b1;
     assign ramp_reset   = 1'b1;
     assign preset       = 1'b0;
     assign calibrated   = 1'b0;
@@ -32,7 +35,9 @@ module missca_logic (
     assign result_valid = 1'b0;
 
     always_ff @(posedge clock)
-        if (start_row)
-            trim <= 6'd32;
+        if (start_row) begin
+            trim              <= 6'd32;
+            plate_reference_n <= 1'b0;
+        end
 
 endmodule
