@@ -298,8 +298,9 @@ module logic_bench;
             if (plate_spacing == "" && (reference_off_late + supply_on_late + supply_off_late + reference_on_late) > 0)
                 plate_spacing = $sformatf({"row at %0.1f ns: SW2 off %0.1f and SW1 on %0.1f ns after AZ rose, ",
                                            "SW1 off %0.1f and SW2 on %0.1f ns after it fell"},
-                                          az_rise_time, reference_off_time - az_rise_time, supply_on_time - az_rise_time,
-                                          supply_off_time - az_fall_time, reference_on_time - az_fall_time);
+                                          az_rise_time, reference_off_time - az_rise_time,
+                                          supply_on_time - az_rise_time, supply_off_time - az_fall_time,
+                                          reference_on_time - az_fall_time);
         end
 
     // plate levels sampled between clock edges; an unknown level breaks every rule. The logic idles where AZ and
@@ -661,6 +662,7 @@ module logic_bench;
         #1;
         code = result;
         over = over_range;
+        $display("case request_during_row: the row reads %0d, over_range %b", code, over);
         check("request_waits_for_row", magnitude(code - expected) <= 1.0 && !over && !dut.calibrating,
               $sformatf("the row read %0d over_range %b, expected %0.2f, calibrating %b", code, over, expected,
                         dut.calibrating));
@@ -671,6 +673,7 @@ module logic_bench;
 
     // plate controls of every row of the run, normal and calibration rows alike
     task automatic plate_checks;
+        $display("case plate_controls: %0d rows judged", plate_rows);
         check("plate_rows", plate_rows > 0, "no row reached its preset");
         check("plate_reference_off_with_az", reference_off_late == 0,
               $sformatf("%0d of %0d rows; first: %s", reference_off_late, plate_rows, plate_spacing));
@@ -705,10 +708,12 @@ module logic_bench;
         convert({name, "_odd"}, signal, odd_code, odd_over);
         victim_odd = 1'b0;
         shift = SHIFT_COUNTS * scale[trim] / 1024.0;
-        $display("case %s_odd: reset edges %0.2f counts (even) and %0.2f (odd) after the release, window 224",
-                 name, even_reset_edge, odd_reset_edge);
+        $display({"case %s_odd: reset edges %0.2f counts (even) and %0.2f (odd) after the release, ",
+                  "%0.2f apart against %0.2f"},
+                 name, even_reset_edge, odd_reset_edge, odd_reset_edge - even_reset_edge, shift);
         check({name, "_odd"}, magnitude(odd_code - even_code) <= 1 && odd_over === even_over,
-              $sformatf("odd code %0d over_range %b, even %0d over_range %b", odd_code, odd_over, even_code, even_over));
+              $sformatf("odd code %0d over_range %b, even %0d over_range %b", odd_code, odd_over, even_code,
+                        even_over));
         check({name, "_odd_shift"}, even_reset_edge > 0.0 && odd_reset_edge > 0.0
                                     && magnitude(odd_reset_edge - even_reset_edge - shift) <= 1.5,
               $sformatf("reset edges %0.2f and %0.2f counts, %0.2f apart, expected %0.2f", even_reset_edge,

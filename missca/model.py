@@ -390,7 +390,8 @@ def main():
     print(f"array_delay_ns = {numpy.mean(array_delays):.5g}")
     print(f"ground_step_uv = {step * 1e6:.5g}")
 
-    values = model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, step, timing_shift)
+    values = model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, step,
+                          timing_shift)
     (folder / "model_parameters.svh").write_text(parameters(corner, values))
     compile_model(folder)
 
@@ -413,8 +414,8 @@ def main():
     print(f"reset_edge_even_counts = {max(model_resets):.5g}")
     print(f"reset_edge_odd_counts = {max(odd_resets):.5g}")
     print(f"odd_even_lsb = {odd_even}")
-    print(f"note: odd columns carry a timing shift of {timing_shift:g} counts, typed in for the corner {corner}, not from a "
-          "block run")
+    print(f"note: odd columns carry a timing shift of {timing_shift:g} counts, typed in for the corner {corner}, "
+          "not from a block run")
 
     calibrated, _, calibrated_counts = calibrate(folder)
     print(f"calibrated_trim_code = {calibrated}")
