@@ -2,17 +2,21 @@
 
 The logic runs in the 1.2 V domain on the bench's 100 MHz count clock, with an asynchronous active-low reset. One global Gray counter serves every column. The row sequencer makes the phases of each row, each column captures the count at its comparator edge in two 11-bit registers, and the readout subtracts the reset capture from the signal capture. At start-up the calibration binary-searches the ramp generator's six trim bits so that the count between two reference columns at the bottom and top of the 1 V range is 1023. The module missca_logic holds the counter, the sequencer, the calibration and one column's capture and readout. It is what the flow builds and what the logic bench tests. Every register has an asynchronous reset, released through a two-stage synchronizer, and every output to the analog side comes straight from a register.
 
+Odd columns convert a fixed number of counts later than even ones, so that neighbouring columns do not flip together (timing shift, after Kato et al., "Circuit Techniques to Improve Low-Light Characteristics and High-Accuracy Evaluation System for CMOS Image Sensor", Section 2). Every column has a shift capacitor C_shift from its comparator input to a plate, and two PMOS switches: SW1 joins the plate to VDDA and SW2 joins it to VREF. In an odd column the plate charges to VDDA while AZ is high and returns to VREF once AZ is open, which steps the input down by C_shift (VDDA - VREF) / C_total; the ramp must then rise C_shift (VDDA - VREF) / C_ramp further, about 58 counts at 3.0 V, 78 at 3.3 V and 97 at 3.6 V, in the reset and the signal window alike, and the CDS subtraction removes it. An even column holds SW1 off and SW2 on. The logic drives both switch gates of the odd columns through their own control shifters, and the switches never conduct together.
+
 ## Ports of missca_logic
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clock | input | 1 | 100 MHz count clock |
 | reset_n | input | 1 | reset, active low; takes hold at once and ends on the second clock edge after it rises |
-| start_row | input | 1 | synchronous; begins a row when the sequencer is idle; held high, rows run back to back every 1560 counts |
+| start_row | input | 1 | synchronous; begins a row when the sequencer is idle; held high, rows run back to back every 1752 counts |
 | calibrate_request | input | 1 | synchronous; a rising edge begins a calibration once the row in progress has ended |
 | cmp | input | 1 | the column's comparator edge (CMP_L), asynchronous |
 | cmp_bottom, cmp_top | input | 1 | comparator edges of the two reference columns, asynchronous |
 | az | output | 1 | auto-zero, to level_up |
+| plate_supply_n | output | 1 | gate of SW1 (plate to VDDA), on when low, to level_up; 1 after reset |
+| plate_reference_n | output | 1 | gate of SW2 (plate to VREF), on when low, to level_up; 0 after reset |
 | ramp_reset | output | 1 | holds the integrator at VRST; drives the ramp generator's reset and hold through level_up |
 | preset | output | 1 | high from the preset phase to the end of the row; the VRST source steps 64 LSB down on it |
 | trim | output | 6 | ramp trim code; 32 after reset, the trial code during calibration |
@@ -25,18 +29,20 @@ The logic runs in the 1.2 V domain on the bench's 100 MHz count clock, with an a
 
 The sequencer counts each phase in clocks. Every control is registered from the next phase, so it changes on the clock edge that begins a phase. The capture registers stay cleared until the count starts, because the comparator may flip when auto-zero releases and a capture then would hide the crossing. Outside a window the counter is loaded with 0, so the count is 0 on the edge that releases the ramp and 1 a clock later.
 
-| Phase | Counts | az | ramp_reset | preset | clear_n | count | phase |
-|---|---|---|---|---|---|---|---|
-| idle | | 0 | 1 | 0 | 1 | held at 0 | 0 |
-| auto-zero | 100 | 1 | 1 | 0 | 0 | held at 0 | 0 |
-| release | 10 | 0 | 1 | 0 | 0 | held at 0 | 0 |
-| preset | 10 | 0 | 1 | 1 | 0 | held at 0 | 0 |
-| reset window | 128 | 0 | 0 | 1 | 1 | runs | 0 |
-| transfer | 100 | 0 | 1 | 1 | 1 | held at 0 | 1 |
-| signal window | 1152 | 0 | 0 | 1 | 1 | runs | 1 |
-| readout | 60 | 0 | 1 | 1 | 1 | held at 0 | 1 |
+| Phase | Counts | az | plate_supply_n | plate_reference_n | ramp_reset | preset | clear_n | count | phase |
+|---|---|---|---|---|---|---|---|---|---|
+| idle | | 0 | 1 | 0 | 1 | 0 | 1 | held at 0 | 0 |
+| auto-zero | 100 | 1 | 1 for 2 clocks, then 0 | 1 | 1 | 0 | 0 | held at 0 | 0 |
+| release | 10 | 0 | 0 for 2 clocks, then 1 | 1 for 4 clocks, then 0 | 1 | 0 | 0 | held at 0 | 0 |
+| preset | 10 | 0 | 1 | 0 | 1 | 1 | 0 | held at 0 | 0 |
+| reset window | 224 | 0 | 1 | 0 | 0 | 1 | 1 | runs | 0 |
+| transfer | 100 | 0 | 1 | 0 | 1 | 1 | 1 | held at 0 | 1 |
+| signal window | 1248 | 0 | 1 | 0 | 0 | 1 | 1 | runs | 1 |
+| readout | 60 | 0 | 1 | 0 | 1 | 1 | 1 | held at 0 | 1 |
 
-A normal row takes 1560 counts (15.6 us). A calibration row has auto-zero, release and preset as above, then one window of 1536 counts with phase at 0, then the readout, 1716 counts in all. The sequencer's window output is high in every window and readout in the readout phase. row_done pulses for one clock after the readout's last count.
+The plate controls change inside two phases, counted from the phase's first edge by the same phase counter, so they too come straight from registers. SW2 opens on the edge that raises AZ and SW1 closes two clocks later. SW1 opens two clocks after AZ falls and SW2 closes two clocks after that, 60 ns before the preset. Both switches are off for two clocks at each change, so VDDA never meets VREF.
+
+Each window is long enough for an odd column's edge. The reset window holds the 64 LSB of the preset, a shift of up to 97 counts and a comparator delay of up to 44 counts at the slowest crossing, with about 20 counts to spare, and the signal window is 1024 counts longer. A normal row takes 1752 counts (17.52 us). A calibration row has auto-zero, release and preset as above, then one window of 1536 counts with phase at 0, then the readout, 1716 counts in all. The sequencer's window output is high in every window and readout in the readout phase. row_done pulses for one clock after the readout's last count.
 
 ## Calibration
 
@@ -54,28 +60,31 @@ The search tries codes from the most significant bit down and keeps a bit while 
 
 ## Verification
 
-The logic bench (`python3 -m missca.logic`, run by `signoff sim signoff/missca.toml logic --corner tt --samples 0`) compiles missca_logic with the real-number model (ramp_model and three column_models: the column and both references) in Icarus with `-g2012 -Wall`, three times. The typical ramp takes the model's typical parameter file. The slow ramp takes a file of typed-in figures whose mid code runs at 0.70 of the nominal slope, with a trim span wide enough to reach full scale, so that the first trial misses the top edge. The fast ramp takes the typical figures on a code 0 that already runs at 1.004 of the nominal slope, so that the search keeps no bit. None of the three files comes from a block run. The top reference's pixel steps 1 V down on the preset line, and the column's pixel steps to its signal level in the transfer. A second ramp and reference pair, run by the bench's own timing, gives the full scale of each of the 64 codes from the references' edge times, against which the calibration is checked. Each failed check prints its name. The bench prints failures and unknown_outputs, and it fails on a missing tool, a compiler diagnostic, an unparsed line or a crash.
+The logic bench (`python3 -m missca.logic`, run by `signoff sim signoff/missca.toml logic --corner tt --samples 0`) compiles missca_logic with the real-number model (ramp_model and four column_models: an even and an odd column on one pixel, and both references, which are even) in Icarus with `-g2012 -Wall`, three times. The typical ramp takes the model's typical parameter file. The slow ramp takes a file of typed-in figures whose mid code runs at 0.70 of the nominal slope, with a trim span wide enough to reach full scale, so that the first trial misses the top edge. The fast ramp takes the typical figures on a code 0 that already runs at 1.004 of the nominal slope, so that the search keeps no bit. None of the three files comes from a block run. The typical and fast files carry a shift of 78 and 97 counts; the slow file carries the largest, 97 counts, beside its delay of about 44 counts at the calibrated code, so that an odd column's edges come as late in their windows as the design allows. The top reference's pixel steps 1 V down on the preset line, and the column's pixel steps to its signal level in the transfer. The logic captures the even or the odd column, as the case chooses. A second ramp and reference pair, run by the bench's own timing, gives the full scale of each of the 64 codes from the references' edge times, against which the calibration is checked. In every case the bench times the plate controls against AZ in each row, normal and calibration rows alike, and samples them between clock edges: both switches on, SW1 on outside auto-zero and its two clocks after, SW2 on while AZ is high, or the plate off VREF from the preset to the end of the readout or between rows, each counts against its check. Each failed check prints its name. The bench prints failures and unknown_outputs, and it fails on a missing tool, a compiler diagnostic, an unparsed line or a crash. An odd column's model also prints a fatal line, which fails the bench, whenever both its plate switches are on.
 
-Results of the run on 2026-12-22 at 06:16 UTC (44 checks), from the model with typed-in parameters:
+Results of `signoff sim signoff/missca.toml logic --corner tt --samples 0` on 2026-12-22 at 19:08 UTC (87 checks, no failure, no unknown output), from the model with typed-in parameters:
 
 | Case | Result | Check |
 |---|---|---|
-| reset test | no output unknown while reset is held or after it is released | unknown_outputs = 0 |
-| phase order | AZ falls 100 ns before the preset, the ramp is released 100 ns after it with the count at 0; phases of 100, 128, 100 and 1152 counts, rows 1560 counts apart | exact times |
-| calibration, typical | trim 32, 1021.03 counts; the exhaustive search's nearest code is 32 | within 8 counts of 1023 and within 1 count of the nearest code |
-| dark pixel, -1.5 LSB | -2 | -1 or -2, no over-range |
+| reset test | no output unknown while reset is held or after it is released; plate_supply_n 1 and plate_reference_n 0 throughout | unknown_outputs = 0 |
+| phase order | AZ falls 100 ns before the preset, the ramp is released 100 ns after it with the count at 0; phases of 100, 224, 100 and 1248 counts, rows 1752 counts apart | exact times |
+| plate controls | in each of 119, 28 and 28 rows (typical, slow and fast cases): SW2 off on the edge that raises AZ, SW1 on 20 ns later, SW1 off 20 ns after AZ falls, SW2 on 20 ns after that; never both on; the plate on VREF from the preset to the end of the readout and between rows | exact times, every clock |
+| calibration, typical | trim 35, 1022.73 counts; the exhaustive search's nearest code is 35 | within 8 counts of 1023 and within 1 count of the nearest code |
+| dark pixel, -1.5 LSB | -1 | -1 or -2, no over-range |
 | -2 LSB | -2 | within 1 of -2.0, negative |
 | 0 | 0 | exactly 0 |
-| 0.5 V | 510 | within 1 of 510.52 |
-| 1 V | 1021 | within 1 of 1021.03, no over-range |
+| 0.5 V | 512 | within 1 of 511.37 |
+| 1 V | 1023 | within 1 of 1022.73 |
 | 1.2 V | 1023, over_range | saturation with over_range |
+| odd column at 0, 0.5 and 1 V | 0, 512 and 1023, as the even column; reset edges 93.88 counts (even) and 171.96 counts (odd) after the release, 78.08 apart | within 1 of the even code; edges within 1.5 counts of the shift, 77.90 counts at this ramp |
 | result while result_valid is high | unchanged on every clock, rows back to back included | |
-| calibration requested during a row | the row reads 510, then trim 32 after its calibration rows | |
-| seventh comparison, next code nearer | final code 31 at 1028.21 counts, next 1021.70: trim 32 | trim is the next code |
-| seventh comparison, final code nearer | final code 31 at 1024.30 counts, next 1017.81: trim 31 | trim is the final code |
+| calibration requested during a row | the row reads 512, then trim 35 after its calibration rows | |
+| seventh comparison, next code nearer | final code 34 at 1027.78 counts, next 1021.81: trim 35 | trim is the next code |
+| seventh comparison, final code nearer | final code 34 at 1024.19 counts, next 1018.24: trim 34 | trim is the final code |
 | calibration, slow | 4 of 24 rows without a top edge; trim 59, 1019.08 counts, the nearest code | as typical, and at least one missing edge |
+| odd column, slow, at 0 and 1 V | 0 and 1019, as the even column; reset edges 99.65 and 196.18 counts after the release, 96.53 apart | as typical; the shift is 96.53 counts at this ramp |
 | calibration, fast | no bit kept, code 0 converted in a seventh trial; trim 0, 1019.99 counts, the nearest code | as typical, and code 0 after 28 rows |
 
-Every calibration row's window lasted 1536 counts. The planted fault seventh_comparison_farther turns the seventh comparison round; the bench then reads trim 31 at 1027.54 counts for the typical ramp, trim 58 at 1030.66 counts for the slow one and trim 1 at 1013.58 counts for the fast one, and fails seven checks.
+Every calibration row's window lasted 1536 counts. In the slow case the odd column's reset edge comes 196 counts into the 224-count window, and its edge at 1 V about 1215 counts into the 1248-count one. A copy of the sequencer with the former windows of 128 and 1152 counts fails nine checks in the typical case, since the odd column's reset edge then comes after its window. The planted fault seventh_comparison_farther turns the seventh comparison round; the bench on a patched copy (2026-12-22, 18:50 UTC) then reads trim 36 at 1016.25 counts for the typical ramp, trim 58 at 1030.66 counts for the slow one and trim 1 at 1013.58 counts for the fast one, and fails seven checks.
 
-The power bench takes its auto-zero, ramp reset and hold, and the VRST step from the sequencer in Icarus through d_cosim, with the count clock as a digital oscillator, and reads 17.2146 uW at tt on the schematic with the comparator extracted, against 17.2042 uW with bench sources.
+The power bench takes its auto-zero, ramp reset and hold, and the VRST step from the sequencer in Icarus through d_cosim, with the count clock as a digital oscillator, over one row of 1752 counts, and reads 17.2123 uW at tt on the schematic with the comparator extracted (`signoff sim signoff/missca.toml power --corner tt --samples 0`, 2026-12-22 at 19:08 UTC). The column in that bench has no shift plate yet, and the cosimulation keeps the plate controls inside: as outputs of their own they stopped ngspice with a time reversal in the Icarus shim at the first plate edge after the release.
