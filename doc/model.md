@@ -1,32 +1,33 @@
 # Real-number model
 
-The model is one column of MISSCA in SystemVerilog with real-valued signals, run in Icarus. It carries what sets the code: the ramp's slope against the trim code and its bow against its rise, the comparator's delay against the rate at its input, the step that the release of auto-zero leaves on that input, and the ground step from neighbours that have flipped. It reuses the capture and readout logic of the column unchanged. Every figure of the model comes from block runs of the transistor circuit that the model bench makes at the same corner, with the netlists that the sign-off tool supplies, and reaches the model as a generated package, `model_parameters`, in the file model_parameters.svh of the run folder. Benches that need fixed figures include a file of their own that defines the same package, such as the typical one in tests/cases.
+The model is one column of MISSCA in SystemVerilog with real-valued signals, run in Icarus. It carries what sets the code: the ramp's slope against the trim code and its bow against its rise, the comparator's delay against the rate at its input, the step that the release of auto-zero leaves on that input, the timing shift of odd columns, and the ground step from neighbours that have flipped. It reuses the capture and readout logic of the column unchanged. Every figure of the model but the timing shift comes from block runs of the transistor circuit that the model bench makes at the same corner, with the netlists that the sign-off tool supplies, and reaches the model as a generated package, `model_parameters`, in the file model_parameters.svh of the run folder. Benches that need fixed figures include a file of their own that defines the same package, such as the typical one in tests/cases. The timing shift, SHIFT_COUNTS, is typed in for each corner (58 counts at ss_cold, 78 at tt, 97 at ff_hot), since no block run of the column carries the shift plate yet.
 
 ## Modules
 
 | Module | Inputs | Output | Behaviour |
 |---|---|---|---|
 | ramp_model | clock, ramp_reset, trim[5:0], vrst (V) | level (V), the far end of the ramp line | Held at FOLLOWER_SHIFT + FOLLOWER_GAIN vrst while ramp_reset is high. From its fall the level rises by u + b2 u^2 + b3 u^3, with u = s (t - lag) and t in ns, evaluated on each rising clock edge. The slope s is the binary DAC, SLOPE_CODE0 plus SLOPE_BIT0 to SLOPE_BIT5 for the bits set, times FIT_SCALE; FIT_SCALE, b2, b3 and lag are interpolated in the trim code between the four fitted codes. |
-| summing_node | ramp, pixel, ground (V), az | difference (V), the comparator's input | Stores ramp and pixel while az is high. Otherwise difference = ATTENUATION (ramp rise + pixel change + ground) + RELEASE_STEP, so the comparator trips where the ramp has risen as far as the pixel has fallen, less RELEASE_STEP / ATTENUATION. |
+| summing_node | ramp, pixel, plate, ground (V), az | difference (V), the comparator's input | Stores ramp, pixel and plate while az is high. Otherwise difference = ATTENUATION (ramp rise + pixel change + plate change + ground) + RELEASE_STEP, so the comparator trips where the ramp has risen as far as the pixel has fallen, less RELEASE_STEP / ATTENUATION, plus what the plate has fallen. |
 | comparator_model | difference, az | cmp | At the first rise of difference through zero, interpolated between its last two samples, cmp rises DELAY_NOMINAL (rate / RATE_NOMINAL)^-DELAY_EXPONENT ns later, rate being the slope of difference there in V/ns. It falls while az is high or difference is negative. |
 | ground_model | flipped[8:0] | step (V) | step = GROUND_STEP_ALL flipped / 255, input-referred at the column line, positive toward an earlier crossing. |
-| column_model | pixel, ramp (V), az, flipped[8:0] | cmp | The three above in one column. |
+| column_model | pixel, ramp (V), az, odd, plate_supply_n, plate_reference_n, flipped[8:0] | cmp | The three above in one column, with its shift plate. The plate's pull, in ramp volts, is C_shift (VDDA - VREF) / C_ramp = SHIFT_COUNTS / 1024 V while SW1 alone is on, 0 while SW2 alone is on, and held while both are off. An even column (odd low) holds SW1 off and SW2 on. Both switches on is a fatal error. |
 
 The ramp and the summing node change only on the count clock, so a code sweep of 16 640 conversions in 64 columns takes about a minute in Icarus.
 
 ## Testbench
 
-model_bench runs 64 columns on one ramp_model with the global Gray counter and each column's capture and readout. It drives the row of the conversion timing itself: auto-zero 100 counts, release 10, preset 10 (VRST 64 LSB down), reset window 128, transfer 100, signal window 1152 and readout 60. The count is loaded to zero on the clock edge that releases the ramp. Its columns are each other's neighbours: the flip count is the number of its columns whose comparator is high, scaled to 255, or zero with +quiet.
+model_bench runs 64 columns on one ramp_model with the global Gray counter and each column's capture and readout. It drives the row of the conversion timing itself: auto-zero 100 counts, release 10, preset 10 (VRST 64 LSB down), reset window 224, transfer 100, signal window 1248 and readout 60, with the plate controls of the sequencer (SW2 off with AZ, SW1 on two counts later; SW1 off two counts after AZ falls, SW2 on two counts after that). The count is loaded to zero on the clock edge that releases the ramp. Its columns are each other's neighbours: the flip count is the number of its columns whose comparator is high, scaled to 255, or zero with +quiet.
 
 | Argument | Meaning |
 |---|---|
 | +trim=N | trim code, required |
 | +inputs=FILE | column line steps below the reset level in volts, one a line (default inputs.txt) |
 | +quiet | neighbours never flip |
+| +odd | every column is odd |
 
-It writes codes.txt with the input, the signed code, the over-range flag and the edge code (the code from the edge times, before the count quantises it) for each input. The trim code is an argument, so that the agreement run can use the code of the transistor search.
+It writes codes.txt with the input, the signed code, the over-range flag, the edge code (the code from the edge times, before the count quantises it) and the reset edge (counts from the ramp's release to the edge in the reset window) for each input. The trim code is an argument, so that the agreement run can use the code of the transistor search.
 
-calibration_bench runs the start-up calibration of missca_logic on the model. Its two reference columns are column_model instances on one ramp_model whose trim is the logic's trim output. The bottom reference's pixel stands at its reset level, and the top reference's pixel falls 1 V on the preset, so their crossings lie 0 and 1 V up the ramp. The bench prints the trim code that the calibration chose, the number of calibration rows and model_counts, the mean time between the two reference edges at that code in counts, before the count quantises it.
+calibration_bench runs the start-up calibration of missca_logic on the model. Its two reference columns are even column_model instances on one ramp_model whose trim is the logic's trim output; references of one parity count nearly the same, since the calibration times one against the other. The bottom reference's pixel stands at its reset level, and the top reference's pixel falls 1 V on the preset, so their crossings lie 0 and 1 V up the ramp. The bench prints the trim code that the calibration chose, the number of calibration rows and model_counts, the mean time between the two reference edges at that code in counts, before the count quantises it.
 
 ## Block runs and parameters
 
@@ -38,8 +39,9 @@ calibration_bench runs the start-up calibration of missca_logic on the model. It
 | ATTENUATION, DELAY_NOMINAL, DELAY_EXPONENT | five columns at the far end of the array's lines, each on a bench ramp at 0.6 to 1.6 times 97.66 mV/us through 300 Ohm, beside the neighbours' copy | input rate over ramp rate; power law of the delay from the input's return to its auto-zero value to the CMP_L edge |
 | RELEASE_STEP | one more column on the shared ramp line, held by the ramp generator at the searched code | input less the ramp's share, from 200 ns after the preset to 6 us |
 | GROUND_STEP_ALL | the array at half scale with the 255 neighbours crossing 16 counts ahead of the victim, against the quiet conversion | victim's edge code shift times the ramp's volts per count |
+| SHIFT_COUNTS | none yet; typed in for each corner | C_shift (VDDA - VREF) / C_ramp with C_shift about 6.3 fF and C_ramp 100 fF, in counts of 0.977 mV |
 
-The model bench then runs calibration_bench and prints dnl_lsb and inl_lsb from a code density sweep of the model at the trim code that the calibration chose: 16 evenly spread inputs a code from -8 to 1040 LSB, with the neighbours converting across the range. INL is taken at each code's lower transition against the endpoint line through the first and last transitions, and the end codes are left out of both. agreement_lsb is the largest code difference between the model with quiet neighbours and five array conversions at 5, 250, 500, 750 and 990 mV, each converted exactly as the conversion bench converts.
+The model bench then runs calibration_bench and prints dnl_lsb and inl_lsb from a code density sweep of the model at the trim code that the calibration chose: 16 evenly spread inputs a code from -8 to 1040 LSB, with the neighbours converting across the range. INL is taken at each code's lower transition against the endpoint line through the first and last transitions, and the end codes are left out of both. agreement_lsb is the largest code difference between the model with quiet neighbours and five array conversions at 5, 250, 500, 750 and 990 mV, each converted exactly as the conversion bench converts. The model bench then converts the same five inputs on odd columns and prints their codes and edge codes, odd_even_lsb (the largest difference from the even model codes), and the latest reset edge of the even and the odd columns in counts from the ramp's release.
 
 ## Full scale bench
 
@@ -74,10 +76,24 @@ Model bench at each corner with `signoff sim signoff/missca.toml model --corner 
 
 At tt the model's delay at the delay bench's own ramp (code 32, 95.73 mV/us) is 382.4 ns against the delay bench's 384.9 ns at the bottom of the range. The five transistor codes and the model's agree exactly at ss_cold. At tt and ff_hot one input differs by one code, at 250 mV in both. The edge codes there are 256.07 (model) and 256.25 (array) at tt and 255.36 and 255.56 at ff_hot, and the two converters' reset edges sit at different phases of the count, so each quantises to a different code. Over the five inputs and three corners the model's edge codes lie within 0.25 LSB of the array's. The DNL figure is the resolution of the sweep, one input in sixteen, because the model carries no noise.
 
+### Odd and even columns
+
+The model bench rerun at tt with the timing shift (`signoff sim signoff/missca.toml model --corner tt --samples 0`, 2026-12-22, 18:55 to 19:01 UTC) gave the trim code, DNL, INL and agreement of the table (35, 0.064 LSB, 0.458 LSB and 1 LSB). Its odd columns, with the typed-in shift of 78 counts, read as follows.
+
+| Input | Array, even | Model, even | Model, odd | Edge code, even | Edge code, odd |
+|---|---|---|---|---|---|
+| 5 mV | 6 | 6 | 6 | 5.127 | 5.123 |
+| 250 mV | 257 | 256 | 256 | 256.07 | 255.93 |
+| 500 mV | 512 | 512 | 512 | 511.74 | 511.52 |
+| 750 mV | 768 | 768 | 767 | 767.22 | 766.98 |
+| 990 mV | 1013 | 1013 | 1013 | 1012.5 | 1012.3 |
+
+odd_even_lsb is 1. The odd columns' reset edges come 171.96 counts after the ramp's release against 93.88 counts for the even ones, 78.08 counts later and 52 counts before the 224-count window closes. Their edge codes lie 0.004 to 0.24 counts below the even columns', growing with the input: both crossings of an odd column sit 78 counts higher on a ramp that bows (b2 of 0.0053 per volt), where a count spans a little more of the ramp. At 750 mV that moves the code across a count boundary.
+
 ## Planted fault
 
 The planted fault ramp_follower_well_on_supply ties the ramp follower's well to VDDA instead of its source. At tt the far end of the ramp line then rises at 67.9 mV/us at code 32 against 95.7 mV/us, the trim search ends at code 63 (81.0 mV/us), and the ramp bows the other way (b2 of -0.0126 per volt). The model bench reads an INL of 9.0 LSB and a DNL of 0.60 LSB, while the model still agrees with the array within 1 LSB, the top input saturating in both. Its fault entry expects the inl row to fail. In the sign-off run of .ci/run (15:08 to 15:33 UTC) the fault read an INL of 5.54 to 9.00 LSB over the three corners, so the inl row failed at every corner.
 
 ## Limits of the model
 
-The model carries no noise and no mismatch, so its DNL holds quantisation and the ramp's own shape only. The ground step is linear in the number of neighbours and static once they flip, taken at one lead of 16 counts; the interference bench measures the lead where it peaks. The delay does not depend on the crossing level, which the delay bench holds within 1.2 ns across the range.
+The model carries no noise and no mismatch, so its DNL holds quantisation and the ramp's own shape only. The ground step is linear in the number of neighbours and static once they flip, taken at one lead of 16 counts; the interference bench measures the lead where it peaks. The delay does not depend on the crossing level, which the delay bench holds within 1.2 ns across the range. The timing shift is typed in rather than measured, and it is one step per row, the same in both windows; the charge that the plate switches inject is not carried.
