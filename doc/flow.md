@@ -1,6 +1,6 @@
 # Logic layout flow
 
-The logic top missca_logic (the global Gray counter, the row sequencer, the start-up calibration, one column's capture registers and the readout subtraction) is placed and routed by the stock OpenROAD flow of the ihp-sg13g2 platform, from the unchanged RTL in rtl/, for a 100 MHz count clock at 1.2 V. One script, `flow/run.sh`, runs the flow into build/flow/orfs and then times, checks and measures the routed database into build/flow/signoff. The flow bench (`python3 -m missca.flow`, bench `flow` in the column's sign-off configuration) runs that script, reads its reports and prints the figures. Every run starts from an empty folder, uses one thread, and takes about four and a half minutes, almost three of them in detailed routing. The layout holds one column's capture logic; the count bus along the 256 columns of the array is not part of it.
+The logic top missca_logic (the global Gray counter, the row sequencer, the start-up calibration, one column's capture registers and the readout subtraction) is placed and routed by the stock OpenROAD flow of the ihp-sg13g2 platform, from the unchanged RTL in rtl/, for a 100 MHz count clock at 1.2 V. One script, `flow/run.sh`, runs the flow into build/flow/orfs and then times, checks and measures the routed database into build/flow/signoff. The flow bench (`python3 -m missca.flow`, bench `flow` in the column's sign-off configuration) runs that script, reads its reports and prints the figures. Every run starts from an empty folder, uses one thread, and takes about five minutes, almost three of them in detailed routing. The layout holds one column's capture logic; the count bus along the 256 columns of the array is not part of it.
 
 ## Flow settings
 
@@ -48,22 +48,23 @@ The routed database (6_final.odb) is timed with OpenSTA inside OpenROAD, one cor
 
 The violation count is the detailed router's last count, which its report must list entry by entry, plus the nets that check_antennas finds on the routed database. A missing report, or a router log without a count, stops the bench.
 
-Power is reported at the typical corner with the switching activity of one row of 1560 counts. The count runs through 1280 of them, so Gray bit k toggles once every 2^(k+1) counts (the top bit every 1024) and binary bit k once every 2^k. The comparator rises once in each of the two conversions, each captured bit changes once a row on average, and the other inputs switch twice a row. The capture figure is the column's 24 capture registers with the cells of their data fan-in short of other registers (the enable multiplexers and the count buffers that feed them). The column's load on the count bus is charged to the count's drivers, and the rest of the logic is shared by every column.
+Power is reported at the typical corner with the switching activity of one row of 1752 counts. The count runs through 1472 of them, so Gray bit k toggles once every 2^(k+1) counts (the top bit every 1024) and binary bit k once every 2^k. The comparator rises once in each of the two conversions, each captured bit changes once a row on average, and the other inputs switch twice a row. The capture figure is the column's 24 capture registers with the cells of their data fan-in short of other registers (the enable multiplexers and the count buffers that feed them). The column's load on the count bus is charged to the count's drivers, and the rest of the logic is shared by every column.
 
 ## Results
 
-Figures from the flow bench inside `signoff run signoff/missca.toml` in `bash .ci/run`, run in a clean clone on 2026-12-22 between 15:08 and 15:22 UTC (326 s for the flow). An earlier run with `signoff sim signoff/missca.toml flow --corner tt --samples 0` at 06:26 UTC on the same logic gave the same slack, violations, cell count and area.
+Figures from `signoff sim signoff/missca.toml flow --corner tt --samples 0` on 2026-12-22 between 18:55 and 18:59 UTC (275 s for the flow), on the logic with the plate controls and the windows of 224 and 1248 counts. A run of the same logic between 18:10 and 18:15 UTC gave the same figures. The last column gives the clean-clone CI run of 15:08 UTC on the logic before the timing shift, whose figures a run of that logic at 18:28 UTC repeated.
 
-| Figure | Value | Row |
-|---|---|---|
-| worst setup slack, slow corner | 2.292 ns | flow_setup, at least 0 |
-| worst hold slack, fast corner | 0.115 ns | flow_hold, at least 0 |
-| routing and antenna violations | 0 | flow_violations, at most 0 |
-| cells, fill excluded | 1601 | |
-| standard-cell area | 23545 um2 | |
-| die | 287.6 um by 287.6 um | |
-| whole logic power, typical | 1382 uW | |
-| one column's capture logic, typical | 0.72 uW (0.29 uW in the 24 registers) | |
-| one column's capture logic, area | 1671 um2 in 69 cells | |
+| Figure | Value | Before the timing shift | Row |
+|---|---|---|---|
+| worst setup slack, slow corner | 1.954 ns | 2.292 ns | flow_setup, at least 0 |
+| worst hold slack, fast corner | 0.107 ns | 0.115 ns | flow_hold, at least 0 |
+| routing and antenna violations | 0 | 0 | flow_violations, at most 0 |
+| cells, fill excluded | 1531 | 1601 | |
+| standard-cell area | 23043 um2 | 23545 um2 | |
+| whole logic power, typical | 1379 uW | 1382 uW | |
+| one column's capture logic, typical | 1.01 uW (0.54 uW in the 24 registers) | 0.72 uW (0.29 uW) | |
+| one column's capture logic, area | 1667 um2 in 67 cells | 1671 um2 in 69 cells | |
 
-The whole logic's power is mostly the 188 registers and their clock tree at 100 MHz, none of it gated. It is drawn once for the array, while the capture figure is drawn by each of the 256 columns. The capture logic's area, at the plan's column pitch of 5 um, is 334 um of column height.
+The whole logic's power is mostly its 191 sequential cells and their clock tree at 100 MHz, none of it gated. It is drawn once for the array, while the capture figure is drawn by each of the 256 columns. The capture logic's area, at the plan's column pitch of 5 um, is 333 um of column height.
+
+The capture RTL is unchanged. Its power moved from the reset to the signal registers: signal_gray[0] now reads 0.16 uW against 0.009 uW before, and reset_gray[0] 0.010 uW against 0.049 uW. The capture enables come from the sequencer's phase and clear_n registers, whose activity the power step propagates rather than sets, so the figure follows the sequencer's logic more than the column's.
