@@ -50,19 +50,19 @@ Corners are named as in the sign-off configuration: tt is typical process at 3.3
 
 ## Row timing
 
-One row takes 1560 counts (15.6 us). The sequencer changes every control on the clock edge that begins a phase.
+One row takes 1752 counts (17.52 us). The sequencer changes every control on the clock edge that begins a phase, except the two plate controls of the odd columns' timing shift, which change two and four clocks into the auto-zero and release phases (Logic, Row).
 
 | Phase | Counts | AZ | Ramp | Count |
 |---|---|---|---|---|
 | Auto-zero | 100 | high | held at VRST | held at 0 |
 | Release | 10 | low | held at VRST | held at 0 |
 | Preset | 10 | low | held 64 LSB below VRST | held at 0 |
-| Reset window | 128 | low | rises | runs |
+| Reset window | 224 | low | rises | runs |
 | Transfer | 100 | low | held 64 LSB below VRST | held at 0 |
-| Signal window | 1152 | low | rises through the 1 V range | runs |
+| Signal window | 1248 | low | rises through the 1 V range | runs |
 | Readout | 60 | low | held | held at 0 |
 
-The ramp rises 97.66 mV/us at full scale, one LSB (0.977 mV) a count. A dark pixel crosses 64 counts into each window, and the result is the signal capture less the reset capture. The result is signed, so a pixel that stands 1.5 LSB above its reset level reads -1 or -2. A pixel that does not cross in the signal window, or crosses more than 1023 counts after its reset crossing, reads 1023 with over_range set.
+The ramp rises 97.66 mV/us at full scale, one LSB (0.977 mV) a count. A dark pixel crosses 64 counts into each window in an even column and 58 to 97 counts later in an odd one, and the result is the signal capture less the reset capture. The result is signed, so a pixel that stands 1.5 LSB above its reset level reads -1 or -2. A pixel that does not cross in the signal window, or crosses more than 1023 counts after its reset crossing, reads 1023 with over_range set.
 
 ## Calibration
 
@@ -156,5 +156,5 @@ The comparator is drawn in Magic from a Tcl script, with its input pair in commo
 |---|---|---|
 | gain mismatch near full scale | -0.66 to +1.70 LSB at 990 mV over the five mismatch samples at tt | within 2 LSB, run outside CI (Conversion sweep, With mismatch) |
 | column pitch | the comparator is about 63 um wide, against the plan's 5 um column pitch | on signoff/pending (layout_pitch) |
-| timing shift between odd and even columns | not built | on signoff/pending (timing_shift) |
+| timing shift between odd and even columns | the logic's plate controls and the model's shift are built; the column's shift capacitor and plate switches are not | on signoff/pending (timing_shift) |
 
