@@ -43,6 +43,10 @@ xin_c5 inn vref cap_cmim w=5.72u l=5.72u m=1
 xin_c6 inn vref cap_cmim w=5.72u l=5.72u m=1
 xin_c7 inn vref cap_cmim w=5.72u l=5.72u m=1
 xin_c8 inn vref cap_cmim w=5.72u l=5.72u m=1
+* an even column's shift capacitor, its plate held on vref
+xin_c9 inp in_plate cap_cmim w=2u l=2u m=1
+xin_sw1 in_plate vdda vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1
+xin_sw2 in_plate 0 vref vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1
 
 xcomparator inp inn az vbp vbpc vcl out vdda 0 vdda2 gnda2 comparator
 

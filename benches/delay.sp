@@ -31,14 +31,14 @@ vvrst vrst_source 0 pwl(0 {ramp_rest} 1.1u {ramp_rest} 1.101u {ramp_rest-64*lsb}
 rvrst vrst_source vrst 100
 xramp ramp vrst reset hold trim_low trim_low trim_low trim_low trim_low trim_high vbr vbrc vbf vdda 0 ramp_generator
 xramp_line ramp ramp_far line ohm=28 farad=141f
-* the other 254 columns load the ramp as their input networks do
-cneighbours ramp_far 0 12.7p
+* the other 254 columns load the ramp as their input networks do: C_ramp in series with C_pix and C_shift
+cneighbours ramp_far 0 13.1p
 
-* bottom: a dark pixel crosses at code 0 after the 64-count run-in
+* bottom: a dark pixel crosses at code 0 after the 64-count run-in; both columns are even, their plates on vref
 vfd_bottom fd_bottom_source 0 {fd_reset}
 rfd_bottom fd_bottom_source fd_bottom 1k
 xpixel_bottom fd_bottom pix_bottom vddpix 0 vbn pixel
-xinput_bottom pix_bottom ramp_far vref inp_bottom inn_bottom input_network
+xinput_bottom pix_bottom ramp_far vref inp_bottom inn_bottom vdda vdda 0 input_network
 xcomparator_bottom inp_bottom inn_bottom az vbp vbpc vcl out_bottom vdda 0 vdda 0 comparator
 xshifter_bottom out_bottom cmp_bottom vddl 0 level_shifter
 cload_bottom cmp_bottom 0 5f
@@ -47,7 +47,7 @@ cload_bottom cmp_bottom 0 5f
 vfd_top fd_top_source 0 pwl(0 {fd_reset} 1.05u {fd_reset} 1.15u {fd_reset-1.12})
 rfd_top fd_top_source fd_top 1k
 xpixel_top fd_top pix_top vddpix 0 vbn pixel
-xinput_top pix_top ramp_far vref inp_top inn_top input_network
+xinput_top pix_top ramp_far vref inp_top inn_top vdda vdda 0 input_network
 xcomparator_top inp_top inn_top az vbp vbpc vcl out_top vdda 0 vdda 0 comparator
 xshifter_top out_top cmp_top vddl 0 level_shifter
 cload_top cmp_top 0 5f

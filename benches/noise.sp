@@ -18,7 +18,8 @@ rpix_step pix_step_source pix_step 2k
 cpix_step pix_step 0 2p
 vramp_step ramp_step_source 0 pwl(0 1.4 1.1u 1.4 1.101u {1.4-64*lsb} 1.2u {1.4-64*lsb} 3.2u {1.4+131.3*lsb})
 rramp_step ramp_step_source ramp_step 300
-xinput_step pix_step ramp_step vref inp_step inn_step input_network
+* even columns: the plates held on vref
+xinput_step pix_step ramp_step vref inp_step inn_step vdda vdda 0 input_network
 xcomparator_step inp_step inn_step az vbp vbpc vcl out_step vdda 0 vdda 0 comparator
 xshifter_step out_step cmp_step vddl 0 level_shifter
 cload_step cmp_step 0 5f
@@ -29,7 +30,7 @@ vpix pix 0 dc 1.7 ac 1
 vramp ramp_source 0 1.4
 rramp ramp_source ramp 300 noisy=0
 vaz_off az_off 0 0
-xinput pix ramp vref inp inn input_network
+xinput pix ramp vref inp inn vdda vdda 0 input_network
 xcomparator inp inn az_off vbp vbpc vcl out vdda 0 vdda 0 comparator
 rbalance_p inp xcomparator.d1 1e10 noisy=0
 rbalance_n inn xcomparator.d2 1e10 noisy=0
@@ -48,7 +49,7 @@ hsource source_sense 0 vsource_sense 1
 xramp ramp_run vrst_sensed trim_low trim_high trim_low trim_low trim_low trim_low trim_low trim_high vbr vbrc vbf vdda 0 ramp_generator
 vintegrator integrator_level 0 {ramp_rest+0.5}
 rintegrator xramp.integrator integrator_level 1e10 noisy=0
-cramp_load ramp_run 0 12.7p
+cramp_load ramp_run 0 13.1p
 
 .tran 1n 3.2u
 .control

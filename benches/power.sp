@@ -66,7 +66,8 @@ isink vdda vbn 5u
 xsink_master vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 cvbn vbn 0 1p
 
-xvictim pix ramp vref vbp vbpc vcl az cmp_l column_vdda 0 column_vddl 0 column
+* an even column: the plate held on vref
+xvictim pix ramp vref vbp vbpc vcl az cmp_l column_vdda 0 column_vddl 0 column_vdda 0 column
 cload cmp_l 0 5f
 
 .tran 2n {row_start+15.6u}

@@ -26,7 +26,8 @@ cpix pix 0 2p
 vramp ramp_source 0 pwl(0 1.4 1.1u 1.4 1.101u {1.4-80*lsb} 1.2u {1.4-80*lsb} 3.6u {1.4+160*lsb})
 rramp ramp_source ramp 300
 
-xinput pix ramp vref inp inn input_network
+* an even column: the plate held on vref
+xinput pix ramp vref inp inn vdda vdda 0 input_network
 xcomparator inp inn az vbp vbpc vcl out vdda 0 vdda2 gnda2 comparator
 xshifter out cmp_l vddl 0 level_shifter
 cload cmp_l 0 5f

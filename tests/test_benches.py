@@ -160,12 +160,16 @@ def test_comparator_bench_load_is_its_level_shifter():
     assert inline(deck, "ls_") == expected
 
 
+INPUTS = {"PIX": "pix", "RAMP": "ramp", "VREF": "vref", "INP": "inp", "INN": "inn", "VDDA": "vdda", "PLATE_SUPPLY_N": "vdda",
+          "PLATE_REFERENCE_N": "0"}
+
+
 def test_comparator_bench_inputs_are_its_input_network():
     cell = kit_devices((spice.ROOT / "cells/input_network.sch").read_text().splitlines())
     assert kit_devices((spice.ROOT / "build/netlist/input_network.spice").read_text().splitlines()) == cell, \
         "build/netlist/input_network.spice is older than its schematic: run make netlists"
     deck = (spice.ROOT / "benches/comparator_stage2.sp").read_text().splitlines()
-    expected = placed("input_network", {"PIX": "pix", "RAMP": "ramp", "VREF": "vref", "INP": "inp", "INN": "inn"}, "in_")
+    expected = placed("input_network", INPUTS, "in_")
     assert len(expected) == len(cell) > 0
     assert inline(deck, "in_") == expected
 
@@ -177,7 +181,7 @@ def test_placed_copy_catches_a_moved_net_and_a_resize():
     swapped = [line.replace("xls_m6 ls_y ls_x", "xls_m6 ls_x ls_y") for line in deck]
     assert inline(swapped, "ls_") != expected
     resized = [line.replace("xin_c5 inn vref cap_cmim w=5.72u", "xin_c5 inn vref cap_cmim w=5.8u") for line in deck]
-    assert inline(resized, "in_") != placed("input_network", {"PIX": "pix", "RAMP": "ramp", "VREF": "vref", "INP": "inp", "INN": "inn"}, "in_")
+    assert inline(resized, "in_") != placed("input_network", INPUTS, "in_")
     assert inline([line for line in deck if not line.startswith("xls_m11")], "ls_") != expected
 
 
