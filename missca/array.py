@@ -11,6 +11,7 @@ EDGE = 1e-9
 # first half-swing of the bench clock: pulse(0 vddl 0 1n 1n 4n 10n) crosses vddl/2 0.5 ns into each period
 CLOCK_PHASE = 0.5e-9
 CONTROLS = ["az", "reset", "hold"] + [f"trim{bit}" for bit in range(6)]
+PLATES = ["plate_supply", "plate_reference"]
 RESULT_BITS = 12
 
 
@@ -49,6 +50,9 @@ class Controls:
     hold: list
     vrst: list
     trim: int = 32
+    # odd columns' plate switches: high opens SW1 to VDDA, low closes SW2 to VREF; None holds the plate on VREF
+    plate_supply: list = None
+    plate_reference: list = None
 
 
 @dataclass
@@ -80,7 +84,11 @@ def shared_blocks(controls, vddl):
     for name in CONTROLS:
         lines += [f"x{name}_up {name}_logic {name} vddl 0 vdda 0 level_up"]
     lines += ["xramp ramp vrst reset hold trim0 trim1 trim2 trim3 trim4 trim5 vbr vbrc vbf vdda 0 ramp_generator"]
-    for name in CONTROLS:
+    # the plate shifters come after the ramp generator, so that it keeps its mismatch draw
+    levels |= {"plate_supply": controls.plate_supply or [(0, vddl)], "plate_reference": controls.plate_reference or [(0, 0)]}
+    for name in PLATES:
+        lines += [f"x{name}_up {name}_logic {name} vddl 0 vdda 0 level_up"]
+    for name in CONTROLS + PLATES:
         lines += [f"v{name}_logic {name}_source 0 {pwl(levels[name])}", f"r{name}_logic {name}_source {name}_logic 1k"]
     lines += [f"vvrst vrst_source 0 {pwl(controls.vrst)}", "rvrst vrst_source vrst 100"]
     return lines
@@ -91,6 +99,8 @@ def far_end():
     return ["xramp_line ramp ramp_far line ohm=28 farad=141f",
             "xvref_line vref vref_far line", "xvbp_line vbp vbp_far line", "xvbpc_line vbpc vbpc_far line",
             "xvcl_line vcl vcl_far line", "xaz_line az az_far line ohm=28 farad=141f",
+            "xplate_supply_line plate_supply plate_supply_far line ohm=28 farad=141f",
+            "xplate_reference_line plate_reference plate_reference_far line ohm=28 farad=141f",
             "xgnda_rail 0 gnda_far rail ohm={rail_ohm}", "xvdda_rail vdda vdda_far rail ohm={rail_ohm}",
             "xgndl_rail 0 gndl_far rail ohm={rail_ohm}", "xvddl_rail vddl vddl_far rail ohm={rail_ohm}"]
 
@@ -100,32 +110,53 @@ HELD_PIXEL = 1.7
 PIXEL_EDGE = 100e-9
 
 
-def ramp_load(victim_levels=None, neighbour_levels=None):
+def copies(victim_odd=False):
+    """Columns in the odd and the even neighbour copy beside a victim of the given parity."""
+    odd = neighbours.FACTOR // 2 + (not victim_odd)
+    return odd, neighbours.FACTOR - odd
+
+
+def plates(odd):
+    """The plate control lines of an odd column, or the ties that hold an even column's plate on VREF."""
+    return "plate_supply_far plate_reference_far" if odd else "vdda_far gnda_far"
+
+
+def ramp_load(victim_levels=None, neighbour_levels=None, victim_odd=False):
     """The input networks of the victim and its neighbours, as the ramp sees them while no column is in auto-zero.
     Their pixel sides follow the given (time, level) steps of the column lines, or stand still."""
     victim_levels, neighbour_levels = victim_levels or [(0, HELD_PIXEL)], neighbour_levels or [(0, HELD_PIXEL)]
-    return ["xload_victim pix_load_victim ramp_far vref_far load_inp load_inn input_network",
-            f"xload_neighbours pix_load_neighbours ramp_far vref_far load_inp_n load_inn_n input_network_x{neighbours.FACTOR}",
+    odd, even = copies(victim_odd)
+    return [f"xload_victim pix_load_victim ramp_far vref_far load_inp load_inn vdda_far {plates(victim_odd)} input_network",
+            f"xload_odd pix_load_neighbours ramp_far vref_far load_inp_odd load_inn_odd vdda_far {plates(True)} "
+            f"input_network_x{odd}",
+            f"xload_even pix_load_neighbours ramp_far vref_far load_inp_even load_inn_even vdda_far {plates(False)} "
+            f"input_network_x{even}",
             f"vpix_load_victim pix_load_victim 0 {pwl(victim_levels, PIXEL_EDGE)}",
             f"vpix_load_neighbours pix_load_neighbours 0 {pwl(neighbour_levels, PIXEL_EDGE)}",
-            "rload_inp load_inp 0 1e9", "rload_inn load_inn 0 1e9", "rload_inp_n load_inp_n 0 1e9",
-            "rload_inn_n load_inn_n 0 1e9"]
+            "rload_inp load_inp 0 1e9", "rload_inn load_inn 0 1e9", "rload_inp_odd load_inp_odd 0 1e9",
+            "rload_inn_odd load_inn_odd 0 1e9", "rload_inp_even load_inp_even 0 1e9", "rload_inn_even load_inn_even 0 1e9"]
 
 
-def columns(victim_fd, neighbour_fd):
-    """Victim and neighbours at the far end, each with its pixel; pixel sinks biased from the pad."""
+def columns(victim_fd, neighbour_fd, victim_odd=False):
+    """Victim and neighbours at the far end, each with its pixel; pixel sinks biased from the pad. The neighbours
+    are an odd and an even copy, whose pixels share one gate source; only the odd columns switch their plates."""
+    odd, even = copies(victim_odd)
     return [f"vfd_victim fd_victim_source 0 {pwl(victim_fd)}", "rfd_victim fd_victim_source fd_victim 1k",
             f"vfd_neighbours fd_neighbours_source 0 {pwl(neighbour_fd)}",
             "rfd_neighbours fd_neighbours_source fd_neighbours 1k",
             "isink vdda vbn_pad 5u", "xsink_master vbn_pad vbn_pad 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1",
             "xvbn_line vbn_pad vbn line", "cvbn vbn_pad 0 1p",
             "xpixel_victim fd_victim pix_victim vddpix gnda_far vbn pixel",
-            f"xpixel_neighbours fd_neighbours pix_neighbours vddpix gnda_far vbn pixel_x{neighbours.FACTOR}",
+            f"xpixel_odd fd_neighbours pix_odd vddpix gnda_far vbn pixel_x{odd}",
+            f"xpixel_even fd_neighbours pix_even vddpix gnda_far vbn pixel_x{even}",
             "xvictim pix_victim ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_victim vdda_far gnda_far "
-            "vddl_far gndl_far column",
-            "xneighbours pix_neighbours ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_neighbours vdda_far "
-            f"gnda_far vddl_far gndl_far column_x{neighbours.FACTOR}",
-            "cload_victim cmp_victim gndl_far 5f", f"cload_neighbours cmp_neighbours gndl_far {5e-15 * neighbours.FACTOR:g}"]
+            f"vddl_far gndl_far {plates(victim_odd)} column",
+            "xodd pix_odd ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_odd vdda_far "
+            f"gnda_far vddl_far gndl_far {plates(True)} column_x{odd}",
+            "xeven pix_even ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_even vdda_far "
+            f"gnda_far vddl_far gndl_far {plates(False)} column_x{even}",
+            "cload_victim cmp_victim gndl_far 5f", f"cload_odd cmp_odd gndl_far {5e-15 * odd:g}",
+            f"cload_even cmp_even gndl_far {5e-15 * even:g}"]
 
 
 @dataclass

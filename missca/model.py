@@ -86,22 +86,28 @@ def bow(times, far, held_preset):
 
 def comparator_deck(copy, rest, trim, vddl):
     """Columns at the far end of the array's lines and rails. Each of the first has its own bench ramp at one
-    rate; the last shares the ramp line, held by the generator at the trim code, with the neighbours' copy, so
-    that what the release of auto-zero leaves on it includes the line's kick from every column."""
+    rate; the last shares the ramp line, held by the generator at the trim code, with the neighbours' copies, so
+    that what the release of auto-zero leaves on it includes the line's kick from every column and the odd
+    columns' plate step. The test columns are even."""
     start = rest - ramp.RUN_IN * measure.LSB
     stop = stop_time()
     controls = array.Controls(az=[(0, vddl), (delay.AUTO_ZERO_END, 0)], reset=[(0, vddl)], hold=[(0, vddl)],
                               vrst=[(0, array.conditions()["ramp_rest"]), (ramp.PRESET, ramp.start_level(array.conditions()["ramp_rest"]))],
-                              trim=trim)
+                              trim=trim, plate_supply=[(0, 0), (delay.AUTO_ZERO_END + 20e-9, vddl)],
+                              plate_reference=[(0, vddl), (delay.AUTO_ZERO_END + 40e-9, 0)])
+    odd, even = array.copies()
     lines = ["* comparator delay against the input's rate, at the bottom of the range", *array.includes(copy),
              *array.shared_blocks(controls, vddl), *array.far_end(),
              "isink vdda vbn_pad 5u", "xsink_master vbn_pad vbn_pad 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1",
              "xvbn_line vbn_pad vbn line", "cvbn vbn_pad 0 1p",
              "vfd fd_source 0 {fd_reset}", "rfd fd_source fd 1k",
-             f"xpixel_neighbours fd pix_neighbours vddpix gnda_far vbn pixel_x{neighbours.FACTOR}",
-             "xneighbours pix_neighbours ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_neighbours vdda_far "
-             f"gnda_far vddl_far gndl_far column_x{neighbours.FACTOR}",
-             f"cload_neighbours cmp_neighbours gndl_far {5e-15 * neighbours.FACTOR:g}"]
+             f"xpixel_odd fd pix_odd vddpix gnda_far vbn pixel_x{odd}",
+             f"xpixel_even fd pix_even vddpix gnda_far vbn pixel_x{even}",
+             "xodd pix_odd ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_odd vdda_far "
+             f"gnda_far vddl_far gndl_far {array.plates(True)} column_x{odd}",
+             "xeven pix_even ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_even vdda_far "
+             f"gnda_far vddl_far gndl_far {array.plates(False)} column_x{even}",
+             f"cload_odd cmp_odd gndl_far {5e-15 * odd:g}", f"cload_even cmp_even gndl_far {5e-15 * even:g}"]
     probes = []
     for index, factor in enumerate(RATES):
         slope = ramp.TARGET * factor
@@ -115,7 +121,7 @@ def comparator_deck(copy, rest, trim, vddl):
         line = f"ramp_far{index}" if index < len(RATES) else "ramp_far"
         lines += [f"xpixel{index} fd pix{index} vddpix gnda_far vbn pixel",
                   f"xtest{index} pix{index} {line} vref_far vbp_far vbpc_far vcl_far az_far cmp{index} "
-                  "vdda_far gnda_far vddl_far gndl_far column",
+                  f"vdda_far gnda_far vddl_far gndl_far {array.plates(False)} column",
                   f"cload{index} cmp{index} gndl_far 5f"]
         probes += [f"v(xtest{index}.inp,xtest{index}.inn)", f"v(cmp{index})", f"v({line})"]
     lines += [f".tran 2n {stop:.9g}", ".control", "run", f"wrdata comparator.data {' '.join(probes)}", ".endc", ".end"]

@@ -18,9 +18,10 @@ def controls(rest, start, release, stop, vddl, trim):
     return array.Controls(az=[(0, 0)], reset=steps, hold=steps, vrst=[(0, rest), (PRESET, start)], trim=trim)
 
 
-def deck(copy, plan, stop, probes, vddl, name, pixels=()):
+def deck(copy, plan, stop, probes, vddl, name, pixels=(), victim_odd=False):
     lines = ["* ramp generator with its line and the input networks of 256 columns", *array.includes(copy),
-             *array.shared_blocks(plan, vddl), *array.far_end(), *array.ramp_load(*pixels), f".tran 2n {stop:.12g}",
+             *array.shared_blocks(plan, vddl), *array.far_end(), *array.ramp_load(*pixels, victim_odd=victim_odd),
+             f".tran 2n {stop:.12g}",
              ".control", "run", f"wrdata {name}.data {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -29,11 +30,12 @@ def start_level(rest):
     return rest - RUN_IN * measure.LSB
 
 
-def history(prepared, plan, stop, name, pixels=()):
+def history(prepared, plan, stop, name, pixels=(), victim_odd=False):
     """The ramp-only deck under a given control plan, with the column lines' steps where given: times, far end
     of the ramp line, integrator."""
     vddl = array.corner("vddl", 1.2)
-    spice.run(deck(prepared.copy, plan, stop, ["v(ramp_far)", "v(xramp.integrator)"], vddl, name, pixels), prepared.folder, name)
+    spice.run(deck(prepared.copy, plan, stop, ["v(ramp_far)", "v(xramp.integrator)"], vddl, name, pixels, victim_odd),
+              prepared.folder, name)
     rows = numpy.array(spice.read_table(Path(prepared.folder) / f"{name}.data", 4))
     return rows[:, 0], rows[:, 1], rows[:, 3]
 

@@ -77,6 +77,7 @@ class Conversion:
     victim: float
     neighbours_reset: float
     neighbours_signal: float
+    victim_odd: bool = False
 
 
 @dataclass
@@ -108,7 +109,9 @@ def control_plan(reset, signal, trim, vddl):
     stop = signal.release + WINDOW
     control = [(0, vddl), (reset.release, 0), (reset.release + WINDOW, vddl), (signal.release, 0), (stop, vddl)]
     return array.Controls(az=[(0, vddl), (AUTO_ZERO_END, 0)], reset=control, hold=control,
-                          vrst=[(0, rest), (ramp.PRESET, reset.start), (SIGNAL_PRESET, signal.start)], trim=trim)
+                          vrst=[(0, rest), (ramp.PRESET, reset.start), (SIGNAL_PRESET, signal.start)], trim=trim,
+                          plate_supply=[(0, 0), (AUTO_ZERO_END + 20e-9, vddl)],
+                          plate_reference=[(0, vddl), (AUTO_ZERO_END + 40e-9, 0)])
 
 
 def column_lines(conversion, rest):
@@ -144,7 +147,7 @@ def windows(prepared, conversion, name):
                                    f"{', '.join(f'{error:.3g}' for error in errors)} counts after {PLAN_RUNS} runs")
 
 
-PROBES = ["ramp_far", "pix_victim", "cmp_victim", "cmp_neighbours"]
+PROBES = ["ramp_far", "pix_victim", "cmp_victim", "cmp_even", "cmp_odd"]
 
 
 def deck(prepared, conversion, vddl, reset, signal, with_logic, name):
@@ -163,7 +166,8 @@ def deck(prepared, conversion, vddl, reset, signal, with_logic, name):
     probes = [f"v({node})" for node in PROBES]
     # measures go in the control block: with .meas lines as well, ngspice -b runs the transient twice
     lines = ["* victim column at the far end of the rail with its 255 neighbours", *array.includes(prepared.copy),
-             *array.shared_blocks(plan, vddl), *array.far_end(), *array.columns(victim_fd, neighbour_fd),
+             *array.shared_blocks(plan, vddl), *array.far_end(),
+             *array.columns(victim_fd, neighbour_fd, conversion.victim_odd),
              *array.logic(logic, vddl) * with_logic, f".tran 2n {stop:.12g}",
              f".save {' '.join(probes + array.result_probes() * with_logic)}", ".control", "run",
              *array.result_measures(stop - 20e-9) * with_logic, f"wrdata {name}.data {' '.join(probes)}", ".endc", ".end"]
@@ -197,7 +201,7 @@ def analysed(waves, full, line, reset, signal, vddl, neighbours_lead=None):
         result[f"edge_{label}"] = measure.crossing(times, victim, vddl / 2, "rise", after=window.release)
     result["expected"] = (full.rise_time(result["rise_signal"]) - full.rise_time(result["rise_reset"])) / measure.COUNT
     if neighbours_lead is not None:
-        result["neighbours_signal"] = measure.crossing(times, waves["cmp_neighbours"], vddl / 2, "rise", after=signal.release)
+        result["neighbours_signal"] = measure.crossing(times, waves["cmp_even"], vddl / 2, "rise", after=signal.release)
     return result
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from missca import netlist, neighbours, spice
+from missca import array, netlist, neighbours, spice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -28,23 +28,45 @@ def test_unknown_element_fails():
 
 
 def test_ratio_check_reads_both_orders():
-    found = {f"{name}_victim": 1.0 for name in neighbours.QUANTITIES} | {f"{name}_copy": 255.0 for name in neighbours.QUANTITIES}
-    found |= {"edge_victim": 1e-6, "edge_copy": 1e-6}
-    assert neighbours.ratios(found)[1] == []
-    assert neighbours.ratios(found | {"pix_copy": 1.0})[1] == ["pix"]
-    assert neighbours.ratios(found | {"pix_copy": 255 * 1.03})[1] == ["pix"]
-    assert neighbours.ratios(found | {"pix_copy": 255 * 0.97})[1] == ["pix"]
+    for parity, factor in neighbours.COPIES.items():
+        names = neighbours.quantities(parity)
+        found = {f"{name}_victim_{parity}": 1.0 for name in names} | {f"{name}_copy_{parity}": float(factor) for name in names}
+        found |= {f"edge_victim_{parity}": 1e-6, f"edge_copy_{parity}": 1e-6}
+        assert neighbours.ratios(found, parity, factor)[1] == []
+        assert neighbours.ratios(found | {f"pix_copy_{parity}": 1.0}, parity, factor)[1] == ["pix"]
+        assert neighbours.ratios(found | {f"pix_copy_{parity}": factor * 1.03}, parity, factor)[1] == ["pix"]
+        assert neighbours.ratios(found | {f"pix_copy_{parity}": factor * 0.97}, parity, factor)[1] == ["pix"]
+        with pytest.raises(spice.SimulationError):
+            neighbours.ratios({key: value for key, value in found.items() if key != f"vbp_copy_{parity}"}, parity, factor)
+    assert "plate_vref" in neighbours.quantities("odd") and "plate_vref" not in neighbours.quantities("even")
+    found = {f"{name}_victim_odd": 1.0 for name in neighbours.QUANTITIES} | {f"{name}_copy_odd": 128.0 for name in neighbours.QUANTITIES}
     with pytest.raises(spice.SimulationError):
-        neighbours.ratios({key: value for key, value in found.items() if key != "vbp_copy"})
+        neighbours.ratios(found | {"edge_victim_odd": 1e-6, "edge_copy_odd": 1e-6}, "odd", 128)
+
+
+def test_copies_follow_the_victims_parity():
+    assert array.copies(False) == (neighbours.ODD, neighbours.EVEN) == (128, 127)
+    assert array.copies(True) == (127, 128)
+    lines = array.columns([(0, 1.0)], [(0, 1.0)])
+    assert any(line.startswith("xodd ") and line.endswith("plate_supply_far plate_reference_far column_x128") for line in lines)
+    assert any(line.startswith("xeven ") and line.endswith("vdda_far gnda_far column_x127") for line in lines)
+    assert any(line.startswith("xvictim ") and line.endswith("vdda_far gnda_far column") for line in lines)
+    lines = array.columns([(0, 1.0)], [(0, 1.0)], victim_odd=True)
+    assert any(line.startswith("xvictim ") and line.endswith("plate_supply_far plate_reference_far column") for line in lines)
+    assert any(line.startswith("xodd ") and line.endswith("column_x127") for line in lines)
+    assert any(line.startswith("xpixel_even ") and line.endswith("pixel_x128") for line in lines)
 
 
 def test_copy_passes_its_check(tmp_path):
     copy = neighbours.write_copy(tmp_path)
     cells = tmp_path / "cells.spice"
     cells.write_text(neighbours.cells_text())
-    result, failures = neighbours.check(tmp_path, copy, cells)
-    assert failures == []
-    assert result["ramp"] == pytest.approx(255, rel=0.02)
+    checked = neighbours.check(tmp_path, copy, cells)
+    for parity, factor in neighbours.COPIES.items():
+        result, failures = checked[parity]
+        assert failures == []
+        assert result["ramp"] == pytest.approx(factor, rel=0.02)
+    assert checked["odd"][0]["plate_vref"] == pytest.approx(128, rel=0.02)
 
 
 def test_check_fails_on_unmultiplied_capacitors(tmp_path):
@@ -54,7 +76,8 @@ def test_check_fails_on_unmultiplied_capacitors(tmp_path):
     for name, cell in cells.items():
         for line in cell.lines:
             if re.match(r"(?i)x\S* .*cap_cmim", line):
-                text = text.replace(re.sub(r"\bm=1\b", "m=255", line), line)
+                for factor in neighbours.COPIES.values():
+                    text = text.replace(re.sub(r"\bm=1\b", f"m={factor}", line), line)
             if line[0] in "cC":
                 words = line.split()
                 text = re.sub(rf"(?m)^{re.escape(words[0])} {re.escape(words[1])} {re.escape(words[2])} \S+",
@@ -63,5 +86,6 @@ def test_check_fails_on_unmultiplied_capacitors(tmp_path):
     copy.write_text(text)
     cells_path = tmp_path / "cells.spice"
     cells_path.write_text(neighbours.cells_text())
-    result, failures = neighbours.check(tmp_path, copy, cells_path)
-    assert {"ramp", "pix", "vref"} <= set(failures)
+    checked = neighbours.check(tmp_path, copy, cells_path)
+    assert {"ramp", "pix", "vref"} <= set(checked["even"][1])
+    assert {"ramp", "pix", "vref", "plate_vref"} <= set(checked["odd"][1])

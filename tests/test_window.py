@@ -49,7 +49,8 @@ def waves(step, lag=0.0, kick=None, delay=300e-9):
     crossings = (reset.release + 64 * COUNT, signal.release + 64 * COUNT + lag)
     victim = numpy.where(((times >= crossings[0] + delay) & (times < reset.release + window.WINDOW))
                          | (times >= crossings[1] + delay), VDDL, 0.0)
-    found = {"times": times, "ramp_far": far, "pix_victim": pixel, "cmp_victim": victim, "cmp_neighbours": victim}
+    found = {"times": times, "ramp_far": far, "pix_victim": pixel, "cmp_victim": victim, "cmp_even": victim,
+             "cmp_odd": victim}
     line = window.Line(times, line_level(times, reset, signal, step))
     return found, line, reset, signal
 
