@@ -112,8 +112,7 @@ PIXEL_EDGE = 100e-9
 
 def copies(victim_odd=False):
     """Columns in the odd and the even neighbour copy beside a victim of the given parity."""
-    odd = neighbours.FACTOR // 2 + (not victim_odd)
-    return odd, neighbours.FACTOR - odd
+    return (neighbours.EVEN, neighbours.ODD) if victim_odd else (neighbours.ODD, neighbours.EVEN)
 
 
 def plates(odd):

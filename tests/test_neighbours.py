@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from missca import array, netlist, neighbours, spice
+from missca import array, netlist, neighbours, spice, window
 
 CASES = Path(__file__).parent / "cases"
 
@@ -55,6 +55,20 @@ def test_copies_follow_the_victims_parity():
     assert any(line.startswith("xvictim ") and line.endswith("plate_supply_far plate_reference_far column") for line in lines)
     assert any(line.startswith("xodd ") and line.endswith("column_x127") for line in lines)
     assert any(line.startswith("xpixel_even ") and line.endswith("pixel_x128") for line in lines)
+
+
+def test_plate_lines_hold_the_plate_on_vref_unless_planned():
+    held = array.Controls(az=[(0, 1.2)], reset=[(0, 1.2)], hold=[(0, 1.2)], vrst=[(0, 0.4)])
+    lines = array.shared_blocks(held, 1.2)
+    assert "vplate_supply_logic plate_supply_source 0 pwl(0 1.2)" in lines
+    assert "vplate_reference_logic plate_reference_source 0 pwl(0 0)" in lines
+    assert "xplate_supply_up plate_supply_logic plate_supply vddl 0 vdda 0 level_up" in lines
+    assert "xplate_reference_line plate_reference plate_reference_far line ohm=28 farad=141f" in array.far_end()
+    planned = window.control_plan(window.plan_window(0.3, window.RESET_RELEASE, 0.0),
+                                  window.plan_window(0.8, window.SIGNAL_RELEASE, 0.0), 35, 1.2)
+    opened = next(time for time, level in planned.plate_supply if level == 1.2)
+    closed = next(time for time, level in planned.plate_reference if level == 0)
+    assert window.AUTO_ZERO_END < opened < closed < window.RESET_RELEASE
 
 
 def test_copy_passes_its_check(tmp_path):
