@@ -45,7 +45,8 @@ def nominal_header():
 
 def _fixture(tag, cell, scale, odd):
     """One column on its own sources. An odd column opens SW1 and closes SW2 after auto-zero, and its ramp is
-    lifted 80 mV from then on, about the shift that the plate leaves, so that it meets the same steps."""
+    lifted 80 mV from then on, near the shift at tt (45 to 109 mV over the corners), so that it still starts
+    below its trip point and flips inside the rising step."""
     lift = "+0.08" if odd else ""
     if odd:
         plates = f"plate_supply_{tag} plate_reference_{tag}"

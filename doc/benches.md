@@ -4,9 +4,25 @@ Every bench runs under the sign-off tool, which supplies the kit's models, the c
 
 ## Test array
 
-The victim column sits at the far end of 16-segment rails of the corner's rail_ohm (5.0 Ohm typical, 5.85 Ohm at the high-end sheet resistance), each segment with its share of 613 fF to the substrate. GNDA, VDDA, GNDL and VDDL each have such a rail. The ramp line (28 Ohm, 141 fF), the AZ line and the lines of VREF, VBP, VBPC and VCL (113 Ohm, 96 fF each) run along the same path, and the bias block, the ramp generator and the control shifters sit at the pad end. The 255 neighbours are one copy of the column and one copy of the pixel, written from the netlist under test with every element multiplied by 255, and they share the victim's far-end nodes.
+The victim column sits at the far end of 16-segment rails of the corner's rail_ohm (5.0 Ohm typical, 5.85 Ohm at the high-end sheet resistance), each segment with its share of 613 fF to the substrate. GNDA, VDDA, GNDL and VDDL each have such a rail. The ramp line (28 Ohm, 141 fF), the AZ line and the lines of VREF, VBP, VBPC and VCL (113 Ohm, 96 fF each) run along the same path, and the bias block, the ramp generator and the control shifters sit at the pad end. The 255 neighbours are two copies, each of the column and its pixel, written from the netlist under test with every element multiplied: beside an even victim 128 odd columns and 127 even, beside an odd victim 127 odd and 128 even. The copies share the victim's far-end nodes, and their pixels share one gate source. The ramp-only runs load the ramp line with the input networks split the same way.
 
-The copy is checked against the victim before any figure is taken, without mismatch, because the victim's own mismatch is not the copy's. The check compares static VDDA current in and after auto-zero, the charge drawn from RAMP, PIX, VREF and VBP for a 10 mV step, and the charge from VDDA and VDDL over one flip, each 255 times the victim's within 2%. The bench stops otherwise.
+| Node | Column | Load |
+|---|---|---|
+| cmp_victim | the victim, even unless the conversion asks for an odd one | 5 fF |
+| cmp_odd | odd copy, plate lines switching | 5 fF a column |
+| cmp_even | even copy, plate held on VREF | 5 fF a column |
+| pix_victim, pix_odd, pix_even | the column lines | |
+
+Every column carries a shift capacitor from INP to a plate node and two switches (Kato et al., "Circuit Techniques to Improve Low-Light Characteristics and High-Accuracy Evaluation System for CMOS Image Sensor", Section 2). An odd column holds its plate on VDDA through auto-zero, then opens SW1 and closes SW2, so that the plate falls to VREF and INP steps down. The ramp must then rise C_shift (VDDA - VREF) / C_ramp further before INP is back at its auto-zero level, about 78 counts at tt and 46 to 113 counts over the corners (below), in both windows alike, and CDS removes it. An even column ties PLATE_SUPPLY_N to VDDA and PLATE_REFERENCE_N to GNDA, so its plate stays on VREF. The odd columns' plate lines come from the bench's 1.2 V sources through their own level_up shifters at the pad and run to the far end like AZ (28 Ohm, 141 fF). A bench of one column runs an even column.
+
+| Line | 1.2 V level | Switch | Array benches |
+|---|---|---|---|
+| plate_supply | high opens SW1 (plate to VDDA) | sg13_hv_pmos 0.5u/0.45u, well on VDDA | low until 20 ns after auto-zero ends, then high |
+| plate_reference | low closes SW2 (plate to VREF) | sg13_hv_pmos 0.5u/0.45u, well on VDDA | high until 40 ns after auto-zero ends, then low |
+
+Without a plan of their own, both lines hold every plate on VREF, as in the trim search and the full-length ramp.
+
+The copies are checked before any figure is taken, without mismatch, because the victim's own mismatch is not the copies'. Each copy runs on its own sources beside one column of its parity, and the check compares static VDDA current in and after auto-zero, the charge drawn from RAMP, PIX, VREF and VBP for a 10 mV step, and the charge from VDDA and VDDL over one flip, each 128 or 127 times the single column's within 2%. The odd pair also switches its plates after auto-zero, and the charge drawn from each plate line and from VREF in that step is held to the same 2% of 128. Its ramp runs 80 mV higher from then on, near the shift at tt (45 to 109 mV over the corners), so that the odd pair still starts below its trip point and flips inside the rising step. Each multiplied cell is checked once, in the parity it has beside an even victim. The bench prints the ratios as odd_copy_ratio_NAME and even_copy_ratio_NAME and stops on one outside its limit.
 
 The pixel model is an sg13_hv_nmos source follower with its row-select device, a column line of 2 kOhm and 2 pF in five sections, and a 5 uA sink on the column's own GNDA whose gate comes from a master at the pad.
 
@@ -15,7 +31,7 @@ The pixel model is an sg13_hv_nmos source follower with its row-select device, a
 | Phase | Start | Action |
 |---|---|---|
 | Auto-zero | 0 | AZ high, ramp held at its reset level of 0.40 V on the integrator |
-| Release | 1.0 us | AZ low; the neighbours' pixels step 200 LSB at 1.05 us |
+| Release | 1.0 us | AZ low; odd columns open SW1 at 1.02 us and close SW2 at 1.04 us; the neighbours' pixels step 200 LSB at 1.05 us |
 | Preset | 1.1 us | ramp reset level 64 LSB lower |
 | Reset window | about 1.3 us | ramp runs for 128 counts from the full ramp's own start level |
 | Transfer | about 2.58 us | ramp back to the reset window's start; pixel gate steps at 2.6 us |
@@ -29,13 +45,27 @@ Each window's release is moved so that its count falls on the clock grid, and th
 | Bench | Circuit | Figures |
 |---|---|---|
 | conversion | trim search on the ramp generator alone (six binary steps and a seventh comparison toward 97.66 mV/us), a full-length ramp at the chosen code, then two CDS pairs in the array with quiet neighbours: dark and half scale. The capture logic runs in Icarus through d_cosim. | error_lsb (largest magnitude of code less expected code), offset_lsb (dark), code, edge_code (the code from edge times, unquantised), follow_counts (the worst window's count error at its crossing), trim_code |
-| interference | as conversion at half scale, with the neighbours crossing 0, 0.25, 0.5, 1, 4, 16 and 48 counts before the victim in the signal window, against neighbours that cross 200 counts later | shift_lsb, the largest magnitude of the victim's CDS shift taken from its edge times |
+| interference | as conversion at half scale, with the even copy crossing 0, 0.25, 0.5, 1, 4, 16 and 48 counts before the victim in the signal window and the odd copy its shift later, against neighbours that cross 200 counts later | shift_lsb, the largest magnitude of the victim's CDS shift taken from its edge times |
 | stage2 | comparator with its input network and level shifter, bias block, ramp from a bench source through 300 Ohm across -80 to +160 counts | step_pct: VDDA2 and GNDA2 current over counts -64 to -48 of the crossing against 8-count averages 2, 8, 32, 56 and 96 counts after the CMP_L edge |
 | delay | two comparators on the transistor ramp: a dark pixel crossing after the row's 64-count run-in, and a pixel 0.97 V down crossing after about a thousand counts | difference_ns, taken where each comparator's own input difference returns to its auto-zero value |
 | noise | .noise at the trip point with the stage 2 output held at mid swing, weighted by a box average over the integration time that a transient at the same corner measures and by the CDS difference of a full-scale pixel; the ramp source's current noise integrated on the 10 pF integrator up to each crossing; the ramp buffer's noise | cds_uvrms, an estimate from .noise, and rppd_share_pct, the share of the weighted noise from rppd resistors |
 | power | one column, its pixel, the bias block and the ramp generator over one 15.6 us row, whose auto-zero, ramp reset and hold, and reset level step come from the row sequencer in Icarus through d_cosim and the control shifters | column_uw: VDDA and VDDL power of the column plus 1/256 of the bias block, ramp generator excluded |
 | logic | missca_logic in Icarus around the real-number model (the column, two reference columns and the ramp) with a typical and a slow ramp of typed-in figures, self-checking: reset test, phase order, calibration against an exhaustive search of the 64 codes, the seventh comparison both ways, a slow ramp whose first trial misses its top edge, conversions from -2 LSB to 1.2 V | failures (failed checks), unknown_outputs (outputs unknown after reset), checks |
-| model | block runs of the transistor circuit (trim search, the ramp generator alone at code 0 and each trim bit alone, full-length ramps at codes 0, 32, 63 and the searched code, the comparator on bench ramps at five rates and one column held on the shared ramp line beside the neighbours' copy, five quiet conversions in the array and one with the neighbours crossing 16 counts ahead), then the real-number model in Icarus with the parameters that they give | dnl_lsb and inl_lsb from a code density sweep of the model, agreement_lsb against the five array conversions, and the fitted figures (Real-number model) |
+| model | block runs of the transistor circuit (trim search, the ramp generator alone at code 0 and each trim bit alone, full-length ramps at codes 0, 32, 63 and the searched code, the comparator on bench ramps at five rates and one column held on the shared ramp line beside the neighbours' two copies, whose odd columns switch their plates after auto-zero, five quiet conversions in the array and one with the neighbours crossing 16 counts ahead), then the real-number model in Icarus with the parameters that they give | dnl_lsb and inl_lsb from a code density sweep of the model, agreement_lsb against the five array conversions, and the fitted figures (Real-number model) |
 | stage2 (comparator configuration) | the extracted comparator alone, biased by copies of the bias block's masters fed through 10 kOhm, with the input network's capacitors and a copy of the level shifter's devices as its load, which tests hold equal to their cells | step_pct, as the stage2 bench |
 
 The interference bench leaves the capture logic out. Its figure is a fraction of a count and comes from edge times, and the Icarus shim of d_cosim reports a time reversal where ngspice takes back a step as 256 columns flip. The conversion bench accepts such reports below 100 ps, a hundredth of a count, and fails on a longer one.
+
+## Shift between odd and even columns
+
+The shift was measured on a dark conversion in the array, once with an even victim and once with an odd one, each through the conversion bench's own preparation and window.simulate at the corner's header and netlists from `signoff sim` (comparator extracted, quiet neighbours, no capture logic). Both windows ran for 240 counts, with the signal preset at 3.9 us and its release at 4.1 us, so that the odd victim's later edge lies inside the reset window; the conversion benches do not yet place an odd victim's windows. Runs of 2026-12-22 between 19:14 and 19:38 UTC.
+
+The expected shift is C_shift / C_ramp, from the kit's area and edge capacitance at the corner, times the plate's fall from VDDA to VREF at the far end, counted on the full-length ramp from the even victim's crossing level. On the ramp line the odd victim's crossing level comes that many counts later to within 0.01 counts at each corner. Its edge comes a little later still, because its comparator, held further below its trip point, takes 4 to 12 ns longer to flip. That delay is the same in both windows, so CDS removes it with the rest.
+
+| Corner | VDDA at the far end | VREF at the far end | Expected | Reset edge shift | Signal edge shift | Comparator delay, even and odd | CDS edge code, even and odd |
+|---|---|---|---|---|---|---|---|
+| tt | 3.294 V | 2.084 V | 78.49 counts | 79.30 counts | 79.20 counts | 283.1, 291.2 ns | 0.15, 0.05 |
+| ss_cold | 2.994 V | 2.285 V | 45.67 counts | 46.10 counts | 46.09 counts | 314.7, 319.1 ns | 0.06, 0.05 |
+| ff_hot | 3.593 V | 1.872 V | 111.64 counts | 112.79 counts | 112.70 counts | 224.2, 235.7 ns | 0.16, 0.07 |
+
+VREF follows the bias block's corner, so the plate falls 0.71 V at ss_cold and 1.72 V at ff_hot, and the shift spans 46 to 113 counts rather than the 58 to 97 counts that a fixed 2.09 V would give.
