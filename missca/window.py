@@ -10,11 +10,12 @@ AUTO_ZERO_END = 1.0e-6
 QUIET_SHIFT = 1.05e-6
 # the line and the follower's bias settle for 200 ns after the reset preset, as after the signal preset
 RESET_RELEASE = 1.3e-6
+COUNTS = 128
 TRANSFER = 2.6e-6
 # the ramp waits below both crossings through the transfer and is preset once the pixel has settled
 SIGNAL_PRESET = 3.4e-6
 SIGNAL_RELEASE = 3.6e-6
-WINDOW = 128 * measure.COUNT
+WINDOW = COUNTS * measure.COUNT
 RUN_IN = ramp.RUN_IN
 LOAD_AFTER = 50e-9
 QUIET = 200
@@ -25,11 +26,28 @@ PRESET_TOLERANCE = 0.01
 PLAN_RUNS = 3
 
 
+@dataclass
+class Phases:
+    """Nominal times of the phases after the reset window, and the end of the signal window."""
+
+    transfer: float
+    signal_preset: float
+    signal_release: float
+    stop: float
+
+
+def phases(counts=COUNTS):
+    """Phase times for windows of a given length: the transfer, signal preset and signal release keep their
+    distances from the end of the reset window."""
+    later = (counts - COUNTS) * measure.COUNT
+    return Phases(TRANSFER + later, SIGNAL_PRESET + later, SIGNAL_RELEASE + later, SIGNAL_RELEASE + later + counts * measure.COUNT)
+
+
 def pixel_transfer(prepared):
     """Column line level against the pixel's gate, for the bench to set its pixel steps in lsb."""
     lines = ["* pixel transfer", *array.includes(prepared.copy), "vvddpix vddpix 0 {vdd}", "vfd fd 0 {fd_reset}",
              "isink vddpix vbn 5u", "xsink_master vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1",
-             "xpixel fd pix vddpix 0 vbn pixel", ".dc vfd {fd_reset-1.6} {fd_reset} 10m",
+             "xpixel fd pix vddpix 0 vbn pixel", ".dc vfd {fd_reset-1.6} {fd_reset+0.2} 10m",
              ".control", "run", "wrdata pixel.data v(pix)", ".endc", ".end"]
     spice.run("\n".join(lines), prepared.folder, "pixel_transfer")
     rows = numpy.array(spice.read_table(Path(prepared.folder) / "pixel.data", 2))
@@ -42,7 +60,8 @@ class Pixel:
         self.rest = float(numpy.interp(reset, gates, levels))
 
     def gate_for_step(self, step):
-        """The gate level that moves the column line down by step volts from its reset level."""
+        """The gate level that moves the column line down by step volts from its reset level, or up where step
+        is negative."""
         target = self.rest - step
         if not self.levels[0] <= target <= self.levels[-1]:
             raise measure.MeasurementError(f"the pixel cannot step {step:g} V")
@@ -51,23 +70,28 @@ class Pixel:
 
 @dataclass
 class Window:
-    """One conversion window: the ramp starts at a reset level, released at a time, with the counter loaded
-    at a clock edge so that it reads as if the ramp had run from the start of the row (zero)."""
+    """One conversion window of length counts: the ramp starts at a reset level, released at a time, with the
+    counter loaded at a clock edge so that it reads as if the ramp had run from the start of the row (zero)."""
 
     start: float
     release: float
     load: float
     preset: int
     zero: float
+    length: int = COUNTS
+
+    @property
+    def end(self):
+        return self.release + self.length * measure.COUNT
 
 
-def plan_window(start, release, shift):
+def plan_window(start, release, shift, length=COUNTS):
     """Move the release so that the count that the full-length ramp would show falls on the clock grid."""
     zero = release - shift
     grid = array.CLOCK_PHASE + round((zero - array.CLOCK_PHASE) / measure.COUNT) * measure.COUNT
     release += grid - zero
     steps = math.ceil((release + LOAD_AFTER - grid) / measure.COUNT)
-    return Window(start, release, grid + steps * measure.COUNT, steps, grid)
+    return Window(start, release, grid + steps * measure.COUNT, steps, grid, length)
 
 
 @dataclass
@@ -92,7 +116,7 @@ class Line:
     def time_at_rise(self, rise, window):
         """When the line first stands rise volts above its rest level inside a window."""
         time = measure.crossing(self.times, self.levels, self.rest + rise, "rise", after=window.release)
-        if time > window.release + WINDOW:
+        if time > window.end:
             raise measure.MeasurementError(f"the line does not rise {rise:g} V inside the window from {window.release:g} s")
         return time
 
@@ -105,21 +129,23 @@ def preset_error(line, full, window, rise):
 def control_plan(reset, signal, trim, vddl):
     """AZ, ramp reset, hold and reset levels of a CDS pair, alike in the array and in its ramp-only run."""
     rest = array.conditions()["ramp_rest"]
-    stop = signal.release + WINDOW
-    control = [(0, vddl), (reset.release, 0), (reset.release + WINDOW, vddl), (signal.release, 0), (stop, vddl)]
+    control = [(0, vddl), (reset.release, 0), (reset.end, vddl), (signal.release, 0), (signal.end, vddl)]
     return array.Controls(az=[(0, vddl), (AUTO_ZERO_END, 0)], reset=control, hold=control,
-                          vrst=[(0, rest), (ramp.PRESET, reset.start), (SIGNAL_PRESET, signal.start)], trim=trim)
+                          vrst=[(0, rest), (ramp.PRESET, reset.start), (phases(reset.length).signal_preset, signal.start)],
+                          trim=trim)
 
 
-def column_lines(conversion, rest):
+def column_lines(conversion, rest, counts=COUNTS):
     """Column line levels of the victim and of the neighbours through a CDS pair, as (time, level) steps."""
-    victim = [(0, rest), (TRANSFER, rest - conversion.victim)]
-    neighbours = [(0, rest), (QUIET_SHIFT, rest - conversion.neighbours_reset), (TRANSFER, rest - conversion.neighbours_signal)]
+    transfer = phases(counts).transfer
+    victim = [(0, rest), (transfer, rest - conversion.victim)]
+    neighbours = [(0, rest), (QUIET_SHIFT, rest - conversion.neighbours_reset), (transfer, rest - conversion.neighbours_signal)]
     return victim, neighbours
 
 
-def windows(prepared, conversion, name):
-    """Reset window from the full ramp's own start level, signal window 64 lsb below the victim's crossing.
+def windows(prepared, conversion, name, counts=COUNTS):
+    """Reset window from the full ramp's own start level, signal window 64 lsb below the victim's crossing,
+    each counts long.
 
     The follower's bias recovers from a preset step with a time constant of microseconds, so the far end of
     the line carries each window's history. The counts are preset from a ramp-only run under the array's
@@ -129,12 +155,12 @@ def windows(prepared, conversion, name):
     pixel_step = conversion.victim
     rises = (0.0, pixel_step)
     starts = (full.vrst, full.integrator_at_ramp(full.rest + pixel_step) - RUN_IN * measure.LSB)
-    nominal = (RESET_RELEASE, SIGNAL_RELEASE)
+    nominal = (RESET_RELEASE, phases(counts).signal_release)
     shifts = (0.0, full.rise_time(pixel_step) - RUN_IN * measure.COUNT)
     for _ in range(PLAN_RUNS):
-        planned = [plan_window(start, release, shift) for start, release, shift in zip(starts, nominal, shifts)]
-        times, far, _ = ramp.history(prepared, control_plan(*planned, prepared.trim, vddl), planned[1].release + WINDOW,
-                                     f"{name}_history", column_lines(conversion, prepared.pixel.rest))
+        planned = [plan_window(start, release, shift, counts) for start, release, shift in zip(starts, nominal, shifts)]
+        times, far, _ = ramp.history(prepared, control_plan(*planned, prepared.trim, vddl), planned[1].end,
+                                     f"{name}_history", column_lines(conversion, prepared.pixel.rest, counts))
         line = Line(times, far)
         errors = [preset_error(line, full, window, rise) for window, rise in zip(planned, rises)]
         if max(abs(error) for error in errors) <= PRESET_TOLERANCE:
@@ -147,36 +173,50 @@ def windows(prepared, conversion, name):
 PROBES = ["ramp_far", "pix_victim", "cmp_victim", "cmp_neighbours"]
 
 
-def deck(prepared, conversion, vddl, reset, signal, with_logic, name):
-    stop = signal.release + WINDOW
+def deck(prepared, conversion, vddl, reset, signal, with_logic, name, held=False, max_step=None):
+    """The array deck of one CDS pair. With held, the neighbours' timing-shift switches are held so that every
+    column crosses together; max_step bounds the time step."""
+    if held:
+        raise measure.MeasurementError("the array has no timing-shift switches to hold")
+    stop = signal.end
+    transfer = phases(reset.length).transfer
     plan = control_plan(reset, signal, prepared.trim, vddl)
     pixel = prepared.pixel
-    victim_fd = [(0, pixel.reset), (TRANSFER, pixel.gate_for_step(conversion.victim))]
+    victim_fd = [(0, pixel.reset), (transfer, pixel.gate_for_step(conversion.victim))]
     neighbour_fd = [(0, pixel.reset), (QUIET_SHIFT, pixel.gate_for_step(conversion.neighbours_reset)),
-                    (TRANSFER, pixel.gate_for_step(conversion.neighbours_signal))]
+                    (transfer, pixel.gate_for_step(conversion.neighbours_signal))]
     logic = array.Logic(reset_n=[(0, 0), (reset.release - 50e-9, vddl)],
                         enable=[(0, 0), (reset.load - 5e-9, vddl)],
                         load=[(0, 0), (reset.load - 7e-9, vddl), (reset.load + 3e-9, 0),
                               (signal.load - 7e-9, vddl), (signal.load + 3e-9, 0)],
-                        phase=[(0, 0), (TRANSFER, vddl)],
+                        phase=[(0, 0), (transfer, vddl)],
                         presets=[(0, reset.preset), (reset.load + 3e-9, signal.preset)])
     probes = [f"v({node})" for node in PROBES]
     # measures go in the control block: with .meas lines as well, ngspice -b runs the transient twice
     lines = ["* victim column at the far end of the rail with its 255 neighbours", *array.includes(prepared.copy),
              *array.shared_blocks(plan, vddl), *array.far_end(), *array.columns(victim_fd, neighbour_fd),
-             *array.logic(logic, vddl) * with_logic, f".tran 2n {stop:.12g}",
+             *array.logic(logic, vddl) * with_logic, f".tran 2n {stop:.12g}" + (f" 0 {max_step:.12g}" if max_step else ""),
              f".save {' '.join(probes + array.result_probes() * with_logic)}", ".control", "run",
              *array.result_measures(stop - 20e-9) * with_logic, f"wrdata {name}.data {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines)
 
 
-def analysed(waves, full, line, reset, signal, vddl, neighbours_lead=None):
+def neighbour_leads(conversion, reset, signal):
+    """Volts by which the neighbours cross before the victim, in each window whose ramp passes their crossing."""
+    leads = {"reset": -conversion.neighbours_reset, "signal": conversion.victim - conversion.neighbours_signal}
+    spans = {"reset": reset, "signal": signal}
+    return {label: lead for label, lead in leads.items()
+            if -(spans[label].length - RUN_IN) * measure.LSB < lead < RUN_IN * measure.LSB}
+
+
+def analysed(waves, full, line, reset, signal, vddl, leads=None):
     """Crossings, edges, expected code and each window's count error at its crossing, from the array's waveforms.
 
     The victim crosses where the line has risen as far above its auto-zero level as the pixel has fallen.
-    Where the neighbours cross in the signal window (neighbours_lead volts before the victim), the array's line
-    is compared with its ramp-only run no later than their crossing, because their kick is what the
-    interference bench measures."""
+    In a window where the neighbours cross (leads: volts before the victim, negative after it), the array's line
+    is compared with its ramp-only run no later than the first of the two crossings, because the neighbours'
+    kick is what the interference bench measures; their edge there is kept too."""
+    leads = leads or {}
     times = waves["times"]
     far, pixel, victim = (waves[name] for name in PROBES[:3])
     array_line = Line(times, far)
@@ -184,21 +224,26 @@ def analysed(waves, full, line, reset, signal, vddl, neighbours_lead=None):
     result = {"zero_reset": reset.zero, "zero_signal": signal.zero, "follow": {}}
     for label, window in (("reset", reset), ("signal", signal)):
         crossing = measure.crossing(times, far + pixel, array_line.rest + pixel_rest, "rise", after=window.release)
-        if crossing > window.release + WINDOW:
+        if crossing > window.end:
             raise measure.MeasurementError(f"the victim does not cross inside the {label} window")
         rise = pixel_rest - float(numpy.interp(crossing, times, pixel))
-        checked_rise = rise
-        if label == "signal" and neighbours_lead is not None:
-            checked_rise = min(rise, rise - neighbours_lead)
+        checked_rise = min(rise, rise - leads[label]) if label in leads else rise
         followed = (array_line.time_at_rise(checked_rise, window) - line.time_at_rise(checked_rise, window)) / measure.COUNT
         result["follow"][label] = preset_error(line, full, window, rise) + followed
         result[f"rise_{label}"] = rise
         result[f"crossing_{label}"] = crossing
-        result[f"edge_{label}"] = measure.crossing(times, victim, vddl / 2, "rise", after=window.release)
+        result[f"edge_{label}"] = edge(times, victim, vddl, window, f"the victim's {label}")
+        if label in leads:
+            result[f"neighbours_{label}"] = edge(times, waves["cmp_neighbours"], vddl, window, f"the neighbours' {label}")
     result["expected"] = (full.rise_time(result["rise_signal"]) - full.rise_time(result["rise_reset"])) / measure.COUNT
-    if neighbours_lead is not None:
-        result["neighbours_signal"] = measure.crossing(times, waves["cmp_neighbours"], vddl / 2, "rise", after=signal.release)
     return result
+
+
+def edge(times, output, vddl, window, what):
+    time = measure.crossing(times, output, vddl / 2, "rise", after=window.release)
+    if time > window.end:
+        raise measure.MeasurementError(f"{what} edge comes after its window")
+    return time
 
 
 def strays(result):
@@ -217,13 +262,15 @@ def flags_accepted(over_range, reset_valid, signal_valid, saturation=False):
     return reset_valid == 1 and signal_valid == 1 and (over_range == 0 or saturation)
 
 
-def simulate(prepared, conversion, name, neighbours_flip=False, with_logic=True, saturation=False):
+def simulate(prepared, conversion, name, neighbours_flip=False, with_logic=True, saturation=False, plan=None, held=False,
+             max_step=None):
     """Run one CDS pair in the array; return the code, the expected code from the full ramp, edges and window errors.
-    With saturation, a code past full scale reads as the readout's saturation code, as at the column's output."""
+    With saturation, a code past full scale reads as the readout's saturation code, as at the column's output.
+    A plan from windows() is used as given; without one, the pair plans its own. held and max_step go to deck()."""
     vddl = array.corner("vddl", 1.2)
     folder = prepared.folder
-    (reset, signal), line = windows(prepared, conversion, name)
-    text = deck(prepared, conversion, vddl, reset, signal, with_logic, name)
+    (reset, signal), line = plan or windows(prepared, conversion, name)
+    text = deck(prepared, conversion, vddl, reset, signal, with_logic, name, held, max_step)
     link = Path(folder) / "capture_cosim.vvp"
     if not link.exists():
         link.symlink_to(array.LOGIC)
@@ -235,5 +282,5 @@ def simulate(prepared, conversion, name, neighbours_flip=False, with_logic=True,
         flags = [measure.bits_to_code([found[f"level_{flag}"]], vddl, signed=False) for flag in ("over_range", "reset_valid", "signal_valid")]
         if not flags_accepted(*flags, saturation):
             raise measure.MeasurementError(f"{name}: over-range {flags[0]}, reset valid {flags[1]}, signal valid {flags[2]}")
-    lead = conversion.victim - conversion.neighbours_signal if neighbours_flip else None
-    return analysed(read_waves(Path(folder) / f"{name}.data"), prepared.full, line, reset, signal, vddl, lead) | {"code": code}
+    leads = neighbour_leads(conversion, reset, signal) if neighbours_flip else None
+    return analysed(read_waves(Path(folder) / f"{name}.data"), prepared.full, line, reset, signal, vddl, leads) | {"code": code}

@@ -22,9 +22,10 @@ def prepared():
     return array.Prepared(None, None, 35, full_ramp(), pixel)
 
 
-def planned(step):
-    reset = window.plan_window(START - 0.6, window.RESET_RELEASE, 0.0)
-    signal = window.plan_window(START - 0.6 + step, window.SIGNAL_RELEASE, step / SLOPE)
+def planned(step, counts=window.COUNTS):
+    phases = window.phases(counts)
+    reset = window.plan_window(START - 0.6, window.RESET_RELEASE, 0.0, counts)
+    signal = window.plan_window(START - 0.6 + step, phases.signal_release, step / SLOPE, counts)
     return reset, signal
 
 
@@ -32,22 +33,22 @@ def line_level(times, reset, signal, step, lag=0.0, kick=None):
     """The far end of the line: rest, reset window, parked, signal window delayed by lag seconds."""
     far = numpy.full(times.size, REST)
     far[times >= ramp.PRESET] = START
-    running = (times >= reset.release) & (times < reset.release + window.WINDOW)
+    running = (times >= reset.release) & (times < reset.end)
     far[running] = START + SLOPE * (times[running] - reset.release)
-    parked = times >= window.SIGNAL_PRESET
+    parked = times >= window.phases(reset.length).signal_preset
     far[parked] = START + step + SLOPE * numpy.clip(times[parked] - signal.release - lag, 0, None)
     if kick is not None:
         far[times >= kick] -= 0.5 * LSB
     return far
 
 
-def waves(step, lag=0.0, kick=None, delay=300e-9):
-    reset, signal = planned(step)
-    times = numpy.arange(0, signal.release + window.WINDOW, 1e-9)
+def waves(step, lag=0.0, kick=None, delay=300e-9, counts=window.COUNTS):
+    reset, signal = planned(step, counts)
+    times = numpy.arange(0, signal.end, 1e-9)
     far = line_level(times, reset, signal, step, lag, kick)
-    pixel = numpy.where(times < window.TRANSFER, PIXEL_REST, PIXEL_REST - step)
+    pixel = numpy.where(times < window.phases(counts).transfer, PIXEL_REST, PIXEL_REST - step)
     crossings = (reset.release + 64 * COUNT, signal.release + 64 * COUNT + lag)
-    victim = numpy.where(((times >= crossings[0] + delay) & (times < reset.release + window.WINDOW))
+    victim = numpy.where(((times >= crossings[0] + delay) & (times < reset.end))
                          | (times >= crossings[1] + delay), VDDL, 0.0)
     found = {"times": times, "ramp_far": far, "pix_victim": pixel, "cmp_victim": victim, "cmp_neighbours": victim}
     line = window.Line(times, line_level(times, reset, signal, step))
@@ -56,7 +57,7 @@ def waves(step, lag=0.0, kick=None, delay=300e-9):
 
 def analysed(step, lag=0.0, kick=None, lead=None):
     found, line, reset, signal = waves(step, lag, kick)
-    return window.analysed(found, full_ramp(), line, reset, signal, VDDL, lead)
+    return window.analysed(found, full_ramp(), line, reset, signal, VDDL, None if lead is None else {"signal": lead})
 
 
 def test_half_scale_expected_code_and_edges():
@@ -136,15 +137,15 @@ def history_with_lags(lags):
 
     def history(prepared, plan, stop, name, pixels):
         lag = lags[min(len(calls), len(lags) - 1)] * COUNT
-        calls.append((plan, pixels))
-        (_, first), (_, second) = plan.vrst[1:]
-        reset_release, signal_release = plan.reset[1][0], plan.reset[3][0]
+        calls.append((plan, pixels, stop))
+        (_, first), (signal_preset, second) = plan.vrst[1:]
+        reset_release, reset_end, signal_release = plan.reset[1][0], plan.reset[2][0], plan.reset[3][0]
         times = numpy.arange(0, stop, 1e-9)
         far = numpy.full(times.size, REST)
         far[times >= ramp.PRESET] = first + 0.6
-        running = (times >= reset_release) & (times < reset_release + window.WINDOW)
+        running = (times >= reset_release) & (times < reset_end)
         far[running] += SLOPE * (times[running] - reset_release)
-        parked = times >= window.SIGNAL_PRESET
+        parked = times >= signal_preset
         far[parked] = second + 0.6 + SLOPE * numpy.clip(times[parked] - signal_release - lag, 0, None)
         return times, far, far - 0.6
 
@@ -158,7 +159,7 @@ def test_window_plan_takes_up_the_line_lag(monkeypatch):
     assert len(calls) == 2
     assert window.preset_error(line, full_ramp(), signal, 0.5) == pytest.approx(0.0, abs=window.PRESET_TOLERANCE)
     assert (signal.release - signal.zero) / COUNT == pytest.approx(512 - 0.7, abs=0.01)
-    plan, (victim, neighbours) = calls[-1]
+    plan, (victim, neighbours), _ = calls[-1]
     assert plan.vrst[1][1] == pytest.approx(START - 0.6)
     assert victim == [(0, PIXEL_REST), (window.TRANSFER, pytest.approx(PIXEL_REST - 0.5))]
     assert neighbours[1] == (window.QUIET_SHIFT, pytest.approx(PIXEL_REST - window.QUIET * LSB))
@@ -204,3 +205,97 @@ def test_flags_accept_saturation_only_where_asked():
     assert window.flags_accepted(1, 1, 1, saturation=True)
     for missing in ((0, 0, 1), (0, 1, 0), (1, 0, 1)):
         assert not window.flags_accepted(*missing, saturation=True)
+
+
+def test_phase_times_follow_the_window_length():
+    short, long = window.phases(128), window.phases(224)
+    assert (short.transfer, short.signal_preset, short.signal_release, short.stop) == pytest.approx((2.6e-6, 3.4e-6, 3.6e-6, 4.88e-6))
+    assert (short.transfer, short.signal_preset, short.signal_release) == (window.TRANSFER, window.SIGNAL_PRESET, window.SIGNAL_RELEASE)
+    assert (long.transfer, long.signal_preset, long.signal_release, long.stop) == pytest.approx((3.56e-6, 4.36e-6, 4.56e-6, 6.8e-6))
+
+
+def test_window_carries_its_length():
+    reset, signal = planned(0.5, 224)
+    assert (reset.length, signal.length) == (224, 224)
+    assert reset.end - reset.release == pytest.approx(2.24e-6)
+    plan = window.control_plan(reset, signal, 35, VDDL)
+    assert [time for time, _ in plan.reset] == pytest.approx([0, reset.release, reset.end, signal.release, signal.end])
+    assert plan.vrst[2][0] == pytest.approx(4.36e-6)
+    victim, neighbours = window.column_lines(conversion.quiet(0.5), PIXEL_REST, 224)
+    assert victim[1][0] == neighbours[2][0] == pytest.approx(3.56e-6)
+    short = window.control_plan(*planned(0.5), 35, VDDL)
+    assert short.vrst[2][0] == window.SIGNAL_PRESET
+
+
+def test_long_windows_plan_and_read_the_same_code(monkeypatch):
+    history, calls = history_with_lags([0.0])
+    monkeypatch.setattr(ramp, "history", history)
+    (reset, signal), line = window.windows(prepared(), conversion.quiet(0.5), "long", 224)
+    assert len(calls) == 1 and calls[0][2] == pytest.approx(signal.end)
+    assert signal.release == pytest.approx(4.56e-6, abs=COUNT)
+    found, _, _, _ = waves(0.5, counts=224)
+    result = window.analysed(found, full_ramp(), line, reset, signal, VDDL)
+    assert result["expected"] == pytest.approx(512.0, abs=0.01)
+    assert conversion.edge_code(result) == pytest.approx(512.0, abs=0.01)
+    assert not window.strays(result)
+
+
+def reset_kick(lead, counts=224):
+    """Waves with the line knocked down half an lsb just after neighbours lead counts ahead of the victim cross its reset window."""
+    found, line, reset, signal = waves(0.5, counts=counts)
+    kick = reset.release + (64.5 - lead) * COUNT
+    found["ramp_far"] = found["ramp_far"] - 0.5 * LSB * ((found["times"] >= kick) & (found["times"] < reset.end))
+    return found, line, reset, signal
+
+
+def test_neighbours_crossing_the_reset_window_first_are_checked_before_their_kick():
+    found, line, reset, signal = reset_kick(4)
+    assert window.strays(window.analysed(found, full_ramp(), line, reset, signal, VDDL))
+    result = window.analysed(found, full_ramp(), line, reset, signal, VDDL, {"reset": 4 * LSB})
+    assert not window.strays(result)
+    assert (result["edge_reset"] - result["neighbours_reset"]) / COUNT == pytest.approx(0.0, abs=1e-6)
+    assert "neighbours_signal" not in result
+    # the same lead with its sign swapped checks the line after the kick
+    assert window.strays(window.analysed(found, full_ramp(), line, reset, signal, VDDL, {"reset": -4 * LSB}))
+
+
+def test_neighbours_crossing_after_the_victim_leave_its_crossing_checked():
+    found, line, reset, signal = reset_kick(-4)
+    for leads in (None, {"reset": -4 * LSB}):
+        assert not window.strays(window.analysed(found, full_ramp(), line, reset, signal, VDDL, leads))
+
+
+def test_neighbour_leads_by_window():
+    reset, signal = planned(0.5, 224)
+    assert window.neighbour_leads(conversion.quiet(0.5), reset, signal) == {}
+    both = window.Conversion(0.5, -4 * LSB, 0.5 + 20 * LSB)
+    assert window.neighbour_leads(both, reset, signal) == pytest.approx({"reset": 4 * LSB, "signal": -20 * LSB})
+    assert window.neighbour_leads(window.Conversion(0.5, 200 * LSB, 0.5 - 16 * LSB), *planned(0.5)) == pytest.approx({"signal": 16 * LSB})
+
+
+def test_missing_neighbour_edge_fails():
+    found, line, reset, signal = waves(0.5, counts=224)
+    found["cmp_neighbours"] = numpy.where(found["times"] < signal.release, 0.0, VDDL)
+    with pytest.raises(measure.MeasurementError):
+        window.analysed(found, full_ramp(), line, reset, signal, VDDL, {"reset": 0.0})
+    assert "neighbours_signal" in window.analysed(found, full_ramp(), line, reset, signal, VDDL, {"signal": 0.0})
+
+
+def test_victim_edge_after_its_window_fails():
+    found, line, reset, signal = waves(0.5, delay=170 * COUNT, counts=224)
+    with pytest.raises(measure.MeasurementError):
+        window.analysed(found, full_ramp(), line, reset, signal, VDDL)
+
+
+def test_pixel_steps_above_its_reset_level():
+    pixel = prepared().pixel
+    assert pixel.gate_for_step(-48 * LSB) == pytest.approx(2.6 + 48 * LSB)
+    assert pixel.gate_for_step(0.5) == pytest.approx(2.1)
+    with pytest.raises(measure.MeasurementError):
+        pixel.gate_for_step(-0.5)
+
+
+def test_held_switches_fail_on_the_present_array():
+    reset, signal = planned(0.5)
+    with pytest.raises(measure.MeasurementError):
+        window.deck(prepared(), conversion.quiet(0.5), VDDL, reset, signal, False, "held", held=True)
