@@ -59,7 +59,8 @@ def spiceinit(folder):
     if os.environ.get("SPICE_USERINIT_DIR") or (Path(folder) / ".spiceinit").exists():
         return
     osdi = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    # wrdata keeps six digits unless told, which quantises a 6 us run to 10 ps; the sign-off tool asks for ten
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
