@@ -12,24 +12,27 @@ The pixel model is an sg13_hv_nmos source follower with its row-select device, a
 
 ## Conversion timing in the array benches
 
-| Phase | Start | Action |
-|---|---|---|
-| Auto-zero | 0 | AZ high, ramp held at its reset level of 0.40 V on the integrator |
-| Release | 1.0 us | AZ low; the neighbours' pixels step 200 LSB at 1.05 us |
-| Preset | 1.1 us | ramp reset level 64 LSB lower |
-| Reset window | about 1.3 us | ramp runs for 128 counts from the full ramp's own start level |
-| Transfer | about 2.58 us | ramp back to the reset window's start; pixel gate steps at 2.6 us |
-| Signal preset | 3.4 us | ramp reset level set 64 LSB below the expected crossing |
-| Signal window | about 3.6 us | ramp runs for 128 counts |
+Each window carries its own length. The conversion bench's windows are 128 counts long; the interference bench's are 224 counts, the sequencer's reset window, and every phase after the reset window starts 0.96 us later.
 
-Each window's release is moved so that its count falls on the clock grid, and the count is loaded one edge later. The count that a window's counter is preset to is what the full-length transistor ramp at the same trim code, corner and load would have counted where the far end of the ramp line, the node that C_ramp sees, reaches the victim's crossing level. The follower's bias recovers from each preset step over microseconds, so the line carries each window's history. A ramp-only run under the array's own control plan, with the column lines' steps on its input networks, finds that time, and is repeated at the planned releases until both windows agree with the full ramp within 0.01 counts. Each window starts 200 ns after its preset, so that the line has settled from the step. In the array run the bench finds where the victim crosses (the line risen as far as the pixel has fallen since auto-zero) and stops if the count there is more than 0.1 counts from the full ramp's. Where the neighbours cross in the signal window, the line is compared with its ramp-only run no later than their crossing, because their kick is what the interference bench measures.
+| Phase | Start, 128 counts | Start, 224 counts | Action |
+|---|---|---|---|
+| Auto-zero | 0 | 0 | AZ high, ramp held at its reset level of 0.40 V on the integrator |
+| Release | 1.0 us | 1.0 us | AZ low; the neighbours' pixels step at 1.05 us |
+| Preset | 1.1 us | 1.1 us | ramp reset level 64 LSB lower |
+| Reset window | about 1.3 us | about 1.3 us | ramp runs from the full ramp's own start level |
+| Transfer | 2.6 us | 3.56 us | ramp back to the reset window's start; pixel gate steps |
+| Signal preset | 3.4 us | 4.36 us | ramp reset level set 64 LSB below the expected crossing |
+| Signal window | about 3.6 us | about 4.56 us | ramp runs for the window's length |
+| Stop | about 4.88 us | about 6.8 us | end of the signal window |
+
+Each window's release is moved so that its count falls on the clock grid, and the count is loaded one edge later. The count that a window's counter is preset to is what the full-length transistor ramp at the same trim code, corner and load would have counted where the far end of the ramp line, the node that C_ramp sees, reaches the victim's crossing level. The follower's bias recovers from each preset step over microseconds, so the line carries each window's history. A ramp-only run under the array's own control plan, with the column lines' steps on its input networks, finds that time, and is repeated at the planned releases until both windows agree with the full ramp within 0.01 counts. Each window starts 200 ns after its preset, so that the line has settled from the step. In the array run the bench finds where the victim crosses (the line risen as far as the pixel has fallen since auto-zero) and stops if the count there is more than 0.1 counts from the full ramp's. In a window where the neighbours cross before the victim, the line is compared with its ramp-only run no later than their crossing, because their kick is what the interference bench measures; where they cross after it, at the victim's own crossing. A bench may plan the windows once and run several CDS pairs under that plan.
 
 ## Benches and their figures
 
 | Bench | Circuit | Figures |
 |---|---|---|
 | conversion | trim search on the ramp generator alone (six binary steps and a seventh comparison toward 97.66 mV/us), a full-length ramp at the chosen code, then two CDS pairs in the array with quiet neighbours: dark and half scale. The capture logic runs in Icarus through d_cosim. | error_lsb (largest magnitude of code less expected code), offset_lsb (dark), code, edge_code (the code from edge times, unquantised), follow_counts (the worst window's count error at its crossing), trim_code |
-| interference | as conversion at half scale, with the neighbours crossing 0, 0.25, 0.5, 1, 4, 16 and 48 counts before the victim in the signal window, against neighbours that cross 200 counts later | shift_lsb, the largest magnitude of the victim's CDS shift taken from its edge times |
+| interference | as conversion at half scale, with 224-count windows under one plan; the neighbours cross the reset window, the signal window or both at leads from minus the victim's delay to 48 counts, against neighbours quiet in both (Interference bench) | shift_lsb, the largest magnitude of the victim's CDS shift taken from its edge times, over every case |
 | stage2 | comparator with its input network and level shifter, bias block, ramp from a bench source through 300 Ohm across -80 to +160 counts | step_pct: VDDA2 and GNDA2 current over counts -64 to -48 of the crossing against 8-count averages 2, 8, 32, 56 and 96 counts after the CMP_L edge |
 | delay | two comparators on the transistor ramp: a dark pixel crossing after the row's 64-count run-in, and a pixel 0.97 V down crossing after about a thousand counts | difference_ns, taken where each comparator's own input difference returns to its auto-zero value |
 | noise | .noise at the trip point with the stage 2 output held at mid swing, weighted by a box average over the integration time that a transient at the same corner measures and by the CDS difference of a full-scale pixel; the ramp source's current noise integrated on the 10 pF integrator up to each crossing; the ramp buffer's noise | cds_uvrms, an estimate from .noise, and rppd_share_pct, the share of the weighted noise from rppd resistors |
@@ -39,3 +42,68 @@ Each window's release is moved so that its count falls on the clock grid, and th
 | stage2 (comparator configuration) | the extracted comparator alone, biased by copies of the bias block's masters fed through 10 kOhm, with the input network's capacitors and a copy of the level shifter's devices as its load, which tests hold equal to their cells | step_pct, as the stage2 bench |
 
 The interference bench leaves the capture logic out. Its figure is a fraction of a count and comes from edge times, and the Icarus shim of d_cosim reports a time reversal where ngspice takes back a step as 256 columns flip. The conversion bench accepts such reports below 100 ps, a hundredth of a count, and fails on a longer one.
+
+## Interference bench
+
+The bench converts one CDS pair of the victim at half scale (0.5 V) as a row does, once with the neighbours quiet and once for each case in which the 255 neighbours cross a window with it. Both windows are 224 counts long and start 64 LSB below the victim's crossing. The shift of a case is the victim's code from its edge times less the quiet reference's, in LSB; the capture logic stays out, because the figure is a fraction of a count.
+
+Before any case, the bench checks the neighbour copy, finds the trim code, runs the full-length ramp and the pixel's transfer, and plans both windows once from the quiet reference's ramp-only run. Every case then runs under that plan, so that a shift is the change of the victim's edge times alone and carries no plan of its own. Each case still stops the bench where a window reads its crossing more than 0.1 counts off the full-length ramp, checked before the neighbours' kick where they cross first.
+
+### Cases
+
+A lead L counts is positive where the neighbours cross before the victim and negative where they cross after it. The neighbours' pixels set it; where they do not cross a window, their crossing lies 200 LSB behind the victim's, as in the quiet reference, beyond the window's end.
+
+| Case | Reset window | Signal window | Name of its figure |
+|---|---|---|---|
+| quiet | column lines 200 LSB down at 1.05 us | 200 LSB behind the victim | |
+| reset | column lines L LSB up at 1.05 us | 200 LSB behind the victim | reset_L_lsb |
+| signal | column lines 200 LSB down at 1.05 us | pixel L LSB less than the victim's | signal_L_lsb |
+| both | column lines L LSB up at 1.05 us | pixel L LSB less than the victim's | both_L_lsb |
+
+In a name, a minus sign reads m and a decimal point p: reset_m4_lsb is the reset case at L = -4, signal_0p25_lsb the signal case at L = 0.25. The pixel's transfer is swept to 0.2 V above its reset level, so that its column line can step up.
+
+### Search
+
+The quiet reference gives the victim's delay D in its reset window (edge less crossing). Each mode runs the coarse leads -D, -16, -4, -1, -0.25, 0, 0.25, 0.5, 1, 4, 16 and 48 counts, those below -D left out. Around each mode's largest magnitude, between its neighbours on the grid, a golden-section search on the magnitude runs for all three modes together until each bracket is at most 0.02 counts wide, at most 20 rounds. A round holds at most four runs: one lead in each open bracket, and a second in the widest while there is room. Leads are rounded to 0.001 counts. The cases run on a pool of four ngspice processes (MISSCA_WORKERS sets another size); every round waits for all of its runs, so the leads and figures do not depend on the order in which runs finish.
+
+### Figures
+
+| Figure | Meaning |
+|---|---|
+| shift_lsb | largest magnitude over every case; the rows interference and interference_stretch judge it |
+| shift_reset_lsb, shift_signal_lsb, shift_both_lsb | largest magnitude of each mode |
+| lead_reset_counts, lead_signal_counts, lead_both_counts | the set lead where it lies |
+| measured_lead_reset_counts, measured_lead_signal_counts, measured_lead_both_reset_counts, measured_lead_both_signal_counts | the lead of that case from the neighbours' and the victim's edges, in each window that the neighbours cross |
+| bracket_reset_counts, bracket_signal_counts, bracket_both_counts | width of each mode's final bracket |
+| reset_L_lsb, signal_L_lsb, both_L_lsb | every case's signed shift |
+| delay_counts | D, the victim's delay in the quiet reference's reset window |
+| refinement_rounds, array_runs | rounds of the search, and array runs with the quiet reference |
+| shift_held_lsb, held_MODE_L_lsb | with `--held` only: the same at each mode's worst lead and at lead 0 with the neighbours' timing-shift switches held, against a held quiet reference. The present array has no such switches, so the flag stops the bench |
+
+`python3 -m missca.interference --confirm LEAD MODE` runs outside sign-off. It reruns the quiet reference and one case at the bench's time step and at a 0.5 ns maximum step and prints both shifts (MODE_L_lsb and MODE_L_fine_lsb). It takes the sign-off tool's environment (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the corner's SIGNOFF_ parameters) or, without it, the typical corner on the schematic.
+
+### Results
+
+From `signoff sim signoff/missca.toml interference --corner tt --samples 0` on 2026-12-22 from 18:59 UTC (7 min 24 s) and the same at ff_hot from 19:19 UTC (7 min 48 s), each on a pool of three processes on a shared machine, the comparator extracted and the other blocks on the schematic.
+
+| Figure | tt | ff_hot |
+|---|---|---|
+| shift_lsb | 0.249 | 0.425 |
+| shift_reset_lsb, at lead (measured) | 0.249 at 0.2 (0.28) | 0.425 at 0.059 (0.20) |
+| shift_signal_lsb, at lead (measured) | 0.098 at 0.228 (0.31) | 0.229 at 0.045 (0.19) |
+| shift_both_lsb, at lead (measured in the reset and signal windows) | 0.177 at 15.744 (15.81, 15.68) | 0.286 at 46.477 (51.18, 45.97) |
+| delay_counts | 29.8 | 24.5 |
+| refinement_rounds, array_runs | 8, 67 | 9, 71 |
+
+The interference row is met at tt and missed at ff_hot, where the neighbours crossing the reset window a twentieth of a count before the victim move its code by -0.425 LSB; the stretch row is missed at both. Reset-window leads from -0.25 to 1 count all read beyond 0.3 LSB at ff_hot.
+
+The bench's 2 ns step leaves a scatter of about 0.02 LSB at tt and up to 0.06 LSB at ff_hot between leads a hundredth of a count apart, most of it in the mode with both windows, where the search then settles on a spike. The confirmations at 0.5 ns (`--confirm`, in each corner's sign-off environment, 19:30 to 19:46 UTC) read:
+
+| Corner | Case | Bench step | 0.5 ns |
+|---|---|---|---|
+| tt | reset_0p2 | -0.2487 | -0.2254 |
+| tt | both_15p744 | -0.1769 | -0.1340 |
+| ff_hot | reset_0p059 | -0.4254 | -0.4152 |
+| ff_hot | both_46p477 | -0.2860 | -0.2199 |
+
+So the reset window's peak is the column's, and the mode with both windows peaks at about 0.13 LSB at tt and 0.22 LSB at ff_hot. At ff_hot the neighbours set 46.5 counts ahead in the reset window cross 51.2 counts ahead by their edges, about 18 counts after the window's start; the cause of that difference is not traced yet.
