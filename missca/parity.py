@@ -11,14 +11,16 @@ COUNTS = 224
 
 
 def figures(even, odd, reset_end):
-    """Odd against even column at one input: the CDS difference from the edge times, and the shift in counts
-    in each window, with the room that the odd column's reset edge leaves before the window's end."""
+    """Odd against even column at one input: the CDS difference from the edge times, the shift in counts in
+    each window, how far the odd crossing lies behind the even edge, and the room that the odd column's reset
+    edge leaves before the window's end."""
     counts = lambda later, earlier: (later - earlier) / measure.COUNT
     found = {"edge_code_even": conversion.edge_code(even), "edge_code_odd": conversion.edge_code(odd),
              "shift_reset_counts": counts(odd["edge_reset"], even["edge_reset"]),
              "shift_signal_counts": counts(odd["edge_signal"], even["edge_signal"]),
              "delay_even_counts": counts(even["edge_reset"], even["crossing_reset"]),
              "delay_odd_counts": counts(odd["edge_reset"], odd["crossing_reset"]),
+             "clear_counts": counts(odd["crossing_reset"], even["edge_reset"]),
              "room_counts": counts(reset_end, odd["edge_reset"])}
     found["odd_even_lsb"] = abs(found["edge_code_odd"] - found["edge_code_even"])
     found["shift_counts"] = found["shift_reset_counts"]

@@ -19,6 +19,7 @@ def test_shift_cancels_in_cds_and_counts_forward():
     assert found["odd_even_lsb"] == pytest.approx(0.3)
     assert found["delay_even_counts"] == pytest.approx(30.0)
     assert found["room_counts"] == pytest.approx(122.0)
+    assert found["clear_counts"] == pytest.approx(48.0)
 
 
 def test_difference_is_a_magnitude_in_both_orders():
