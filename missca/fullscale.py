@@ -28,7 +28,8 @@ def gain_percent(counts):
 
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    timing_shift = model.shift_counts(corner)
+    # the calibration converts even reference columns alone, so no timing shift enters
+    timing_shift = 0.0
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/fullscale")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)

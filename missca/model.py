@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -12,6 +13,7 @@ from . import array, conversion, delay, linearity, measure, neighbours, ramp, sp
 AGREEMENT = (0.005, 0.25, 0.5, 0.75, 0.99)
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32)
 BOW_CODES = (0, 32, 63)
+ODD_COUNTS = 224
 # the searched code's full ramp also sets the conversions' windows, so it covers the whole range with margin
 FULL_RISE = 1.25
 FULL_LIMIT = 2000
@@ -30,9 +32,6 @@ GROUND_LEAD = 16
 # quiet neighbours cross at least this far behind the victim, beyond its comparator delay
 QUIET_LEAST = 64
 PER_CODE = 16
-# the odd columns' timing shift C_shift (VDDA - VREF) / C_ramp in counts at each corner's VDDA, typed in from the
-# design figures until a block run of the column measures it
-SHIFT_COUNTS = {"tt": 78.0, "ss_cold": 58.0, "ff_hot": 97.0}
 SWEEP_LOW, SWEEP_HIGH = -8, 1040
 # ngspice runs at once; the six array conversions take most of the bench's time
 WORKERS = 3
@@ -205,13 +204,6 @@ def parameters(corner, values):
     return PARAMETERS.format(corner=corner, lines="\n".join(lines))
 
 
-def shift_counts(corner):
-    """The odd columns' timing shift at a corner; a corner without one has no model."""
-    if corner not in SHIFT_COUNTS:
-        raise measure.MeasurementError(f"no timing shift typed in for the corner {corner!r}")
-    return SHIFT_COUNTS[corner]
-
-
 def model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, step, timing_shift):
     """The figures of the parameter file. fits is {code: bow fit} at four codes, repeats allowed; timing_shift is
     the odd columns' shift in counts."""
@@ -240,6 +232,13 @@ def compile_model(folder):
     if done.returncode != 0 or not target.exists():
         raise spice.SimulationError(f"iverilog failed: {(done.stdout + done.stderr).strip()[-400:]}")
     return target
+
+
+def odd_conversion(bench, item, name):
+    """An odd victim's CDS pair, in windows as long as the sequencer's reset window so that its later crossing
+    falls inside them."""
+    plan = window.windows(bench, item, name, ODD_COUNTS)
+    return window.simulate(bench, item, name, saturation=True, plan=plan)
 
 
 def run_model(folder, trim, inputs, name, quiet=False, odd=False):
@@ -326,7 +325,6 @@ def calibration_result(text):
 
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    timing_shift = shift_counts(corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
@@ -377,9 +375,13 @@ def main():
         # a ramp too slow for the trim range takes the top input past full scale, where both converters saturate
         jobs = [pool.submit(window.simulate, bench, item, f"agreement_{index}", saturation=True)
                 for index, item in enumerate(conversions)]
+        odd_jobs = [pool.submit(odd_conversion, bench, dataclasses.replace(item, victim_odd=True), f"agreement_odd_{index}")
+                    for index, item in enumerate(conversions)]
         flip_job = pool.submit(window.simulate, bench, flip, "ground", neighbours_flip=True, with_logic=False)
         results = [conversion.checked(job.result(), f"agreement_{index}") for index, job in enumerate(jobs)]
+        odd_results = [conversion.checked(job.result(), f"agreement_odd_{index}") for index, job in enumerate(odd_jobs)]
         flipped = conversion.checked(flip_job.result(), "ground")
+    timing_shift = float(numpy.mean([result["plate_shift"] for result in odd_results])) / measure.LSB
 
     nominal, exponent, residual = delay_fit(found_delays)
     slope = fits[trim]["slope"]
@@ -394,6 +396,7 @@ def main():
     print(f"comparator_delay_ns = {nominal * (attenuation * slope / RATE_NOMINAL) ** -exponent:.5g}")
     print(f"array_delay_ns = {numpy.mean(array_delays):.5g}")
     print(f"ground_step_uv = {step * 1e6:.5g}")
+    print(f"timing_shift_counts = {timing_shift:.5g}")
 
     values = model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, step,
                           timing_shift)
@@ -412,15 +415,19 @@ def main():
 
     # the same inputs on odd columns, whose shift the CDS pair cancels
     odd_codes, odd_edges, odd_resets = run_model(folder, trim, list(AGREEMENT), "agreement_odd", quiet=True, odd=True)
-    for level, odd_code, odd_edge in zip(AGREEMENT, odd_codes, odd_edges):
-        print(f"code_{level * 1e3:.0f}mv_odd = {odd_code}")
-        print(f"edge_code_{level * 1e3:.0f}mv_odd = {odd_edge:.5g}")
+    for level, odd_code, odd_edge, result in zip(AGREEMENT, odd_codes, odd_edges, odd_results):
+        print(f"code_{level * 1e3:.0f}mv_odd_model = {odd_code}")
+        print(f"edge_code_{level * 1e3:.0f}mv_odd_model = {odd_edge:.5g}")
+        print(f"code_{level * 1e3:.0f}mv_odd_transistor = {result['code']}")
+        print(f"edge_code_{level * 1e3:.0f}mv_odd_transistor = {conversion.edge_code(result):.5g}")
+    odd_worst, _ = linearity.agreement(odd_codes, [result["code"] for result in odd_results])
     odd_even, _ = linearity.agreement(odd_codes, model_codes)
     print(f"reset_edge_even_counts = {max(model_resets):.5g}")
     print(f"reset_edge_odd_counts = {max(odd_resets):.5g}")
-    print(f"odd_even_lsb = {odd_even}")
-    print(f"note: odd columns carry a timing shift of {timing_shift:g} counts, typed in for the corner {corner}, "
-          "not from a block run")
+    print(f"odd_even_model_lsb = {odd_even}")
+    print(f"agreement_even_lsb = {worst}")
+    print(f"agreement_odd_lsb = {odd_worst}")
+    worst = max(worst, odd_worst)
 
     calibrated, _, calibrated_counts = calibrate(folder)
     print(f"calibrated_trim_code = {calibrated}")

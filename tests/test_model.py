@@ -192,15 +192,9 @@ def test_parameter_file_without_shift_fails(tmp_path):
         model.compile_model(tmp_path)
 
 
-def test_shift_counts_by_corner():
-    assert [model.shift_counts(corner) for corner in ("ss_cold", "tt", "ff_hot")] == [58, 78, 97]
-    with pytest.raises(MeasurementError):
-        model.shift_counts("ff_cold")
-
-
 def test_parameter_text_carries_the_shift():
     values = model.model_values(0.4, 0.65, 0.99, 7.7e-5, [1e-7] * 6, {32: {"slope": 9.6e-5, "bow2": 0.005,
-                                "bow3": -0.002, "lag": 8.0}}, 0.4, 3e-3, 375.0, 0.37, -2.8e-5, model.shift_counts("tt"))
+                                "bow3": -0.002, "lag": 8.0}}, 0.4, 3e-3, 375.0, 0.37, -2.8e-5, 78.0)
     assert "    localparam real SHIFT_COUNTS = 78;" in model.parameters("tt", values).splitlines()
     with pytest.raises(TypeError):
         model.model_values(0.4, 0.65, 0.99, 7.7e-5, [1e-7] * 6, {32: {"slope": 9.6e-5, "bow2": 0.005, "bow3": -0.002,
