@@ -67,10 +67,12 @@ class Prepared:
     pixel: object = None
 
 
+# a 1 TOhm shunt on every node, far below any junction's leakage, carries the array's 256 simultaneous flips
+# past a time step that otherwise collapses at ff_hot
 def includes(copy):
     netlist = os.environ.get("SIGNOFF_NETLIST") or str(copy.parent / "cells_for_check.spice")
     return [spice.header(), f".include {CONDITIONS}", f'.include "{netlist}"', f".include {COLUMN}",
-            f".include {ARRAY}", f".include {copy}", ".options method=gear reltol=1e-4"]
+            f".include {ARRAY}", f".include {copy}", ".options method=gear reltol=1e-4 rshunt=1e12"]
 
 
 def shared_blocks(controls, vddl):

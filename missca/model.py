@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from . import array, conversion, delay, linearity, measure, neighbours, ramp, spice, window
+from . import array, conversion, delay, linearity, measure, neighbours, parity, ramp, spice, window
 
 AGREEMENT = (0.005, 0.25, 0.5, 0.75, 0.99)
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32)
@@ -234,10 +234,10 @@ def compile_model(folder):
     return target
 
 
-def odd_conversion(bench, item, name):
-    """An odd victim's CDS pair, in windows as long as the sequencer's reset window so that its later crossing
-    falls inside them."""
-    plan = window.windows(bench, item, name, ODD_COUNTS)
+def odd_conversion(bench, item, name, later):
+    """An odd victim's CDS pair, in windows as long as the sequencer's reset window so that its later crossing,
+    later volts up the ramp, falls inside them."""
+    plan = window.windows(bench, item, name, ODD_COUNTS, later)
     return window.simulate(bench, item, name, saturation=True, plan=plan)
 
 
@@ -375,8 +375,10 @@ def main():
         # a ramp too slow for the trim range takes the top input past full scale, where both converters saturate
         jobs = [pool.submit(window.simulate, bench, item, f"agreement_{index}", saturation=True)
                 for index, item in enumerate(conversions)]
-        odd_jobs = [pool.submit(odd_conversion, bench, dataclasses.replace(item, victim_odd=True), f"agreement_odd_{index}")
-                    for index, item in enumerate(conversions)]
+        middle_odd = dataclasses.replace(conversions[AGREEMENT.index(conversion.MID_SCALE)], victim_odd=True)
+        later = parity.odd_shift(bench, middle_odd, window.windows(bench, middle_odd, "odd_shift", ODD_COUNTS))
+        odd_jobs = [pool.submit(odd_conversion, bench, dataclasses.replace(item, victim_odd=True), f"agreement_odd_{index}",
+                                later) for index, item in enumerate(conversions)]
         flip_job = pool.submit(window.simulate, bench, flip, "ground", neighbours_flip=True, with_logic=False)
         results = [conversion.checked(job.result(), f"agreement_{index}") for index, job in enumerate(jobs)]
         odd_results = [conversion.checked(job.result(), f"agreement_odd_{index}") for index, job in enumerate(odd_jobs)]

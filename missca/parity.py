@@ -27,6 +27,12 @@ def figures(even, odd, reset_end):
     return found
 
 
+def odd_shift(bench, case, plan):
+    """Ramp volts by which an odd victim crosses later, from a first run of it under the even victim's plan,
+    whose counts are preset at the even crossing; only its plate step is kept."""
+    return window.simulate(bench, case, "odd_shift", with_logic=False, plan=plan)["plate_shift"]
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/parity")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -36,8 +42,11 @@ def main():
     plan = window.windows(bench, even_case, "plan", COUNTS)
     with ThreadPoolExecutor(max_workers=2) as pool:
         even_job = pool.submit(window.simulate, bench, even_case, "even", plan=plan)
-        odd_job = pool.submit(window.simulate, bench, odd_case, "odd", plan=plan)
-        even, odd = conversion.checked(even_job.result(), "even"), conversion.checked(odd_job.result(), "odd")
+        later = odd_shift(bench, odd_case, plan)
+        odd_plan = window.windows(bench, odd_case, "odd_plan", COUNTS, later)
+        odd = conversion.checked(window.simulate(bench, odd_case, "odd", plan=odd_plan), "odd")
+        even = conversion.checked(even_job.result(), "even")
+    print(f"plate_shift_mv = {odd['plate_shift'] * 1e3:.5g}")
     print(f"code_even = {even['code']}")
     print(f"code_odd = {odd['code']}")
     for name, value in figures(even, odd, plan[0][0].end).items():

@@ -147,9 +147,9 @@ def column_lines(conversion, rest, counts=COUNTS):
     return victim, neighbours
 
 
-def windows(prepared, conversion, name, counts=COUNTS):
+def windows(prepared, conversion, name, counts=COUNTS, later=0.0):
     """Reset window from the full ramp's own start level, signal window 64 lsb below the victim's crossing,
-    each counts long.
+    each counts long. An odd victim crosses later volts further up the same ramp, and its counts are preset there.
 
     The follower's bias recovers from a preset step with a time constant of microseconds, so the far end of
     the line carries each window's history. The counts are preset from a ramp-only run under the array's
@@ -157,7 +157,7 @@ def windows(prepared, conversion, name, counts=COUNTS):
     The plan is run again until each window reads the full-length ramp's count there."""
     vddl, full = array.corner("vddl", 1.2), prepared.full
     pixel_step = conversion.victim
-    rises = (0.0, pixel_step)
+    rises = (later, pixel_step + later)
     starts = (full.vrst, full.integrator_at_ramp(full.rest + pixel_step) - RUN_IN * measure.LSB)
     nominal = (RESET_RELEASE, phases(counts).signal_release)
     shifts = (0.0, full.rise_time(pixel_step) - RUN_IN * measure.COUNT)
