@@ -238,7 +238,7 @@ def odd_conversion(bench, item, name, later):
     """An odd victim's CDS pair, in windows as long as the sequencer's reset window so that its later crossing,
     later volts up the ramp, falls inside them."""
     plan = window.windows(bench, item, name, ODD_COUNTS, later)
-    return window.simulate(bench, item, name, saturation=True, plan=plan)
+    return window.simulate(bench, item, name, saturation=True, plan=plan, later=later)
 
 
 def run_model(folder, trim, inputs, name, quiet=False, odd=False):
@@ -375,15 +375,17 @@ def main():
         # a ramp too slow for the trim range takes the top input past full scale, where both converters saturate
         jobs = [pool.submit(window.simulate, bench, item, f"agreement_{index}", saturation=True)
                 for index, item in enumerate(conversions)]
-        middle_odd = dataclasses.replace(conversions[AGREEMENT.index(conversion.MID_SCALE)], victim_odd=True)
-        later = parity.odd_shift(bench, middle_odd, window.windows(bench, middle_odd, "odd_shift", ODD_COUNTS))
+        middle = AGREEMENT.index(conversion.MID_SCALE)
+        middle_odd = dataclasses.replace(conversions[middle], victim_odd=True)
+        later = parity.odd_shift(bench, middle_odd, window.windows(bench, middle_odd, "odd_shift", ODD_COUNTS),
+                                 jobs[middle].result())
         odd_jobs = [pool.submit(odd_conversion, bench, dataclasses.replace(item, victim_odd=True), f"agreement_odd_{index}",
                                 later) for index, item in enumerate(conversions)]
         flip_job = pool.submit(window.simulate, bench, flip, "ground", neighbours_flip=True, with_logic=False)
         results = [conversion.checked(job.result(), f"agreement_{index}") for index, job in enumerate(jobs)]
         odd_results = [conversion.checked(job.result(), f"agreement_odd_{index}") for index, job in enumerate(odd_jobs)]
         flipped = conversion.checked(flip_job.result(), "ground")
-    timing_shift = float(numpy.mean([result["plate_shift"] for result in odd_results])) / measure.LSB
+    timing_shift = later / measure.LSB
 
     nominal, exponent, residual = delay_fit(found_delays)
     slope = fits[trim]["slope"]

@@ -27,10 +27,11 @@ def figures(even, odd, reset_end):
     return found
 
 
-def odd_shift(bench, case, plan):
+def odd_shift(bench, case, plan, even):
     """Ramp volts by which an odd victim crosses later, from a first run of it under the even victim's plan,
-    whose counts are preset at the even crossing; only its plate step is kept."""
-    return window.simulate(bench, case, "odd_shift", with_logic=False, plan=plan)["plate_shift"]
+    against that even victim's run; only the inputs after the plate step are kept from it."""
+    first = window.simulate(bench, case, "odd_shift", with_logic=False, plan=plan, later=0.0)
+    return window.later_crossing(even, first)
 
 
 def main():
@@ -42,11 +43,12 @@ def main():
     plan = window.windows(bench, even_case, "plan", COUNTS)
     with ThreadPoolExecutor(max_workers=2) as pool:
         even_job = pool.submit(window.simulate, bench, even_case, "even", plan=plan)
-        later = odd_shift(bench, odd_case, plan)
-        odd_plan = window.windows(bench, odd_case, "odd_plan", COUNTS, later)
-        odd = conversion.checked(window.simulate(bench, odd_case, "odd", plan=odd_plan), "odd")
+        first_job = pool.submit(window.simulate, bench, odd_case, "odd_shift", with_logic=False, plan=plan, later=0.0)
         even = conversion.checked(even_job.result(), "even")
-    print(f"plate_shift_mv = {odd['plate_shift'] * 1e3:.5g}")
+        later = window.later_crossing(even, first_job.result())
+    odd_plan = window.windows(bench, odd_case, "odd_plan", COUNTS, later)
+    odd = conversion.checked(window.simulate(bench, odd_case, "odd", plan=odd_plan, later=later), "odd")
+    print(f"later_mv = {later * 1e3:.5g}")
     print(f"code_even = {even['code']}")
     print(f"code_odd = {odd['code']}")
     for name, value in figures(even, odd, plan[0][0].end).items():

@@ -176,23 +176,27 @@ def windows(prepared, conversion, name, counts=COUNTS, later=0.0):
 
 PROBES = ["ramp_far", "pix_victim", "cmp_victim", "cmp_even", "cmp_odd", "xvictim.inp,xvictim.inn"]
 INPUT = PROBES[-1]
-# the plate step of an odd victim is read between these times: auto-zero open and SW1 still closed, then
-# SW2 closed and settled, before the ramp's preset
-PLATE_BEFORE = AUTO_ZERO_END + 15e-9
+# an odd victim's plate step is read against an even victim's input at this time, after SW2 has closed and
+# before the ramp's preset
 PLATE_AFTER = ramp.PRESET - 5e-9
 # the input's gain from the ramp line is read over this part of the reset window, before any crossing
 GAIN_FROM, GAIN_TO = 8, 40
 
 
-def plate_shift(times, far, difference, reset):
-    """Ramp volts by which an odd victim crosses later: its input's step at the plate switch over the input's
-    gain from the far end of the ramp line."""
-    before, after = numpy.interp([PLATE_BEFORE, PLATE_AFTER], times, difference)
+def input_gain(times, far, difference, reset):
+    """Gain of the victim's input difference from the far end of the ramp line, early in the reset window."""
     span = numpy.array([reset.release + GAIN_FROM * measure.COUNT, reset.release + GAIN_TO * measure.COUNT])
     gain = numpy.ptp(numpy.interp(span, times, difference)) / numpy.ptp(numpy.interp(span, times, far))
     if not numpy.isfinite(gain) or gain <= 0:
         raise measure.MeasurementError(f"the victim's input follows the ramp line at a gain of {gain:g}")
-    return (before - after) / gain
+    return float(gain)
+
+
+def later_crossing(even, odd):
+    """Ramp volts by which an odd victim crosses after an even one at the same input and plan: the difference of
+    their inputs once the plates have switched, over the odd input's gain. The release of auto-zero steps both
+    inputs alike, so it drops out."""
+    return (even["input_after"] - odd["input_after"]) / odd["input_gain"]
 
 
 def deck(prepared, conversion, vddl, reset, signal, with_logic, name, held=False, max_step=None):
@@ -230,21 +234,23 @@ def neighbour_leads(conversion, reset, signal):
             if -(spans[label].length - RUN_IN) * measure.LSB < lead < RUN_IN * measure.LSB}
 
 
-def analysed(waves, full, line, reset, signal, vddl, leads=None, odd=False):
+def analysed(waves, full, line, reset, signal, vddl, leads=None, later=0.0):
     """Crossings, edges, expected code and each window's count error at its crossing, from the array's waveforms.
 
     The victim crosses where the line has risen as far above its auto-zero level as the pixel has fallen.
     In a window where the neighbours cross (leads: volts before the victim, negative after it), the array's line
     is compared with its ramp-only run no later than the first of the two crossings, because the neighbours'
-    kick is what the interference bench measures; their edge there is kept too. An odd victim crosses later by
-    its plate step, referred to the ramp line."""
+    kick is what the interference bench measures; their edge there is kept too. An odd victim crosses later
+    volts further up the ramp (later_crossing)."""
     leads = leads or {}
     times = waves["times"]
     far, pixel, victim = (waves[name] for name in PROBES[:3])
     array_line = Line(times, far)
     pixel_rest = float(numpy.interp(AUTO_ZERO_END, times, pixel))
-    plate = plate_shift(times, far, waves[INPUT], reset) if odd else 0.0
-    result = {"zero_reset": reset.zero, "zero_signal": signal.zero, "follow": {}, "plate_shift": plate}
+    plate = later
+    result = {"zero_reset": reset.zero, "zero_signal": signal.zero, "follow": {}, "later": later,
+              "input_after": float(numpy.interp(PLATE_AFTER, times, waves[INPUT])),
+              "input_gain": input_gain(times, far, waves[INPUT], reset)}
     for label, window in (("reset", reset), ("signal", signal)):
         crossing = measure.crossing(times, far + pixel, array_line.rest + pixel_rest + plate, "rise", after=window.release)
         if crossing > window.end:
@@ -286,7 +292,7 @@ def flags_accepted(over_range, reset_valid, signal_valid, saturation=False):
 
 
 def simulate(prepared, conversion, name, neighbours_flip=False, with_logic=True, saturation=False, plan=None, held=False,
-             max_step=None):
+             max_step=None, later=None):
     """Run one CDS pair in the array; return the code, the expected code from the full ramp, edges and window errors.
     With saturation, a code past full scale reads as the readout's saturation code, as at the column's output.
     A plan from windows() is used as given; without one, the pair plans its own. held and max_step go to deck()."""
@@ -306,5 +312,7 @@ def simulate(prepared, conversion, name, neighbours_flip=False, with_logic=True,
         if not flags_accepted(*flags, saturation):
             raise measure.MeasurementError(f"{name}: over-range {flags[0]}, reset valid {flags[1]}, signal valid {flags[2]}")
     leads = neighbour_leads(conversion, reset, signal) if neighbours_flip else None
+    if conversion.victim_odd and later is None:
+        raise measure.MeasurementError(f"{name}: an odd victim needs the later crossing of its plate step")
     return analysed(read_waves(Path(folder) / f"{name}.data"), prepared.full, line, reset, signal, vddl, leads,
-                    conversion.victim_odd) | {"code": code}
+                    later or 0.0) | {"code": code}

@@ -51,7 +51,7 @@ def waves(step, lag=0.0, kick=None, delay=300e-9, counts=window.COUNTS):
     victim = numpy.where(((times >= crossings[0] + delay) & (times < reset.end))
                          | (times >= crossings[1] + delay), VDDL, 0.0)
     found = {"times": times, "ramp_far": far, "pix_victim": pixel, "cmp_victim": victim, "cmp_even": victim,
-             "cmp_odd": victim}
+             "cmp_odd": victim, window.INPUT: 0.4 * far}
     line = window.Line(times, line_level(times, reset, signal, step))
     return found, line, reset, signal
 
@@ -313,12 +313,18 @@ def plate_waves(step, gain=0.4):
     return times, far, difference, reset
 
 
-def test_plate_shift_refers_the_input_step_to_the_ramp_line():
-    assert window.plate_shift(*plate_waves(0.03)) == pytest.approx(0.075, rel=1e-3)
-    assert window.plate_shift(*plate_waves(0.03, gain=0.8)) == pytest.approx(0.0375, rel=1e-3)
-    assert window.plate_shift(*plate_waves(-0.03)) == pytest.approx(-0.075, rel=1e-3)
+def test_input_gain_from_the_ramp_line():
+    assert window.input_gain(*plate_waves(0.03)) == pytest.approx(0.4, rel=1e-3)
+    assert window.input_gain(*plate_waves(0.03, gain=0.8)) == pytest.approx(0.8, rel=1e-3)
 
 
-def test_plate_shift_fails_on_an_input_that_does_not_follow_the_ramp():
+def test_input_that_does_not_follow_the_ramp_fails():
     with pytest.raises(measure.MeasurementError):
-        window.plate_shift(*plate_waves(0.03, gain=0.0))
+        window.input_gain(*plate_waves(0.03, gain=0.0))
+
+
+def test_later_crossing_of_an_odd_victim():
+    even = {"input_after": 0.004, "input_gain": 0.39}
+    odd = {"input_after": -0.026, "input_gain": 0.4}
+    assert window.later_crossing(even, odd) == pytest.approx(0.075)
+    assert window.later_crossing(odd, even) == pytest.approx(-0.030 / 0.39)
