@@ -292,3 +292,65 @@ capacitance over corners were found sound.
      - low
      - None. The stage 2 step is taken on 8-count averages, and the row asks for the static current.
      - stage2_step
+
+Review of the built specification
+---------------------------------
+
+The column with its comparator drawn, the model, the calibration, the logic through its flow and the
+datasheet were reviewed from a clean-clone CI run, from the netlists, benches and documents, and from the
+project's own decks rerun with inner nodes and other neighbour levels. All its figures came from the
+extracted comparator with the other blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L8
+     - The interference bench never let the neighbours cross in the reset window, where on a chip every
+       column crosses together. With all 255 neighbours crossing the reset window with the victim, its code
+       moved -0.19 LSB at tt and -0.375 LSB at ff_hot.
+     - high
+     - The bench converts both windows and takes the worst over neighbours crossing in the reset window, in
+       the signal window and in both. The path was found by replaying each shared node into the victim
+       (design note: Interference path in the reset window). The pixel sinks sample their bias during
+       auto-zero and hold it through the row, and odd columns cross 46 to 113 counts after even ones through
+       a shift capacitor on their input, so that only the 127 even neighbours commit with an even victim.
+     - interference at every corner; parity bench, rows odd_even, shift_clear and shift_room
+   * - L9
+     - The signal window's worst lead lay between the bench's samples, and neighbours crossing after the
+       victim were never run.
+     - medium
+     - Leads are searched from minus the victim's delay to +48 counts in each window mode on a coarse grid,
+       then refined by golden section to a bracket of at most 0.02 counts. The peak was rerun once at a
+       0.5 ns step outside CI (``python3 -m missca.interference --confirm``).
+     - interference at every corner; its figures name each case and the worst lead of each mode
+   * - L10
+     - The level shifter is a schematic with guessed wire loads, and the View column said "transistors"
+       where only the comparator is extracted.
+     - medium
+     - The README's and the datasheet's View column names the extracted block. Drawing the level shifter and
+       the input network is the column layout's work.
+     - layout_pitch on signoff/pending
+   * - L11
+     - The input pair is common centroid along one axis only, with unequal drain diffusions and auto-zero
+       wiring.
+     - low
+     - None yet. It belongs to the redraw of the column at pitch.
+     - layout_pitch on signoff/pending
+   * - L12
+     - The drawn comparator is 63 um by 44 um, too wide for a column-parallel array.
+     - medium
+     - None yet. The column strip at a 10 um pitch is not drawn.
+     - layout_pitch on signoff/pending
+   * - L13
+     - The datasheet claimed that flipping neighbours do not step the ground under a converting column, and
+       quoted the ramp's bow from one ramp after a preset.
+     - low
+     - The datasheet states the interference per window mode with the run that made each figure, and quotes
+       the bow of the signal window of a whole row beside the lone ramp's.
+     - datasheet; bow bench (row_inl_lsb, quoted)
