@@ -59,7 +59,8 @@ c5 FAR 0 {farad/5}
 * samples that bias during auto-zero and holds it through the row (column bias sampling,
 * after Hyeon et al., "A Low-Power CMOS Image Sensor With Multiple-Column-Parallel Readout
 * Structure", Section III): a shared line would carry the steps of 255 column lines into
-* every sink. the hold capacitor returns to the pad ground, as the line did
+* every sink. the hold capacitor returns to the pad ground, as the line did, and is large
+* (1.35 pf) because the sink's own gate-drain capacitance pulls it with the column line's fall
 .subckt pixel FD PIX VDDPIX GNDA VBN AZ
 xfollower VDDPIX FD source GNDA sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 xselect source VDDPIX top GNDA sg13_hv_nmos w=2u l=0.45u ng=1 m=1
@@ -74,6 +75,6 @@ cline4 l4 GNDA 400f
 rline5 l4 PIX 400
 cline5 PIX GNDA 400f
 xsample VBN AZ hold GNDA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-xhold hold 0 cap_cmim w=10u l=10u m=1
+xhold hold 0 cap_cmim w=30u l=30u m=1
 xsink PIX hold GNDA GNDA sg13_hv_nmos w=2u l=4u ng=1 m=1
 .ends pixel

@@ -234,6 +234,11 @@ def compile_model(folder):
     return target
 
 
+def cds_input(result):
+    """The column line's fall between a transistor run's reset and signal crossings, in volts."""
+    return result["rise_signal"] - result["rise_reset"]
+
+
 def odd_conversion(bench, item, name, later):
     """An odd victim's CDS pair, in windows as long as the sequencer's reset window so that its later crossing,
     later volts up the ramp, falls inside them."""
@@ -407,7 +412,12 @@ def main():
     (folder / "model_parameters.svh").write_text(parameters(corner, values))
     compile_model(folder)
 
-    model_codes, model_edges, model_resets = run_model(folder, trim, list(AGREEMENT), "agreement", quiet=True)
+    # the model converts the column line's own step between the two crossings of each transistor run, so that
+    # the pixel model's transfer and its sink's release step stay out of the comparison
+    for level, result in zip(AGREEMENT, results):
+        print(f"input_{level * 1e3:.0f}mv_mv = {cds_input(result) * 1e3:.6g}")
+    model_codes, model_edges, model_resets = run_model(folder, trim, [cds_input(result) for result in results], "agreement",
+                                                       quiet=True)
     transistor_codes = [result["code"] for result in results]
     for level, model_code, model_edge, result in zip(AGREEMENT, model_codes, model_edges, results):
         print(f"code_{level * 1e3:.0f}mv_model = {model_code}")
@@ -418,7 +428,8 @@ def main():
     worst, _ = linearity.agreement(model_codes, transistor_codes)
 
     # the same inputs on odd columns, whose shift the CDS pair cancels
-    odd_codes, odd_edges, odd_resets = run_model(folder, trim, list(AGREEMENT), "agreement_odd", quiet=True, odd=True)
+    odd_codes, odd_edges, odd_resets = run_model(folder, trim, [cds_input(result) for result in odd_results], "agreement_odd",
+                                                 quiet=True, odd=True)
     for level, odd_code, odd_edge, result in zip(AGREEMENT, odd_codes, odd_edges, odd_results):
         print(f"code_{level * 1e3:.0f}mv_odd_model = {odd_code}")
         print(f"edge_code_{level * 1e3:.0f}mv_odd_model = {odd_edge:.5g}")

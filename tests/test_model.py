@@ -268,3 +268,8 @@ def test_edge_due_after_the_window_never_arrives(tmp_path):
     assert codes == [1023, 1023]
     assert edges[0] > 1040
     assert edges[1] == -9999
+
+
+def test_cds_input_is_the_line_fall_between_the_crossings():
+    assert model.cds_input({"rise_reset": 0.0036, "rise_signal": 0.9927}) == pytest.approx(0.9891)
+    assert model.cds_input({"rise_reset": 0.0816, "rise_signal": 1.0707}) == pytest.approx(0.9891)
