@@ -24,7 +24,7 @@ The largest path was not the comparator. The reference's 255 column lines steppi
 
 ## Repair
 
-Each column's current sink now samples the shared bias during auto-zero and holds it on a 150 fF capacitor (cap_cmim, 10 um by 10 um) to the pad ground through the row. This is the column bias sampling of Hyeon et al., "A Low-Power CMOS Image Sensor With Multiple-Column-Parallel Readout Structure", Section III. The sink is part of the pixel bench model, and the datasheet states it as a condition on the pixel array. The hold capacitor returns to the pad ground as the shared line did, so a step of the column's own ground still moves the pixel output.
+Each column's current sink now samples the shared bias during auto-zero and holds it on a capacitor to the pad ground through the row. This is the column bias sampling of Hyeon et al., "A Low-Power CMOS Image Sensor With Multiple-Column-Parallel Readout Structure", Section III. The sink is part of the pixel bench model, and the datasheet states it as a condition on the pixel array. The hold capacitor returns to the pad ground as the shared line did, so a step of the column's own ground still moves the pixel output. The runs below used a hold capacitor of 150 fF (cap_cmim, 10 um by 10 um). The design carries 1.35 pF (30 um by 30 um), because with 150 fF the release of the sampling switch and the sink's own gate-drain capacitance moved the victim's column line by 3.6 mV at auto-zero's end and by 0.9 mV over a full-scale fall, which the model's agreement with the transistor column could not carry.
 
 | Run at ff_hot, neighbours crossing the reset window with the victim | Code shift (counts) | At the crossing (ns) | Reset edge (ns) |
 |---|---|---|---|
