@@ -77,9 +77,12 @@ def includes(copy):
 
 def shared_blocks(controls, vddl):
     """Supplies, bias, control shifters and ramp generator. These lines come first and alike in every deck
-    that holds the ramp, so that a mismatch sample draws the same ramp generator in each."""
+    that holds the ramp, so that a mismatch sample draws the same ramp generator in each. The reference
+    current's pad carries 1 pF, without which its node has no capacitance and the time step collapsed there
+    at ff_hot as the array flipped."""
     lines = ["vvdda vdda 0 {vdd}", "vvddl vddl 0 {vddl}", "vvddpix vddpix 0 {vdd}",
              "iiref vdda iref_source {iref}", "rirefsource iref_source 0 100meg", "rirefseries iref_source iref 10k",
+             "cirefsource iref_source 0 1p",
              "xbias iref vbp vbpc vcl vref vbr vbrc vbf vdda 0 bias"]
     levels = {"az": controls.az, "reset": controls.reset, "hold": controls.hold}
     levels |= {f"trim{bit}": [(0, vddl * ((controls.trim >> bit) & 1))] for bit in range(6)}

@@ -7,10 +7,13 @@ against a ramp shared by 256 columns, captures a global 100 MHz Gray count at it
 keeps a constant supply current (RUSH current compensation, after Kato et al., "Circuit Techniques to
 Improve Low-Light Characteristics and High-Accuracy Evaluation System for CMOS Image Sensor", Section 2):
 a PMOS clamp takes whatever current its common-source device does not, so 256 columns flipping together
-do not step the shared analog ground.
+do not step the shared analog ground. Odd columns convert a fixed 46 to 113 counts later than even ones
+through a shift capacitor on their comparator input (timing shift, same paper and section), so that only
+half the array commits at once.
 
 ```
  pixel SF ──column line───► C_pix ──┐
+ VDDA / VREF ──SW1/SW2─────► C_shift┤
                                     ├── INP ──┐            ┌──────────┐    ┌─────────┐ CMP_L  ┌──────────┐
  ramp generator ──ramp line► C_ramp ┘         ├─ stage 1 ──► stage 2  ├───►│ level   ├───────►│ capture  │◄── Gray count
                                               │  (AZ)      │ + clamp  │    │ shifter │ 1.2 V  │ 2 x 11 b │

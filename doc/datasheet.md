@@ -2,7 +2,9 @@
 
 MISSCA is a 10-bit single-slope column ADC for the readout of a low-light image sensor on IHP SG13G2. Each of 256 columns compares its pixel, through a pair of coupling capacitors, against a ramp that one transistor ramp generator drives for the whole array. A global Gray count at 100 MHz runs in the 1.2 V domain, and each column captures it at its comparator edge, once for the pixel's reset level and once for its signal level. The code is the difference of the two captures (digital CDS), 12 bits signed with an over-range flag.
 
-The comparator's second stage keeps a constant supply current. Its common-source device and a PMOS clamp from the output to ground share one cascoded current-source load, so whatever current the device does not take flows through the clamp, and the stage draws the same current from VDDA and into GNDA in either output state (RUSH current compensation, after Kato et al., "Circuit Techniques to Improve Low-Light Characteristics and High-Accuracy Evaluation System for CMOS Image Sensor", Section 2). 255 columns flipping together therefore do not step the shared analog ground under a column that is still converting. The output swing is clamped to about 1.5 V, and a level shifter on VDDL reads it into the 1.2 V domain.
+The comparator's second stage keeps a constant supply current. Its common-source device and a PMOS clamp from the output to ground share one cascoded current-source load, so whatever current the device does not take flows through the clamp, and the stage draws the same current from VDDA and into GNDA in either output state (RUSH current compensation, after Kato et al., "Circuit Techniques to Improve Low-Light Characteristics and High-Accuracy Evaluation System for CMOS Image Sensor", Section 2). The output swing is clamped to about 1.5 V, and a level shifter on VDDL reads it into the 1.2 V domain.
+
+Odd columns convert a fixed number of counts later than even ones (timing shift, after the same paper, Section 2). Each column has a shift capacitor on its comparator input whose far plate an odd column moves from VDDA to VREF once auto-zero has opened, so its crossings come 46 to 113 counts later in both windows and CDS removes the shift. An even column holds its plate on VREF. With an even victim, only the 127 even neighbours then flip within its slewing time, and the 128 odd ones commit after its edge. Neighbours crossing together with a column still move its code by a fraction of an LSB through the logic ground and the bias lines (Results, Interference by window).
 
 At start-up a calibration converts two reference columns, whose pixels stand at the bottom and at the top of the 1 V range, and binary-searches the ramp generator's six trim bits for a full scale of 1023 counts.
 
@@ -10,12 +12,12 @@ At start-up a calibration converts two reference columns, whose pixels stand at 
 
 | Block | Cell | Contents | Supply |
 |---|---|---|---|
-| Input network | input_network | C_pix and C_ramp of two 5.72 um cap_cmim units each (about 100 fF), C_ref of four (about 200 fF) | |
+| Input network | input_network | C_pix and C_ramp of two 5.72 um cap_cmim units each (about 100 fF), C_ref of four (about 200 fF), the shift capacitor C_shift (cap_cmim 2 um by 2 um, about 6.3 fF) with its plate switches SW1 to VDDA and SW2 to VREF | VDDA (switch wells) |
 | Comparator | comparator | PMOS pair at 3 uA with diode loads, stage 2 with its cascoded load and clamp branch (1.5 uA in all), two auto-zero switches, band limit by a MOS gate capacitance on the output | VDDA |
 | Level shifter | level_shifter | constant-current first stage and second stage on VDDL, local decoupling | VDDL |
 | Ramp generator | ramp_generator | cascoded PMOS source with rppd degeneration and a 6-bit binary trim DAC, 10 pF cap_cmim integrator, reset and hold switches, PMOS source follower at 500 uA | VDDA, shared |
 | Bias | bias | masters for VBP, VBPC, VCL and the ramp source from one reference current, the VREF follower, decoupling | VDDA, shared |
-| Control shifters | level_up | 1.2 V to 3.3 V for AZ, ramp reset and hold and the six trim bits | VDDL and VDDA, shared |
+| Control shifters | level_up | 1.2 V to 3.3 V for AZ, ramp reset and hold, the six trim bits and the odd columns' two plate controls | VDDL and VDDA, shared |
 | Logic | missca_logic | Gray counter, row sequencer, start-up calibration, one column's capture registers and readout subtraction | VDDL |
 
 ## Pins of a column
@@ -30,6 +32,8 @@ At start-up a calibration converts two reference columns, whose pixels stand at 
 | CMP_L | output | 1.2 V | comparator edge to the capture registers |
 | VDDA, GNDA | supply | 3.3 V | analog supply and ground |
 | VDDL, GNDL | supply | 1.2 V | level shifter |
+| PLATE_SUPPLY_N | input | 3.3 V | gate of SW1, plate to VDDA, on when low; an even column ties it to VDDA |
+| PLATE_REFERENCE_N | input | 3.3 V | gate of SW2, plate to VREF, on when low; an even column ties it to GNDA |
 
 The ports of missca_logic are listed in the logic reference (Logic, Ports of missca_logic).
 
@@ -45,6 +49,8 @@ The ports of missca_logic are listed in the logic reference (Logic, Ports of mis
 | Integrator level held during auto-zero (VRST) | | 0.40 V | |
 | Ground rail from the farthest column to the pad | | 5.0 Ohm | 5.85 Ohm |
 | Input range, pixel fall below its reset level | 0 | | 1 V (1023 counts) |
+
+The pixel array's column current sinks must hold their bias during a row. The test array samples each sink's gate from the shared bias line while AZ is high and holds it on 1.35 pF to the pad ground (column bias sampling, after Hyeon et al., "A Low-Power CMOS Image Sensor With Multiple-Column-Parallel Readout Structure", Section III). With a shared, unsampled bias line, bright neighbours whose column lines fall after auto-zero moved a column's reset level by 0.16 mV at ff_hot (design note: Interference path in the reset window).
 
 Corners are named as in the sign-off configuration: tt is typical process at 3.3 V, 1.2 V and 27 C; ss_cold is slow process with worst-case passives at 3.0 V, 1.08 V and -25 C; ff_hot is fast process with best-case passives at 3.6 V, 1.32 V and 90 C.
 
@@ -62,7 +68,7 @@ One row takes 1752 counts (17.52 us). The sequencer changes every control on the
 | Signal window | 1248 | low | rises through the 1 V range | runs |
 | Readout | 60 | low | held | held at 0 |
 
-The ramp rises 97.66 mV/us at full scale, one LSB (0.977 mV) a count. A dark pixel crosses 64 counts into each window in an even column and 58 to 97 counts later in an odd one, and the result is the signal capture less the reset capture. The result is signed, so a pixel that stands 1.5 LSB above its reset level reads -1 or -2. A pixel that does not cross in the signal window, or crosses more than 1023 counts after its reset crossing, reads 1023 with over_range set.
+The ramp rises 97.66 mV/us at full scale, one LSB (0.977 mV) a count. A dark pixel crosses 64 counts into each window in an even column and 46 to 113 counts later in an odd one, and the result is the signal capture less the reset capture. The result is signed, so a pixel that stands 1.5 LSB above its reset level reads -1 or -2. A pixel that does not cross in the signal window, or crosses more than 1023 counts after its reset crossing, reads 1023 with over_range set.
 
 ## Calibration
 
@@ -156,5 +162,4 @@ The comparator is drawn in Magic from a Tcl script, with its input pair in commo
 |---|---|---|
 | gain mismatch near full scale | -0.66 to +1.70 LSB at 990 mV over the five mismatch samples at tt | within 2 LSB, run outside CI (Conversion sweep, With mismatch) |
 | column pitch | the comparator is about 63 um wide, against the plan's 5 um column pitch | on signoff/pending (layout_pitch) |
-| timing shift between odd and even columns | the logic's plate controls and the model's shift are built; the column's shift capacitor and plate switches are not | on signoff/pending (timing_shift) |
 

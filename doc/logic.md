@@ -2,7 +2,7 @@
 
 The logic runs in the 1.2 V domain on the bench's 100 MHz count clock, with an asynchronous active-low reset. One global Gray counter serves every column. The row sequencer makes the phases of each row, each column captures the count at its comparator edge in two 11-bit registers, and the readout subtracts the reset capture from the signal capture. At start-up the calibration binary-searches the ramp generator's six trim bits so that the count between two reference columns at the bottom and top of the 1 V range is 1023. The module missca_logic holds the counter, the sequencer, the calibration and one column's capture and readout. It is what the flow builds and what the logic bench tests. Every register has an asynchronous reset, released through a two-stage synchronizer, and every output to the analog side comes straight from a register.
 
-Odd columns convert a fixed number of counts later than even ones, so that neighbouring columns do not flip together (timing shift, after Kato et al., "Circuit Techniques to Improve Low-Light Characteristics and High-Accuracy Evaluation System for CMOS Image Sensor", Section 2). Every column has a shift capacitor C_shift from its comparator input to a plate, and two PMOS switches: SW1 joins the plate to VDDA and SW2 joins it to VREF. In an odd column the plate charges to VDDA while AZ is high and returns to VREF once AZ is open, which steps the input down by C_shift (VDDA - VREF) / C_total; the ramp must then rise C_shift (VDDA - VREF) / C_ramp further, about 58 counts at 3.0 V, 78 at 3.3 V and 97 at 3.6 V, in the reset and the signal window alike, and the CDS subtraction removes it. An even column holds SW1 off and SW2 on. The logic drives both switch gates of the odd columns through their own control shifters, and the switches never conduct together.
+Odd columns convert a fixed number of counts later than even ones, so that neighbouring columns do not flip together (timing shift, after Kato et al., "Circuit Techniques to Improve Low-Light Characteristics and High-Accuracy Evaluation System for CMOS Image Sensor", Section 2). Every column has a shift capacitor C_shift from its comparator input to a plate, and two PMOS switches: SW1 joins the plate to VDDA and SW2 joins it to VREF. In an odd column the plate charges to VDDA while AZ is high and returns to VREF once AZ is open, which steps the input down by C_shift (VDDA - VREF) / C_total; the ramp must then rise C_shift (VDDA - VREF) / C_ramp further, 46 to 113 counts over the corners (VREF follows the bias block's corner; Benches, Shift between odd and even columns), in the reset and the signal window alike, and the CDS subtraction removes it. An even column holds SW1 off and SW2 on. The logic drives both switch gates of the odd columns through their own control shifters, and the switches never conduct together.
 
 ## Ports of missca_logic
 
@@ -87,4 +87,4 @@ Results of `signoff sim signoff/missca.toml logic --corner tt --samples 0` on 20
 
 Every calibration row's window lasted 1536 counts. In the slow case the odd column's reset edge comes 196 counts into the 224-count window, and its edge at 1 V about 1215 counts into the 1248-count one. A copy of the sequencer with the former windows of 128 and 1152 counts fails nine checks in the typical case, since the odd column's reset edge then comes after its window. The planted fault seventh_comparison_farther turns the seventh comparison round; the bench on a patched copy (2026-12-22, 18:50 UTC) then reads trim 36 at 1016.25 counts for the typical ramp, trim 58 at 1030.66 counts for the slow one and trim 1 at 1013.58 counts for the fast one, and fails seven checks.
 
-The power bench takes its auto-zero, ramp reset and hold, and the VRST step from the sequencer in Icarus through d_cosim, with the count clock as a digital oscillator, over one row of 1752 counts, and reads 17.2123 uW at tt on the schematic with the comparator extracted (`signoff sim signoff/missca.toml power --corner tt --samples 0`, 2026-12-22 at 19:08 UTC). The column in that bench has no shift plate yet, and the cosimulation keeps the plate controls inside: as outputs of their own they stopped ngspice with a time reversal in the Icarus shim at the first plate edge after the release.
+The power bench takes its auto-zero, ramp reset and hold, and the VRST step from the sequencer in Icarus through d_cosim, with the count clock as a digital oscillator, over one row of 1752 counts, and reads 17.2123 uW at tt on the schematic with the comparator extracted (`signoff sim signoff/missca.toml power --corner tt --samples 0`, 2026-12-22 at 19:08 UTC). The column in that bench is an even one, its plate held on VREF, and the cosimulation keeps the plate controls inside: as outputs of their own they stopped ngspice with a time reversal in the Icarus shim at the first plate edge after the release.

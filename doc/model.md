@@ -1,6 +1,6 @@
 # Real-number model
 
-The model is one column of MISSCA in SystemVerilog with real-valued signals, run in Icarus. It carries what sets the code: the ramp's slope against the trim code and its bow against its rise, the comparator's delay against the rate at its input, the step that the release of auto-zero leaves on that input, the timing shift of odd columns, and the ground step from neighbours that have flipped. It reuses the capture and readout logic of the column unchanged. Every figure of the model but the timing shift comes from block runs of the transistor circuit that the model bench makes at the same corner, with the netlists that the sign-off tool supplies, and reaches the model as a generated package, `model_parameters`, in the file model_parameters.svh of the run folder. Benches that need fixed figures include a file of their own that defines the same package, such as the typical one in tests/cases. The timing shift, SHIFT_COUNTS, is typed in for each corner (58 counts at ss_cold, 78 at tt, 97 at ff_hot), since no block run of the column carries the shift plate yet.
+The model is one column of MISSCA in SystemVerilog with real-valued signals, run in Icarus. It carries what sets the code: the ramp's slope against the trim code and its bow against its rise, the comparator's delay against the rate at its input, the step that the release of auto-zero leaves on that input, the timing shift of odd columns, and the ground step from neighbours that have flipped. It reuses the capture and readout logic of the column unchanged. Every figure of the model comes from block runs of the transistor circuit that the model bench makes at the same corner, with the netlists that the sign-off tool supplies, and reaches the model as a generated package, `model_parameters`, in the file model_parameters.svh of the run folder. Benches that need fixed figures include a file of their own that defines the same package, such as the typical one in tests/cases. The timing shift, SHIFT_COUNTS, is the later crossing of an odd victim in the array against an even one at half scale, read from their inputs once the plates have switched.
 
 ## Modules
 
@@ -96,4 +96,4 @@ The planted fault ramp_follower_well_on_supply ties the ramp follower's well to 
 
 ## Limits of the model
 
-The model carries no noise and no mismatch, so its DNL holds quantisation and the ramp's own shape only. The ground step is linear in the number of neighbours and static once they flip, taken at one lead of 16 counts; the interference bench measures the lead where it peaks. The delay does not depend on the crossing level, which the delay bench holds within 1.2 ns across the range. The timing shift is typed in rather than measured, and it is one step per row, the same in both windows; the charge that the plate switches inject is not carried.
+The model carries no noise and no mismatch, so its DNL holds quantisation and the ramp's own shape only. The ground step is linear in the number of neighbours and static once they flip, taken at one lead of 16 counts; the interference bench measures the lead where it peaks. The delay does not depend on the crossing level, which the delay bench holds within 1.2 ns across the range. The timing shift is taken at half scale, and it is one step per row, the same in both windows; the charge that the plate switches inject is not carried.
