@@ -108,32 +108,22 @@ The quiet reference gives the victim's delay D in its reset window (edge less cr
 | reset_L_lsb, signal_L_lsb, both_L_lsb | every case's signed shift |
 | delay_counts | D, the victim's delay in the quiet reference's reset window |
 | refinement_rounds, array_runs | rounds of the search, and array runs with the quiet reference |
-| shift_held_lsb, held_MODE_L_lsb | with `--held` only: the same at each mode's worst lead and at lead 0 with the neighbours' timing-shift switches held, against a held quiet reference. The present array has no such switches, so the flag stops the bench |
+| shift_held_lsb, held_MODE_L_lsb | the same at each mode's worst lead and at lead 0 with every plate held on VREF, so that odd and even columns cross together, against a held quiet reference; quoted by the row interference_held and never judged |
 
 `python3 -m missca.interference --confirm LEAD MODE` runs outside sign-off. It reruns the quiet reference and one case at the bench's time step and at a 0.5 ns maximum step and prints both shifts (MODE_L_lsb and MODE_L_fine_lsb). It takes the sign-off tool's environment (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the corner's SIGNOFF_ parameters) or, without it, the typical corner on the schematic.
 
 ### Results
 
-From `signoff sim signoff/missca.toml interference --corner tt --samples 0` on 2026-12-22 from 18:59 UTC (7 min 24 s) and the same at ff_hot from 19:19 UTC (7 min 48 s), each on a pool of three processes on a shared machine, the comparator extracted and the other blocks on the schematic.
+The first runs of this bench, before the column bias sampling and before the timing shift (`signoff sim signoff/missca.toml interference`, 2026-12-22, 18:59 UTC at tt and 19:19 UTC at ff_hot, comparator extracted), read 0.249 LSB at tt and 0.425 LSB at ff_hot, both in the reset window a fraction of a count ahead of the victim. With both repairs the same command at ff_hot (20:33 to 20:45 UTC, with the sink's hold capacitor at 150 fF) read:
 
-| Figure | tt | ff_hot |
-|---|---|---|
-| shift_lsb | 0.249 | 0.425 |
-| shift_reset_lsb, at lead (measured) | 0.249 at 0.2 (0.28) | 0.425 at 0.059 (0.20) |
-| shift_signal_lsb, at lead (measured) | 0.098 at 0.228 (0.31) | 0.229 at 0.045 (0.19) |
-| shift_both_lsb, at lead (measured in the reset and signal windows) | 0.177 at 15.744 (15.81, 15.68) | 0.286 at 46.477 (51.18, 45.97) |
-| delay_counts | 29.8 | 24.5 |
-| refinement_rounds, array_runs | 8, 67 | 9, 71 |
+| Figure | ff_hot |
+|---|---|
+| shift_lsb | 0.125 |
+| shift_reset_lsb, at lead (measured) | 0.125 at 0.068 (0.171) |
+| shift_signal_lsb, at lead (measured) | 0.102 at 0.079 (0.184) |
+| shift_both_lsb, at lead (measured in the reset and signal windows) | 0.032 at 3.997 (4.003, 3.959) |
+| shift_held_lsb (every plate held on VREF) | 0.220 |
+| delay_counts | 22.8 |
+| refinement_rounds, array_runs | 8, 67, and 7 held runs |
 
-The interference row is met at tt and missed at ff_hot, where the neighbours crossing the reset window a twentieth of a count before the victim move its code by -0.425 LSB; the stretch row is missed at both. Reset-window leads from -0.25 to 1 count all read beyond 0.3 LSB at ff_hot.
-
-The bench's 2 ns step leaves a scatter of about 0.02 LSB at tt and up to 0.06 LSB at ff_hot between leads a hundredth of a count apart, most of it in the mode with both windows, where the search then settles on a spike. The confirmations at 0.5 ns (`--confirm`, in each corner's sign-off environment, 19:30 to 19:46 UTC) read:
-
-| Corner | Case | Bench step | 0.5 ns |
-|---|---|---|---|
-| tt | reset_0p2 | -0.2487 | -0.2254 |
-| tt | both_15p744 | -0.1769 | -0.1340 |
-| ff_hot | reset_0p059 | -0.4254 | -0.4152 |
-| ff_hot | both_46p477 | -0.2860 | -0.2199 |
-
-So the reset window's peak is the column's, and the mode with both windows peaks at about 0.13 LSB at tt and 0.22 LSB at ff_hot. At ff_hot the neighbours set 46.5 counts ahead in the reset window cross 51.2 counts ahead by their edges, about 18 counts after the window's start; the cause of that difference is not traced yet.
+The peak was confirmed at a 0.5 ns step outside CI (`--confirm 0.068 reset`, in that run's header and netlists, 20:48 to 20:53 UTC): -0.1252 LSB at the bench's 2 ns step against -0.1257 LSB at 0.5 ns. The figures of every corner from the clean-clone CI run are in the README. The bench's 2 ns step leaves a scatter of about 0.02 LSB at tt and up to 0.06 LSB at ff_hot between leads a hundredth of a count apart in the first runs, most of it in the mode with both windows.

@@ -78,21 +78,11 @@ At tt the model's delay at the delay bench's own ramp (code 32, 95.73 mV/us) is 
 
 ### Odd and even columns
 
-The model bench rerun at tt with the timing shift (`signoff sim signoff/missca.toml model --corner tt --samples 0`, 2026-12-22, 18:55 to 19:01 UTC) gave the trim code, DNL, INL and agreement of the table (35, 0.064 LSB, 0.458 LSB and 1 LSB). Its odd columns, with the typed-in shift of 78 counts, read as follows.
-
-| Input | Array, even | Model, even | Model, odd | Edge code, even | Edge code, odd |
-|---|---|---|---|---|---|
-| 5 mV | 6 | 6 | 6 | 5.127 | 5.123 |
-| 250 mV | 257 | 256 | 256 | 256.07 | 255.93 |
-| 500 mV | 512 | 512 | 512 | 511.74 | 511.52 |
-| 750 mV | 768 | 768 | 767 | 767.22 | 766.98 |
-| 990 mV | 1013 | 1013 | 1013 | 1012.5 | 1012.3 |
-
-odd_even_lsb is 1. The odd columns' reset edges come 171.96 counts after the ramp's release against 93.88 counts for the even ones, 78.08 counts later and 52 counts before the 224-count window closes. Their edge codes lie 0.004 to 0.24 counts below the even columns', growing with the input: both crossings of an odd column sit 78 counts higher on a ramp that bows (b2 of 0.0053 per volt), where a count spans a little more of the ramp. At 750 mV that moves the code across a count boundary.
+The model bench converts the five agreement inputs on an odd victim in the array as well, in windows of 224 counts preset where the odd victim crosses. That crossing lies later on the ramp by the difference between the odd and an even victim's inputs once the plates have switched, over the odd input's gain from the ramp line, which a first run of the odd victim at half scale gives. The same figure, in counts, is the model's SHIFT_COUNTS (timing_shift_counts). The model converts, on each parity, the column line's own fall between the two crossings of the matching transistor run, so that the pixel model's transfer and its sampled sink's release step stay out of the comparison, and agreement_lsb is the worse of agreement_even_lsb and agreement_odd_lsb. Earlier, with the nominal pixel steps as the model's inputs and the sink's hold capacitor at 150 fF, the array's codes fell about 1.1 LSB below the model's at 990 mV and the odd column's differed by 2 codes at tt (`signoff sim signoff/missca.toml model --corner tt`, 20:52 to 21:10 UTC).
 
 ## Planted fault
 
-The planted fault ramp_follower_well_on_supply ties the ramp follower's well to VDDA instead of its source. At tt the far end of the ramp line then rises at 67.9 mV/us at code 32 against 95.7 mV/us, the trim search ends at code 63 (81.0 mV/us), and the ramp bows the other way (b2 of -0.0126 per volt). The model bench reads an INL of 9.0 LSB and a DNL of 0.60 LSB, while the model still agrees with the array within 1 LSB, the top input saturating in both. Its fault entry expects the inl row to fail. In the sign-off run of .ci/run (15:08 to 15:33 UTC) the fault read an INL of 5.54 to 9.00 LSB over the three corners, so the inl row failed at every corner.
+The planted fault ramp_follower_well_on_supply ties the ramp follower's well to VDDA instead of its source. At tt the far end of the ramp line then rises at 67.9 mV/us at code 32 against 95.7 mV/us, the trim search ends at code 63 (81.0 mV/us), and the ramp bows the other way (b2 of -0.0126 per volt). The model bench reads an INL of 9.0 LSB and a DNL of 0.60 LSB, while the model still agrees with the array within 1 LSB, the top input saturating in both. The fault entry now expects the row ramp_inl of the bow bench to fail, because the model bench at every corner was the longest part of the planted faults. The bow bench fits the model's cubic to the transistor ramp's block runs at codes 0, 32 and 63 alone, about 40 s at tt. With the fault it read 6.18 LSB at tt against 0.57 LSB without (`signoff sim signoff/missca.toml bow --corner tt`, 2026-12-22 at 18:47 UTC, in a patched copy and in the project).
 
 ## Limits of the model
 
