@@ -75,8 +75,33 @@ def tolerated(log):
     return REVERSAL.sub(lambda match: "" if float(match[1]) - float(match[2]) < REVERSAL_LIMIT else match[0], log)
 
 
+COLLAPSE = re.compile(r"timestep too small", re.I)
+TRANSIENT = re.compile(rf"(?im)^(\.tran\s+)({NUMBER}[a-z]*)(\s+{NUMBER}[a-z]*)\s*$")
+
+
+def finer(deck):
+    """The deck with its transient's largest step held to half its print step, or None where it has one."""
+    match = TRANSIENT.search(deck)
+    if not match:
+        return None
+    return deck[:match.start()] + f"{match[1]}{match[2]}{match[3]} 0 {value(match[2]) / 2:.6g}" + deck[match.end():]
+
+
 def run(deck, folder, name, minutes=20):
-    """Run a deck in batch mode and return its log. Any ngspice error raises SimulationError."""
+    """Run a deck in batch mode and return its log. Any ngspice error raises SimulationError.
+
+    Where the time step collapses (the kit's MOS models, as 128 columns flip within a nanosecond at ff_hot),
+    the deck runs once more with its largest step held to half the print step, and only that run counts."""
+    log = attempt(deck, folder, name, minutes)
+    if COLLAPSE.search(log) and finer(deck):
+        log = attempt(finer(deck), folder, name, minutes)
+    bad = FAILURE.search(tolerated(log))
+    if bad:
+        raise SimulationError(f"{Path(folder) / (name + '.sp')}: {bad[0].strip()}; see {Path(folder) / (name + '.log')}")
+    return log
+
+
+def attempt(deck, folder, name, minutes):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -89,9 +114,8 @@ def run(deck, folder, name, minutes=20):
         raise SimulationError(f"{path} ran out of its {minutes} minutes") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = FAILURE.search(tolerated(log))
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{path}: {bad[0].strip() if bad else f'exit code {done.returncode}'}; see {folder / (name + '.log')}")
+    if done.returncode != 0 and not FAILURE.search(tolerated(log)):
+        raise SimulationError(f"{path}: exit code {done.returncode}; see {folder / (name + '.log')}")
     return log
 
 

@@ -60,3 +60,10 @@ def test_short_time_reversal_of_the_logic_is_tolerated():
     assert spice.FAILURE.search(spice.tolerated(short)) is None
     assert spice.FAILURE.search(spice.tolerated(long))
     assert spice.FAILURE.search(spice.tolerated(short + "Error: measure failed\n"))
+
+
+def test_finer_step_holds_the_largest_step_to_half_the_print_step():
+    deck = "* title\n.tran 2n 6.8e-06\n.end\n"
+    assert spice.finer(deck) == "* title\n.tran 2n 6.8e-06 0 1e-09\n.end\n"
+    assert spice.finer("* title\n.tran 2n 6.8e-06 0 1n\n.end\n") is None
+    assert spice.finer("* title\n.dc v1 0 1 0.1\n.end\n") is None
