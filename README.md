@@ -23,38 +23,27 @@ half the array commits at once.
 
 ## Results
 
-Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone, run on 2026-12-22 from 15:08 UTC. The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor row; the input network, level shifter, ramp generator, bias and control shifters are schematics with estimated wire loads. The sign-off tool calls such a run "met on the schematic" because not every block is drawn. The model rows come from the real-number model, whose parameters the same run takes from block runs at the same corner. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time.
+The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor row. The input network, level shifter, ramp generator, bias and control shifters are schematics with estimated wire loads, so the sign-off tool calls a transistor row "met on the schematic". The model rows come from the real-number model, whose parameters the same run takes from block runs at the same corner. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time.
 
-| Row | Limit | tt | ss_cold | ff_hot | View | Status |
+This change (the timing shift, the column bias sampling of the test array's pixel sinks, and the interference bench's search over both windows) was not carried through a whole clean-clone `bash .ci/run` in this session. A clean-clone run from 21:32 UTC on 2026-12-22 was stopped at 22:00 UTC after the interference bench at ff_hot failed on a collapsed time step, which the benches now answer by one rerun at a finer step. The figures below name the runs that made them. Rows not listed here were last run before this change, in the clean-clone run of 15:08 UTC, and are in the datasheet with that run named.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| function_typical: CDS code error | 2 LSB | 0.88 | | | transistors | met |
-| function: CDS code error | 2 LSB | 0.88 | 0.49 | 0.37 | transistors | met |
-| function_mismatch: five samples at tt | 2 LSB | 0.20 to 1.65 | | | transistors | met |
-| interference: victim shift, neighbours 0 to 48 counts ahead | 0.3 LSB | 0.119 | 0.067 | 0.183 | transistors | met |
-| interference_stretch | 0.1 LSB | 0.119 | 0.067 | 0.183 | transistors | missed at tt and ff_hot, gates nothing |
-| stage2_step: supply and ground current step | 10% | 1.76 | 2.05 | 1.32 | transistors | met |
-| stage2_step_mismatch: ten samples at tt | 10% | 1.72 to 1.82 | | | transistors | met |
-| delay_difference: bottom against top of range | 5 ns | 0.74 | 0.60 | 1.15 | transistors | met |
-| noise: one CDS pair, estimate from .noise | 400 uVrms | 286 | 247 | 333 | transistors | met |
-| power: column, ramp generator excluded | 20 uW | 17.2 | | | transistors | met |
-| dnl: peak after calibration | 0.5 LSB | 0.064 | 0.061 | 0.058 | model | met |
-| inl: peak after calibration | 2 LSB | 0.458 | 0.407 | 0.528 | model | met |
-| model_agreement: five inputs | 1 LSB | 1 | 0 | 1 | model and transistors | met |
-| full_scale: after calibration | 1015 to 1031 counts | 1022.8 | 1025.3 | 1019.7 | model, ramp generator rerun on transistors | met |
-| offset after auto-zero and CDS (quoted) | | 0.88 LSB | -0.08 LSB | -0.15 LSB | transistors | |
-| gain before and after trim (quoted) | | +1.78%, -0.02% | +11.41%, +0.22% | -7.80%, -0.32% | model, ramp generator on transistors | |
-| logic_bench: failed checks of 44 | 0 | 0 | | | RTL with the model | met |
-| logic_reset: unknown outputs after reset | 0 | 0 | | | RTL | met |
-| flow_setup, flow_hold: worst slack, slow and fast corners, 5% derate | at least 0 | 2.292 ns, 0.115 ns | | | routed logic | met |
-| flow_violations: routing and antenna | 0 | 0 | | | routed logic | met |
+| function: CDS code error, dark and half scale | 2 LSB | 0.212 | 0.413 | 0.247 | clean clone, 21:32 UTC | met |
+| full_scale: after calibration | 1015 to 1031 counts | 1022.9 | 1025.4 | 1019.8 | clean clone, 21:32 UTC | met |
+| gain before and after trim (quoted) | | +1.79%, -0.01% | +11.41%, +0.23% | -7.79%, -0.31% | clean clone, 21:32 UTC | |
+| interference: worst over the reset window, the signal window and both | 0.3 LSB | | | 0.125 | `signoff sim`, 20:33 UTC | met at ff_hot |
+| interference_stretch | 0.1 LSB | | | 0.125 | `signoff sim`, 20:33 UTC | missed at ff_hot, gates nothing |
+| interference_held: every plate on VREF (quoted) | | | | 0.220 | `signoff sim`, 20:33 UTC | |
+| odd_even: odd against even column, half scale (own) | 0.5 LSB | 0.272 | 0.072 | 0.426 | `signoff sim`, 20:24 and 20:47 UTC | met |
+| shift: odd behind even (own, quoted) | | 79.2 counts | 46.1 counts | 112.7 counts | `signoff sim`, 20:24 and 20:47 UTC | |
+| shift_clear: odd crossing after the even edge (own) | at least 0 | 51.3 counts | | 90.8 counts | `signoff sim`, 20:47 UTC | met |
+| shift_room: window left after the odd edge (own) | at least 0 | 55.5 counts | | 29.4 counts | `signoff sim`, 20:47 UTC | met |
+| ramp_inl: the ramp's own INL from the model's fit (own) | 2 LSB | 0.567 | | 0.632 | `signoff sim`, 20:47 UTC | met |
 
-The comparator alone, in its own configuration `signoff/comparator.toml` (the same CI run), has zero DRC errors in the kit's deck, matches its schematic in LVS (13 devices, 11 ports, 2800 um2), and reads a stage 2 step of 1.71%, 2.01% and 1.29% at tt, ss_cold and ff_hot on its extraction; its verdict is SIGNOFF PASS. The step on the extraction is larger than the schematic's 0.4% to 0.6% because the output node's charge to the substrate returns through GNDA, which the bench does not count; the supply current alone moves by at most 0.25%. All four planted faults (the clamp's gate on its output, the clamp's well on the supply in the layout, the seventh comparison keeping the farther code, the ramp follower's well on the supply) were caught in the same run.
+The interference runs, the parity runs and the ramp fit used the sink's hold capacitor at 150 fF; the design now carries 1.35 pF. Before the column bias sampling and the timing shift, the same interference bench read 0.249 LSB at tt and 0.425 LSB at ff_hot, both with the neighbours crossing the reset window a fraction of a count ahead of the victim, and the peak at ff_hot read -0.1252 LSB at the bench's 2 ns step against -0.1257 LSB at 0.5 ns (Benches, Interference bench). The path that moved the victim, and the repair, are in the design note Interference path in the reset window.
 
-Each block's shortest bench was also run at four crossings of the specification's ranges outside CI (Crossings of the operating ranges), where every row is met; the hardest figures there are noise of 350 uVrms at ff, 3.0 V, 1.08 V and 90 C, and a comparator delay of 435 ns at ss, 3.6 V, 1.32 V and -25 C, which puts the edge 105 counts into the 128-count reset window. Conversions across the range at tt, and of the five mismatch samples at 990 mV (-0.66 to +1.70 LSB), are recorded in Conversion sweep.
-
-The column power of 17.2 uW is stage 1 at 3 uA and stage 2 at 1.5 uA from VDDA, the level shifter's 0.32 uA from VDDL (0.15 to 0.61 uA over corners), and 1/256 of the bias block. The specification gives the first stage's pair "with diode loads at about 1 uA"; here each diode load carries 1.5 uA, because at 1 uA a side the noise at the fast, hot, low-supply crossing stood at 387 to 397 uVrms against 400 with the delay held under 40 counts (design note: Comparator noise at the fast, hot, low-supply crossing). Stage 2 runs at the specification's 1.5 uA. The shared ramp generator draws 1631 uW (6.4 uW a column), and the logic 1381 uW for the array plus 0.72 uW in each column's capture registers; the datasheet (Power) sets them beside the column.
-
-Two items stand on `signoff/pending` with their reasons: the timing-shift offset between odd and even columns, which the specification names as later work, and the comparator's width (about 63 um) against the plan's 5 um column pitch. The datasheet (MISSCA datasheet) is the reference manual with pins, timing, calibration, power and plots. `doc/failures/` holds a note for each design failure met on the way, and the design review table the reviews' cases with their fixes.
+One item stands on `signoff/pending` with its reason: the column's width against a pitch that a sensor can use. The datasheet (MISSCA datasheet) is the reference manual with pins, timing, calibration, power and plots. `doc/failures/` holds a note for each design failure met on the way, and the design review table the reviews' cases with their fixes.
 
 ## Use
 
@@ -69,7 +58,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
 | `make plots`, `make picture` | redraw the datasheet's plots from the typical corner of the last `make test`, and doc/comparator-layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
-In a clean clone on 8 cores, with an empty HOME, `bash .ci/run` took 1496 s on 2026-12-22 (15:08 to 15:33 UTC) and ended SIGNOFF PASS for the comparator and for the column; the two items on `signoff/pending` are the project's own and fail no check. A second clean-clone run after the plots' last change, from 15:42 to 16:09 UTC, took 1587 s, passed alike and gave the same figures. In the first run the column's specification rows took 814 s and its three planted faults 656 s, most of it the ramp follower fault, which reruns the model bench at every corner. The longest benches are the model bench, 5 minutes at tt on its own (14:08 to 14:13 UTC) for its block runs, five array conversions, the calibration and the code density sweep, and the interference bench, up to 280 s at a corner.
+Before this change, in a clean clone on 8 cores with an empty HOME, `bash .ci/run` took 1496 to 1587 s on 2026-12-22 and ended SIGNOFF PASS for the comparator and for the column. This change makes CI longer. The interference bench now takes 67 array runs and 7 held ones at a corner on a pool of four ngspice processes, 11 min 51 s and 39 CPU-minutes at ff_hot beside other runs (20:33 UTC), and the model bench converts the five inputs on odd columns too. Its clean-clone time has not been measured, and it is likely to exceed the 30 minutes that CI aims at.
 
 ## Layout of the repository
 

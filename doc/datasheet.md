@@ -84,14 +84,14 @@ The fullscale bench judges the calibration's result. It runs the calibration on 
 
 ## Results
 
-Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone, run on 2026-12-22 from 15:08 UTC. The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor run, and the input network, level shifter, ramp generator, bias and control shifters as schematics with estimated wire loads. The model's parameters come from block runs of the same sign-off run at the same corner.
+Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone, run on 2026-12-22 from 15:08 UTC, before the timing shift and the column bias sampling. The rows that this change moves are in the README with the runs that made them, and the interference by window below. The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor run, and the input network, level shifter, ramp generator, bias and control shifters as schematics with estimated wire loads. The model's parameters come from block runs of the same sign-off run at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
 | function_typical: CDS code error | 2 LSB | 0.88 | | | schematic, comparator extracted |
 | function: CDS code error, dark and half scale | 2 LSB | 0.88 | 0.49 | 0.37 | schematic, comparator extracted |
 | function_mismatch: five samples at tt | 2 LSB | 0.20 to 1.65 | | | schematic, comparator extracted |
-| interference: victim shift, 255 neighbours flipping | 0.3 LSB | 0.119 | 0.067 | 0.183 | schematic, comparator extracted |
+| interference: victim shift, 255 neighbours flipping in the signal window only (the bench before this change) | 0.3 LSB | 0.119 | 0.067 | 0.183 | schematic, comparator extracted |
 | stage2_step: supply and ground current step | 10% | 1.76 | 2.05 | 1.32 | schematic, comparator extracted |
 | stage2_step_mismatch: ten samples at tt | 10% | 1.72 to 1.82 | | | schematic, comparator extracted |
 | delay_difference: bottom against top of range | 5 ns | 0.74 | 0.60 | 1.15 | schematic, comparator extracted |
@@ -111,6 +111,21 @@ Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean 
 | flow_violations: routing and antenna | 0 | 0 | | | routed logic, OpenROAD |
 
 Every row with a limit is met at every corner where it is judged. The stretch row interference_stretch (0.1 LSB) is printed and gates nothing. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time, because ngspice has no periodic noise analysis. DNL and INL come from the model only. The function rows convert at dark and half scale. At 990 mV the five mismatch samples read -0.66 to +1.70 LSB in runs outside CI (Conversion sweep, With mismatch), most of it the gain of the C_pix to C_ramp ratio.
+
+## Interference by window
+
+The interference bench converts the CDS pair as a row does and searches the neighbours' lead in each window mode from minus the victim's delay to +48 counts, refined to 0.02 counts (Benches, Interference bench). At ff_hot, with the timing shift and the sink's hold capacitor at 150 fF (`signoff sim signoff/missca.toml interference --corner ff_hot`, 2026-12-22, 20:33 UTC, comparator extracted, other blocks schematic):
+
+| Mode | Worst shift | At lead |
+|---|---|---|
+| neighbours crossing the reset window | 0.125 LSB | 0.068 counts ahead |
+| neighbours crossing the signal window | 0.102 LSB | 0.079 counts ahead |
+| neighbours crossing both windows | 0.032 LSB | 4.0 counts ahead |
+| every plate held on VREF, all columns crossing together (quoted) | 0.220 LSB | 0.068 counts ahead, reset window |
+
+Before the column bias sampling and the timing shift the reset window's worst read 0.425 LSB at ff_hot and 0.249 LSB at tt. The remaining path is the logic ground and VBP moved by the 127 even neighbours that commit with an even victim (design note: Interference path in the reset window).
+
+The ramp's bow through a whole row, in the signal window after the reset window and the transfer at code 32, adds 0.011 LSB at tt and 0.017 LSB at ff_hot to the bow of one ramp after a preset (bow bench, row_inl_more_lsb, `signoff sim signoff/missca.toml parity bow --corner tt,ff_hot`, 20:47 UTC).
 
 ## Power
 
