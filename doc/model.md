@@ -78,7 +78,7 @@ At tt the model's delay at the delay bench's own ramp (code 32, 95.73 mV/us) is 
 
 ### Odd and even columns
 
-The model bench converts the five agreement inputs on an odd victim in the array as well, in windows of 224 counts preset where the odd victim crosses. That crossing lies later on the ramp by the difference between the odd and an even victim's inputs once the plates have switched, over the odd input's gain from the ramp line, which a first run of the odd victim at half scale gives. The same figure, in counts, is the model's SHIFT_COUNTS (timing_shift_counts). The model converts, on each parity, the column line's own fall between the two crossings of the matching transistor run, so that the pixel model's transfer and its sampled sink's release step stay out of the comparison, and agreement_lsb is the worse of agreement_even_lsb and agreement_odd_lsb. Earlier, with the nominal pixel steps as the model's inputs and the sink's hold capacitor at 150 fF, the array's codes fell about 1.1 LSB below the model's at 990 mV and the odd column's differed by 2 codes at tt (`signoff sim signoff/missca.toml model --corner tt`, 20:52 to 21:10 UTC).
+The model bench converts the five agreement inputs on an odd victim in the array as well, in windows of 224 counts preset where the odd victim crosses. That crossing lies later on the ramp by the difference between the odd and an even victim's inputs once the plates have switched, over the odd input's gain from the ramp line, which a first run of the odd victim at half scale gives. The same figure, in counts, is the model's SHIFT_COUNTS (timing_shift_counts). The model converts, on each parity, the column line's own fall between the two crossings of the matching transistor run, so that the pixel model's transfer and its sampled sink's release step stay out of the comparison, and agreement_lsb is the worse of agreement_even_lsb and agreement_odd_lsb. Earlier, with the nominal pixel steps as the model's inputs and the sink's hold capacitor at 150 fF, the array's codes fell about 1.1 LSB below the model's at 990 mV and the odd column's differed by 2 codes at tt (`signoff sim signoff/missca.toml model --corner tt`, 20:52 to 21:10 UTC). With the column line's own step and 1.35 pF, the same command (22:05 to 22:24 UTC) read agreement_even_lsb 1, agreement_odd_lsb 1, a timing shift of 79.7 counts, DNL 0.064 LSB and INL 0.445 LSB.
 
 ## Planted fault
 
