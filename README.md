@@ -27,21 +27,21 @@ The comparator is simulated as Magic's extraction of its drawn layout (capacitan
 
 This change (the timing shift, the column bias sampling of the test array's pixel sinks, and the interference bench's search over both windows) was not carried through a whole clean-clone `bash .ci/run` in this session. A clean-clone run from 21:32 UTC on 2026-12-22 was stopped at 22:00 UTC after the interference bench at ff_hot failed on a collapsed time step, which the benches now answer by one rerun at a finer step. The figures below name the runs that made them. Rows not listed here were last run before this change, in the clean-clone run of 15:08 UTC, and are in the datasheet with that run named.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
-|---|---|---|---|---|---|---|
-| function: CDS code error, dark and half scale | 2 LSB | 0.212 | 0.413 | 0.247 | clean clone, 21:32 UTC | met |
-| full_scale: after calibration | 1015 to 1031 counts | 1022.9 | 1025.4 | 1019.8 | clean clone, 21:32 UTC | met |
-| gain before and after trim (quoted) | | +1.79%, -0.01% | +11.41%, +0.23% | -7.79%, -0.31% | clean clone, 21:32 UTC | |
-| interference: worst over the reset window, the signal window and both | 0.3 LSB | | | 0.127 | `signoff sim`, 22:05 UTC | met at ff_hot |
-| interference_stretch | 0.1 LSB | | | 0.127 | `signoff sim`, 22:05 UTC | missed at ff_hot, gates nothing |
-| interference_held: every plate on VREF (quoted) | | | | 0.209 | `signoff sim`, 22:05 UTC | |
-| model_agreement: five inputs, odd and even columns | 1 LSB | 1 | | | `signoff sim`, 22:05 UTC | met at tt |
-| dnl, inl: after calibration, model | 0.5, 2 LSB | 0.064, 0.445 | | | `signoff sim`, 22:05 UTC | met at tt |
-| odd_even: odd against even column, half scale (own) | 0.5 LSB | 0.272 | 0.072 | 0.426 | `signoff sim`, 20:24 and 20:47 UTC | met |
-| shift: odd behind even (own, quoted) | | 79.2 counts | 46.1 counts | 112.7 counts | `signoff sim`, 20:24 and 20:47 UTC | |
-| shift_clear: odd crossing after the even edge (own) | at least 0 | 51.3 counts | | 90.8 counts | `signoff sim`, 20:47 UTC | met |
-| shift_room: window left after the odd edge (own) | at least 0 | 55.5 counts | | 29.4 counts | `signoff sim`, 20:47 UTC | met |
-| ramp_inl: the ramp's own INL from the model's fit (own) | 2 LSB | 0.567 | | 0.632 | `signoff sim`, 20:47 UTC | met |
+| Row | Limit | tt | ss_cold | ff_hot | Run | View | Status |
+|---|---|---|---|---|---|---|---|
+| function: CDS code error, dark and half scale | 2 LSB | 0.212 | 0.413 | 0.247 | clean clone, 21:32 UTC | schematic, comparator extracted | met |
+| full_scale: after calibration | 1015 to 1031 counts | 1022.9 | 1025.4 | 1019.8 | clean clone, 21:32 UTC | model's calibration, schematic ramp generator rerun | met |
+| gain before and after trim (quoted) | | +1.79%, -0.01% | +11.41%, +0.23% | -7.79%, -0.31% | clean clone, 21:32 UTC | schematic ramp generator; model's calibration | |
+| interference: worst over the reset window, the signal window and both | 0.3 LSB | | | 0.127 | `signoff sim`, 22:05 UTC | schematic, comparator extracted | met at ff_hot |
+| interference_stretch | 0.1 LSB | | | 0.127 | `signoff sim`, 22:05 UTC | schematic, comparator extracted | missed at ff_hot, gates nothing |
+| interference_held: every plate on VREF (quoted) | | | | 0.209 | `signoff sim`, 22:05 UTC | schematic, comparator extracted | |
+| model_agreement: five inputs, odd and even columns | 1 LSB | 1 | | | `signoff sim`, 22:05 UTC | model against schematic, comparator extracted | met at tt |
+| dnl, inl: after calibration, model | 0.5, 2 LSB | 0.064, 0.445 | | | `signoff sim`, 22:05 UTC | model | met at tt |
+| odd_even: odd against even column, half scale (own) | 0.5 LSB | 0.272 | 0.072 | 0.426 | `signoff sim`, 20:24 and 20:47 UTC | schematic, comparator extracted | met |
+| shift: odd behind even (own, quoted) | | 79.2 counts | 46.1 counts | 112.7 counts | `signoff sim`, 20:24 and 20:47 UTC | schematic, comparator extracted | |
+| shift_clear: odd crossing after the even edge (own) | at least 0 | 51.3 counts | | 90.8 counts | `signoff sim`, 20:47 UTC | schematic, comparator extracted | met |
+| shift_room: window left after the odd edge (own) | at least 0 | 55.5 counts | | 29.4 counts | `signoff sim`, 20:47 UTC | schematic, comparator extracted | met |
+| ramp_inl: the ramp's own INL from the model's fit (own) | 2 LSB | 0.567 | | 0.632 | `signoff sim`, 20:47 UTC | model fit of schematic ramp runs | met |
 
 The runs at 22:05 UTC are of the final code, with the sink's hold capacitor at 1.35 pF; at ff_hot the worst cases were the reset window at a lead of 0.068 counts (0.127 LSB), the signal window at 0.05 counts (0.126 LSB) and both windows at 0.441 counts (0.021 LSB), in 65 array runs. The runs before 21:00 UTC used a hold capacitor of 150 fF. Before the column bias sampling and the timing shift, the same interference bench read 0.249 LSB at tt and 0.425 LSB at ff_hot, both with the neighbours crossing the reset window a fraction of a count ahead of the victim, and the peak at ff_hot read -0.1252 LSB at the bench's 2 ns step against -0.1257 LSB at 0.5 ns (Benches, Interference bench). The path that moved the victim, and the repair, are in the design note Interference path in the reset window.
 
