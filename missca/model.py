@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from . import array, conversion, delay, linearity, measure, neighbours, parity, ramp, spice, window
+from . import array, conversion, delay, linearity, measure, neighbours, ramp, spice, window
 
 AGREEMENT = (0.005, 0.25, 0.5, 0.75, 0.99)
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32)
@@ -382,8 +382,8 @@ def main():
                 for index, item in enumerate(conversions)]
         middle = AGREEMENT.index(conversion.MID_SCALE)
         middle_odd = dataclasses.replace(conversions[middle], victim_odd=True)
-        later = parity.odd_shift(bench, middle_odd, window.windows(bench, middle_odd, "odd_shift", ODD_COUNTS),
-                                 jobs[middle].result())
+        first = window.first_odd(bench, middle_odd, window.windows(bench, middle_odd, "odd_shift", ODD_COUNTS))
+        later = window.later_crossing(jobs[middle].result(), first)
         odd_jobs = [pool.submit(odd_conversion, bench, dataclasses.replace(item, victim_odd=True), f"agreement_odd_{index}",
                                 later) for index, item in enumerate(conversions)]
         flip_job = pool.submit(window.simulate, bench, flip, "ground", neighbours_flip=True, with_logic=False)

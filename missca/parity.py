@@ -27,13 +27,6 @@ def figures(even, odd, reset_end):
     return found
 
 
-def odd_shift(bench, case, plan, even):
-    """Ramp volts by which an odd victim crosses later, from a first run of it under the even victim's plan,
-    against that even victim's run; only the inputs after the plate step are kept from it."""
-    first = window.simulate(bench, case, "odd_shift", with_logic=False, plan=plan, later=0.0)
-    return window.later_crossing(even, first)
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/parity")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -43,7 +36,7 @@ def main():
     plan = window.windows(bench, even_case, "plan", COUNTS)
     with ThreadPoolExecutor(max_workers=2) as pool:
         even_job = pool.submit(window.simulate, bench, even_case, "even", plan=plan)
-        first_job = pool.submit(window.simulate, bench, odd_case, "odd_shift", with_logic=False, plan=plan, later=0.0)
+        first_job = pool.submit(window.first_odd, bench, odd_case, plan)
         even = conversion.checked(even_job.result(), "even")
         later = window.later_crossing(even, first_job.result())
     odd_plan = window.windows(bench, odd_case, "odd_plan", COUNTS, later)

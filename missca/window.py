@@ -192,6 +192,11 @@ def input_gain(times, far, difference, reset):
     return float(gain)
 
 
+def first_odd(prepared, conversion, plan):
+    """An odd victim's first run under the even victim's plan, whose inputs later_crossing compares."""
+    return simulate(prepared, conversion, "odd_shift", with_logic=False, plan=plan, later=0.0)
+
+
 def later_crossing(even, odd):
     """Ramp volts by which an odd victim crosses after an even one at the same input and plan: the difference of
     their inputs once the plates have switched, over the odd input's gain. The release of auto-zero steps both
