@@ -3,13 +3,14 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import neighbours, spice
+from . import measure, neighbours, spice
 from .neighbours import ARRAY, COLUMN, CONDITIONS
 
 LOGIC = spice.ROOT / "build/logic/capture_cosim.vvp"
 EDGE = 1e-9
-# first half-swing of the bench clock: pulse(0 vddl 0 1n 1n 4n 10n) crosses vddl/2 0.5 ns into each period
+# the bench clock rises 0.5 ns into each count and stays high for half of it
 CLOCK_PHASE = 0.5e-9
+BRIDGE_DELAY = 10e-12
 CONTROLS = ["az", "reset", "hold"] + [f"trim{bit}" for bit in range(6)]
 PLATES = ["plate_supply", "plate_reference"]
 RESULT_BITS = 12
@@ -174,24 +175,37 @@ class Logic:
     presets: list = field(default_factory=list)
 
 
-def logic(plan, vddl):
-    """The capture logic in Icarus through d_cosim, clocked from the bench and fed by the victim's edge."""
+def clock_vector(stop):
+    """The bench clock as a d_source file up to the stop, its edges where an analog clock at the same phase would
+    leave the input bridge. An analog clock source breaks the time step at every edge, which made a run with the
+    logic five times slower than one without."""
+    lines = ["0 0s"]
+    for count in range(int(stop / measure.COUNT) + 1):
+        rise = CLOCK_PHASE + BRIDGE_DELAY + count * measure.COUNT
+        lines += [f"{rise:.12g} 1s", f"{rise + measure.COUNT / 2:.12g} 0s"]
+    return "\n".join(lines) + "\n"
+
+
+def logic(plan, vddl, clock):
+    """The capture logic in Icarus through d_cosim, clocked from the d_source file clock and fed by the victim's
+    edge."""
     preset_steps = [[] for _ in range(11)]
     for time, value in plan.presets:
         for bit in range(11):
             preset_steps[bit].append((time, vddl * ((value >> bit) & 1)))
-    lines = ["vclock clock_source 0 pulse(0 {vddl} 0 1n 1n 4n 10n)", "rclock clock_source clock 50", "cclock clock 0 10f"]
+    lines = ["aclock [clock_d] clock_source", f'.model clock_source d_source(input_file="{clock}")']
     for name in ("reset_n", "enable", "load", "phase"):
         lines += [f"v{name} {name}_source 0 {pwl(getattr(plan, name))}", f"r{name} {name}_source {name} 1k",
                   f"c{name} {name} 0 5f"]
     for bit in range(11):
         lines += [f"vpreset{bit} preset{bit}_source 0 {pwl(preset_steps[bit])}", f"rpreset{bit} preset{bit}_source preset{bit} 1k",
                   f"cpreset{bit} preset{bit} 0 5f"]
-    analog = ["clock", "reset_n", "enable", "load"] + [f"preset{bit}" for bit in range(10, -1, -1)] + ["phase", "cmp_victim"]
-    digital = [f"{name}_d" for name in analog]
+    analog = ["reset_n", "enable", "load"] + [f"preset{bit}" for bit in range(10, -1, -1)] + ["phase", "cmp_victim"]
+    digital = ["clock_d"] + [f"{name}_d" for name in analog]
     results = [f"result{bit}" for bit in range(RESULT_BITS - 1, -1, -1)] + ["over_range", "reset_valid", "signal_valid"]
-    lines += [f"ainputs [{' '.join(analog)}] [{' '.join(digital)}] input_bridge",
-              ".model input_bridge adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p",
+    lines += [f"ainputs [{' '.join(analog)}] [{' '.join(digital[1:])}] input_bridge",
+              f".model input_bridge adc_bridge in_low={{vddl/2}} in_high={{vddl/2}} rise_delay={BRIDGE_DELAY:g} "
+              f"fall_delay={BRIDGE_DELAY:g}",
               f"alogic [{' '.join(digital)}] [{' '.join(name + '_d' for name in results)}] capture_logic",
               f'.model capture_logic d_cosim simulation="ivlng" sim_args=["{LOGIC}"] delay=10p',
               f"aoutputs [{' '.join(name + '_d' for name in results)}] [{' '.join(results)}] output_bridge",

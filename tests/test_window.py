@@ -328,3 +328,21 @@ def test_later_crossing_of_an_odd_victim():
     odd = {"input_after": -0.026, "input_gain": 0.4}
     assert window.later_crossing(even, odd) == pytest.approx(0.075)
     assert window.later_crossing(odd, even) == pytest.approx(-0.030 / 0.39)
+
+
+def test_bench_clock_rises_half_a_nanosecond_into_each_count():
+    lines = array.clock_vector(25e-9).splitlines()
+    times = [float(line.split()[0]) for line in lines]
+    assert lines[0] == "0 0s"
+    assert times[1:5] == pytest.approx([0.51e-9, 5.51e-9, 10.51e-9, 15.51e-9])
+    assert [line.split()[1] for line in lines[1:5]] == ["1s", "0s", "1s", "0s"]
+    assert times[-1] > 25e-9 and len(lines) == 7
+
+
+def test_logic_is_clocked_from_its_vector_file():
+    plan = array.Logic(reset_n=[(0, 0)], enable=[(0, 0)], load=[(0, 0)], phase=[(0, 0)], presets=[(0, 5)])
+    lines = array.logic(plan, 1.2, "run_clock.text")
+    assert 'd_source(input_file="run_clock.text")' in "\n".join(lines)
+    assert not any(line.startswith("vclock") for line in lines)
+    logic = next(line for line in lines if line.startswith("alogic"))
+    assert logic.split("[")[1].split()[0] == "clock_d"
