@@ -2,7 +2,8 @@ column power over one row
 .include conditions.spice
 .include array.spice
 .include ../spice/column.spice
-.options method=gear reltol=1e-4
+* the pixel's hold node floats at the operating point while the logic holds auto-zero low
+.options method=gear reltol=1e-4 rshunt=1e12
 
 vvdda vdda 0 {vdd}
 vvddl vddl 0 {vddl}

@@ -20,8 +20,11 @@ DIGITS = 3
 GOLDEN = (3 - math.sqrt(5)) / 2
 ROUND_RUNS = 4
 CONFIRM_STEP = 0.5e-9
+# the victim crosses 64 counts into the signal window; the runs stop 96 counts later, which holds its edge and
+# the neighbours' when they cross as far behind it as its delay (at most 32 counts, at ss_cold)
+SIGNAL_TAIL = 160
 # the figures do not depend on the worker count, since every round waits for all of its runs
-WORKERS = int(os.environ.get("MISSCA_WORKERS", ROUND_RUNS))
+WORKERS = int(os.environ.get("MISSCA_WORKERS", 6))
 HELD = True
 
 
@@ -144,7 +147,8 @@ class Cases:
                 name = self.tag + case_name(mode, lead)
                 self.jobs[mode, lead] = self.pool.submit(window.simulate, self.bench, case(mode, lead), name,
                                                          neighbours_flip=mode != "quiet", with_logic=False, plan=self.plan,
-                                                         held=self.held, max_step=self.max_step)
+                                                         held=self.held, max_step=self.max_step,
+                                                         until=SIGNAL_TAIL * measure.COUNT)
 
     def wait(self, pairs):
         """Results of the pairs, each checked against the full-length ramp in both windows."""
@@ -197,8 +201,8 @@ def report(cases, delay, brackets, rounds):
 
 
 def held_shift(held, worsts):
-    """The refined worst lead and lead 0 of each mode with the timing-shift switches held, against a held quiet run."""
-    pairs = sorted({(mode, lead) for mode, worst_lead in worsts.items() for lead in (worst_lead, 0.0)})
+    """The refined worst lead of each mode with the timing-shift switches held, against a held quiet run."""
+    pairs = sorted(worsts.items())
     shifts = held.shifts(pairs)
     for pair, value in zip(pairs, shifts):
         print(f"held_{case_name(*pair)}_lsb = {value:.5g}")

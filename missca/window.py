@@ -204,10 +204,13 @@ def later_crossing(even, odd):
     return (even["input_after"] - odd["input_after"]) / odd["input_gain"]
 
 
-def deck(prepared, conversion, vddl, reset, signal, with_logic, name, held=False, max_step=None):
+def deck(prepared, conversion, vddl, reset, signal, with_logic, name, held=False, max_step=None, until=None):
     """The array deck of one CDS pair. With held, the neighbours' timing-shift switches are held so that every
-    column crosses together; max_step bounds the time step."""
-    stop = signal.end
+    column crosses together; max_step bounds the time step. A run without the logic may stop until seconds after
+    the signal window's release, once the edges that it measures are past."""
+    if until is not None and with_logic:
+        raise ValueError("a run with the capture logic runs to the end of its signal window")
+    stop = signal.end if until is None else min(signal.end, signal.release + until)
     transfer = phases(reset.length).transfer
     plan = control_plan(reset, signal, prepared.trim, vddl, held)
     pixel = prepared.pixel
@@ -297,14 +300,14 @@ def flags_accepted(over_range, reset_valid, signal_valid, saturation=False):
 
 
 def simulate(prepared, conversion, name, neighbours_flip=False, with_logic=True, saturation=False, plan=None, held=False,
-             max_step=None, later=None):
+             max_step=None, later=None, until=None):
     """Run one CDS pair in the array; return the code, the expected code from the full ramp, edges and window errors.
     With saturation, a code past full scale reads as the readout's saturation code, as at the column's output.
-    A plan from windows() is used as given; without one, the pair plans its own. held and max_step go to deck()."""
+    A plan from windows() is used as given; without one, the pair plans its own. held, max_step and until go to deck()."""
     vddl = array.corner("vddl", 1.2)
     folder = prepared.folder
     (reset, signal), line = plan or windows(prepared, conversion, name)
-    text = deck(prepared, conversion, vddl, reset, signal, with_logic, name, held, max_step)
+    text = deck(prepared, conversion, vddl, reset, signal, with_logic, name, held, max_step, until)
     link = Path(folder) / "capture_cosim.vvp"
     if not link.exists():
         link.symlink_to(array.LOGIC)

@@ -110,7 +110,7 @@ RESET_SHIFT = peaked(0.26, -0.16, 0.3)
 SIGNAL_SHIFT = peaked(0.24, 0.08, 0.2)
 
 
-def synthetic(bench, conversion, name, neighbours_flip, with_logic, plan, held, max_step, drop=None):
+def synthetic(bench, conversion, name, neighbours_flip, with_logic, plan, held, max_step, until, drop=None):
     """A stand-in for an array run: edges moved by known functions of the neighbours' leads."""
     reset_lead = -conversion.neighbours_reset / LSB
     signal_lead = (conversion.victim - conversion.neighbours_signal) / LSB

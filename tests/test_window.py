@@ -346,3 +346,16 @@ def test_logic_is_clocked_from_its_vector_file():
     assert not any(line.startswith("vclock") for line in lines)
     logic = next(line for line in lines if line.startswith("alogic"))
     assert logic.split("[")[1].split()[0] == "clock_d"
+
+
+def test_run_without_the_logic_stops_after_its_signal_edges(tmp_path):
+    bench = prepared()
+    bench.copy = tmp_path / "neighbours.spice"
+    reset, signal = planned(0.5, 224)
+    item = window.Conversion(0.5, 0.2, 0.7)
+    stop = signal.release + 160 * COUNT
+    text = window.deck(bench, item, VDDL, reset, signal, False, "case", until=160 * COUNT)
+    assert f".tran 2n {stop:.12g}" in text
+    assert f".tran 2n {signal.end:.12g}" in window.deck(bench, item, VDDL, reset, signal, False, "case")
+    with pytest.raises(ValueError):
+        window.deck(bench, item, VDDL, reset, signal, True, "case", until=160 * COUNT)

@@ -94,7 +94,7 @@ In a name, a minus sign reads m and a decimal point p: reset_m4_lsb is the reset
 
 ### Search
 
-The quiet reference gives the victim's delay D in its reset window (edge less crossing). Each mode runs the coarse leads -D, -16, -4, -1, -0.25, 0, 0.25, 0.5, 1, 4, 16 and 48 counts, those below -D left out. Around each mode's largest magnitude, between its neighbours on the grid, a golden-section search on the magnitude runs for all three modes together until each bracket is at most 0.02 counts wide, at most 20 rounds. A round holds at most four runs: one lead in each open bracket, and a second in the widest while there is room. Leads are rounded to 0.001 counts. The cases run on a pool of four ngspice processes (MISSCA_WORKERS sets another size); every round waits for all of its runs, so the leads and figures do not depend on the order in which runs finish.
+The quiet reference gives the victim's delay D in its reset window (edge less crossing). Each mode runs the coarse leads -D, -16, -4, -1, -0.25, 0, 0.25, 0.5, 1, 4, 16 and 48 counts, those below -D left out. Around each mode's largest magnitude, between its neighbours on the grid, a golden-section search on the magnitude runs for all three modes together until each bracket is at most 0.02 counts wide, at most 20 rounds. A round holds at most four runs: one lead in each open bracket, and a second in the widest while there is room. Leads are rounded to 0.001 counts. The cases run on a pool of six ngspice processes (MISSCA_WORKERS sets another size); every round waits for all of its runs, so the leads and figures do not depend on the order in which runs finish. Each run stops 160 counts into its signal window, 96 counts after the victim's crossing, which holds the victim's edge and the neighbours' when they cross as far behind it as its delay; the signal window's remaining counts would move neither edge.
 
 ### Figures
 
@@ -108,7 +108,7 @@ The quiet reference gives the victim's delay D in its reset window (edge less cr
 | reset_L_lsb, signal_L_lsb, both_L_lsb | every case's signed shift |
 | delay_counts | D, the victim's delay in the quiet reference's reset window |
 | refinement_rounds, array_runs | rounds of the search, and array runs with the quiet reference |
-| shift_held_lsb, held_MODE_L_lsb | the same at each mode's worst lead and at lead 0 with every plate held on VREF, so that odd and even columns cross together, against a held quiet reference; quoted by the row interference_held and never judged |
+| shift_held_lsb, held_MODE_L_lsb | the same at each mode's worst lead with every plate held on VREF, so that odd and even columns cross together, against a held quiet reference; quoted by the row interference_held and never judged |
 
 `python3 -m missca.interference --confirm LEAD MODE` runs outside sign-off. It reruns the quiet reference and one case at the bench's time step and at a 0.5 ns maximum step and prints both shifts (MODE_L_lsb and MODE_L_fine_lsb). It takes the sign-off tool's environment (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the corner's SIGNOFF_ parameters) or, without it, the typical corner on the schematic.
 
