@@ -11,6 +11,7 @@ MID_SCALE = 0.5
 # neighbours of a timing-shifted array also cross inside it
 COUNTS = 224
 MODES = ("reset", "signal", "both")
+WINDOWS = ("reset", "signal")
 QUIET_STEP = window.QUIET * measure.LSB
 # leads in counts, positive where the neighbours cross first; the search starts at minus the victim's delay
 COARSE = (-16, -4, -1, -0.25, 0, 0.25, 0.5, 1, 4, 16, 48)
@@ -169,16 +170,25 @@ class Cases:
         return len(self.results)
 
 
+def searched_modes(brackets):
+    """The modes whose worst bracket is refined: each window, and both windows together where that holds the
+    largest magnitude on the coarse grid."""
+    largest = max(brackets[mode].value for mode in WINDOWS)
+    return [mode for mode in MODES if mode in WINDOWS or brackets[mode].value >= largest]
+
+
 def search(cases):
     """Coarse leads from minus the victim's delay to +48 counts in each mode, then a golden-section search of
-    each mode's worst bracket, all modes together. Returns the delay, the brackets and the rounds."""
+    the worst bracket of the modes that searched_modes names, together. Returns the delay, the brackets and the
+    rounds."""
     cases.submit([("quiet", 0.0)] + [(mode, lead) for mode in MODES for lead in COARSE if lead >= 0])
     delay = delay_counts(cases.wait([("quiet", 0.0)])[0])
     leads = coarse_leads(delay)
     for mode in MODES:
         cases.submit([(mode, lead) for lead in leads])
     brackets = {mode: Bracket(leads, cases.shifts([(mode, lead) for lead in leads])) for mode in MODES}
-    return delay, brackets, refine(brackets, cases.shifts)
+    refined = {mode: brackets[mode] for mode in searched_modes(brackets)}
+    return delay, brackets, refine(refined, cases.shifts)
 
 
 def report(cases, delay, brackets, rounds):

@@ -91,6 +91,17 @@ def test_refinement_of_three_brackets_together():
     assert rounds < interference.ROUNDS
 
 
+def test_both_windows_are_refined_only_where_they_hold_the_largest_magnitude():
+    def brackets(reset, signal, both):
+        return {mode: interference.Bracket([0.0, 1.0], [value, 0.0])
+                for mode, value in (("reset", reset), ("signal", signal), ("both", both))}
+
+    assert interference.searched_modes(brackets(-0.1, 0.05, 0.08)) == ["reset", "signal"]
+    assert interference.searched_modes(brackets(0.05, -0.1, 0.08)) == ["reset", "signal"]
+    assert interference.searched_modes(brackets(-0.05, 0.08, -0.1)) == ["reset", "signal", "both"]
+    assert interference.searched_modes(brackets(0.08, -0.05, 0.08)) == ["reset", "signal", "both"]
+
+
 def test_worst_from_unequal_values_in_both_orders():
     first = interference.Bracket([0.0, 1.0, 2.0], [0.1, -0.3, 0.2])
     second = interference.Bracket([0.0, 1.0, 2.0], [-0.3, 0.1, 0.2])
@@ -152,10 +163,14 @@ def test_search_reports_each_mode_and_case(monkeypatch, capsys):
     assert figures["measured_lead_reset_counts"] == pytest.approx(figures["lead_reset_counts"], abs=1e-6)
     assert figures["shift_signal_lsb"] == pytest.approx(0.08, rel=1e-3)
     assert figures["lead_signal_counts"] == pytest.approx(0.24, abs=interference.RESOLUTION)
-    # both windows at one lead: the reset window's loss and the signal window's gain add
-    both = max((abs(RESET_SHIFT(lead) + SIGNAL_SHIFT(lead)), lead) for lead in [index / 1000 for index in range(-1000, 1000)])
-    assert figures["shift_both_lsb"] == pytest.approx(both[0], rel=2e-3)
-    assert figures["lead_both_counts"] == pytest.approx(both[1], abs=0.05)
+    # both windows at one lead: the reset window's loss and the signal window's gain add; they hold less than
+    # the reset window on the coarse grid, so their worst stays the coarse one
+    leads = interference.coarse_leads(DELAY)
+    both = max((abs(RESET_SHIFT(lead) + SIGNAL_SHIFT(lead)), lead) for lead in leads)
+    assert figures["shift_both_lsb"] == pytest.approx(both[0], rel=1e-4)
+    assert figures["lead_both_counts"] == both[1] == 0.25
+    assert figures["bracket_both_counts"] == pytest.approx(0.5)
+    assert figures["bracket_reset_counts"] <= interference.RESOLUTION
     assert {"measured_lead_both_reset_counts", "measured_lead_both_signal_counts"} <= set(figures)
     assert figures["shift_lsb"] == pytest.approx(0.16, rel=1e-3)
     assert figures["reset_m4_lsb"] == pytest.approx(RESET_SHIFT(-4), abs=1e-5)

@@ -94,7 +94,7 @@ In a name, a minus sign reads m and a decimal point p: reset_m4_lsb is the reset
 
 ### Search
 
-The quiet reference gives the victim's delay D in its reset window (edge less crossing). Each mode runs the coarse leads -D, -16, -4, -1, -0.25, 0, 0.25, 0.5, 1, 4, 16 and 48 counts, those below -D left out. Around each mode's largest magnitude, between its neighbours on the grid, a golden-section search on the magnitude runs for all three modes together until each bracket is at most 0.02 counts wide, at most 20 rounds. A round holds at most four runs: one lead in each open bracket, and a second in the widest while there is room. Leads are rounded to 0.001 counts. The cases run on a pool of six ngspice processes (MISSCA_WORKERS sets another size); every round waits for all of its runs, so the leads and figures do not depend on the order in which runs finish. Each run stops 160 counts into its signal window, 96 counts after the victim's crossing, which holds the victim's edge and the neighbours' when they cross as far behind it as its delay; the signal window's remaining counts would move neither edge.
+The quiet reference gives the victim's delay D in its reset window (edge less crossing). Each mode runs the coarse leads -D, -16, -4, -1, -0.25, 0, 0.25, 0.5, 1, 4, 16 and 48 counts, those below -D left out. Around the largest magnitude of each window's mode, between its neighbours on the grid, a golden-section search on the magnitude runs for both modes together until each bracket is at most 0.02 counts wide, at most 20 rounds. The mode with both windows joins the search only where its largest magnitude on the grid is at least the windows' largest; otherwise its worst stays the grid's, and its bracket width says so. Both windows at one lead largely cancel in the CDS pair: in the clean-clone run of 2026-12-22 23:48 UTC, whose search still refined all three modes, their worst was 0.068, 0.035 and 0.021 LSB at tt, ss_cold and ff_hot against the windows' 0.114, 0.057 and 0.127 LSB, and at ss_cold their search took 17 of the bench's 73 runs across a bracket of 15.5 counts. A round holds at most four runs: one lead in each open bracket, and a second in the widest while there is room. Leads are rounded to 0.001 counts. The cases run on a pool of six ngspice processes (MISSCA_WORKERS sets another size); every round waits for all of its runs, so the leads and figures do not depend on the order in which runs finish. Each run stops 160 counts into its signal window, 96 counts after the victim's crossing, which holds the victim's edge and the neighbours' when they cross as far behind it as its delay; the signal window's remaining counts would move neither edge.
 
 ### Figures
 
