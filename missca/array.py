@@ -11,7 +11,8 @@ EDGE = 1e-9
 # the bench clock rises 0.5 ns into each count and stays high for half of it
 CLOCK_PHASE = 0.5e-9
 BRIDGE_DELAY = 10e-12
-CONTROLS = ["az", "reset", "hold"] + [f"trim{bit}" for bit in range(6)]
+CONTROLS = ["az", "reset", "hold"]
+TRIMS = ["trim_low", "trim_high"]
 PLATES = ["plate_supply", "plate_reference"]
 RESULT_BITS = 12
 
@@ -85,16 +86,20 @@ def shared_blocks(controls, vddl):
              "iiref vdda iref_source {iref}", "rirefsource iref_source 0 100meg", "rirefseries iref_source iref 10k",
              "cirefsource iref_source 0 1p",
              "xbias iref vbp vbpc vcl vref vbr vbrc vbf vdda 0 bias"]
-    levels = {"az": controls.az, "reset": controls.reset, "hold": controls.hold}
-    levels |= {f"trim{bit}": [(0, vddl * ((controls.trim >> bit) & 1))] for bit in range(6)}
-    for name in CONTROLS:
+    levels = {"az": controls.az, "reset": controls.reset, "hold": controls.hold, "trim_low": [(0, 0)],
+              "trim_high": [(0, vddl)]}
+    # the trim bits hold still through a row, so the bits of one level share one shifter, as in the delay and
+    # power decks; six shifters took a seventh of every run
+    bits = [TRIMS[(controls.trim >> bit) & 1] for bit in range(6)]
+    trims = [name for name in TRIMS if name in bits]
+    for name in CONTROLS + trims:
         lines += [f"x{name}_up {name}_logic {name} vddl 0 vdda 0 level_up"]
-    lines += ["xramp ramp vrst reset hold trim0 trim1 trim2 trim3 trim4 trim5 vbr vbrc vbf vdda 0 ramp_generator"]
+    lines += [f"xramp ramp vrst reset hold {' '.join(bits)} vbr vbrc vbf vdda 0 ramp_generator"]
     # the plate shifters come after the ramp generator, so that it keeps its mismatch draw
     levels |= {"plate_supply": controls.plate_supply or [(0, vddl)], "plate_reference": controls.plate_reference or [(0, 0)]}
     for name in PLATES:
         lines += [f"x{name}_up {name}_logic {name} vddl 0 vdda 0 level_up"]
-    for name in CONTROLS + PLATES:
+    for name in CONTROLS + trims + PLATES:
         lines += [f"v{name}_logic {name}_source 0 {pwl(levels[name])}", f"r{name}_logic {name}_source {name}_logic 1k"]
     lines += [f"vvrst vrst_source 0 {pwl(controls.vrst)}", "rvrst vrst_source vrst 100"]
     return lines

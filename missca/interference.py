@@ -236,10 +236,15 @@ def main(held=HELD):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
             cases = Cases(bench, plan, pool)
+            # the held reference waits for no lead, so it runs behind the coarse leads
+            held_cases = Cases(bench, plan, pool, held=True, tag="held_")
+            cases.submit([("quiet", 0.0)])
+            if held:
+                held_cases.submit([("quiet", 0.0)])
             delay, brackets, rounds = search(cases)
             worsts = report(cases, delay, brackets, rounds)
             if held:
-                held_shift(Cases(bench, plan, pool, held=True, tag="held_"), worsts)
+                held_shift(held_cases, worsts)
         except BaseException:
             # a failed case ends the bench without running the cases still queued
             pool.shutdown(wait=False, cancel_futures=True)

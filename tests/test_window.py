@@ -359,3 +359,13 @@ def test_run_without_the_logic_stops_after_its_signal_edges(tmp_path):
     assert f".tran 2n {signal.end:.12g}" in window.deck(bench, item, VDDL, reset, signal, False, "case")
     with pytest.raises(ValueError):
         window.deck(bench, item, VDDL, reset, signal, True, "case", until=160 * COUNT)
+
+
+@pytest.mark.parametrize("code, pins, shifters", [(35, "trim_high trim_high trim_low trim_low trim_low trim_high", 2),
+                                                  (0, "trim_low " * 5 + "trim_low", 1), (63, "trim_high " * 5 + "trim_high", 1)])
+def test_trim_bits_of_one_level_share_a_shifter(code, pins, shifters):
+    controls = array.Controls(az=[(0, 0)], reset=[(0, 0)], hold=[(0, 0)], vrst=[(0, 0.4)], trim=code)
+    lines = array.shared_blocks(controls, VDDL)
+    ramp_line = next(line for line in lines if line.startswith("xramp "))
+    assert f"reset hold {pins} vbr" in ramp_line
+    assert sum(1 for line in lines if line.startswith("xtrim_")) == shifters
