@@ -25,25 +25,33 @@ half the array commits at once.
 
 The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor row. The input network, level shifter, ramp generator, bias and control shifters are schematics with estimated wire loads, so the sign-off tool calls a transistor row "met on the schematic". The model rows come from the real-number model, whose parameters the same run takes from block runs at the same corner. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time.
 
-This change (the timing shift, the column bias sampling of the test array's pixel sinks, and the interference bench's search over both windows) was not carried through a whole clean-clone `bash .ci/run` in this session. A clean-clone run from 21:32 UTC on 2026-12-22 was stopped at 22:00 UTC after the interference bench at ff_hot failed on a collapsed time step, which the benches now answer by one rerun at a finer step. The figures below name the runs that made them. Rows not listed here were last run before this change, in the clean-clone run of 15:08 UTC, and are in the datasheet with that run named.
+All figures below come from one clean-clone `bash .ci/run` of commit a916472, started 2026-12-23 01:20 UTC, which passed in 1708 s on 8 cores with other work sharing the machine (the run of record). Each window's worst and its lead are in the datasheet's Interference by window.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run | View | Status |
-|---|---|---|---|---|---|---|---|
-| function: CDS code error, dark and half scale | 2 LSB | 0.212 | 0.413 | 0.247 | clean clone, 21:32 UTC | schematic, comparator extracted | met |
-| full_scale: after calibration | 1015 to 1031 counts | 1022.9 | 1025.4 | 1019.8 | clean clone, 21:32 UTC | model's calibration, schematic ramp generator rerun | met |
-| gain before and after trim (quoted) | | +1.79%, -0.01% | +11.41%, +0.23% | -7.79%, -0.31% | clean clone, 21:32 UTC | schematic ramp generator; model's calibration | |
-| interference: worst over the reset window, the signal window and both | 0.3 LSB | | | 0.127 | `signoff sim`, 22:05 UTC | schematic, comparator extracted | met at ff_hot |
-| interference_stretch | 0.1 LSB | | | 0.127 | `signoff sim`, 22:05 UTC | schematic, comparator extracted | missed at ff_hot, gates nothing |
-| interference_held: every plate on VREF (quoted) | | | | 0.209 | `signoff sim`, 22:05 UTC | schematic, comparator extracted | |
-| model_agreement: five inputs, odd and even columns | 1 LSB | 1 | | | `signoff sim`, 22:05 UTC | model against schematic, comparator extracted | met at tt |
-| dnl, inl: after calibration, model | 0.5, 2 LSB | 0.064, 0.445 | | | `signoff sim`, 22:05 UTC | model | met at tt |
-| odd_even: odd against even column, half scale (own) | 0.5 LSB | 0.272 | 0.072 | 0.426 | `signoff sim`, 20:24 and 20:47 UTC | schematic, comparator extracted | met |
-| shift: odd behind even (own, quoted) | | 79.2 counts | 46.1 counts | 112.7 counts | `signoff sim`, 20:24 and 20:47 UTC | schematic, comparator extracted | |
-| shift_clear: odd crossing after the even edge (own) | at least 0 | 51.3 counts | | 90.8 counts | `signoff sim`, 20:47 UTC | schematic, comparator extracted | met |
-| shift_room: window left after the odd edge (own) | at least 0 | 55.5 counts | | 29.4 counts | `signoff sim`, 20:47 UTC | schematic, comparator extracted | met |
-| ramp_inl: the ramp's own INL from the model's fit (own) | 2 LSB | 0.567 | | 0.632 | `signoff sim`, 20:47 UTC | model fit of schematic ramp runs | met |
+| Row | Limit | tt | ss_cold | ff_hot | View | Status |
+|---|---|---|---|---|---|---|
+| function: CDS code error, dark and half scale | 2 LSB | 0.212 | 0.413 | 0.247 | schematic, comparator extracted | met |
+| function_mismatch: five samples at tt | 2 LSB | 0.110 to 1.856 | | | schematic, comparator extracted | met |
+| interference: worst over the reset window, the signal window and both | 0.3 LSB | 0.105 | 0.075 | 0.138 | schematic, comparator extracted | met |
+| interference_stretch | 0.1 LSB | 0.105 | 0.075 | 0.138 | schematic, comparator extracted | missed at tt and ff_hot, gates nothing |
+| interference_held: every plate on VREF (own, quoted) | | 0.101 | 0.052 | 0.209 | schematic, comparator extracted | |
+| stage2_step: supply current step | 10% | 1.73 | 2.01 | 1.30 | schematic, comparator extracted | met |
+| stage2_step_mismatch: ten samples at tt | 10% | 1.63 to 1.78 | | | schematic, comparator extracted | met |
+| delay_difference | 5 ns | 0.72 | 0.55 | 0.47 | schematic, comparator extracted | met |
+| noise: one CDS pair, estimate from .noise | 400 uVrms | 287 | 248 | 337 | schematic, comparator extracted | met |
+| power: column, ramp generator excluded | 20 uW | 17.19 | | | schematic, comparator extracted | met |
+| dnl, inl: after calibration | 0.5, 2 LSB | 0.064, 0.455 | 0.061, 0.389 | 0.058, 0.503 | model | met |
+| model_agreement: five inputs, odd and even columns | 1 LSB | 1 | 1 | 1 | model against schematic, comparator extracted | met |
+| full_scale: after calibration | 1015 to 1031 counts | 1022.9 | 1025.4 | 1019.8 | model's calibration, schematic ramp generator rerun | met |
+| gain before and after trim (quoted) | | +1.79%, -0.01% | +11.41%, +0.23% | -7.79%, -0.31% | schematic ramp generator; model's calibration | |
+| logic_bench, logic_reset | 0 | 0, 0 | | | RTL and model in Icarus | met |
+| flow_setup, flow_hold, flow_violations | at least 0 ns, 0 | 1.954 ns, 0.107 ns, 0 | | | routed logic, OpenROAD | met |
+| odd_even: odd against even column, half scale (own) | 0.5 LSB | 0.275 | 0.161 | 0.410 | schematic, comparator extracted | met |
+| shift: odd behind even (own, quoted) | | 79.2 counts | 46.1 counts | 112.7 counts | schematic, comparator extracted | |
+| shift_clear: odd crossing after the even edge (own) | at least 0 | 51.3 counts | 15.1 counts | 90.8 counts | schematic, comparator extracted | met |
+| shift_room: window left after the odd edge (own) | at least 0 | 52.5 counts | 82.7 counts | 25.2 counts | schematic, comparator extracted | met |
+| ramp_inl: the ramp's own INL from the model's fit (own) | 2 LSB | 0.567 | 0.491 | 0.632 | model fit of schematic ramp runs | met |
 
-The runs at 22:05 UTC are of the final code, with the sink's hold capacitor at 1.35 pF; at ff_hot the worst cases were the reset window at a lead of 0.068 counts (0.127 LSB), the signal window at 0.05 counts (0.126 LSB) and both windows at 0.441 counts (0.021 LSB), in 65 array runs. The runs before 21:00 UTC used a hold capacitor of 150 fF. Before the column bias sampling and the timing shift, the same interference bench read 0.249 LSB at tt and 0.425 LSB at ff_hot, both with the neighbours crossing the reset window a fraction of a count ahead of the victim, and the peak at ff_hot read -0.1252 LSB at the bench's 2 ns step against -0.1257 LSB at 0.5 ns (Benches, Interference bench). The path that moved the victim, and the repair, are in the design note Interference path in the reset window.
+At tt the held figure (0.101 LSB) lies below the shifted one (0.105 LSB): the timing shift pays at ff_hot, where the columns' edges are fastest and the held array reads 0.209 LSB. Before the column bias sampling and the timing shift, the same interference bench read 0.249 LSB at tt and 0.425 LSB at ff_hot, with the neighbours crossing the reset window a fraction of a count ahead of the victim. The peak at ff_hot, confirmed outside CI on the code before the shared trim shifters, read -0.1252 LSB at the bench's 2 ns step against -0.1257 LSB at 0.5 ns (Benches, Interference bench). The path that moved the victim, and the repair, are in the design note Interference path in the reset window.
 
 One item stands on `signoff/pending` with its reason: the column's width against a pitch that a sensor can use. The datasheet (MISSCA datasheet) is the reference manual with pins, timing, calibration, power and plots. `doc/failures/` holds a note for each design failure met on the way, and the design review table the reviews' cases with their fixes.
 

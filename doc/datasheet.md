@@ -84,46 +84,50 @@ The fullscale bench judges the calibration's result. It runs the calibration on 
 
 ## Results
 
-Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone, run on 2026-12-22 from 15:08 UTC, before the timing shift and the column bias sampling. The rows that this change moves are in the README with the runs that made them, and the interference by window below. The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor run, and the input network, level shifter, ramp generator, bias and control shifters as schematics with estimated wire loads. The model's parameters come from block runs of the same sign-off run at the same corner.
+Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone of commit a916472, started 2026-12-23 01:20 UTC (1708 s in all). The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor run, and the input network, level shifter, ramp generator, bias and control shifters as schematics with estimated wire loads. The model's parameters come from block runs of the same sign-off run at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| function_typical: CDS code error | 2 LSB | 0.88 | | | schematic, comparator extracted |
-| function: CDS code error, dark and half scale | 2 LSB | 0.88 | 0.49 | 0.37 | schematic, comparator extracted |
-| function_mismatch: five samples at tt | 2 LSB | 0.20 to 1.65 | | | schematic, comparator extracted |
-| interference: victim shift, 255 neighbours flipping in the signal window only (the bench before this change) | 0.3 LSB | 0.119 | 0.067 | 0.183 | schematic, comparator extracted |
-| stage2_step: supply and ground current step | 10% | 1.76 | 2.05 | 1.32 | schematic, comparator extracted |
-| stage2_step_mismatch: ten samples at tt | 10% | 1.72 to 1.82 | | | schematic, comparator extracted |
-| delay_difference: bottom against top of range | 5 ns | 0.74 | 0.60 | 1.15 | schematic, comparator extracted |
-| noise: one CDS pair, estimate from .noise | 400 uVrms | 286 | 247 | 333 | schematic, comparator extracted |
-| power: column, ramp generator excluded | 20 uW | 17.2 | | | schematic, comparator extracted |
+| function_typical: CDS code error | 2 LSB | 0.212 | | | schematic, comparator extracted |
+| function: CDS code error, dark and half scale | 2 LSB | 0.212 | 0.413 | 0.247 | schematic, comparator extracted |
+| function_mismatch: five samples at tt | 2 LSB | 0.110 to 1.856 | | | schematic, comparator extracted |
+| interference: worst over the reset window, the signal window and both | 0.3 LSB | 0.105 | 0.075 | 0.138 | schematic, comparator extracted |
+| stage2_step: supply and ground current step | 10% | 1.73 | 2.01 | 1.30 | schematic, comparator extracted |
+| stage2_step_mismatch: ten samples at tt | 10% | 1.63 to 1.78 | | | schematic, comparator extracted |
+| delay_difference: bottom against top of range | 5 ns | 0.72 | 0.55 | 0.47 | schematic, comparator extracted |
+| noise: one CDS pair, estimate from .noise | 400 uVrms | 287 | 248 | 337 | schematic, comparator extracted |
+| power: column, ramp generator excluded | 20 uW | 17.19 | | | schematic, comparator extracted |
 | dnl: peak after calibration | 0.5 LSB | 0.064 | 0.061 | 0.058 | model |
-| inl: peak after calibration, endpoint line | 2 LSB | 0.458 | 0.407 | 0.528 | model |
-| model_agreement: five inputs | 1 LSB | 1 | 0 | 1 | model against schematic, comparator extracted |
-| full_scale: after calibration | 1015 to 1031 counts | 1022.8 | 1025.3 | 1019.7 | model's calibration, schematic ramp generator rerun |
-| offset after auto-zero and CDS (quoted) | | 0.88 LSB | -0.08 LSB | -0.15 LSB | schematic, comparator extracted |
-| gain before trim, code 32 (quoted) | | 1.78% | 11.41% | -7.80% | schematic ramp generator |
-| gain after trim (quoted) | | -0.02% | 0.22% | -0.32% | model's calibration, schematic ramp generator rerun |
-| logic_bench: failed checks of 44 | 0 | 0 | | | RTL and model in Icarus |
+| inl: peak after calibration, endpoint line | 2 LSB | 0.455 | 0.389 | 0.503 | model |
+| model_agreement: five inputs, odd and even columns | 1 LSB | 1 | 1 | 1 | model against schematic, comparator extracted |
+| full_scale: after calibration | 1015 to 1031 counts | 1022.9 | 1025.4 | 1019.8 | model's calibration, schematic ramp generator rerun |
+| offset after auto-zero and CDS (quoted) | | 0.0015 LSB | 0.0013 LSB | 0.0016 LSB | schematic, comparator extracted |
+| gain before trim, code 32 (quoted) | | 1.79% | 11.41% | -7.79% | schematic ramp generator |
+| gain after trim (quoted) | | -0.01% | 0.23% | -0.31% | model's calibration, schematic ramp generator rerun |
+| logic_bench: failed checks | 0 | 0 | | | RTL and model in Icarus |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
-| flow_setup: worst of slow and fast corners, 5% derate | at least 0 ns | 2.292 | | | routed logic, OpenROAD |
-| flow_hold: worst of slow and fast corners, 5% derate | at least 0 ns | 0.115 | | | routed logic, OpenROAD |
+| flow_setup: worst of slow and fast corners, 5% derate | at least 0 ns | 1.954 | | | routed logic, OpenROAD |
+| flow_hold: worst of slow and fast corners, 5% derate | at least 0 ns | 0.107 | | | routed logic, OpenROAD |
 | flow_violations: routing and antenna | 0 | 0 | | | routed logic, OpenROAD |
+| odd_even: odd against even column, half scale (own) | 0.5 LSB | 0.275 | 0.161 | 0.410 | schematic, comparator extracted |
+| shift_clear, shift_room (own) | at least 0 | 51.3, 52.5 counts | 15.1, 82.7 counts | 90.8, 25.2 counts | schematic, comparator extracted |
+| ramp_inl: the ramp's own INL (own) | 2 LSB | 0.567 | 0.491 | 0.632 | model fit of schematic ramp runs |
 
-Every row with a limit is met at every corner where it is judged. The stretch row interference_stretch (0.1 LSB) is printed and gates nothing. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time, because ngspice has no periodic noise analysis. DNL and INL come from the model only. The function rows convert at dark and half scale. At 990 mV the five mismatch samples read -0.66 to +1.70 LSB in runs outside CI (Conversion sweep, With mismatch), most of it the gain of the C_pix to C_ramp ratio.
+Every row with a limit is met at every corner where it is judged. The stretch row interference_stretch (0.1 LSB) is printed and gates nothing; it is missed at tt (0.105 LSB) and ff_hot (0.138 LSB). model_agreement sits at its limit: the edge codes of the model and the transistors agree within 0.05 counts, and one count comes from where each edge falls against the clock. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time, because ngspice has no periodic noise analysis. DNL and INL come from the model only. The function rows convert at dark and half scale. At 990 mV the five mismatch samples read -0.66 to +1.70 LSB in runs outside CI on the code before the shared trim shifters (Conversion sweep, With mismatch), most of it the gain of the C_pix to C_ramp ratio.
 
 ## Interference by window
 
-The interference bench converts the CDS pair as a row does and searches the neighbours' lead in each window mode from minus the victim's delay to +48 counts, refined to 0.02 counts (Benches, Interference bench). At ff_hot, with the timing shift and the sink's hold capacitor at 150 fF (`signoff sim signoff/missca.toml interference --corner ff_hot`, 2026-12-22, 20:33 UTC, comparator extracted, other blocks schematic):
+The interference bench converts the CDS pair as a row does and searches the neighbours' lead in each window mode from minus the victim's delay to +48 counts; each window's worst is refined to 0.02 counts, and both windows together where they hold the largest magnitude on the grid (Benches, Interference bench). From the run of record above (comparator extracted, other blocks schematic):
 
-| Mode | Worst shift | At lead |
-|---|---|---|
-| neighbours crossing the reset window | 0.125 LSB | 0.068 counts ahead |
-| neighbours crossing the signal window | 0.102 LSB | 0.079 counts ahead |
-| neighbours crossing both windows | 0.032 LSB | 4.0 counts ahead |
-| every plate held on VREF, all columns crossing together (quoted) | 0.220 LSB | 0.068 counts ahead, reset window |
+| Mode | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| neighbours crossing the reset window | 0.105 LSB at 0.228 counts | 0.075 LSB at 35.9 counts | 0.138 LSB at 0.073 counts |
+| neighbours crossing the signal window | 0.058 LSB at 0.177 counts | 0.042 LSB at 0.223 counts | 0.126 LSB at 0.050 counts |
+| neighbours crossing both windows, grid worst | 0.063 LSB at 48 counts | 0.040 LSB at -4 counts | 0.021 LSB at 0.5 counts |
+| every plate held on VREF, at each mode's worst lead (quoted) | 0.101 LSB | 0.052 LSB | 0.209 LSB |
+| array runs of the search, with the quiet reference | 53 | 65 | 55 |
 
-Before the column bias sampling and the timing shift the reset window's worst read 0.425 LSB at ff_hot and 0.249 LSB at tt. The remaining path is the logic ground and VBP moved by the 127 even neighbours that commit with an even victim (design note: Interference path in the reset window).
+A lead is positive where the neighbours cross first. Before the column bias sampling and the timing shift the reset window's worst read 0.425 LSB at ff_hot and 0.249 LSB at tt. The remaining path is the logic ground and VBP moved by the 127 even neighbours that commit with an even victim (design note: Interference path in the reset window).
 
 The ramp's bow through a whole row, in the signal window after the reset window and the transfer at code 32, adds 0.011 LSB at tt and 0.017 LSB at ff_hot to the bow of one ramp after a preset (bow bench, row_inl_more_lsb, `signoff sim signoff/missca.toml parity bow --corner tt,ff_hot`, 20:47 UTC).
 
