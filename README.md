@@ -68,7 +68,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
 | `make plots`, `make picture` | redraw the datasheet's plots from the typical corner of the last `make test`, and doc/comparator-layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
-Before this change, in a clean clone on 8 cores with an empty HOME, `bash .ci/run` took 1496 to 1587 s on 2026-12-22 and ended SIGNOFF PASS for the comparator and for the column. This change makes CI longer. The interference bench now takes 67 array runs and 7 held ones at a corner on a pool of four ngspice processes, 11 min 51 s and 39 CPU-minutes at ff_hot beside other runs (20:33 UTC), and the model bench converts the five inputs on odd columns too. Its clean-clone time has not been measured, and it is likely to exceed the 30 minutes that CI aims at.
+In a clean clone on 8 cores with an empty HOME, `bash .ci/run` of commit a916472 took 1708 s on 2026-12-23 and ended SIGNOFF PASS for the comparator and for the column. Most of it is the interference bench's search at the three corners, about 55 to 65 array runs each on a pool of six ngspice processes, and the model bench's ten array conversions at each corner.
 
 ## Layout of the repository
 
