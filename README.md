@@ -68,7 +68,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
 | `make plots`, `make picture` | redraw the datasheet's plots from the typical corner of the last `make test`, and doc/comparator-layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
-In a clean clone on 8 cores with an empty HOME, `bash .ci/run` of commit a916472 took 1708 s on 2026-12-23 and ended SIGNOFF PASS for the comparator and for the column. Most of it is the interference bench's search at the three corners, about 55 to 65 array runs each on a pool of six ngspice processes, and the model bench's ten array conversions at each corner.
+In a clean clone on 8 cores with an empty HOME, `bash .ci/run` ended SIGNOFF PASS for the comparator and for the column in 1708 s (commit a916472) and in 1972 s (commit 6b8520c, the same code with documents changed) on 2026-12-23. The second is over the 30 minutes that CI aims at: the machine's speed varies by about 15% from run to run, and the time has no margin for it. Most of it is the interference bench's search at the three corners, about 55 to 65 array runs each on a pool of six ngspice processes, and the model bench's ten array conversions at each corner.
 
 ## Layout of the repository
 
