@@ -51,7 +51,7 @@ All figures below come from one clean-clone `bash .ci/run` of commit a916472, st
 | shift_room: window left after the odd edge (own) | at least 0 | 52.5 counts | 82.7 counts | 25.2 counts | schematic, comparator extracted | met |
 | ramp_inl: the ramp's own INL from the model's fit (own) | 2 LSB | 0.567 | 0.491 | 0.632 | model fit of schematic ramp runs | met |
 
-At tt the held figure (0.101 LSB) lies below the shifted one (0.105 LSB): the timing shift pays at ff_hot, where the columns' edges are fastest and the held array reads 0.209 LSB. Before the column bias sampling and the timing shift, the same interference bench read 0.249 LSB at tt and 0.425 LSB at ff_hot, with the neighbours crossing the reset window a fraction of a count ahead of the victim. The peak at ff_hot, confirmed outside CI on the code before the shared trim shifters, read -0.1252 LSB at the bench's 2 ns step against -0.1257 LSB at 0.5 ns (Benches, Interference bench). The path that moved the victim, and the repair, are in the design note Interference path in the reset window.
+At tt the held figure (0.101 LSB) lies below the shifted one (0.105 LSB): the timing shift pays at ff_hot, where the columns' edges are fastest and the held array reads 0.209 LSB. Before the column bias sampling and the timing shift, the same interference bench read 0.249 LSB at tt and 0.425 LSB at ff_hot (`signoff sim signoff/missca.toml interference`, 2026-12-22, 18:59 and 19:19 UTC, comparator extracted, other blocks schematic), with the neighbours crossing the reset window a fraction of a count ahead of the victim. The peak at ff_hot, confirmed outside CI on the code before the shared trim shifters (`python3 -m missca.interference --confirm 0.068 reset`, 2026-12-22, 20:48 to 20:53 UTC, comparator extracted, other blocks schematic), read -0.1252 LSB at the bench's 2 ns step against -0.1257 LSB at 0.5 ns (Benches, Interference bench). The path that moved the victim, and the repair, are in the design note Interference path in the reset window.
 
 One item stands on `signoff/pending` with its reason: the column's width against a pitch that a sensor can use. The datasheet (MISSCA datasheet) is the reference manual with pins, timing, calibration, power and plots. `doc/failures/` holds a note for each design failure met on the way, and the design review table the reviews' cases with their fixes.
 
