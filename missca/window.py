@@ -204,6 +204,10 @@ def later_crossing(even, odd):
     return (even["input_after"] - odd["input_after"]) / odd["input_gain"]
 
 
+def clock_file(name):
+    return f"{name}_clock.text"
+
+
 def deck(prepared, conversion, vddl, reset, signal, with_logic, name, held=False, max_step=None, until=None):
     """The array deck of one CDS pair. With held, the neighbours' timing-shift switches are held so that every
     column crosses together; max_step bounds the time step. A run without the logic may stop until seconds after
@@ -228,7 +232,7 @@ def deck(prepared, conversion, vddl, reset, signal, with_logic, name, held=False
     lines = ["* victim column at the far end of the rail with its 255 neighbours", *array.includes(prepared.copy),
              *array.shared_blocks(plan, vddl), *array.far_end(),
              *array.columns(victim_fd, neighbour_fd, conversion.victim_odd),
-             *array.logic(logic, vddl, f"{name}_clock.text") * with_logic, f".tran 2n {stop:.12g}" + (f" 0 {max_step:.12g}" if max_step else ""),
+             *array.logic(logic, vddl, clock_file(name)) * with_logic, f".tran 2n {stop:.12g}" + (f" 0 {max_step:.12g}" if max_step else ""),
              f".save {' '.join(probes + array.result_probes() * with_logic)}", ".control", "run",
              *array.result_measures(stop - 20e-9) * with_logic, f"wrdata {name}.data {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines)
@@ -313,7 +317,7 @@ def simulate(prepared, conversion, name, neighbours_flip=False, with_logic=True,
         link.symlink_to(array.LOGIC)
     text = text.replace(str(array.LOGIC), "./capture_cosim.vvp")
     if with_logic:
-        (Path(folder) / f"{name}_clock.text").write_text(array.clock_vector(signal.end))
+        (Path(folder) / clock_file(name)).write_text(array.clock_vector(signal.end))
     found = spice.figures(spice.run(text, folder, name, minutes=20))
     code = None
     if with_logic:
