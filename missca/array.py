@@ -1,5 +1,6 @@
 import os
 import re
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -60,13 +61,16 @@ class Controls:
 @dataclass
 class Prepared:
     """The test array once prepared: its run folder, the checked neighbour copy, the trim code, the full-length
-    ramp at that code and the pixel's transfer. The last three are filled in as the preparation finds them."""
+    ramp at that code and the pixel's transfer. The last three are filled in as the preparation finds them.
+    starts holds the operating points of its array decks, one for each circuit and set of levels at time zero."""
 
     folder: Path
     copy: Path
     trim: int = 32
     full: object = None
     pixel: object = None
+    starts: dict = field(default_factory=dict, repr=False)
+    lock: object = field(default_factory=threading.Lock, repr=False)
 
 
 # a 1 TOhm shunt on every node, far below any junction's leakage, carries the array's 256 simultaneous flips

@@ -119,6 +119,40 @@ def attempt(deck, folder, name, minutes):
     return log
 
 
+ANALYSIS = re.compile(r"(?ims)^\.control$.*?^\.endc$\n?|^\.(tran|save|end)\b.*$\n?")
+VALUE = re.compile(rf"^(\S+) = ({NUMBER})$")
+
+
+def nodesets(text):
+    """.nodeset lines for the circuit nodes of an operating point printed by 'print all'. Branch currents and
+    the compiled models' inner nodes carry a '#' and are left out."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = VALUE.match(line.strip())
+        if not match:
+            raise SimulationError(f"not a value of the operating point: {line.strip()[:80]!r}")
+        if "#" not in match[1]:
+            lines.append(f".nodeset v({match[1]})={match[2]}")
+    if not lines:
+        raise SimulationError("the operating point holds no node")
+    return lines
+
+
+def operating_point(deck, folder, name, minutes=20):
+    """The operating point of a transient deck's circuit as a file of .nodeset lines in the folder, for decks of
+    the same circuit at the same levels at time zero. The kit's MOS take about 1600 iterations of gmin stepping
+    there from a cold start, an eighth of an array run, and a dozen from these. A nodeset only starts the
+    iteration, so each deck still solves its own operating point."""
+    values = f"{name}.values"
+    circuit = ANALYSIS.sub("", deck).rstrip("\n")
+    run(f"{circuit}\n.control\nop\nprint all > {values}\n.endc\n.end\n", folder, name, minutes)
+    path = Path(folder) / f"{name}.nodeset"
+    path.write_text("\n".join(nodesets((Path(folder) / values).read_text())) + "\n")
+    return path
+
+
 def read_table(path, columns):
     """Rows of a wrdata file as lists of floats, checked for the expected number of columns."""
     rows = []

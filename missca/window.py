@@ -208,10 +208,10 @@ def clock_file(name):
     return f"{name}_clock.text"
 
 
-def deck(prepared, conversion, vddl, reset, signal, with_logic, name, held=False, max_step=None, until=None):
+def deck(prepared, conversion, vddl, reset, signal, with_logic, name, held=False, max_step=None, until=None, start=None):
     """The array deck of one CDS pair. With held, the neighbours' timing-shift switches are held so that every
     column crosses together; max_step bounds the time step. A run without the logic may stop until seconds after
-    the signal window's release, once the edges that it measures are past."""
+    the signal window's release, once the edges that it measures are past. start is a file of .nodeset lines."""
     if until is not None and with_logic:
         raise ValueError("a run with the capture logic runs to the end of its signal window")
     stop = signal.end if until is None else min(signal.end, signal.release + until)
@@ -232,7 +232,8 @@ def deck(prepared, conversion, vddl, reset, signal, with_logic, name, held=False
     lines = ["* victim column at the far end of the rail with its 255 neighbours", *array.includes(prepared.copy),
              *array.shared_blocks(plan, vddl), *array.far_end(),
              *array.columns(victim_fd, neighbour_fd, conversion.victim_odd),
-             *array.logic(logic, vddl, clock_file(name)) * with_logic, f".tran 2n {stop:.12g}" + (f" 0 {max_step:.12g}" if max_step else ""),
+             *array.logic(logic, vddl, clock_file(name)) * with_logic, *[f".include {start}"] * (start is not None),
+             f".tran 2n {stop:.12g}" + (f" 0 {max_step:.12g}" if max_step else ""),
              f".save {' '.join(probes + array.result_probes() * with_logic)}", ".control", "run",
              *array.result_measures(stop - 20e-9) * with_logic, f"wrdata {name}.data {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines)
@@ -303,6 +304,18 @@ def flags_accepted(over_range, reset_valid, signal_valid, saturation=False):
     return reset_valid == 1 and signal_valid == 1 and (over_range == 0 or saturation)
 
 
+def operating_point(prepared, conversion, vddl, reset, signal, held):
+    """The nodeset file of the array decks that share this one's circuit and levels at time zero: the victim's
+    parity, the plates held or switched, and the trim code, pixels and controls of the prepared array. The first
+    deck of each kind runs the operating point; the others wait for it."""
+    kind = ("odd" if conversion.victim_odd else "even") + ("_held" if held else "")
+    with prepared.lock:
+        if kind not in prepared.starts:
+            text = deck(prepared, conversion, vddl, reset, signal, False, f"start_{kind}", held)
+            prepared.starts[kind] = spice.operating_point(text, prepared.folder, f"start_{kind}").name
+    return prepared.starts[kind]
+
+
 def simulate(prepared, conversion, name, neighbours_flip=False, with_logic=True, saturation=False, plan=None, held=False,
              max_step=None, later=None, until=None):
     """Run one CDS pair in the array; return the code, the expected code from the full ramp, edges and window errors.
@@ -311,7 +324,8 @@ def simulate(prepared, conversion, name, neighbours_flip=False, with_logic=True,
     vddl = array.corner("vddl", 1.2)
     folder = prepared.folder
     (reset, signal), line = plan or windows(prepared, conversion, name)
-    text = deck(prepared, conversion, vddl, reset, signal, with_logic, name, held, max_step, until)
+    start = operating_point(prepared, conversion, vddl, reset, signal, held)
+    text = deck(prepared, conversion, vddl, reset, signal, with_logic, name, held, max_step, until, start)
     link = Path(folder) / "capture_cosim.vvp"
     if not link.exists():
         link.symlink_to(array.LOGIC)

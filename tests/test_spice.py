@@ -67,3 +67,27 @@ def test_finer_step_holds_the_largest_step_to_half_the_print_step():
     assert spice.finer(deck) == "* title\n.tran 2n 6.8e-06 0 1e-09\n.end\n"
     assert spice.finer("* title\n.tran 2n 6.8e-06 0 1n\n.end\n") is None
     assert spice.finer("* title\n.dc v1 0 1 0.1\n.end\n") is None
+
+
+def test_nodesets_keep_circuit_nodes_only():
+    lines = spice.nodesets((CASES / "operating_point.values").read_text())
+    assert lines == [".nodeset v(az)=3.2999999605e+00", ".nodeset v(xvictim.inp)=1.0782691509e+00",
+                     ".nodeset v(cmp_victim)=4.0676647501e-04"]
+
+
+def test_garbled_or_empty_operating_point_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.nodesets((CASES / "operating_point_garbled.values").read_text())
+    with pytest.raises(spice.SimulationError):
+        spice.nodesets("vvdda#branch = -1.78e-03\n")
+
+
+def test_operating_point_of_a_transient_deck_starts_it_there(tmp_path):
+    deck = ("* divider\nv1 top 0 pwl(0 3 1u 3 1.001u 0)\nr1 top mid 2k\nr2 mid 0 1k\nc1 mid 0 1p\n"
+            ".tran 1n 2u\n.save v(mid)\n.control\nrun\nwrdata divider.data v(mid)\n.endc\n.end\n")
+    path = spice.operating_point(deck, tmp_path, "start")
+    assert "tran" not in (tmp_path / "start.sp").read_text()
+    found = dict(line.split("=") for line in path.read_text().splitlines())
+    assert set(found) == {".nodeset v(top)", ".nodeset v(mid)"}
+    assert float(found[".nodeset v(mid)"]) == pytest.approx(1.0, rel=1e-6)
+    assert float(found[".nodeset v(top)"]) == pytest.approx(3.0, rel=1e-6)

@@ -369,3 +369,24 @@ def test_trim_bits_of_one_level_share_a_shifter(code, pins, shifters):
     ramp_line = next(line for line in lines if line.startswith("xramp "))
     assert f"reset hold {pins} vbr" in ramp_line
     assert sum(1 for line in lines if line.startswith("xtrim_")) == shifters
+
+
+def test_one_operating_point_for_each_circuit_and_start(tmp_path, monkeypatch):
+    runs = []
+
+    def operating_point(text, folder, name):
+        runs.append((name, text))
+        return Path(folder) / f"{name}.nodeset"
+
+    monkeypatch.setattr(spice, "operating_point", operating_point)
+    bench = prepared()
+    bench.folder, bench.copy = tmp_path, tmp_path / "neighbours.spice"
+    reset, signal = planned(0.5, 224)
+    even, odd = window.Conversion(0.5, 0.2, 0.7), window.Conversion(0.5, 0.2, 0.7, victim_odd=True)
+    starts = [window.operating_point(bench, item, VDDL, reset, signal, held)
+              for item, held in ((even, False), (window.Conversion(0.1, -0.1, 0.1), False), (even, True), (odd, False))]
+    assert starts == ["start_even.nodeset", "start_even.nodeset", "start_even_held.nodeset", "start_odd.nodeset"]
+    assert [name for name, _ in runs] == ["start_even", "start_even_held", "start_odd"]
+    assert all("d_cosim" not in text for _, text in runs)
+    text = window.deck(bench, even, VDDL, reset, signal, False, "case", start=starts[0])
+    assert text.index(".include start_even.nodeset") < text.index(".tran")
