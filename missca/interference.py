@@ -22,7 +22,7 @@ GOLDEN = (3 - math.sqrt(5)) / 2
 ROUND_RUNS = 4
 CONFIRM_STEP = 0.5e-9
 # the victim crosses 64 counts into the signal window; the runs stop 96 counts later, which holds its edge and
-# the neighbours' when they cross as far behind it as its delay (at most 32 counts, at ss_cold)
+# the neighbours' when they cross as far behind it as its delay (31.5 counts at ss_cold; delay_counts checks it)
 SIGNAL_TAIL = 160
 # the figures do not depend on the worker count, since every round waits for all of its runs
 WORKERS = int(os.environ.get("MISSCA_WORKERS", 6))
@@ -57,10 +57,15 @@ def shift(quiet, active):
 
 
 def delay_counts(quiet):
-    """The victim's delay in its reset window, edge less crossing, in counts."""
+    """The victim's delay in its reset window, edge less crossing, in counts. The runs stop SIGNAL_TAIL counts into
+    the signal window, which holds the edge of neighbours crossing one delay after the victim only while the
+    victim's crossing and two delays fit inside it."""
     delay = (quiet["edge_reset"] - quiet["crossing_reset"]) / measure.COUNT
     if not math.isfinite(delay) or delay <= 0:
         raise measure.MeasurementError(f"the victim's delay reads {delay:g} counts")
+    if window.RUN_IN + 2 * delay > SIGNAL_TAIL:
+        raise measure.MeasurementError(f"the victim's delay of {delay:.4g} counts leaves the neighbours' latest edge "
+                                       f"past the runs' stop, {SIGNAL_TAIL} counts into the signal window")
     return delay
 
 

@@ -117,6 +117,13 @@ def test_delay_must_be_a_positive_number():
             interference.delay_counts(result | {"edge_reset": edge})
 
 
+def test_delay_whose_late_neighbours_outlast_the_run_fails():
+    result = {"crossing_reset": 1.7e-6}
+    assert interference.delay_counts(result | {"edge_reset": 1.7e-6 + 47 * COUNT}) == pytest.approx(47)
+    with pytest.raises(measure.MeasurementError):
+        interference.delay_counts(result | {"edge_reset": 1.7e-6 + 49 * COUNT})
+
+
 RESET_SHIFT = peaked(0.26, -0.16, 0.3)
 SIGNAL_SHIFT = peaked(0.24, 0.08, 0.2)
 
