@@ -31,6 +31,6 @@ Each column's current sink now samples the shared bias during auto-zero and hold
 | before | -0.304 | 1.70 | 3.26 |
 | column bias sampling | -0.140 | 0.02 | 1.41 |
 
-After the repair the victim's column line no longer carries the neighbours' steps (replay part +0.08 ns). GNDL (-1.99 ns) and VBP (-0.83 ns) remain. The GNDL path is the simultaneous commit of the level shifters, which the timing shift between odd and even columns halves (Kato et al., "Circuit Techniques to Improve Low-Light Characteristics and High-Accuracy Evaluation System for CMOS Image Sensor", Section 2). The odd columns cross at least 58 counts after the even ones, beyond the comparator's slowest delay, so their commits and their pull on VBP fall after the even victim's edge.
+After the repair the victim's column line no longer carries the neighbours' steps (replay part +0.08 ns). GNDL (-1.99 ns) and VBP (-0.83 ns) remain. The GNDL path is the simultaneous commit of the level shifters, which the timing shift between odd and even columns halves (Kato et al., "Circuit Techniques to Improve Low-Light Characteristics and High-Accuracy Evaluation System for CMOS Image Sensor", Section 2). The odd columns cross 46 to 113 counts after the even ones over the corners, and at ss_cold, where the shift is least, still 15 counts after the even victim's edge (the parity bench's row shift_clear), so their commits and their pull on VBP fall after that edge.
 
 Two other repairs were tried on top of the column bias sampling, in the same pair of decks. Three times the VBP decoupling in the bias block (67.5 pF) left the shift at -0.145 counts, because the neighbours' charge reaches the victim along the line before the decoupling at its near end takes it. Four times the level shifter's local VDDL to GNDL decoupling (about 440 fF) took it to -0.111 counts. Neither is in the design, since the timing shift answers both paths at their source.
