@@ -261,10 +261,14 @@ def run_model(folder, trim, inputs, name, quiet=False, odd=False):
     return read_codes(folder / f"{name}_codes.txt", inputs)
 
 
+# input, code, over-range flag, edge code and reset edge: a row of the model bench's codes file
+CODE_COLUMNS = 5
+
+
 def read_codes(path, inputs):
     """Codes, edge codes (from the edge times, before the count quantises them) and reset edges (counts from the
     ramp's release to the edge in the reset window) of the model's columns."""
-    rows = spice.read_table(path, 5)
+    rows = spice.read_table(path, CODE_COLUMNS)
     if len(rows) != len(inputs):
         raise measure.MeasurementError(f"{path}: {len(rows)} codes for {len(inputs)} inputs")
     codes, edges, resets = [], [], []

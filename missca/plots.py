@@ -92,7 +92,7 @@ def comparator_delay(run, path):
 
 def sweep_codes(run):
     """Inputs, codes and edge codes (before the count quantises them) of the model's sweep, by input."""
-    rows = numpy.array(spice.read_table(Path(run) / "sweep_codes.txt", 4))
+    rows = numpy.array(spice.read_table(Path(run) / "sweep_codes.txt", model.CODE_COLUMNS))
     order = numpy.argsort(rows[:, 0])
     return rows[order, 0], rows[order, 1], rows[order, 3]
 

@@ -9,7 +9,7 @@ from missca import plots, spice
 
 def write_sweep(folder, levels, codes, edges):
     folder.mkdir(parents=True, exist_ok=True)
-    rows = [f"{level:.9f} {code} 0 {edge:.4f}" for level, code, edge in zip(levels, codes, edges)]
+    rows = [f"{level:.9f} {code} 0 {edge:.4f} 91.5" for level, code, edge in zip(levels, codes, edges)]
     (folder / "sweep_codes.txt").write_text("\n".join(rows) + "\n")
 
 
@@ -30,6 +30,12 @@ def test_code_error_plot_is_written(tmp_path):
 
 def test_garbled_sweep_fails(tmp_path):
     (tmp_path / "sweep_codes.txt").write_text("0.1 103 0\n")
+    with pytest.raises(spice.SimulationError):
+        plots.sweep_codes(tmp_path)
+
+
+def test_sweep_without_its_reset_edges_fails(tmp_path):
+    (tmp_path / "sweep_codes.txt").write_text("0.1 103 0 102.6\n")
     with pytest.raises(spice.SimulationError):
         plots.sweep_codes(tmp_path)
 

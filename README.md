@@ -25,35 +25,35 @@ half the array commits at once.
 
 The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor row. The input network, level shifter, ramp generator, bias and control shifters are schematics with estimated wire loads, so the sign-off tool calls a transistor row "met on the schematic". The model rows come from the real-number model, whose parameters the same run takes from block runs at the same corner. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time.
 
-All figures below come from one clean-clone `bash .ci/run` of commit a916472, started 2026-12-23 01:20 UTC, which passed in 1708 s on 8 cores with other work sharing the machine (the run of record). Each window's worst and its lead are in the datasheet's Interference by window.
+All figures below come from one clean-clone `bash .ci/run` of commit 3259545, started 2026-12-23 07:52 UTC, which passed in 1101 s on 8 cores with no other work on the machine (the run of record). Each window's worst and its lead are in the datasheet's Interference by window.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
 | function: CDS code error, dark and half scale | 2 LSB | 0.212 | 0.413 | 0.247 | schematic, comparator extracted | met |
 | function_mismatch: five samples at tt | 2 LSB | 0.110 to 1.856 | | | schematic, comparator extracted | met |
-| interference: worst over the reset window, the signal window and both | 0.3 LSB | 0.105 | 0.075 | 0.138 | schematic, comparator extracted | met |
-| interference_stretch | 0.1 LSB | 0.105 | 0.075 | 0.138 | schematic, comparator extracted | missed at tt and ff_hot, gates nothing |
-| interference_held: every plate on VREF (own, quoted) | | 0.101 | 0.052 | 0.209 | schematic, comparator extracted | |
+| interference: worst over the reset window, the signal window and both | 0.3 LSB | 0.109 | 0.074 | 0.138 | schematic, comparator extracted | met |
+| interference_stretch | 0.1 LSB | 0.109 | 0.074 | 0.138 | schematic, comparator extracted | missed at tt and ff_hot, gates nothing |
+| interference_held: every plate on VREF (own, quoted) | | 0.094 | 0.066 | 0.209 | schematic, comparator extracted | |
 | stage2_step: supply current step | 10% | 1.73 | 2.01 | 1.30 | schematic, comparator extracted | met |
 | stage2_step_mismatch: ten samples at tt | 10% | 1.63 to 1.78 | | | schematic, comparator extracted | met |
 | delay_difference | 5 ns | 0.72 | 0.55 | 0.47 | schematic, comparator extracted | met |
 | noise: one CDS pair, estimate from .noise | 400 uVrms | 287 | 248 | 337 | schematic, comparator extracted | met |
 | power: column, ramp generator excluded | 20 uW | 17.19 | | | schematic, comparator extracted | met |
-| dnl, inl: after calibration | 0.5, 2 LSB | 0.064, 0.455 | 0.061, 0.389 | 0.058, 0.503 | model | met |
+| dnl, inl: after calibration | 0.5, 2 LSB | 0.064, 0.433 | 0.061, 0.389 | 0.058, 0.499 | model | met |
 | model_agreement: five inputs, odd and even columns | 1 LSB | 1 | 1 | 1 | model against schematic, comparator extracted | met |
 | full_scale: after calibration | 1015 to 1031 counts | 1022.9 | 1025.4 | 1019.8 | model's calibration, schematic ramp generator rerun | met |
 | gain before and after trim (quoted) | | +1.79%, -0.01% | +11.41%, +0.23% | -7.79%, -0.31% | schematic ramp generator; model's calibration | |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL and model in Icarus | met |
 | flow_setup, flow_hold, flow_violations | at least 0 ns, 0 | 1.954 ns, 0.107 ns, 0 | | | routed logic, OpenROAD | met |
-| odd_even: odd against even column, half scale (own) | 0.5 LSB | 0.275 | 0.161 | 0.410 | schematic, comparator extracted | met |
+| odd_even: odd against even column, half scale (own) | 0.5 LSB | 0.271 | 0.160 | 0.415 | schematic, comparator extracted | met |
 | shift: odd behind even (own, quoted) | | 79.2 counts | 46.1 counts | 112.7 counts | schematic, comparator extracted | |
 | shift_clear: odd crossing after the even edge (own) | at least 0 | 51.3 counts | 15.1 counts | 90.8 counts | schematic, comparator extracted | met |
 | shift_room: window left after the odd edge (own) | at least 0 | 52.5 counts | 82.7 counts | 25.2 counts | schematic, comparator extracted | met |
 | ramp_inl: the ramp's own INL from the model's fit (own) | 2 LSB | 0.567 | 0.491 | 0.632 | model fit of schematic ramp runs | met |
 
-At tt the held figure (0.101 LSB) lies below the shifted one (0.105 LSB): the timing shift pays at ff_hot, where the columns' edges are fastest and the held array reads 0.209 LSB. Before the column bias sampling and the timing shift, the same interference bench read 0.249 LSB at tt and 0.425 LSB at ff_hot (`signoff sim signoff/missca.toml interference`, 2026-12-22, 18:59 and 19:19 UTC, comparator extracted, other blocks schematic), with the neighbours crossing the reset window a fraction of a count ahead of the victim. The peak at ff_hot, confirmed outside CI on the code before the shared trim shifters (`python3 -m missca.interference --confirm 0.068 reset`, 2026-12-22, 20:48 to 20:53 UTC, comparator extracted, other blocks schematic), read -0.1252 LSB at the bench's 2 ns step against -0.1257 LSB at 0.5 ns (Benches, Interference bench). The path that moved the victim, and the repair, are in the design note Interference path in the reset window.
+At tt and ss_cold the held figures (0.094 and 0.066 LSB) lie below the shifted ones (0.109 and 0.074 LSB): the timing shift pays at ff_hot, where the columns' edges are fastest and the held array reads 0.209 LSB. The shifted worst at tt and ss_cold stands about 0.02 LSB above the leads a hundredth of a count on either side, which is the scatter of the bench's transient (Benches, Interference bench). Before the column bias sampling and the timing shift, the same interference bench read 0.249 LSB at tt and 0.425 LSB at ff_hot (`signoff sim signoff/missca.toml interference`, 2026-12-22, 18:59 and 19:19 UTC, comparator extracted, other blocks schematic), with the neighbours crossing the reset window a fraction of a count ahead of the victim. The peak at ff_hot was confirmed outside CI on the code of the run of record (`python3 -m missca.interference --confirm 0.073 reset` in the header and netlists of `signoff sim signoff/missca.toml interference --corner ff_hot`, 2026-12-23, 07:41 to 07:49 UTC, comparator extracted, other blocks schematic). It read -0.1379 LSB at the bench's 2 ns step against -0.1242 LSB at 0.5 ns, so the bench's step reads that peak 0.014 LSB high (Benches, Interference bench). The path that moved the victim, and the repair, are in the design note Interference path in the reset window.
 
-One item stands on `signoff/pending` with its reason: the column's width against a pitch that a sensor can use. The datasheet (MISSCA datasheet) is the reference manual with pins, timing, calibration, power and plots. `doc/failures/` holds a note for each design failure met on the way, and the design review table the reviews' cases with their fixes.
+Two items stand on `signoff/pending` with their reasons: the column's width against a pitch that a sensor can use, and function_mismatch, which is met on CI's seed but reads 2.11 LSB in one of five samples of another draw (seed 2, outside CI). The datasheet (MISSCA datasheet) is the reference manual with pins, timing, calibration, power and plots. `doc/failures/` holds a note for each design failure met on the way, and the design review table the reviews' cases with their fixes.
 
 ## Use
 
@@ -68,7 +68,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
 | `make plots`, `make picture` | redraw the datasheet's plots from the typical corner of the last `make test`, and doc/comparator-layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
-In a clean clone on 8 cores with an empty HOME, `bash .ci/run` ended SIGNOFF PASS for the comparator and for the column in 1708 s (commit a916472) and in 1972 s (commit 6b8520c, the same code with documents changed) on 2026-12-23. The second is over the 30 minutes that CI aims at: the machine's speed varies by about 15% from run to run, and the time has no margin for it. Most of it is the interference bench's search at the three corners, about 55 to 65 array runs each on a pool of six ngspice processes, and the model bench's ten array conversions at each corner.
+In a clean clone on 8 cores with an empty HOME and no other work on the machine, `bash .ci/run` ended SIGNOFF PASS for the comparator and for the column in 1101 s (commit 3259545, 2026-12-23 07:52 UTC). On the same machine and also alone, `signoff run signoff/missca.toml` on the code before the shared operating point (e517cb2) took 1502 s at 06:30 UTC, and earlier clean clones of that code took 1708 and 1972 s with other work sharing the machine. The shared operating point of the array decks (Benches, Conversion timing in the array benches) saves about an eighth of every array run, and the interference search at ss_cold needed 53 array runs in place of 65; the rest of the difference is the machine's own speed, which varies from run to run. Most of the time is the interference bench's search at the three corners, 53 to 55 array runs each on a pool of six ngspice processes, and the model bench's twelve array runs at each corner. Run alone at one corner, the interference bench took 270 s at tt and at ff_hot (394 s at ss_cold on the code before), and the model bench 260 s at tt.
 
 ## Layout of the repository
 

@@ -129,3 +129,5 @@ The first runs of this bench, before the column bias sampling and before the tim
 | refinement_rounds, array_runs | 8, 67, and 7 held runs |
 
 The peak was confirmed at a 0.5 ns step outside CI (`--confirm 0.068 reset`, in that run's header and netlists, 20:48 to 20:53 UTC): -0.1252 LSB at the bench's 2 ns step against -0.1257 LSB at 0.5 ns. The figures of every corner from the clean-clone CI run are in the README. The bench's 2 ns step leaves a scatter of about 0.02 LSB at tt and up to 0.06 LSB at ff_hot between leads a hundredth of a count apart in the first runs, most of it in the mode with both windows.
+
+On the code of the README's run of record the same command at ff_hot (2026-12-23, 07:41 to 07:46 UTC) read 0.138 LSB in the reset window at lead 0.073 (measured 0.180), the figure of the clean-clone run, and its confirm (`--confirm 0.073 reset`, 07:47 to 07:49 UTC) read -0.1379 LSB at 2 ns against -0.1242 LSB at 0.5 ns, so the bench's step reads that peak 0.014 LSB high. The shared operating point moved the victim's edges of the quiet reference at tt by less than 10 fs, but in a case whose neighbours flip the transient's own scatter moved them further: at tt the reset case at lead 0.5 read 0.089 LSB before it and 0.109 LSB after, its signal edge 0.20 ns earlier, while its neighbours on the search's grid stay near 0.08 LSB. That case is now the worst at tt, and at ss_cold the worst moved from 0.075 LSB at lead 35.9 to 0.074 LSB at lead 0.345, each about 0.02 LSB above the leads a hundredth of a count beside it.

@@ -84,21 +84,21 @@ The fullscale bench judges the calibration's result. It runs the calibration on 
 
 ## Results
 
-Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone of commit a916472, started 2026-12-23 01:20 UTC (1708 s in all). The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor run, and the input network, level shifter, ramp generator, bias and control shifters as schematics with estimated wire loads. The model's parameters come from block runs of the same sign-off run at the same corner.
+Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone of commit 3259545, started 2026-12-23 07:52 UTC (1101 s in all). The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor run, and the input network, level shifter, ramp generator, bias and control shifters as schematics with estimated wire loads. The model's parameters come from block runs of the same sign-off run at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
 | function_typical: CDS code error | 2 LSB | 0.212 | | | schematic, comparator extracted |
 | function: CDS code error, dark and half scale | 2 LSB | 0.212 | 0.413 | 0.247 | schematic, comparator extracted |
 | function_mismatch: five samples at tt | 2 LSB | 0.110 to 1.856 | | | schematic, comparator extracted |
-| interference: worst over the reset window, the signal window and both | 0.3 LSB | 0.105 | 0.075 | 0.138 | schematic, comparator extracted |
+| interference: worst over the reset window, the signal window and both | 0.3 LSB | 0.109 | 0.074 | 0.138 | schematic, comparator extracted |
 | stage2_step: supply and ground current step | 10% | 1.73 | 2.01 | 1.30 | schematic, comparator extracted |
 | stage2_step_mismatch: ten samples at tt | 10% | 1.63 to 1.78 | | | schematic, comparator extracted |
 | delay_difference: bottom against top of range | 5 ns | 0.72 | 0.55 | 0.47 | schematic, comparator extracted |
 | noise: one CDS pair, estimate from .noise | 400 uVrms | 287 | 248 | 337 | schematic, comparator extracted |
 | power: column, ramp generator excluded | 20 uW | 17.19 | | | schematic, comparator extracted |
 | dnl: peak after calibration | 0.5 LSB | 0.064 | 0.061 | 0.058 | model |
-| inl: peak after calibration, endpoint line | 2 LSB | 0.455 | 0.389 | 0.503 | model |
+| inl: peak after calibration, endpoint line | 2 LSB | 0.433 | 0.389 | 0.499 | model |
 | model_agreement: five inputs, odd and even columns | 1 LSB | 1 | 1 | 1 | model against schematic, comparator extracted |
 | full_scale: after calibration | 1015 to 1031 counts | 1022.9 | 1025.4 | 1019.8 | model's calibration, schematic ramp generator rerun |
 | offset after auto-zero and CDS (quoted) | | 0.0015 LSB | 0.0013 LSB | 0.0016 LSB | schematic, comparator extracted |
@@ -109,11 +109,11 @@ Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean 
 | flow_setup: worst of slow and fast corners, 5% derate | at least 0 ns | 1.954 | | | routed logic, OpenROAD |
 | flow_hold: worst of slow and fast corners, 5% derate | at least 0 ns | 0.107 | | | routed logic, OpenROAD |
 | flow_violations: routing and antenna | 0 | 0 | | | routed logic, OpenROAD |
-| odd_even: odd against even column, half scale (own) | 0.5 LSB | 0.275 | 0.161 | 0.410 | schematic, comparator extracted |
+| odd_even: odd against even column, half scale (own) | 0.5 LSB | 0.271 | 0.160 | 0.415 | schematic, comparator extracted |
 | shift_clear, shift_room (own) | at least 0 | 51.3, 52.5 counts | 15.1, 82.7 counts | 90.8, 25.2 counts | schematic, comparator extracted |
 | ramp_inl: the ramp's own INL (own) | 2 LSB | 0.567 | 0.491 | 0.632 | model fit of schematic ramp runs |
 
-Every row with a limit is met at every corner where it is judged. The stretch row interference_stretch (0.1 LSB) is printed and gates nothing; it is missed at tt (0.105 LSB) and ff_hot (0.138 LSB). model_agreement sits at its limit: the edge codes of the model and the transistors agree within 0.05 counts, and one count comes from where each edge falls against the clock. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time, because ngspice has no periodic noise analysis. DNL and INL come from the model only. The function rows convert at dark and half scale. At 990 mV the five mismatch samples read -0.66 to +1.70 LSB in runs outside CI on the code before the shared trim shifters (Conversion sweep, With mismatch), most of it the gain of the C_pix to C_ramp ratio.
+Every row with a limit is met at every corner where it is judged. The stretch row interference_stretch (0.1 LSB) is printed and gates nothing; it is missed at tt (0.109 LSB) and ff_hot (0.138 LSB). model_agreement sits at its limit: the edge codes of the model and the transistors agree within 0.05 counts, and one count comes from where each edge falls against the clock. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time, because ngspice has no periodic noise analysis. DNL and INL come from the model only. The function rows convert at dark and half scale. function_mismatch holds on CI's seed only: another draw of five samples at tt (seed 2, `signoff sim signoff/missca.toml conversion --corner tt --samples 5 --seed 2`, 07:40 UTC) reads 0.13 to 2.11 LSB, over the limit in one sample, and stands on the pending list. At 990 mV the five mismatch samples read -0.66 to +1.70 LSB in runs outside CI on the code before the shared trim shifters (Conversion sweep, With mismatch), most of it the gain of the C_pix to C_ramp ratio.
 
 ## Interference by window
 
@@ -121,13 +121,13 @@ The interference bench converts the CDS pair as a row does and searches the neig
 
 | Mode | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| neighbours crossing the reset window | 0.105 LSB at 0.228 counts | 0.075 LSB at 35.9 counts | 0.138 LSB at 0.073 counts |
-| neighbours crossing the signal window | 0.058 LSB at 0.177 counts | 0.042 LSB at 0.223 counts | 0.126 LSB at 0.050 counts |
-| neighbours crossing both windows, grid worst | 0.063 LSB at 48 counts | 0.040 LSB at -4 counts | 0.021 LSB at 0.5 counts |
-| every plate held on VREF, at each mode's worst lead (quoted) | 0.101 LSB | 0.052 LSB | 0.209 LSB |
-| array runs of the search, with the quiet reference | 53 | 65 | 55 |
+| neighbours crossing the reset window | 0.109 LSB at 0.5 counts | 0.074 LSB at 0.345 counts | 0.138 LSB at 0.073 counts |
+| neighbours crossing the signal window | 0.058 LSB at 0.177 counts | 0.046 LSB at 0.191 counts | 0.126 LSB at 0.050 counts |
+| neighbours crossing both windows, grid worst | 0.062 LSB at 1 count | 0.036 LSB at -1 count | 0.021 LSB at 0.5 counts |
+| every plate held on VREF, at each mode's worst lead (quoted) | 0.094 LSB | 0.066 LSB | 0.209 LSB |
+| array runs of the search, with the quiet reference | 53 | 53 | 55 |
 
-A lead is positive where the neighbours cross first. Before the column bias sampling and the timing shift the reset window's worst read 0.425 LSB at ff_hot and 0.249 LSB at tt. The remaining path is the logic ground and VBP moved by the 127 even neighbours that commit with an even victim (design note: Interference path in the reset window).
+A lead is positive where the neighbours cross first. At tt and ss_cold the reset window's worst stands about 0.02 LSB above the leads a hundredth of a count on either side (0.085 and 0.075 LSB at tt, 0.057 LSB on both sides at ss_cold), which is the scatter of the bench's transient. At ff_hot the peak is smooth, and a run at a 0.5 ns step reads it at 0.124 LSB against the bench's 0.138 LSB (Benches, Interference bench). Before the column bias sampling and the timing shift the reset window's worst read 0.425 LSB at ff_hot and 0.249 LSB at tt. The remaining path is the logic ground and VBP moved by the 127 even neighbours that commit with an even victim (design note: Interference path in the reset window).
 
 The ramp's bow through a whole row, in the signal window after the reset window and the transfer at code 32, adds 0.011 LSB at tt and 0.017 LSB at ff_hot to the bow of one ramp after a preset (bow bench, row_inl_more_lsb, `signoff sim signoff/missca.toml parity bow --corner tt,ff_hot`, 20:47 UTC).
 
