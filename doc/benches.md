@@ -43,7 +43,7 @@ Each window carries its own length. The conversion bench's windows are 128 count
 
 Each window's release is moved so that its count falls on the clock grid, and the count is loaded one edge later. The count that a window's counter is preset to is what the full-length transistor ramp at the same trim code, corner and load would have counted where the far end of the ramp line, the node that C_ramp sees, reaches the victim's crossing level. The follower's bias recovers from each preset step over microseconds, so the line carries each window's history. A ramp-only run under the array's own control plan, with the column lines' steps on its input networks, finds that time, and is repeated at the planned releases until both windows agree with the full ramp within 0.01 counts. Each window starts 200 ns after its preset, so that the line has settled from the step. In the array run the bench finds where the victim crosses (the line risen as far as the pixel has fallen since auto-zero) and stops if the count there is more than 0.1 counts from the full ramp's. In a window where the neighbours cross before the victim, the line is compared with its ramp-only run no later than their crossing, because their kick is what the interference bench measures; where they cross after it, at the victim's own crossing. A bench may plan the windows once and run several CDS pairs under that plan.
 
-Every array run of a bench starts from one operating point for each kind of deck, the victim's parity with the plates switched or held, because the trim code, pixels and controls stand at the same levels at time zero in all of them. The first deck of a kind runs the operating point alone, and the others take its node voltages as .nodeset lines. Each deck still solves its own operating point, in about a dozen Newton iterations where the kit's MOS took about 1600 of gmin stepping from a cold start. In the interference bench's quiet reference at tt that is 9908 iterations in place of 11499, and the victim's edges moved by less than 10 fs. Cases in which the neighbours flip carry the transient's own scatter, and the bench's figures moved within it (Interference bench, Results).
+Every array run of a bench starts from one operating point for each kind of deck, the victim's parity with the plates switched or held, because the trim code, pixels and controls stand at the same levels at time zero in all of them. The first deck of a kind runs the operating point alone, and the others take its node voltages as .nodeset lines. Each deck still solves its own operating point, in about a dozen Newton iterations where the kit's MOS took about 1600 of gmin stepping from a cold start. The interference bench's quiet reference at tt, rerun by hand with `ngspice -b` and rusage in its run folder on 2026-12-23, took 9908 iterations in all with the nodeset in place of 11499 without it, and its victim's edges moved by less than 10 fs. Cases in which the neighbours flip carry the transient's own scatter, and the bench's figures moved within it (Interference bench, Results).
 
 ## Benches and their figures
 
