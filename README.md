@@ -68,7 +68,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
 | `make plots`, `make picture` | redraw the datasheet's plots from the typical corner of the last `make test`, and doc/comparator-layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
-In a clean clone on 8 cores with an empty HOME and no other work on the machine, `bash .ci/run` ended SIGNOFF PASS for the comparator and for the column in 1101 s (commit 3259545, 2026-12-23 07:52 UTC). On the same machine and also alone, `signoff run signoff/missca.toml` on the code before the shared operating point (e517cb2) took 1502 s at 06:30 UTC, and earlier clean clones of that code took 1708 and 1972 s with other work sharing the machine. The shared operating point of the array decks (Benches, Conversion timing in the array benches) saves about an eighth of every array run, and the interference search at ss_cold needed 53 array runs in place of 65; the rest of the difference is the machine's own speed, which varies from run to run. Most of the time is the interference bench's search at the three corners, 53 to 55 array runs each on a pool of six ngspice processes, and the model bench's twelve array runs at each corner. Run alone at one corner, the interference bench took 270 s at tt and at ff_hot (394 s at ss_cold on the code before), and the model bench 260 s at tt.
+In a clean clone on 8 cores with an empty HOME and no other work on the machine, `bash .ci/run` ended SIGNOFF PASS for the comparator and for the column in 1101 s (commit 3259545, 2026-12-23 07:52 UTC), and in 1088 s with the same figures on 7a383b8 (08:18 UTC), which changes the plot script and documents only. On the same machine and also alone, `signoff run signoff/missca.toml` on the code before the shared operating point (e517cb2) took 1502 s at 06:30 UTC, and earlier clean clones of that code took 1708 and 1972 s with other work sharing the machine. The shared operating point of the array decks (Benches, Conversion timing in the array benches) saves about an eighth of every array run, and the interference search at ss_cold needed 53 array runs in place of 65; the rest of the difference is the machine's own speed, which varies from run to run. Most of the time is the interference bench's search at the three corners, 53 to 55 array runs each on a pool of six ngspice processes, and the model bench's twelve array runs at each corner. Run alone at one corner, the interference bench took 270 s at tt and at ff_hot (394 s at ss_cold on the code before), and the model bench 260 s at tt.
 
 ## Layout of the repository
 
