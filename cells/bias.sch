@@ -57,18 +57,18 @@ C {devices/lab_pin.sym} 20 1130 0 1 {name=l27 sig_type=std_logic lab=GNDA}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l28 sig_type=std_logic lab=GNDA}
 T {sink for ramp master, 1 uA} 40 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1100 0 0 {name=MNC3 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1070 0 1 {name=l29 sig_type=std_logic lab=VBRC}
+C {devices/lab_pin.sym} 420 1070 0 1 {name=l29 sig_type=std_logic lab=master_cascode}
 C {devices/lab_pin.sym} 380 1100 0 0 {name=l30 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 420 1130 0 1 {name=l31 sig_type=std_logic lab=sink3}
 C {devices/lab_pin.sym} 420 1100 0 1 {name=l32 sig_type=std_logic lab=GNDA}
 T {sink cascode} 440 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1100 0 0 {name=MN4 l=8u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1100 0 0 {name=MN4 l=8u w=4u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1070 0 1 {name=l33 sig_type=std_logic lab=sink4}
 C {devices/lab_pin.sym} 780 1100 0 0 {name=l34 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 820 1130 0 1 {name=l35 sig_type=std_logic lab=GNDA}
 C {devices/lab_pin.sym} 820 1100 0 1 {name=l36 sig_type=std_logic lab=GNDA}
-T {sink for follower master, 2 uA} 840 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1100 0 0 {name=MNC4 l=2u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+T {sink for follower master, 20 uA} 840 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1100 0 0 {name=MNC4 l=2u w=4u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1070 0 1 {name=l37 sig_type=std_logic lab=VBF}
 C {devices/lab_pin.sym} 1180 1100 0 0 {name=l38 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1220 1130 0 1 {name=l39 sig_type=std_logic lab=sink4}
@@ -112,20 +112,20 @@ C {devices/lab_pin.sym} 1620 1400 0 1 {name=l62 sig_type=std_logic lab=rsource}
 T {ramp master: 164 ramp units at 1.0 uA} 1640 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1400 0 0 {name=MP5 l=1u w=1u ng=1 m=164 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1370 0 1 {name=l63 sig_type=std_logic lab=rcascode}
-C {devices/lab_pin.sym} 1980 1400 0 0 {name=l64 sig_type=std_logic lab=VBRC}
+C {devices/lab_pin.sym} 1980 1400 0 0 {name=l64 sig_type=std_logic lab=master_cascode}
 C {devices/lab_pin.sym} 2020 1430 0 1 {name=l65 sig_type=std_logic lab=VBR}
 C {devices/lab_pin.sym} 2020 1400 0 1 {name=l66 sig_type=std_logic lab=rsource}
 T {master cascode as in the ramp source} 2040 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1700 0 0 {name=R4 w=0.5u l=481u model=rppd body=GNDA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1670 0 0 {name=l67 sig_type=std_logic lab=VBR}
-C {devices/lab_pin.sym} 0 1730 0 0 {name=l68 sig_type=std_logic lab=VBRC}
+C {devices/lab_pin.sym} 0 1730 0 0 {name=l68 sig_type=std_logic lab=master_cascode}
 T {0.25 v drop sets the source drain margin} 40 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1700 0 0 {name=MP6 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1700 0 0 {name=MP6 l=4u w=10u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1670 0 1 {name=l69 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 380 1700 0 0 {name=l70 sig_type=std_logic lab=VBF}
 C {devices/lab_pin.sym} 420 1730 0 1 {name=l71 sig_type=std_logic lab=VBF}
 C {devices/lab_pin.sym} 420 1700 0 1 {name=l72 sig_type=std_logic lab=VDDA}
-T {follower master: 1/100 of its source} 440 1640 0 0 0.2 0.2 {}
+T {follower master: 1/25 of its source at 20 uA, so that vbf recovers from the ramp reset kick within 0.3 us} 440 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1700 0 0 {name=C1 model=cap_cmim w=50u l=50u m=6 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1670 0 0 {name=l73 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 800 1730 0 0 {name=l74 sig_type=std_logic lab=VDDA}
@@ -202,3 +202,43 @@ C {sg13g2_pr/rppd.sym} 400 2900 0 0 {name=R5 w=0.5u l=577u model=rppd body=GNDA 
 C {devices/lab_pin.sym} 400 2870 0 0 {name=l118 sig_type=std_logic lab=VCL}
 C {devices/lab_pin.sym} 400 2930 0 0 {name=l119 sig_type=std_logic lab=GNDA}
 T {vcl resistor, 300 k} 440 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 2900 0 0 {name=C10 model=cap_cmim w=50u l=50u m=3 spiceprefix=X}
+C {devices/lab_pin.sym} 800 2870 0 0 {name=l120 sig_type=std_logic lab=master_cascode}
+C {devices/lab_pin.sym} 800 2930 0 0 {name=l121 sig_type=std_logic lab=VDDA}
+T {master cascode gate decoupling 11 pF to vdda, as vbrc had} 840 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2900 0 0 {name=MN6 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2870 0 1 {name=l122 sig_type=std_logic lab=sink6}
+C {devices/lab_pin.sym} 1180 2900 0 0 {name=l123 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 1220 2930 0 1 {name=l124 sig_type=std_logic lab=GNDA}
+C {devices/lab_pin.sym} 1220 2900 0 1 {name=l125 sig_type=std_logic lab=GNDA}
+T {sink for the cascode replica, 1 uA as the master} 1240 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2900 0 0 {name=MNC6 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2870 0 1 {name=l126 sig_type=std_logic lab=VBRC}
+C {devices/lab_pin.sym} 1580 2900 0 0 {name=l127 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1620 2930 0 1 {name=l128 sig_type=std_logic lab=sink6}
+C {devices/lab_pin.sym} 1620 2900 0 1 {name=l129 sig_type=std_logic lab=GNDA}
+T {sink cascode} 1640 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 2900 0 0 {name=R6 w=0.5u l=481u model=rppd body=GNDA spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 2870 0 0 {name=l130 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2000 2930 0 0 {name=l131 sig_type=std_logic lab=replica_source}
+T {replica degeneration as the master's} 2040 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3200 0 0 {name=MP9 l=4u w=1u ng=1 m=164 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3170 0 1 {name=l132 sig_type=std_logic lab=replica_source}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l133 sig_type=std_logic lab=replica_gate}
+C {devices/lab_pin.sym} 20 3230 0 1 {name=l134 sig_type=std_logic lab=replica_cascode}
+C {devices/lab_pin.sym} 20 3200 0 1 {name=l135 sig_type=std_logic lab=replica_source}
+T {replica of the ramp master: drives vbrc alone, so that the kick of the ramp reset on the cascode gates never reaches vbr} 40 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 3200 0 0 {name=MP10 l=1u w=1u ng=1 m=164 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 3170 0 1 {name=l136 sig_type=std_logic lab=replica_cascode}
+C {devices/lab_pin.sym} 380 3200 0 0 {name=l137 sig_type=std_logic lab=VBRC}
+C {devices/lab_pin.sym} 420 3230 0 1 {name=l138 sig_type=std_logic lab=replica_gate}
+C {devices/lab_pin.sym} 420 3200 0 1 {name=l139 sig_type=std_logic lab=replica_source}
+T {replica cascode} 440 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 3200 0 0 {name=R7 w=0.5u l=481u model=rppd body=GNDA spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 3170 0 0 {name=l140 sig_type=std_logic lab=replica_gate}
+C {devices/lab_pin.sym} 800 3230 0 0 {name=l141 sig_type=std_logic lab=VBRC}
+T {0.25 v drop as in the master} 840 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 3200 0 0 {name=C11 model=cap_cmim w=50u l=50u m=3 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 3170 0 0 {name=l142 sig_type=std_logic lab=replica_gate}
+C {devices/lab_pin.sym} 1200 3230 0 0 {name=l143 sig_type=std_logic lab=VDDA}
+T {replica gate decoupling 11 pF to vdda, as vbr} 1240 3140 0 0 0.2 0.2 {}
