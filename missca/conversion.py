@@ -53,8 +53,12 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     bench = prepared(folder)
     dark = checked(window.simulate(bench, quiet(0.0), "dark"), "dark")
-    middle = checked(window.simulate(bench, quiet(MID_SCALE), "middle"), "middle")
-    errors = [result["code"] - result["expected"] for result in (dark, middle)]
+    plan = window.windows(bench, quiet(MID_SCALE), "middle")
+    middle = checked(window.simulate(bench, quiet(MID_SCALE), "middle", plan=plan), "middle")
+    # the same pair behind a previous row; its windows are not held to the full-length ramp, because the line's
+    # history from that row is what it measures
+    behind = window.simulate(bench, quiet(MID_SCALE), "previous", plan=plan, previous=window.previous_row(bench.full))
+    errors = [result["code"] - result["expected"] for result in (dark, middle, behind)]
     print(f"code = {middle['code']}")
     print(f"expected_code = {middle['expected']:.6g}")
     print(f"edge_code = {edge_code(middle):.6g}")
@@ -62,6 +66,12 @@ def main():
     print(f"dark_edge_code = {edge_code(dark):.6g}")
     print(f"follow_counts = {follow_worst([dark, middle]):.4g}")
     print(f"offset_lsb = {dark['code'] - dark['expected']:.6g}")
+    print(f"previous_code = {behind['code']}")
+    print(f"previous_expected_code = {behind['expected']:.6g}")
+    print(f"previous_edge_code = {edge_code(behind):.6g}")
+    print(f"previous_follow_counts = {follow_worst([behind]):.4g}")
+    print(f"previous_step_lsb = {edge_code(behind) - edge_code(middle):.4g}")
+    print(f"previous_error_lsb = {abs(errors[-1]):.6g}")
     print(f"error_lsb = {measure.worst_magnitude(errors)[0]:.6g}")
 
 

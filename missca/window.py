@@ -24,6 +24,11 @@ FOLLOW_LIMIT = 0.1
 # a plan whose own ramp-only run puts each crossing this close to the full ramp's count is kept
 PRESET_TOLERANCE = 0.01
 PLAN_RUNS = 3
+# a previous row ends as the sequencer ends one: its ramp reaches the top of a full signal window and falls at the
+# readout, 60 counts before the measured row's auto-zero
+SIGNAL_COUNTS = 1248
+READOUT = 60 * measure.COUNT
+PREVIOUS_RELEASE = 100e-9
 
 
 @dataclass
@@ -92,6 +97,51 @@ def plan_window(start, release, shift, length=COUNTS):
     release += grid - zero
     steps = math.ceil((release + LOAD_AFTER - grid) / measure.COUNT)
     return Window(start, release, grid + steps * measure.COUNT, steps, grid, length)
+
+
+@dataclass
+class Previous:
+    """The end of a row before the measured one. Its ramp runs one window from the integrator level where a full
+    signal window stands 128 counts before its end, so that it falls from the full level at the readout; the
+    measured row follows lead seconds after the start of the deck."""
+
+    start: float
+
+    @property
+    def fall(self):
+        return PREVIOUS_RELEASE + COUNTS * measure.COUNT
+
+    @property
+    def lead(self):
+        return self.fall + READOUT
+
+
+def previous_row(full):
+    """A previous row from the full-length ramp at the bench's trim code."""
+    time = (SIGNAL_COUNTS - COUNTS) * measure.COUNT
+    if not full.times[0] <= time <= full.times[-1]:
+        raise measure.MeasurementError(f"the full-length ramp ends at {full.times[-1]:g} s, before a full signal window")
+    return Previous(float(numpy.interp(time, full.times, full.integrator)))
+
+
+def moved(steps, lead):
+    """(time, level) steps that start lead seconds later, holding their first level until then."""
+    if not lead:
+        return steps
+    return [(0, steps[0][1])] + [(time + lead, level) for time, level in steps]
+
+
+def after_previous(plan, previous, vddl):
+    """A control plan behind a previous row. Auto-zero stays closed through the previous row, so that every
+    column input starts from the operating point; the ramp line carries the previous row's history all the same."""
+    lead = previous.lead
+    running = [(0, vddl), (PREVIOUS_RELEASE, 0), (previous.fall, vddl)]
+    later = lambda steps: steps and [(time + lead, level) for time, level in steps]
+    rest = array.conditions()["ramp_rest"]
+    return array.Controls(az=moved(plan.az, lead), reset=running + later(plan.reset), hold=running + later(plan.hold),
+                          vrst=[(0, previous.start), (PREVIOUS_RELEASE + 20e-9, ramp.start_level(rest))] + later(plan.vrst),
+                          trim=plan.trim, plate_supply=plan.plate_supply and moved(plan.plate_supply, lead),
+                          plate_reference=plan.plate_reference and moved(plan.plate_reference, lead))
 
 
 @dataclass
@@ -208,25 +258,30 @@ def clock_file(name):
     return f"{name}_clock.text"
 
 
-def deck(prepared, conversion, vddl, reset, signal, with_logic, name, held=False, max_step=None, until=None, start=None):
+def deck(prepared, conversion, vddl, reset, signal, with_logic, name, held=False, max_step=None, until=None, start=None,
+         previous=None):
     """The array deck of one CDS pair. With held, the neighbours' timing-shift switches are held so that every
     column crosses together; max_step bounds the time step. A run without the logic may stop until seconds after
-    the signal window's release, once the edges that it measures are past. start is a file of .nodeset lines."""
+    the signal window's release, once the edges that it measures are past. start is a file of .nodeset lines.
+    With previous, the pair follows the end of a previous row and every time of the pair moves by its lead."""
     if until is not None and with_logic:
         raise ValueError("a run with the capture logic runs to the end of its signal window")
-    stop = signal.end if until is None else min(signal.end, signal.release + until)
+    lead = previous.lead if previous else 0.0
+    stop = lead + (signal.end if until is None else min(signal.end, signal.release + until))
     transfer = phases(reset.length).transfer
     plan = control_plan(reset, signal, prepared.trim, vddl, held)
+    if previous:
+        plan = after_previous(plan, previous, vddl)
     pixel = prepared.pixel
-    victim_fd = [(0, pixel.reset), (transfer, pixel.gate_for_step(conversion.victim))]
-    neighbour_fd = [(0, pixel.reset), (QUIET_SHIFT, pixel.gate_for_step(conversion.neighbours_reset)),
-                    (transfer, pixel.gate_for_step(conversion.neighbours_signal))]
-    logic = array.Logic(reset_n=[(0, 0), (reset.release - 50e-9, vddl)],
-                        enable=[(0, 0), (reset.load - 5e-9, vddl)],
-                        load=[(0, 0), (reset.load - 7e-9, vddl), (reset.load + 3e-9, 0),
-                              (signal.load - 7e-9, vddl), (signal.load + 3e-9, 0)],
-                        phase=[(0, 0), (transfer, vddl)],
-                        presets=[(0, reset.preset), (reset.load + 3e-9, signal.preset)])
+    victim_fd = moved([(0, pixel.reset), (transfer, pixel.gate_for_step(conversion.victim))], lead)
+    neighbour_fd = moved([(0, pixel.reset), (QUIET_SHIFT, pixel.gate_for_step(conversion.neighbours_reset)),
+                          (transfer, pixel.gate_for_step(conversion.neighbours_signal))], lead)
+    logic = array.Logic(reset_n=moved([(0, 0), (reset.release - 50e-9, vddl)], lead),
+                        enable=moved([(0, 0), (reset.load - 5e-9, vddl)], lead),
+                        load=moved([(0, 0), (reset.load - 7e-9, vddl), (reset.load + 3e-9, 0),
+                                    (signal.load - 7e-9, vddl), (signal.load + 3e-9, 0)], lead),
+                        phase=moved([(0, 0), (transfer, vddl)], lead),
+                        presets=[(0, reset.preset), (lead + reset.load + 3e-9, signal.preset)])
     probes = [f"v({node})" for node in PROBES]
     # measures go in the control block: with .meas lines as well, ngspice -b runs the transient twice
     lines = ["* victim column at the far end of the rail with its 255 neighbours", *array.includes(prepared.copy),
@@ -304,34 +359,36 @@ def flags_accepted(over_range, reset_valid, signal_valid, saturation=False):
     return reset_valid == 1 and signal_valid == 1 and (over_range == 0 or saturation)
 
 
-def operating_point(prepared, conversion, vddl, reset, signal, held):
+def operating_point(prepared, conversion, vddl, reset, signal, held, previous=None):
     """The nodeset file of the array decks that share this one's circuit and levels at time zero: the victim's
-    parity, the plates held or switched, and the trim code, pixels and controls of the prepared array. The first
-    deck of each kind runs the operating point; the others wait for it."""
-    kind = ("odd" if conversion.victim_odd else "even") + ("_held" if held else "")
+    parity, the plates held or switched, a previous row or none (whose ramp starts near the top), and the trim
+    code, pixels and controls of the prepared array. The first deck of each kind runs the operating point; the
+    others wait for it."""
+    kind = ("odd" if conversion.victim_odd else "even") + ("_held" if held else "") + ("_previous" if previous else "")
     with prepared.lock:
         if kind not in prepared.starts:
-            text = deck(prepared, conversion, vddl, reset, signal, False, f"start_{kind}", held)
+            text = deck(prepared, conversion, vddl, reset, signal, False, f"start_{kind}", held, previous=previous)
             prepared.starts[kind] = spice.operating_point(text, prepared.folder, f"start_{kind}").name
     return prepared.starts[kind]
 
 
 def simulate(prepared, conversion, name, neighbours_flip=False, with_logic=True, saturation=False, plan=None, held=False,
-             max_step=None, later=None, until=None):
+             max_step=None, later=None, until=None, previous=None):
     """Run one CDS pair in the array; return the code, the expected code from the full ramp, edges and window errors.
     With saturation, a code past full scale reads as the readout's saturation code, as at the column's output.
-    A plan from windows() is used as given; without one, the pair plans its own. held, max_step and until go to deck()."""
+    A plan from windows() is used as given; without one, the pair plans its own. held, max_step, until and previous
+    go to deck(). The windows are planned as for a first row, so that a previous row's history shows in the code."""
     vddl = array.corner("vddl", 1.2)
     folder = prepared.folder
     (reset, signal), line = plan or windows(prepared, conversion, name)
-    start = operating_point(prepared, conversion, vddl, reset, signal, held)
-    text = deck(prepared, conversion, vddl, reset, signal, with_logic, name, held, max_step, until, start)
+    start = operating_point(prepared, conversion, vddl, reset, signal, held, previous)
+    text = deck(prepared, conversion, vddl, reset, signal, with_logic, name, held, max_step, until, start, previous)
     link = Path(folder) / "capture_cosim.vvp"
     if not link.exists():
         link.symlink_to(array.LOGIC)
     text = text.replace(str(array.LOGIC), "./capture_cosim.vvp")
     if with_logic:
-        (Path(folder) / clock_file(name)).write_text(array.clock_vector(signal.end))
+        (Path(folder) / clock_file(name)).write_text(array.clock_vector(signal.end + (previous.lead if previous else 0.0)))
     found = spice.figures(spice.run(text, folder, name, minutes=20))
     code = None
     if with_logic:
@@ -342,5 +399,7 @@ def simulate(prepared, conversion, name, neighbours_flip=False, with_logic=True,
     leads = neighbour_leads(conversion, reset, signal) if neighbours_flip else None
     if conversion.victim_odd and later is None:
         raise measure.MeasurementError(f"{name}: an odd victim needs the later crossing of its plate step")
-    return analysed(read_waves(Path(folder) / f"{name}.data"), prepared.full, line, reset, signal, vddl, leads,
-                    later or 0.0) | {"code": code}
+    waves = read_waves(Path(folder) / f"{name}.data")
+    if previous:
+        waves["times"] = waves["times"] - previous.lead
+    return analysed(waves, prepared.full, line, reset, signal, vddl, leads, later or 0.0) | {"code": code}

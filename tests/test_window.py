@@ -390,3 +390,57 @@ def test_one_operating_point_for_each_circuit_and_start(tmp_path, monkeypatch):
     assert all("d_cosim" not in text for _, text in runs)
     text = window.deck(bench, even, VDDL, reset, signal, False, "case", start=starts[0])
     assert text.index(".include start_even.nodeset") < text.index(".tran")
+
+
+def test_previous_row_starts_where_a_full_signal_window_stands_128_counts_before_its_end():
+    previous = window.previous_row(full_ramp())
+    assert previous.start == pytest.approx(START - 0.6 + 1120 * LSB, abs=1e-6)
+    assert previous.fall == pytest.approx(window.PREVIOUS_RELEASE + 128 * COUNT)
+    assert previous.lead == pytest.approx(previous.fall + 60 * COUNT)
+    assert previous.lead / COUNT == pytest.approx(round(previous.lead / COUNT))
+
+
+def test_previous_row_needs_a_full_ramp_as_long_as_a_signal_window():
+    times = numpy.arange(0, 8e-6, 1e-9)
+    short = ramp.FullRamp(times, START + SLOPE * times, START - 0.6 + SLOPE * times, START - 0.6)
+    with pytest.raises(measure.MeasurementError):
+        window.previous_row(short)
+
+
+def test_plan_behind_a_previous_row_moves_by_its_lead():
+    reset, signal = planned(0.5)
+    plan = window.control_plan(reset, signal, 35, VDDL)
+    previous = window.Previous(1.4)
+    lead = previous.lead
+    behind = window.after_previous(plan, previous, VDDL)
+    assert behind.az == [(0, VDDL), (lead, VDDL), (lead + window.AUTO_ZERO_END, 0)]
+    assert behind.reset[:2] == [(0, VDDL), (window.PREVIOUS_RELEASE, 0)]
+    assert behind.reset[2] == (pytest.approx(lead - 60 * COUNT), VDDL)
+    assert behind.reset[3:] == [(time + lead, level) for time, level in plan.reset]
+    assert behind.hold == behind.reset
+    assert behind.vrst[0] == (0, 1.4)
+    assert behind.vrst[1][1] == pytest.approx(ramp.start_level(array.conditions()["ramp_rest"]))
+    assert behind.vrst[2:] == [(time + lead, level) for time, level in plan.vrst]
+    assert behind.plate_supply == [(0, 0)] + [(time + lead, level) for time, level in plan.plate_supply]
+    held = window.after_previous(window.control_plan(reset, signal, 35, VDDL, held=True), previous, VDDL)
+    assert held.plate_supply is None and held.plate_reference is None
+
+
+def test_deck_behind_a_previous_row_runs_longer_from_its_own_operating_point(tmp_path, monkeypatch):
+    runs = []
+
+    def operating_point(text, folder, name):
+        runs.append((name, text))
+        return Path(folder) / f"{name}.nodeset"
+
+    monkeypatch.setattr(spice, "operating_point", operating_point)
+    bench = prepared()
+    bench.folder, bench.copy = tmp_path, tmp_path / "neighbours.spice"
+    reset, signal = planned(0.5)
+    item, previous = window.Conversion(0.5, 0.2, 0.7), window.Previous(1.4)
+    starts = [window.operating_point(bench, item, VDDL, reset, signal, False, found) for found in (None, previous)]
+    assert starts == ["start_even.nodeset", "start_even_previous.nodeset"]
+    first, behind = (text for _, text in runs)
+    assert f".tran 2n {signal.end:.12g}" in first
+    assert f".tran 2n {signal.end + previous.lead:.12g}" in behind
+    assert "pwl(0 1.4" in behind and "pwl(0 1.4" not in first
