@@ -81,7 +81,7 @@ In a clean clone on 8 cores with an empty HOME and no other work on the machine,
 | `model/` | the real-number SystemVerilog model of a column and its ramp, the model's testbench and the calibration testbench |
 | `flow/` | the script and settings that take the logic through the stock OpenROAD flow and report its slack and power |
 | `benches/` | plain ngspice decks (stage2, delay, noise, power), the test array (rails, lines, pixel model), shared conditions and the logic's self-checking testbench around the model |
-| `missca/` | measurement scripts, the command benches (conversion, interference, parity, model, fullscale, bow, logic, flow) with the neighbour copies, and the datasheet's plots |
+| `missca/` | measurement scripts, the command benches (conversion, interference, parity, model, fullscale, bow, rows, logic, flow) with the neighbour copies, and the datasheet's plots |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the column, and the drawn comparator alone), the locked limits and the pending list |
 | `crossings/` | the crossing corners of the operating ranges, run outside CI |

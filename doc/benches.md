@@ -43,13 +43,16 @@ Each window carries its own length. The conversion bench's windows are 128 count
 
 Each window's release is moved so that its count falls on the clock grid, and the count is loaded one edge later. The count that a window's counter is preset to is what the full-length transistor ramp at the same trim code, corner and load would have counted where the far end of the ramp line, the node that C_ramp sees, reaches the victim's crossing level. The follower's bias recovers from each preset step over microseconds, so the line carries each window's history. A ramp-only run under the array's own control plan, with the column lines' steps on its input networks, finds that time, and is repeated at the planned releases until both windows agree with the full ramp within 0.01 counts. Each window starts 200 ns after its preset, so that the line has settled from the step. In the array run the bench finds where the victim crosses (the line risen as far as the pixel has fallen since auto-zero) and stops if the count there is more than 0.1 counts from the full ramp's. In a window where the neighbours cross before the victim, the line is compared with its ramp-only run no later than their crossing, because their kick is what the interference bench measures; where they cross after it, at the victim's own crossing. A bench may plan the windows once and run several CDS pairs under that plan.
 
+The conversion bench runs its half-scale pair a second time behind the end of a previous row, so that the function rows cover a row in the middle of a frame as well as the first. The previous row's ramp is released 100 ns into the deck from the integrator level where the full-length ramp stands 128 counts before the end of a full 1248-count signal window. After its 128 counts the far end of the line stands at the top level of a whole row (2.203 V at tt, as at the end of the first row of the two-row bench), and the ramp falls there at the readout, 60 counts before the measured row's auto-zero. Every time of the measured pair moves 1.98 us later. This keeps what the previous row leaves on the ramp's bias lines: the fall from the full level, which kicks the follower's gate line and the ramp source's cascode gates, at the real distance before the auto-zero level that the next CDS pair is referred to. The rise before the fall is shorter than a real row's (1.28 us against 12.48 us), and the measured pair's crossings come earlier after it than in a whole row, so this conversion checks the function behind a history, while the two-row bench measures the step. Auto-zero stays closed through the previous row, so that every column input starts from the operating point; the line's history does not depend on it. The pair runs under the half-scale pair's own windows, planned as for a first row, so that the history shows in its code instead of being preset away, and its windows are not held to the full-length ramp. Its deck starts from an operating point of its own kind (even_previous), with the ramp held at the previous row's preset level.
+
 Every array run of a bench starts from one operating point for each kind of deck, the victim's parity with the plates switched or held, because the trim code, pixels and controls stand at the same levels at time zero in all of them. The first deck of a kind runs the operating point alone, and the others take its node voltages as .nodeset lines. Each deck still solves its own operating point, in about a dozen Newton iterations where the kit's MOS took about 1600 of gmin stepping from a cold start. The interference bench's quiet reference at tt, rerun by hand with `ngspice -b` and rusage in its run folder on 2026-12-23, took 9908 iterations in all with the nodeset in place of 11499 without it, and its victim's edges moved by less than 10 fs. Cases in which the neighbours flip carry the transient's own scatter, and the bench's figures moved within it (Interference bench, Results).
 
 ## Benches and their figures
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| conversion | trim search on the ramp generator alone (six binary steps and a seventh comparison toward 97.66 mV/us), a full-length ramp at the chosen code, then two CDS pairs in the array with quiet neighbours: dark and half scale. The capture logic runs in Icarus through d_cosim. | error_lsb (largest magnitude of code less expected code), offset_lsb (dark), code, edge_code (the code from edge times, unquantised), follow_counts (the worst window's count error at its crossing), trim_code |
+| conversion | trim search on the ramp generator alone (six binary steps and a seventh comparison toward 97.66 mV/us), a full-length ramp at the chosen code, then three CDS pairs in the array with quiet neighbours: dark, half scale, and half scale behind a previous row. The capture logic runs in Icarus through d_cosim. | error_lsb (largest magnitude of code less expected code over the three pairs), offset_lsb (dark), code, edge_code (the code from edge times, unquantised), follow_counts (the worst window's count error at its crossing), trim_code; for the pair behind a previous row previous_error_lsb, previous_code, previous_edge_code, previous_step_lsb (its edge code less the half-scale pair's) and previous_follow_counts |
+| rows | trim search as in conversion, then the ramp generator, bias and control shifters over two whole rows on the sequencer's timing, the ramp line loaded by the input networks of 256 columns (Two-row bench) | step_lsb (largest magnitude of the second row's code less the first's at 0, 512 and 1000 LSB), the codes and steps at each level, rest_step_mv, vbf_step_mv, source_vsd_min_v |
 | interference | as conversion at half scale, with 224-count windows under one plan; the even copy crosses the reset window, the signal window or both (the odd copy its shift later) at leads from minus the victim's delay to 48 counts, against neighbours quiet in both (Interference bench) | shift_lsb, the largest magnitude of the victim's CDS shift taken from its edge times, over every case |
 | stage2 | comparator with its input network and level shifter, bias block, ramp from a bench source through 300 Ohm across -80 to +160 counts | step_pct: VDDA2 and GNDA2 current over counts -64 to -48 of the crossing against 8-count averages 2, 8, 32, 56 and 96 counts after the CMP_L edge |
 | delay | two comparators on the transistor ramp: a dark pixel crossing after the row's 64-count run-in, and a pixel 0.97 V down crossing after about a thousand counts | difference_ns, taken where each comparator's own input difference returns to its auto-zero value |
@@ -60,6 +63,46 @@ Every array run of a bench starts from one operating point for each kind of deck
 | stage2 (comparator configuration) | the extracted comparator alone, biased by copies of the bias block's masters fed through 10 kOhm, with the input network's capacitors and a copy of the level shifter's devices as its load, which tests hold equal to their cells | step_pct, as the stage2 bench |
 
 The interference bench leaves the capture logic out. Its figure is a fraction of a count and comes from edge times, and the Icarus shim of d_cosim reports a time reversal where ngspice takes back a step as 256 columns flip. The conversion bench accepts such reports below 100 ps, a hundredth of a count, and fails on a longer one.
+
+## Two-row bench
+
+Every CDS pair is referred to the ramp line's level at the end of its own auto-zero, so what a row's ramp leaves behind at its readout enters the next row's code. The two-row bench runs the ramp generator, bias and control shifters over two rows back to back on the sequencer's timing: auto-zero 100, release 10, preset 10, reset window 224, transfer 100, signal window 1248 and readout 60 counts. The ramp is held at its reset level (0.40 V on the integrator) through auto-zero and release and 64 LSB lower from the preset to the end of the readout, and runs in both windows. The ramp line carries the input networks of 256 columns as in the ramp-only runs of the array benches (Test array), with the column lines held still. The first row starts from the operating point, as after idle or calibration, and the second follows the first's readout. The trim code is the one that the trim search finds on the transistor ramp at the corner, as in the conversion bench.
+
+For each row the bench takes the far end of the line at the end of the row's auto-zero as the level on which a column auto-zeroes. The code at a level is the count at which the line has risen that far above it in the signal window, less the count at which it is back at it in the reset window, unquantised.
+
+| Figure | Meaning |
+|---|---|
+| code_first_N, code_second_N | code of each row at N LSB (0, 512, 1000) |
+| step_N_lsb | the second row's code less the first's at N LSB |
+| step_lsb | largest magnitude of the three steps; rows row_step (at most 0.5 LSB) and row_step_stretch (0.1 LSB) |
+| rest_step_mv, vbf_step_mv | the line and VBF at the end of the second auto-zero, less the first |
+| source_vsd_min_v | least source-drain voltage of the follower's current source (VDDA less the ramp at the pad), at the top of the ramp |
+
+On the design before the fix of the ramp's bias lines (design failure note: every row carried the previous row's ramp reset), at tt, the second row read 1.12, 1.29 and 1.18 LSB above the first, with the line 2.33 mV high and VBF 4.91 mV low at the end of its auto-zero. After it, with `signoff sim signoff/missca.toml rows --corner CORNER --samples 0` on the schematic:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| step_0_lsb, step_512_lsb, step_1000_lsb | -0.008, -0.009, -0.010 | -0.005, -0.006, -0.007 | -0.004, -0.006, -0.007 |
+| step_lsb | 0.010 | 0.007 | 0.007 |
+| rest_step_mv, vbf_step_mv | 0.016, -0.033 | 0.009, -0.018 | 0.030, -0.062 |
+| source_vsd_min_v | 1.096 | 0.685 | 1.536 |
+| trim_code | 35 | 50 | 19 |
+| run (2026-12-23, UTC) | 09:11 | 09:12 | 09:13 |
+
+The run before the fix was the same command at tt at 09:00 UTC (trim code 35). Each run takes about a minute at one corner.
+
+The conversion bench's pair behind a previous row reads, from `signoff sim signoff/missca.toml conversion --corner CORNER --samples 0` on the schematic with the comparator extracted:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| previous_code, expected | 510, 510.24 | 512, 511.74 | 512, 512.15 |
+| previous_edge_code against the half-scale pair's edge_code | 510.261, 510.270 | 511.735, 511.738 | 512.226, 512.229 |
+| previous_step_lsb | -0.008 | -0.003 | -0.003 |
+| previous_follow_counts | 0.060 | 0.046 | 0.077 |
+| error_lsb, the worst of the three pairs | 0.242 | 0.262 | 0.146 |
+| run (2026-12-23, UTC) | 09:30 | 09:22 | 09:24 |
+
+On the design before the fix the same command at tt (09:18 UTC) read a previous edge code of 512.825 against 511.781 for the half-scale pair, 1.04 LSB higher with a window 1.87 counts off the full-length ramp, though both codes read 512. The pair behind a previous row adds one operating point and one array run of 6.9 us to the bench: at tt they took 23 s of its 124 s, about a fifth more.
 
 ## Shift between odd and even columns
 

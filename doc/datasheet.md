@@ -16,7 +16,7 @@ At start-up a calibration converts two reference columns, whose pixels stand at 
 | Comparator | comparator | PMOS pair at 3 uA with diode loads, stage 2 with its cascoded load and clamp branch (1.5 uA in all), two auto-zero switches, band limit by a MOS gate capacitance on the output | VDDA |
 | Level shifter | level_shifter | constant-current first stage and second stage on VDDL, local decoupling | VDDL |
 | Ramp generator | ramp_generator | cascoded PMOS source with rppd degeneration and a 6-bit binary trim DAC, 10 pF cap_cmim integrator, reset and hold switches, PMOS source follower at 500 uA | VDDA, shared |
-| Bias | bias | masters for VBP, VBPC, VCL and the ramp source from one reference current, the VREF follower, decoupling | VDDA, shared |
+| Bias | bias | masters for VBP, VBPC, VCL and the ramp source from one reference current, a replica of the ramp master for the source's cascode gates, the ramp follower's master at 20 uA, the VREF follower, decoupling | VDDA, shared |
 | Control shifters | level_up | 1.2 V to 3.3 V for AZ, ramp reset and hold, the six trim bits and the odd columns' two plate controls | VDDL and VDDA, shared |
 | Logic | missca_logic | Gray counter, row sequencer, start-up calibration, one column's capture registers and readout subtraction | VDDL |
 
@@ -69,6 +69,16 @@ One row takes 1752 counts (17.52 us). The sequencer changes every control on the
 | Readout | 60 | low | held | held at 0 |
 
 The ramp rises 97.66 mV/us at full scale, one LSB (0.977 mV) a count. A dark pixel crosses 64 counts into each window in an even column and 46 to 113 counts later in an odd one, and the result is the signal capture less the reset capture. The result is signed, so a pixel that stands 1.5 LSB above its reset level reads -1 or -2. A pixel that does not cross in the signal window, or crosses more than 1023 counts after its reset crossing, reads 1023 with over_range set.
+
+Each CDS pair is referred to the ramp line's level at the end of its own auto-zero, so what the previous row's ramp leaves behind enters the code. The ramp falls about 1.2 V at every readout, 1.6 us before the next auto-zero ends. The ramp follower's bias master runs at 20 uA, so that its gate line recovers from that fall within about 0.3 us, and the ramp source's cascode gates have a replica master of their own, so that the fall does not reach the gate line of the integrating source. A second row then reads within 0.010 LSB of the first row after idle or calibration, at 0, 512 and 1000 LSB:
+
+| Figure | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|
+| row_step: second row's code less the first's, worst of 0, 512 and 1000 LSB | 0.010 LSB | 0.007 LSB | 0.007 LSB | schematic ramp generator, bias and control shifters |
+| the same before the ramp's bias lines were repaired | 1.12 to 1.29 LSB | | | schematic |
+| half-scale conversion behind a previous row, edge code less the first row's | -0.008 LSB | -0.003 LSB | -0.003 LSB | schematic, comparator extracted |
+
+The figures come from `signoff sim signoff/missca.toml rows --corner CORNER --samples 0` and the same command for the conversion bench, 2026-12-23 between 09:00 and 09:33 UTC, after the run of record (Benches, Two-row bench).
 
 ## Calibration
 
@@ -144,6 +154,8 @@ The column power row leaves the shared ramp generator out. The table gives the s
 | capture registers of one column, with their fan-in | 0.72 uW | 0.72 uW |
 
 A column with its share of every shared block and of the logic draws about 29.7 uW.
+
+Since the run of record the bias block draws 19 uA more, for the ramp follower's master at 20 uA and the replica of the ramp master: 600 uW at tt, and 17.43 uW for the column with its 1/256 of the bias block (`signoff sim signoff/missca.toml power --corner tt --samples 0`, 2026-12-23 09:22 UTC, schematic, comparator extracted).
 
 ## Plots
 
