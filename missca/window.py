@@ -361,8 +361,8 @@ def flags_accepted(over_range, reset_valid, signal_valid, saturation=False):
 
 def operating_point(prepared, conversion, vddl, reset, signal, held, previous=None):
     """The nodeset file of the array decks that share this one's circuit and levels at time zero: the victim's
-    parity, the plates held or switched, a previous row or none (whose ramp starts near the top), and the trim
-    code, pixels and controls of the prepared array. The first deck of each kind runs the operating point; the
+    parity, the plates held or switched, whether a previous row comes first (its ramp then starts near the top),
+    and the trim code, pixels and controls of the prepared array. The first deck of each kind runs the operating point; the
     others wait for it."""
     kind = ("odd" if conversion.victim_odd else "even") + ("_held" if held else "") + ("_previous" if previous else "")
     with prepared.lock:

@@ -123,7 +123,7 @@ Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean 
 | shift_clear, shift_room (own) | at least 0 | 51.3, 52.5 counts | 15.1, 82.7 counts | 90.8, 25.2 counts | schematic, comparator extracted |
 | ramp_inl: the ramp's own INL (own) | 2 LSB | 0.567 | 0.491 | 0.632 | model fit of schematic ramp runs |
 
-Every row with a limit is met at every corner where it is judged. The stretch row interference_stretch (0.1 LSB) is printed and gates nothing; it is missed at tt (0.109 LSB) and ff_hot (0.138 LSB). model_agreement sits at its limit: the edge codes of the model and the transistors agree within 0.05 counts, and one count comes from where each edge falls against the clock. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time, because ngspice has no periodic noise analysis. DNL and INL come from the model only. The function rows convert at dark and half scale. function_mismatch holds on CI's seed only: another draw of five samples at tt (seed 2, `signoff sim signoff/missca.toml conversion --corner tt --samples 5 --seed 2`, 07:40 UTC) reads 0.13 to 2.11 LSB, over the limit in one sample, and stands on the pending list. At 990 mV the five mismatch samples read -0.66 to +1.70 LSB in runs outside CI on the code before the shared trim shifters (Conversion sweep, With mismatch), most of it the gain of the C_pix to C_ramp ratio.
+Every row with a limit is met at every corner where it is judged. The stretch row interference_stretch (0.1 LSB) is printed and gates nothing; it is missed at tt (0.109 LSB) and ff_hot (0.138 LSB). model_agreement sits at its limit: the edge codes of the model and the transistors agree within 0.05 counts, and one count comes from where each edge falls against the clock. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time, because ngspice has no periodic noise analysis. DNL and INL come from the model only. The function rows convert at dark and half scale, and since the run of record at half scale behind a previous row as well (Row timing). function_mismatch holds on CI's seed only: another draw of five samples at tt (seed 2, `signoff sim signoff/missca.toml conversion --corner tt --samples 5 --seed 2`, 07:40 UTC) reads 0.13 to 2.11 LSB, over the limit in one sample. Since the run of record the bias block's added devices (Row timing) have moved every sample's draw, and CI's own seed reads 1.11 to 2.13 LSB (`signoff sim signoff/missca.toml conversion --corner tt`, 09:33 UTC), so the row stands on the pending list. At 990 mV the five mismatch samples read -0.66 to +1.70 LSB in runs outside CI on the code before the shared trim shifters (Conversion sweep, With mismatch), most of it the gain of the C_pix to C_ramp ratio.
 
 ## Interference by window
 
