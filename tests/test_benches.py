@@ -203,3 +203,11 @@ def test_comparator_bench_bias_masters_are_the_bias_blocks():
     assert len(masters) == 7
     assert [master for master in masters if master not in bias] == []
     assert "vbp vbp vdda vdda sg13_hv_pmos w=2u l=12u ng=1 m=3" not in bias
+
+
+def test_no_bias_element_joins_the_ramp_source_gate_to_its_cascode_gate():
+    # the ramp's reset kicks VBRC through the source's cascodes; a path to VBR carries it into the next row
+    ports = {"IREF": "iref", "VBP": "vbp", "VBPC": "vbpc", "VCL": "vcl", "VREF": "vref", "VBR": "vbr", "VBRC": "vbrc",
+             "VBF": "vbf", "VDDA": "vdda", "GNDA": "0"}
+    joined = [line for line in placed("bias", ports, "bias_") if {"vbr", "vbrc"} <= set(line.split()[1:])]
+    assert joined == []
