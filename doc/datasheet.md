@@ -76,7 +76,7 @@ Each CDS pair is referred to the ramp line's level at the end of its own auto-ze
 |---|---|---|---|---|
 | row_step: second row's code less the first's, worst of 0, 512 and 1000 LSB | 0.010 LSB | 0.007 LSB | 0.007 LSB | schematic ramp generator, bias and control shifters |
 | the same before the ramp's bias lines were repaired | 1.12 to 1.29 LSB | | | schematic |
-| half-scale conversion behind a previous row, edge code less the first row's | -0.008 LSB | -0.003 LSB | -0.003 LSB | schematic, comparator extracted |
+| half-scale conversion in the array behind a previous row, edge code less that of the same pair without one | -0.008 LSB | -0.003 LSB | -0.003 LSB | schematic, comparator extracted |
 
 The figures come from `signoff sim signoff/missca.toml rows --corner CORNER --samples 0` and the same command for the conversion bench, 2026-12-23 between 09:00 and 09:33 UTC, after the run of record (Benches, Two-row bench).
 
