@@ -102,7 +102,7 @@ The conversion bench's pair behind a previous row reads, from `signoff sim signo
 | error_lsb, the worst of the three pairs | 0.242 | 0.262 | 0.146 |
 | run (2026-12-23, UTC) | 09:30 | 09:22 | 09:24 |
 
-On the design before the fix the same command at tt (09:18 UTC) read a previous edge code of 512.825 against 511.781 for the half-scale pair, 1.04 LSB higher with a window 1.87 counts off the full-length ramp, though both codes read 512. With its five mismatch samples (`signoff sim signoff/missca.toml conversion --corner tt`, 09:43 UTC) the pair behind a previous row stood 1.05 to 1.06 LSB above the half-scale pair in every sample, and read 2.86 LSB off in sample 2, over function_mismatch's 2 LSB, where the half-scale pair read 1.86 LSB. The pair behind a previous row adds one operating point and one array run of 6.9 us to the bench: at tt they took 23 s of its 124 s, about a fifth more.
+On the design before the fix the same command at tt (09:18 UTC) read a previous edge code of 512.825 against 511.781 for the half-scale pair, 1.04 LSB higher with a window 1.87 counts off the full-length ramp, though both codes read 512. With its five mismatch samples (`signoff sim signoff/missca.toml conversion --corner tt`, 09:43 UTC) the pair behind a previous row stood 1.05 to 1.06 LSB above the half-scale pair in every sample, and read 2.86 LSB off in sample 2, over function_mismatch's 2 LSB, where the half-scale pair read 1.86 LSB. After the fix the same command (09:33 UTC) reads the pair behind a previous row within 0.011 LSB of the half-scale pair's edge code in every sample. The pair behind a previous row adds one operating point and one array run of 6.9 us to the bench: at tt they took 23 s of its 124 s, about a fifth more.
 
 ## Shift between odd and even columns
 
