@@ -12,9 +12,10 @@ module capture_tb;
     logic        phase = 1'b0;
     logic        cmp = 1'b0;
 
-    logic [14:0] outputs;
+    logic [15:0] outputs;
     logic [11:0] result;
     logic        over_range;
+    logic        under_range;
     logic        reset_valid;
     logic        signal_valid;
 
@@ -26,7 +27,7 @@ module capture_tb;
         .outputs (outputs)
     );
 
-    assign {result, over_range, reset_valid, signal_valid} = outputs;
+    assign {result, over_range, under_range, reset_valid, signal_valid} = outputs;
 
     always #(PERIOD / 2) clock = ~clock;
 
@@ -68,22 +69,43 @@ module capture_tb;
         reset_n = 1'b1;
     endtask
 
+    // each window opens as the count is loaded and closes before the next one; an edge comes 1 ns after a falling
+    // clock edge, inside the window, or once it has closed where late
+    task automatic window_edge(input logic [10:0] count, input bit with_edge, input bit late, input bit high_at_opening);
+        if (high_at_opening)
+            cmp = 1'b1;
+        load_count(count);
+        enable = 1'b1;
+        if (high_at_opening) begin
+            repeat (2) @(negedge clock);
+            cmp = 1'b0;
+        end
+        if (late) begin
+            @(negedge clock);
+            enable = 1'b0;
+        end
+        if (with_edge)
+            comparator_edge(1.0);
+        @(negedge clock);
+        enable = 1'b0;
+    endtask
+
     task automatic conversion(input string name, input logic [10:0] reset_count, input logic [10:0] signal_count,
                               input bit reset_edge, input bit signal_edge,
-                              input logic signed [11:0] expected, input bit expected_over_range);
+                              input logic signed [11:0] expected, input bit expected_over_range,
+                              input bit expected_under_range = 1'b0, input bit late = 1'b0,
+                              input bit reset_high = 1'b0, input bit signal_high = 1'b0);
         clear();
         phase = 1'b0;
-        load_count(reset_count);
-        if (reset_edge)
-            comparator_edge(1.0);
+        window_edge(reset_count, reset_edge, 1'b0, reset_high);
         phase = 1'b1;
-        load_count(signal_count);
-        if (signal_edge)
-            comparator_edge(1.0);
+        window_edge(signal_count - (late ? 11'd1 : 11'd0), signal_edge, late, signal_high);
         #1;
-        check(name, $signed(result) == expected && over_range == expected_over_range,
-              $sformatf("reset %0d signal %0d gave %0d over_range %b, expected %0d over_range %b",
-                        reset_count, signal_count, $signed(result), over_range, expected, expected_over_range));
+        check(name, $signed(result) == expected && over_range == expected_over_range
+                    && under_range == expected_under_range,
+              $sformatf("reset %0d signal %0d gave %0d over_range %b under_range %b, expected %0d over_range %b under_range %b",
+                        reset_count, signal_count, $signed(result), over_range, under_range, expected,
+                        expected_over_range, expected_under_range));
     endtask
 
     initial begin
@@ -98,8 +120,9 @@ module capture_tb;
         #2;
         check("reset_known", !$isunknown(outputs) && !$isunknown(dut.gray),
               $sformatf("outputs %b gray %b after reset", outputs, dut.gray));
-        check("reset_values", dut.gray == 0 && !reset_valid && !signal_valid && over_range,
-              $sformatf("gray %0d valid %b%b over_range %b", dut.gray, reset_valid, signal_valid, over_range));
+        check("reset_values", dut.gray == 0 && !reset_valid && !signal_valid && over_range && !under_range,
+              $sformatf("gray %0d valid %b%b over_range %b under_range %b", dut.gray, reset_valid, signal_valid,
+                        over_range, under_range));
         reset_n = 1'b1;
 
         // gray sequence over a full wrap
@@ -163,9 +186,20 @@ module capture_tb;
         conversion("result_full_scale", 11'd64, 11'd1087, 1'b1, 1'b1, 12'sd1023, 1'b0);
         conversion("result_over_range", 11'd64, 11'd1088, 1'b1, 1'b1, 12'sd1023, 1'b1);
         conversion("result_largest", 11'd0, 11'd2047, 1'b1, 1'b1, 12'sd1023, 1'b1);
-        conversion("result_most_negative", 11'd2047, 11'd0, 1'b1, 1'b1, -12'sd2047, 1'b0);
+        conversion("result_floor", 11'd64, 11'd32, 1'b1, 1'b1, -12'sd32, 1'b0);
+        conversion("result_below_floor", 11'd64, 11'd31, 1'b1, 1'b1, -12'sd32, 1'b0, 1'b1);
+        conversion("result_most_negative", 11'd2047, 11'd0, 1'b1, 1'b1, -12'sd32, 1'b0, 1'b1);
         conversion("result_no_signal_edge", 11'd64, 11'd600, 1'b1, 1'b0, 12'sd1023, 1'b1);
         conversion("result_no_reset_edge", 11'd64, 11'd600, 1'b0, 1'b1, 12'sd1023, 1'b1);
+
+        // an edge once the window has closed is not taken, whatever the count then reads
+        conversion("result_late_signal_edge", 11'd64, 11'd600, 1'b1, 1'b1, 12'sd1023, 1'b1, 1'b0, 1'b1);
+
+        // a comparator high at a window's opening, which falls and rises again inside it
+        conversion("result_signal_opened_high", 11'd64, 11'd600, 1'b1, 1'b1, -12'sd32, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1);
+        conversion("result_reset_opened_high", 11'd64, 11'd600, 1'b1, 1'b1, -12'sd32, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
+        conversion("result_opened_high_without_edge", 11'd64, 11'd600, 1'b1, 1'b0, -12'sd32, 1'b0, 1'b1, 1'b0, 1'b0,
+                   1'b1);
 
         // a non-zero exit lets make and the tests see a failure
         $display("%0d passed, %0d failed", passed, failed);

@@ -17,6 +17,7 @@ module missca_logic (
     output logic               calibrated,
     output logic signed [11:0] result,
     output logic               over_range,
+    output logic               under_range,
     output logic               result_valid
 );
 
@@ -30,6 +31,7 @@ module missca_logic (
     logic [10:0] count_preset;
     logic        phase;
     logic        window;
+    logic        opening;
     logic        readout;
     logic        row_done;
 
@@ -44,6 +46,7 @@ module missca_logic (
     logic [10:0] signal_gray;
     logic        reset_valid;
     logic        signal_valid;
+    logic        opened_high;
 
     // reset takes hold at once and ends on a clock edge, so that every register leaves reset on the same edge
     always_ff @(posedge clock or negedge reset_n) begin
@@ -101,6 +104,7 @@ module missca_logic (
         .count_preset      (count_preset),
         .phase             (phase),
         .window            (window),
+        .opening           (opening),
         .readout           (readout),
         .row_done          (row_done)
     );
@@ -120,14 +124,18 @@ module missca_logic (
     );
 
     capture column (
+        .clock        (clock),
         .clear_n      (clear_n),
         .phase        (phase),
+        .window       (window),
+        .opening      (opening),
         .cmp          (cmp),
         .gray         (gray),
         .reset_gray   (reset_gray),
         .signal_gray  (signal_gray),
         .reset_valid  (reset_valid),
-        .signal_valid (signal_valid)
+        .signal_valid (signal_valid),
+        .opened_high  (opened_high)
     );
 
     readout subtraction (
@@ -135,8 +143,10 @@ module missca_logic (
         .signal_gray  (signal_gray),
         .reset_valid  (reset_valid),
         .signal_valid (signal_valid),
+        .opened_high  (opened_high),
         .result       (result),
-        .over_range   (over_range)
+        .over_range   (over_range),
+        .under_range  (under_range)
     );
 
     // a calibration row converts the references, not this column, and keeps phase low. readout and phase

@@ -16,6 +16,7 @@ module sequencer (
     output logic [10:0] count_preset,
     output logic        phase,
     output logic        window,
+    output logic        opening,
     output logic        readout,
     output logic        row_done
 );
@@ -155,7 +156,9 @@ module sequencer (
                 ramp_reset_next = 1'b0;
                 count_next      = 1'b1;
             end
-            TRANSFER: phase_next = 1'b1;
+            // phase turns half way through, away from both windows' edges, so that no comparator edge meets a
+            // change of phase and of the window together
+            TRANSFER: phase_next = remaining_next < 11'(TRANSFER_COUNTS / 2);
             SIGNAL_WINDOW: begin
                 ramp_reset_next = 1'b0;
                 count_next      = 1'b1;
@@ -182,6 +185,7 @@ module sequencer (
             count_load        <= 1'b1;
             phase             <= 1'b0;
             window            <= 1'b0;
+            opening           <= 1'b0;
             readout           <= 1'b0;
             row_done          <= 1'b0;
         end else begin
@@ -195,6 +199,7 @@ module sequencer (
             count_load        <= !count_next;
             phase             <= phase_next;
             window            <= count_next;
+            opening           <= count_next && !window;
             readout           <= readout_next;
             row_done          <= state == READOUT && remaining == 0;
         end

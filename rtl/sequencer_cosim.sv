@@ -28,6 +28,7 @@ module sequencer_cosim (
     logic [10:0] count_preset;
     logic        phase;
     logic        window;
+    logic        opening;
     logic        readout;
     logic        row_done;
 
@@ -49,6 +50,7 @@ module sequencer_cosim (
         .count_preset      (count_preset),
         .phase             (phase),
         .window            (window),
+        .opening           (opening),
         .readout           (readout),
         .row_done          (row_done)
     );
