@@ -211,7 +211,7 @@ def logic(plan, vddl, clock):
                   f"cpreset{bit} preset{bit} 0 5f"]
     analog = ["reset_n", "enable", "load"] + [f"preset{bit}" for bit in range(10, -1, -1)] + ["phase", "cmp_victim"]
     digital = ["clock_d"] + [f"{name}_d" for name in analog]
-    results = [f"result{bit}" for bit in range(RESULT_BITS - 1, -1, -1)] + ["over_range", "reset_valid", "signal_valid"]
+    results = [f"result{bit}" for bit in range(RESULT_BITS - 1, -1, -1)] + RESULTS[RESULT_BITS:]
     lines += [f"ainputs [{' '.join(analog)}] [{' '.join(digital[1:])}] input_bridge",
               f".model input_bridge adc_bridge in_low={{vddl/2}} in_high={{vddl/2}} rise_delay={BRIDGE_DELAY:g} "
               f"fall_delay={BRIDGE_DELAY:g}",
@@ -222,7 +222,8 @@ def logic(plan, vddl, clock):
     return lines
 
 
-RESULTS = [f"result{bit}" for bit in range(RESULT_BITS)] + ["over_range", "reset_valid", "signal_valid"]
+# the flags in the order of the capture logic's output vector, after the result
+RESULTS = [f"result{bit}" for bit in range(RESULT_BITS)] + ["over_range", "under_range", "reset_valid", "signal_valid"]
 
 
 def result_probes():

@@ -299,9 +299,10 @@ def read_waves(path):
     return {"times": rows[:, 0]} | {name: rows[:, 2 * index + 1] for index, name in enumerate(PROBES)}
 
 
-def flags_accepted(over_range, reset_valid, signal_valid, saturation=False):
-    """Both captures must be valid; a code past full scale is accepted only where the saturation code is."""
-    return reset_valid == 1 and signal_valid == 1 and (over_range == 0 or saturation)
+def flags_accepted(over_range, under_range, reset_valid, signal_valid, saturation=False):
+    """Both captures must be valid and neither window may open on a high comparator; a code past full scale is
+    accepted only where the saturation code is."""
+    return reset_valid == 1 and signal_valid == 1 and under_range == 0 and (over_range == 0 or saturation)
 
 
 def operating_point(prepared, conversion, vddl, reset, signal, held):
@@ -336,9 +337,10 @@ def simulate(prepared, conversion, name, neighbours_flip=False, with_logic=True,
     code = None
     if with_logic:
         code = measure.bits_to_code([found[f"level_result{bit}"] for bit in range(array.RESULT_BITS)], vddl)
-        flags = [measure.bits_to_code([found[f"level_{flag}"]], vddl, signed=False) for flag in ("over_range", "reset_valid", "signal_valid")]
+        flags = [measure.bits_to_code([found[f"level_{flag}"]], vddl, signed=False) for flag in array.RESULTS[array.RESULT_BITS:]]
         if not flags_accepted(*flags, saturation):
-            raise measure.MeasurementError(f"{name}: over-range {flags[0]}, reset valid {flags[1]}, signal valid {flags[2]}")
+            raise measure.MeasurementError(f"{name}: over-range {flags[0]}, under-range {flags[1]}, reset valid {flags[2]}, "
+                                           f"signal valid {flags[3]}")
     leads = neighbour_leads(conversion, reset, signal) if neighbours_flip else None
     if conversion.victim_odd and later is None:
         raise measure.MeasurementError(f"{name}: an odd victim needs the later crossing of its plate step")

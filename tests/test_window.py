@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy
@@ -201,11 +202,29 @@ def test_interference_shift_needs_every_edge():
 
 
 def test_flags_accept_saturation_only_where_asked():
-    assert window.flags_accepted(0, 1, 1)
-    assert not window.flags_accepted(1, 1, 1)
-    assert window.flags_accepted(1, 1, 1, saturation=True)
-    for missing in ((0, 0, 1), (0, 1, 0), (1, 0, 1)):
+    assert window.flags_accepted(0, 0, 1, 1)
+    assert not window.flags_accepted(1, 0, 1, 1)
+    assert window.flags_accepted(1, 0, 1, 1, saturation=True)
+    for missing in ((0, 0, 0, 1), (0, 0, 1, 0), (1, 0, 0, 1)):
         assert not window.flags_accepted(*missing, saturation=True)
+
+
+def test_flags_refuse_under_range():
+    assert not window.flags_accepted(0, 1, 1, 1)
+    assert not window.flags_accepted(0, 1, 1, 1, saturation=True)
+
+
+def test_logic_flags_follow_the_capture_vector():
+    """The deck's digital outputs list the result from its top bit, then the flags, as capture_cosim packs them."""
+    text = (spice.ROOT / "rtl/capture_cosim.sv").read_text()
+    packed = re.search(r"assign outputs = \{result, ([\w, ]+)\};", text)
+    assert packed and packed[1].split(", ") == array.RESULTS[array.RESULT_BITS:]
+    width = re.search(r"output logic \[(\d+):0\] outputs", text)
+    assert int(width[1]) + 1 == len(array.RESULTS)
+    lines = array.logic(array.Logic([(0, 0)], [(0, 0)], [(0, 0)], [(0, 0)]), 1.2, "clock.text")
+    outputs = next(line for line in lines if line.startswith("aoutputs"))
+    assert re.findall(r"\[([^]]*)\]", outputs)[1].split() == [f"result{bit}" for bit in range(11, -1, -1)] + \
+        array.RESULTS[array.RESULT_BITS:]
 
 
 def test_phase_times_follow_the_window_length():
