@@ -43,14 +43,16 @@ def main():
         trials = {code: pool.submit(ramp.run, bench, code, ramp.TRIAL, f"dac_{code}") for code in model.DAC_CODES}
         runs = {code: job.result() for code, job in fulls.items()}
         rest_far = float(numpy.interp(ramp.HOLD_END, runs[MID_CODE][0], runs[MID_CODE][1]))
+        reversal_job = pool.submit(model.reversal, bench, rest_far)
         found, attenuation, (release, _) = model.comparator(bench, rest_far, MID_CODE)
+        reversal_ns, fall_ns = reversal_job.result()
         slopes = {code: ramp.slope(*job.result()[:2]) * 1e-9 for code, job in trials.items()}
     nominal, exponent, _ = model.delay_fit(found)
     shift, gain, _ = model.follower(*runs[MID_CODE][:2], rest)
     fits = {code: model.bow(times, far, model.follower(times, far, rest)[2]) for code, (times, far, _) in runs.items()}
     base, bits = model.dac(slopes)
     values = model.model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, NO_NEIGHBOURS,
-                                timing_shift)
+                                timing_shift, reversal_ns, fall_ns)
     (folder / "model_parameters.svh").write_text(model.parameters(corner, values))
 
     # calibration on the model, then the transistor ramp again at its code

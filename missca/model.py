@@ -29,6 +29,11 @@ RATE_NOMINAL = 40e-6
 HELD_UNTIL = 6.0e-6
 HELD_FROM = ramp.PRESET + 0.2e-6
 GROUND_LEAD = 16
+# columns whose ramp falls back this far (ns) ahead of the edge's due time, finest where the edge is lost at tt
+LEADS = (*range(0, 42, 2), *range(44, 84, 4))
+REVERSAL_EDGE = 10e-9
+REVERSAL_SPAN = 2.0e-6
+REVERSAL_AFTER = 0.4e-6
 # quiet neighbours cross at least this far behind the victim, beyond its comparator delay
 QUIET_LEAST = 64
 PER_CODE = 16
@@ -130,6 +135,90 @@ def comparator_deck(copy, rest, trim, vddl):
     return "\n".join(lines)
 
 
+def reversal_deck(copy, rest, vddl, falls, stop):
+    """Even columns at the far end of the array's lines and rails, each on its own bench ramp at the nominal rate
+    from the preset level. The first ramp keeps rising; each of the others falls back to the preset level at its
+    time in falls, within REVERSAL_EDGE, as the generator's ramp does at the end of a window."""
+    start = rest - ramp.RUN_IN * measure.LSB
+    controls = array.Controls(az=[(0, vddl), (delay.AUTO_ZERO_END, 0)], reset=[(0, vddl)], hold=[(0, vddl)],
+                              vrst=[(0, rest)])
+    lines = ["* comparator edges with the ramp falling back after the crossing", *array.includes(copy),
+             *array.shared_blocks(controls, vddl), *array.far_end(),
+             "isink vdda vbn_pad 5u", "xsink_master vbn_pad vbn_pad 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1",
+             "xvbn_line vbn_pad vbn line", "cvbn vbn_pad 0 1p",
+             "vfd fd_source 0 {fd_reset}", "rfd fd_source fd 1k"]
+    probes = []
+    for index, fall in enumerate([None, *falls]):
+        points = [(0, rest), (ramp.PRESET, rest), (ramp.PRESET + 1e-9, start), (ramp.RELEASE, start)]
+        if fall is None:
+            points.append((stop, start + ramp.TARGET * (stop - ramp.RELEASE)))
+        else:
+            points += [(fall, start + ramp.TARGET * (fall - ramp.RELEASE)), (fall + REVERSAL_EDGE, start), (stop, start)]
+        lines += [f"vramp{index} ramp{index}_source 0 pwl({' '.join(f'{time:.12g} {level:.9g}' for time, level in points)})",
+                  f"rramp{index} ramp{index}_source ramp{index} 300",
+                  f"xline{index} ramp{index} ramp_far{index} line ohm=28 farad=141f",
+                  f"xpixel{index} fd pix{index} vddpix gnda_far vbn az_far pixel",
+                  f"xtest{index} pix{index} ramp_far{index} vref_far vbp_far vbpc_far vcl_far az_far cmp{index} "
+                  f"vdda_far gnda_far vddl_far gndl_far {array.plates(False)} column",
+                  f"cload{index} cmp{index} gndl_far 5f"]
+        probes += [f"v(xtest{index}.inp,xtest{index}.inn)", f"v(cmp{index})"]
+    lines += [f".tran 1n {stop:.9g}", ".control", "run", f"wrdata reversal.data {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def late_edge(times, cmp, vddl):
+    """(edge, fall) of the output through half the supply after the ramp's release, or None where it stays low."""
+    try:
+        edge = measure.crossing(times, cmp, vddl / 2, "rise", after=delay.RAMP_START)
+    except measure.MeasurementError:
+        return None
+    return edge, measure.crossing(times, cmp, vddl / 2, "fall", after=edge)
+
+
+def reversal_time(leads, delivered):
+    """The comparator's reversal time: the longest lead of its due edge over the ramp falling back that still
+    lets the edge through, midway between the longest lead delivered and the shortest one lost."""
+    if len(leads) != len(delivered) or not numpy.all(numpy.isfinite(leads)):
+        raise measure.MeasurementError("the reversal runs need one finite lead for each column")
+    kept = [lead for lead, through in zip(leads, delivered) if through]
+    lost = [lead for lead, through in zip(leads, delivered) if not through]
+    if not kept or not lost:
+        raise measure.MeasurementError(f"the reversal runs deliver {len(kept)} of {len(leads)} edges, so no lead "
+                                       "between them is bracketed")
+    if max(kept) >= min(lost):
+        raise measure.MeasurementError(f"an edge {min(lost):.3g} ns ahead of the input's return is lost while one "
+                                       f"{max(kept):.3g} ns ahead comes")
+    return (max(kept) + min(lost)) / 2
+
+
+def fall_delay(falls, outputs):
+    """The longest time from the ramp falling back to the output's fall, over the edges delivered, in ns."""
+    delays = [output - fall for fall, output in zip(falls, outputs)]
+    if not delays or len(falls) != len(outputs) or not numpy.all(numpy.isfinite(delays)) or min(delays) <= 0:
+        raise measure.MeasurementError("each delivered edge must fall after its ramp fell back")
+    return float(max(delays))
+
+
+def reversal(prepared, rest):
+    """Reversal time and fall delay in ns at the nominal ramp rate, from a first run whose ramp keeps rising,
+    which gives the edge's due time, and a second whose ramps start to fall back LEADS ahead of it. The model's
+    ramp falls back at once, so both are counted from the start of the fall."""
+    vddl = array.corner("vddl", 1.2)
+    stop = ramp.RELEASE + REVERSAL_SPAN
+    spice.run(reversal_deck(prepared.copy, rest, vddl, [], stop), prepared.folder, "reversal_reference")
+    rows = numpy.array(spice.read_table(Path(prepared.folder) / "reversal.data", 4))
+    _, due = delay.crossing_and_edge(rows[:, 0], rows[:, 1], rows[:, 3], vddl)
+    falls = [due - lead * 1e-9 for lead in LEADS]
+    spice.run(reversal_deck(prepared.copy, rest, vddl, falls, max(falls) + REVERSAL_AFTER), prepared.folder, "reversal")
+    rows = numpy.array(spice.read_table(Path(prepared.folder) / "reversal.data", 4 * (len(falls) + 1)))
+    times = rows[:, 0]
+    _, due = delay.crossing_and_edge(times, rows[:, 1], rows[:, 3], vddl)
+    found = [late_edge(times, rows[:, 4 * index + 3], vddl) for index in range(1, len(falls) + 1)]
+    delivered = [(fall * 1e9, edge[1] * 1e9) for fall, edge in zip(falls, found) if edge is not None]
+    return (reversal_time([(due - fall) * 1e9 for fall in falls], [edge is not None for edge in found]),
+            fall_delay(*zip(*delivered)))
+
+
 def stop_time():
     return max(ramp.RELEASE + ramp.RUN_IN * measure.LSB / (ramp.TARGET * min(RATES)) + 1.0e-6, HELD_UNTIL)
 
@@ -204,9 +293,10 @@ def parameters(corner, values):
     return PARAMETERS.format(corner=corner, lines="\n".join(lines))
 
 
-def model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, step, timing_shift):
+def model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, step, timing_shift,
+                 reversal_ns, fall_ns):
     """The figures of the parameter file. fits is {code: bow fit} at four codes, repeats allowed; timing_shift is
-    the odd columns' shift in counts."""
+    the odd columns' shift in counts; reversal_ns and fall_ns are the comparator's reversal time and fall delay."""
     values = {"NEIGHBOURS": float(neighbours.FACTOR), "VRST_REST": rest, "FOLLOWER_SHIFT": shift, "FOLLOWER_GAIN": gain,
               "SLOPE_CODE0": base}
     values |= {f"SLOPE_BIT{bit}": weight for bit, weight in enumerate(bits)}
@@ -220,7 +310,8 @@ def model_values(rest, shift, gain, base, bits, fits, attenuation, release, nomi
         values[f"FIT_BOW3_{index}"] = fit["bow3"]
         values[f"FIT_LAG{index}"] = fit["lag"]
     values |= {"ATTENUATION": attenuation, "RELEASE_STEP": release, "RATE_NOMINAL": RATE_NOMINAL, "DELAY_NOMINAL": nominal,
-               "DELAY_EXPONENT": exponent, "GROUND_STEP_ALL": step, "SHIFT_COUNTS": timing_shift}
+               "DELAY_EXPONENT": exponent, "GROUND_STEP_ALL": step, "SHIFT_COUNTS": timing_shift,
+               "REVERSAL_TIME": reversal_ns, "FALL_DELAY": fall_ns}
     return values
 
 
@@ -357,6 +448,7 @@ def main():
         rest_far = float(numpy.interp(ramp.HOLD_END, held[0], held[1]))
         trim, tried = ramp.search(bench)
         comparator_job = pool.submit(comparator, bench, rest_far, trim)
+        reversal_job = pool.submit(reversal, bench, rest_far)
         trials = {code: pool.submit(trial, code) for code in DAC_CODES if code not in tried}
         for code in {63, trim} - set(fulls):
             fulls[code] = pool.submit(full_run, code, tried.get(code))
@@ -364,6 +456,7 @@ def main():
         slopes = dict(tried) | {code: job.result() for code, job in trials.items()}
         gates, levels = pixel_job.result()
         found_delays, attenuation, (release, release_spread) = comparator_job.result()
+        reversal_ns, fall_ns = reversal_job.result()
 
     print(f"trim_code = {trim}")
     shift, gain, _ = follower(*runs[trim][:2], rest)
@@ -410,9 +503,11 @@ def main():
     print(f"array_delay_ns = {numpy.mean(array_delays):.5g}")
     print(f"ground_step_uv = {step * 1e6:.5g}")
     print(f"timing_shift_counts = {timing_shift:.5g}")
+    print(f"reversal_time_ns = {reversal_ns:.4g}")
+    print(f"fall_delay_ns = {fall_ns:.4g}")
 
     values = model_values(rest, shift, gain, base, bits, fits, attenuation, release, nominal, exponent, step,
-                          timing_shift)
+                          timing_shift, reversal_ns, fall_ns)
     (folder / "model_parameters.svh").write_text(parameters(corner, values))
     compile_model(folder)
 

@@ -25,6 +25,7 @@ module calibration_bench;
     logic               calibrated;
     logic signed [11:0] result;
     logic               over_range;
+    logic               under_range;
     logic               result_valid;
 
     real vrst;
@@ -50,6 +51,7 @@ module calibration_bench;
         .calibrated        (calibrated),
         .result            (result),
         .over_range        (over_range),
+        .under_range       (under_range),
         .result_valid      (result_valid)
     );
 

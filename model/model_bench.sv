@@ -33,6 +33,8 @@ module model_bench;
     logic               count_enable;
     logic               count_load;
     logic               phase;
+    logic               window_previous = 1'b0;
+    logic               opening;
     logic        [ 5:0] trim;
     logic        [10:0] gray;
     logic        [ 8:0] flipped;
@@ -47,8 +49,15 @@ module model_bench;
     real                inputs        [$];
     logic signed [11:0] result        [COLUMNS];
     logic               over_range    [COLUMNS];
+    logic               under_range   [COLUMNS];
 
     always #5 clock = ~clock;
+
+    // the count runs exactly while a window is open, as the sequencer's window does
+    always @(posedge clock)
+        window_previous <= count_enable;
+
+    assign opening = count_enable && !window_previous;
 
     gray_counter counter (
         .clock  (clock),
@@ -76,6 +85,7 @@ module model_bench;
         logic [10:0] signal_gray;
         logic        reset_valid;
         logic        signal_valid;
+        logic        opened_high;
 
         // first edge in each window, from its release, for the code before the count quantises it
         always @(posedge cmp[index])
@@ -96,14 +106,18 @@ module model_bench;
         );
 
         capture capture (
+            .clock       (clock),
             .clear_n     (clear_n),
             .phase       (phase),
+            .window      (count_enable),
+            .opening     (opening),
             .cmp         (cmp[index]),
             .gray        (gray),
             .reset_gray  (reset_gray),
             .signal_gray (signal_gray),
             .reset_valid (reset_valid),
-            .signal_valid(signal_valid)
+            .signal_valid(signal_valid),
+            .opened_high (opened_high)
         );
 
         readout readout (
@@ -111,8 +125,10 @@ module model_bench;
             .signal_gray (signal_gray),
             .reset_valid (reset_valid),
             .signal_valid(signal_valid),
+            .opened_high (opened_high),
             .result      (result[index]),
-            .over_range  (over_range[index])
+            .over_range  (over_range[index]),
+            .under_range (under_range[index])
         );
     end
 

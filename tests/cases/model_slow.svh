@@ -46,5 +46,8 @@ package model_parameters;
     // the largest timing shift, at 3.6 V, beside the longest delay, so that an odd column's edges come as late
     // in their windows as the design allows
     localparam real SHIFT_COUNTS = 97.0;
+    // typed in, not from a block run: the typical comparator's reversal time and fall delay
+    localparam real REVERSAL_TIME = 16.1;
+    localparam real FALL_DELAY = 60.9;
 
 endpackage

@@ -42,5 +42,8 @@ package model_parameters;
     localparam real GROUND_STEP_ALL = -5.20500642391e-05;
     // typed in, not from a block run: the odd columns' timing shift C_shift (VDDA - VREF) / C_ramp at 3.0 V
     localparam real SHIFT_COUNTS = 58.0;
+    // typed in, not from a block run: the typical comparator's reversal time and fall delay
+    localparam real REVERSAL_TIME = 16.1;
+    localparam real FALL_DELAY = 60.9;
 
 endpackage
