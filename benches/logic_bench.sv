@@ -11,6 +11,8 @@ module logic_bench;
     localparam real TOLERANCE     = 8.0;
     localparam real MISSING       = 1.0e9;
     localparam int  LONGEST_RAMP  = 2047;
+    // an edge this long (ns) after a window's end, within the comparator's reversal time
+    localparam real LATE          = 15.0;
     // a calibration takes under 0.5 ms and a sweep of the 64 codes under 1.5 ms, so every run ends within a few ms
     localparam real WATCHDOG      = 20.0e6;
 
@@ -32,6 +34,7 @@ module logic_bench;
     logic               calibrated;
     logic signed [11:0] result;
     logic               over_range;
+    logic               under_range;
     logic               result_valid;
 
     real   vrst          = VRST_REST;
@@ -40,6 +43,7 @@ module logic_bench;
     real   bottom_pixel  = PIXEL_RESET;
     real   top_pixel     = PIXEL_RESET;
     real   victim_signal = 0.0;
+    real   victim_reset_drop = 0.0;
     real   top_level     = 1.0;
     real   scale [64];
     bit    victim_odd    = 1'b0;
@@ -69,6 +73,7 @@ module logic_bench;
         .calibrated        (calibrated),
         .result            (result),
         .over_range        (over_range),
+        .under_range       (under_range),
         .result_valid      (result_valid)
     );
 
@@ -81,6 +86,10 @@ module logic_bench;
     // the victim's pixel settles to its signal level while the ramp is held for the transfer
     always @(posedge az)
         victim_pixel = PIXEL_RESET;
+
+    // a pixel that drops after auto-zero crosses later in the reset window
+    always @(negedge az)
+        victim_pixel = PIXEL_RESET - victim_reset_drop;
 
     always @(posedge ramp_reset)
         if (preset === 1'b1)
@@ -229,15 +238,18 @@ module logic_bench;
     // the result holds still while it is valid
     logic signed [11:0] valid_result;
     logic               valid_over_range;
+    logic               valid_under_range;
     bit                 result_held     = 1'b0;
     int                 result_changes  = 0;
 
     always @(negedge clock)
         if (result_valid === 1'b1) begin
-            if (result_held && (result !== valid_result || over_range !== valid_over_range))
+            if (result_held && (result !== valid_result || over_range !== valid_over_range
+                                || under_range !== valid_under_range))
                 result_changes++;
-            valid_result     = result;
-            valid_over_range = over_range;
+            valid_result      = result;
+            valid_over_range  = over_range;
+            valid_under_range = under_range;
             result_held      = 1'b1;
         end else begin
             result_held = 1'b0;
@@ -331,6 +343,7 @@ module logic_bench;
     // each victim's edge in the reset window, in counts from the ramp's release
     realtime window_release;
     int      window_index;
+    logic    cmp_at_signal_release;
     real     even_reset_edge;
     real     odd_reset_edge;
 
@@ -343,7 +356,27 @@ module logic_bench;
     always @(negedge ramp_reset) begin
         window_release = $realtime;
         window_index++;
+        if (window_index == 2)
+            cmp_at_signal_release = cmp;
     end
+
+    // the end of each window of a normal row, and the victim's first edge from the window's release on, up to the
+    // next window or row
+    realtime window_end  [2];
+    realtime window_edge [2] = '{-1.0, -1.0};
+
+    always @(posedge az) begin
+        window_edge[0] = -1.0;
+        window_edge[1] = -1.0;
+    end
+
+    always @(posedge ramp_reset)
+        if (window_index == 1 || window_index == 2)
+            window_end[window_index - 1] = $realtime;
+
+    always @(posedge cmp)
+        if ((window_index == 1 || window_index == 2) && window_edge[window_index - 1] < 0.0)
+            window_edge[window_index - 1] = $realtime;
 
     always @(posedge even_cmp)
         if (ramp_reset === 1'b0 && window_index == 1 && even_reset_edge < 0.0)
@@ -377,7 +410,7 @@ module logic_bench;
     end
 
     // reset test: every output of the top known while reset is held and after it is released
-    task automatic count_unknown(input string name, input bit unknown, inout bit [9:0] seen, input int index,
+    task automatic count_unknown(input string name, input bit unknown, inout bit [10:0] seen, input int index,
                                  input string value);
         if (unknown && !seen[index]) begin
             seen[index] = 1'b1;
@@ -386,7 +419,7 @@ module logic_bench;
         end
     endtask
 
-    task automatic sample_outputs(inout bit [9:0] seen);
+    task automatic sample_outputs(inout bit [10:0] seen);
         count_unknown("az", $isunknown(az), seen, 0, $sformatf("%b", az));
         count_unknown("ramp_reset", $isunknown(ramp_reset), seen, 1, $sformatf("%b", ramp_reset));
         count_unknown("preset", $isunknown(preset), seen, 2, $sformatf("%b", preset));
@@ -397,10 +430,11 @@ module logic_bench;
         count_unknown("result_valid", $isunknown(result_valid), seen, 7, $sformatf("%b", result_valid));
         count_unknown("plate_supply_n", $isunknown(plate_supply_n), seen, 8, $sformatf("%b", plate_supply_n));
         count_unknown("plate_reference_n", $isunknown(plate_reference_n), seen, 9, $sformatf("%b", plate_reference_n));
+        count_unknown("under_range", $isunknown(under_range), seen, 10, $sformatf("%b", under_range));
     endtask
 
     task automatic reset_test;
-        bit [9:0] seen = '0;
+        bit [10:0] seen = '0;
         logic     supply_held;
         logic     reference_held;
         stage = "reset";
@@ -480,17 +514,22 @@ module logic_bench;
     endtask
 
     task automatic convert(input string name, input real signal, output logic signed [11:0] code,
-                           output logic over);
+                           output logic over, output logic under);
         stage = name;
         victim_signal = signal;
         @(negedge clock) start_row = 1'b1;
         @(negedge clock) start_row = 1'b0;
+        // read at the readout's last clock, after any late edge
         @(posedge result_valid);
-        #1;
-        code = result;
-        over = over_range;
-        $display("case %s: %0.6f V reads %0d, over_range %b", name, signal, code, over);
-        @(negedge result_valid);
+        while (result_valid === 1'b1) begin
+            @(negedge clock);
+            if (result_valid === 1'b1) begin
+                code  = result;
+                over  = over_range;
+                under = under_range;
+            end
+        end
+        $display("case %s: %0.6f V reads %0d, over_range %b, under_range %b", name, signal, code, over, under);
     endtask
 
     // full scale of one code under the bench's own timing, from the references' edge times
@@ -607,37 +646,40 @@ module logic_bench;
     task automatic conversions;
         logic signed [11:0] code;
         logic               over;
+        logic               under;
         real                counts_per_volt;
         real                expected;
 
         counts_per_volt = scale[trim];
 
-        convert("dark_below_reset", -1.5 * LSB, code, over);
-        check("dark_below_reset", (code == -1 || code == -2) && !over,
-              $sformatf("code %0d over_range %b, expected -1 or -2", code, over));
+        convert("dark_below_reset", -1.5 * LSB, code, over, under);
+        check("dark_below_reset", (code == -1 || code == -2) && !over && !under,
+              $sformatf("code %0d over_range %b under_range %b, expected -1 or -2", code, over, under));
 
-        convert("minus_two_lsb", -2.0 * LSB, code, over);
+        convert("minus_two_lsb", -2.0 * LSB, code, over, under);
         expected = -2.0 * LSB * counts_per_volt;
-        check("minus_two_lsb", code < 0 && magnitude(code - expected) <= 1.0 && !over,
-              $sformatf("code %0d over_range %b, expected %0.2f", code, over, expected));
+        check("minus_two_lsb", code < 0 && magnitude(code - expected) <= 1.0 && !over && !under,
+              $sformatf("code %0d over_range %b under_range %b, expected %0.2f", code, over, under, expected));
 
-        convert("zero", 0.0, code, over);
-        check("zero", code == 0 && !over, $sformatf("code %0d over_range %b", code, over));
+        convert("zero", 0.0, code, over, under);
+        check("zero", code == 0 && !over && !under,
+              $sformatf("code %0d over_range %b under_range %b", code, over, under));
 
-        convert("half_scale", 0.5, code, over);
+        convert("half_scale", 0.5, code, over, under);
         expected = 0.5 * counts_per_volt;
-        check("half_scale", magnitude(code - expected) <= 1.0 && !over,
-              $sformatf("code %0d over_range %b, expected %0.2f", code, over, expected));
+        check("half_scale", magnitude(code - expected) <= 1.0 && !over && !under,
+              $sformatf("code %0d over_range %b under_range %b, expected %0.2f", code, over, under, expected));
 
         // the top of the range lands within a count of the saturation code
-        convert("one_volt", 1.0, code, over);
+        convert("one_volt", 1.0, code, over, under);
         expected = counts_per_volt;
-        check("one_volt", magnitude(code - (expected < 1023.0 ? expected : 1023.0)) <= 1.0
+        check("one_volt", magnitude(code - (expected < 1023.0 ? expected : 1023.0)) <= 1.0 && !under
                           && (expected < 1022.5 ? !over : expected > 1024.5 ? over : 1'b1),
-              $sformatf("code %0d over_range %b, expected %0.2f", code, over, expected));
+              $sformatf("code %0d over_range %b under_range %b, expected %0.2f", code, over, under, expected));
 
-        convert("over_range", 1.2, code, over);
-        check("over_range", code == 1023 && over, $sformatf("code %0d over_range %b", code, over));
+        convert("over_range", 1.2, code, over, under);
+        check("over_range", code == 1023 && over && !under,
+              $sformatf("code %0d over_range %b under_range %b", code, over, under));
     endtask
 
     // a calibration requested in the middle of a row starts once that row has been read out
@@ -701,23 +743,114 @@ module logic_bench;
         logic signed [11:0] odd_code;
         logic               even_over;
         logic               odd_over;
+        logic               even_under;
+        logic               odd_under;
         real                shift;
 
-        convert({name, "_even"}, signal, even_code, even_over);
+        convert({name, "_even"}, signal, even_code, even_over, even_under);
         victim_odd = 1'b1;
-        convert({name, "_odd"}, signal, odd_code, odd_over);
+        convert({name, "_odd"}, signal, odd_code, odd_over, odd_under);
         victim_odd = 1'b0;
         shift = SHIFT_COUNTS * scale[trim] / 1024.0;
         $display({"case %s_odd: reset edges %0.2f counts (even) and %0.2f (odd) after the release, ",
                   "%0.2f apart against %0.2f"},
                  name, even_reset_edge, odd_reset_edge, odd_reset_edge - even_reset_edge, shift);
-        check({name, "_odd"}, magnitude(odd_code - even_code) <= 1 && odd_over === even_over,
-              $sformatf("odd code %0d over_range %b, even %0d over_range %b", odd_code, odd_over, even_code,
-                        even_over));
+        check({name, "_odd"}, magnitude(odd_code - even_code) <= 1 && odd_over === even_over
+                              && odd_under === even_under,
+              $sformatf("odd code %0d over_range %b under_range %b, even %0d over_range %b under_range %b", odd_code,
+                        odd_over, odd_under, even_code, even_over, even_under));
         check({name, "_odd_shift"}, even_reset_edge > 0.0 && odd_reset_edge > 0.0
                                     && magnitude(odd_reset_edge - even_reset_edge - shift) <= 1.5,
               $sformatf("reset edges %0.2f and %0.2f counts, %0.2f apart, expected %0.2f", even_reset_edge,
                         odd_reset_edge, odd_reset_edge - even_reset_edge, shift));
+    endtask
+
+    // a pixel above its reset level reads the same code and flags in both parities: its own code down to the
+    // readout's floor of -32, and the floor with under_range beyond it, whether the comparator crossed inside the
+    // signal window or was already high as it opened
+    task automatic above_reset(input string name, input real rise);
+        logic signed [11:0] code;
+        logic               over;
+        logic               under;
+        real                expected;
+        bit                 floored;
+
+        expected = -rise * scale[trim] / 1024.0;
+        floored  = expected < -32.5;
+        for (int parity = 0; parity < 2; parity++) begin
+            string column;
+            string opened;
+            column     = parity == 0 ? "even" : "odd";
+            victim_odd = parity[0];
+            convert({name, "_", column}, -rise * LSB, code, over, under);
+            opened = cmp_at_signal_release === 1'b1 ? "high" : "low";
+            $display("case %s_%s: comparator %s as the signal window opened", name, column, opened);
+            check({name, "_", column}, !over && (floored ? code == -32 && under
+                                                         : magnitude(code - expected) <= 1.0 && !under),
+                  $sformatf("code %0d over_range %b under_range %b, expected %0.2f%s", code, over, under, expected,
+                            floored ? " clipped to -32 with under_range" : ""));
+        end
+        victim_odd = 1'b0;
+    endtask
+
+    // the victim's edge, in ns from the end of a window, for a signal or a drop of the pixel after auto-zero;
+    // a later edge is lost by the comparator and reads as one too late
+    task automatic edge_after_end(input int index, input real level, output real after);
+        logic signed [11:0] code;
+        logic               over;
+        logic               under;
+        if (index == 0)
+            victim_reset_drop = level;
+        convert($sformatf("search_%0d", index), index == 0 ? 0.5 : level, code, over, under);
+        after = window_edge[index] < 0.0 ? MISSING : window_edge[index] - window_end[index];
+    endtask
+
+    // the pixel level whose edge comes 15 ns after the window's end, by bisection; the model delivers an edge due
+    // within its reversal time of the ramp falling back
+    task automatic late_level(input int index, input real low, input real high, output real level);
+        real after;
+        for (int step = 0; step < 40; step++) begin
+            level = (low + high) / 2.0;
+            edge_after_end(index, level, after);
+            if (magnitude(after - LATE) < 0.2)
+                return;
+            if (after > LATE)
+                high = level;
+            else
+                low = level;
+        end
+    endtask
+
+    task automatic late_edges;
+        logic signed [11:0] code;
+        logic               over;
+        logic               under;
+        real                level;
+        real                after;
+
+        // signal crossing in the last delay of the signal window
+        stage = "late signal edge";
+        late_level(1, 1.0, 1.2, level);
+        convert("late_signal_edge", level, code, over, under);
+        after = window_edge[1] - window_end[1];
+        $display("case late_signal_edge: edge %0.2f ns after the signal window's end", after);
+        check("late_signal_edge", window_edge[1] >= 0.0 && magnitude(after - LATE) < 0.5 && code == 1023 && over
+                                  && !under,
+              $sformatf("edge %0.2f ns after the end, code %0d over_range %b under_range %b", after, code, over, under));
+
+        // reset crossing in the last delay of the reset window, so that its edge comes in the transfer
+        stage = "late reset edge";
+        late_level(0, 0.0, 0.3, level);
+        victim_reset_drop = level;
+        convert("transfer_edge", 0.5, code, over, under);
+        victim_reset_drop = 0.0;
+        after = window_edge[0] - window_end[0];
+        $display("case transfer_edge: pixel %0.6f V below its auto-zero level, edge %0.2f ns after the reset window's end",
+                 level, after);
+        check("transfer_edge", window_edge[0] >= 0.0 && magnitude(after - LATE) < 0.5 && cmp_at_signal_release === 1'b0
+                               && code == 1023 && over && !under,
+              $sformatf("edge %0.2f ns after the end, comparator %b as the signal window opened, code %0d over_range %b under_range %b",
+                        after, cmp_at_signal_release, code, over, under));
     endtask
 
     initial begin
@@ -745,6 +878,11 @@ module logic_bench;
             odd_conversion("zero", 0.0);
             odd_conversion("half_scale", 0.5);
             odd_conversion("one_volt", 1.0);
+
+            above_reset("above_reset_20_lsb", 20.0);
+            above_reset("above_reset_48_lsb", 48.0);
+            above_reset("above_reset_100_lsb", 100.0);
+            late_edges();
 
             seventh_comparison("seventh_next_code", 1'b1);
             seventh_comparison("seventh_final_code", 1'b0);

@@ -18,6 +18,7 @@ module missca_logic (
     output logic               calibrated,
     output logic signed [11:0] result,
     output logic               over_range,
+    output logic               under_range,
     output logic               result_valid
 );
 
@@ -32,6 +33,7 @@ module missca_logic (
     assign preset       = 1'b0;
     assign calibrated   = 1'b0;
     assign over_range   = 1'b0;
+    assign under_range  = 1'b0;
     assign result_valid = 1'b0;
 
     always_ff @(posedge clock)
