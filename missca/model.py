@@ -29,7 +29,7 @@ RATE_NOMINAL = 40e-6
 HELD_UNTIL = 6.0e-6
 HELD_FROM = ramp.PRESET + 0.2e-6
 GROUND_LEAD = 16
-# columns whose ramp falls back this far (ns) ahead of the edge's due time, finest where the edge is lost at tt
+# columns whose ramp falls back this far (ns) ahead of the first run's edge, finest where the edge is lost at tt
 LEADS = (*range(0, 42, 2), *range(44, 84, 4))
 REVERSAL_EDGE = 10e-9
 REVERSAL_SPAN = 2.0e-6
@@ -136,17 +136,28 @@ def comparator_deck(copy, rest, trim, vddl):
 
 
 def reversal_deck(copy, rest, vddl, falls, stop):
-    """Even columns at the far end of the array's lines and rails, each on its own bench ramp at the nominal rate
-    from the preset level. The first ramp keeps rising; each of the others falls back to the preset level at its
-    time in falls, within REVERSAL_EDGE, as the generator's ramp does at the end of a window."""
+    """Even columns at the far end of the array's lines and rails, beside the neighbours' copies as in the
+    comparator run, each on its own bench ramp at the nominal rate from the preset level. The first ramp keeps
+    rising; each of the others falls back to the preset level at its time in falls, within REVERSAL_EDGE, as the
+    generator's ramp does at the end of a window. The copies load the bias and control lines as the array does,
+    without which the edge came 21 ns later with one test column than with 31 at tt."""
     start = rest - ramp.RUN_IN * measure.LSB
     controls = array.Controls(az=[(0, vddl), (delay.AUTO_ZERO_END, 0)], reset=[(0, vddl)], hold=[(0, vddl)],
-                              vrst=[(0, rest)])
+                              vrst=[(0, rest)], plate_supply=[(0, 0), (delay.AUTO_ZERO_END + 20e-9, vddl)],
+                              plate_reference=[(0, vddl), (delay.AUTO_ZERO_END + 40e-9, 0)])
+    odd, even = array.copies()
     lines = ["* comparator edges with the ramp falling back after the crossing", *array.includes(copy),
              *array.shared_blocks(controls, vddl), *array.far_end(),
              "isink vdda vbn_pad 5u", "xsink_master vbn_pad vbn_pad 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1",
              "xvbn_line vbn_pad vbn line", "cvbn vbn_pad 0 1p",
-             "vfd fd_source 0 {fd_reset}", "rfd fd_source fd 1k"]
+             "vfd fd_source 0 {fd_reset}", "rfd fd_source fd 1k",
+             f"xpixel_odd fd pix_odd vddpix gnda_far vbn az_far pixel_x{odd}",
+             f"xpixel_even fd pix_even vddpix gnda_far vbn az_far pixel_x{even}",
+             "xodd pix_odd ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_odd vdda_far "
+             f"gnda_far vddl_far gndl_far {array.plates(True)} column_x{odd}",
+             "xeven pix_even ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_even vdda_far "
+             f"gnda_far vddl_far gndl_far {array.plates(False)} column_x{even}",
+             f"cload_odd cmp_odd gndl_far {5e-15 * odd:g}", f"cload_even cmp_even gndl_far {5e-15 * even:g}"]
     probes = []
     for index, fall in enumerate([None, *falls]):
         points = [(0, rest), (ramp.PRESET, rest), (ramp.PRESET + 1e-9, start), (ramp.RELEASE, start)]
@@ -192,7 +203,7 @@ def reversal_time(leads, delivered):
 
 
 def fall_delay(falls, outputs):
-    """The longest time from the ramp falling back to the output's fall, over the edges delivered, in ns."""
+    """The longest time from the ramp falling back to the output's fall, over the late edges delivered, in ns."""
     delays = [output - fall for fall, output in zip(falls, outputs)]
     if not delays or len(falls) != len(outputs) or not numpy.all(numpy.isfinite(delays)) or min(delays) <= 0:
         raise measure.MeasurementError("each delivered edge must fall after its ramp fell back")
@@ -200,9 +211,10 @@ def fall_delay(falls, outputs):
 
 
 def reversal(prepared, rest):
-    """Reversal time and fall delay in ns at the nominal ramp rate, from a first run whose ramp keeps rising,
-    which gives the edge's due time, and a second whose ramps start to fall back LEADS ahead of it. The model's
-    ramp falls back at once, so both are counted from the start of the fall."""
+    """Reversal time and fall delay in ns at the nominal ramp rate. A first run, whose one ramp keeps rising, places
+    the falls of a second LEADS ahead of its edge; the second run's own rising column gives the due time against
+    which the leads count, since 30 more columns on the shared lines moved the edge by 10 ns at tt. The model's
+    ramp falls back at once, so both figures count from the start of the fall."""
     vddl = array.corner("vddl", 1.2)
     stop = ramp.RELEASE + REVERSAL_SPAN
     spice.run(reversal_deck(prepared.copy, rest, vddl, [], stop), prepared.folder, "reversal_reference")
@@ -214,9 +226,9 @@ def reversal(prepared, rest):
     times = rows[:, 0]
     _, due = delay.crossing_and_edge(times, rows[:, 1], rows[:, 3], vddl)
     found = [late_edge(times, rows[:, 4 * index + 3], vddl) for index in range(1, len(falls) + 1)]
-    delivered = [(fall * 1e9, edge[1] * 1e9) for fall, edge in zip(falls, found) if edge is not None]
-    return (reversal_time([(due - fall) * 1e9 for fall in falls], [edge is not None for edge in found]),
-            fall_delay(*zip(*delivered)))
+    leads = [(due - fall) * 1e9 for fall in falls]
+    late = [(fall * 1e9, edge[1] * 1e9) for lead, fall, edge in zip(leads, falls, found) if edge is not None and lead > 0]
+    return reversal_time(leads, [edge is not None for edge in found]), fall_delay(*zip(*late))
 
 
 def stop_time():

@@ -192,13 +192,24 @@ def test_parameter_file_without_shift_fails(tmp_path):
         model.compile_model(tmp_path)
 
 
-def test_parameter_text_carries_the_shift():
+def test_parameter_text_carries_the_shift_and_the_reversal():
     values = model.model_values(0.4, 0.65, 0.99, 7.7e-5, [1e-7] * 6, {32: {"slope": 9.6e-5, "bow2": 0.005,
-                                "bow3": -0.002, "lag": 8.0}}, 0.4, 3e-3, 375.0, 0.37, -2.8e-5, 78.0)
-    assert "    localparam real SHIFT_COUNTS = 78;" in model.parameters("tt", values).splitlines()
+                                "bow3": -0.002, "lag": 8.0}}, 0.4, 3e-3, 375.0, 0.37, -2.8e-5, 78.0, 16.5, 61.0)
+    lines = model.parameters("tt", values).splitlines()
+    assert "    localparam real SHIFT_COUNTS = 78;" in lines
+    assert "    localparam real REVERSAL_TIME = 16.5;" in lines
+    assert "    localparam real FALL_DELAY = 61;" in lines
     with pytest.raises(TypeError):
         model.model_values(0.4, 0.65, 0.99, 7.7e-5, [1e-7] * 6, {32: {"slope": 9.6e-5, "bow2": 0.005, "bow3": -0.002,
-                           "lag": 8.0}}, 0.4, 3e-3, 375.0, 0.37, -2.8e-5)
+                           "lag": 8.0}}, 0.4, 3e-3, 375.0, 0.37, -2.8e-5, 78.0)
+
+
+def test_parameter_file_without_reversal_fails(tmp_path):
+    text = (CASES / "model_typical.svh").read_text()
+    (tmp_path / "model_parameters.svh").write_text(
+        "\n".join(line for line in text.splitlines() if "REVERSAL_TIME" not in line))
+    with pytest.raises(spice.SimulationError):
+        model.compile_model(tmp_path)
 
 
 def test_slow_ramp_at_its_own_code(tmp_path):
@@ -273,3 +284,119 @@ def test_edge_due_after_the_window_never_arrives(tmp_path):
 def test_cds_input_is_the_line_fall_between_the_crossings():
     assert model.cds_input({"rise_reset": 0.0036, "rise_signal": 0.9927}) == pytest.approx(0.9891)
     assert model.cds_input({"rise_reset": 0.0816, "rise_signal": 1.0707}) == pytest.approx(0.9891)
+
+
+# reversal time and fall delay
+
+LEADS = [float(lead) for lead in range(0, 42, 2)]
+
+
+def test_reversal_time_known_answer():
+    delivered = [lead <= 16 for lead in LEADS]
+    assert model.reversal_time(LEADS, delivered) == pytest.approx(17.0)
+
+
+def test_reversal_time_in_either_order():
+    delivered = [lead <= 6 for lead in LEADS]
+    assert model.reversal_time(LEADS[::-1], delivered[::-1]) == pytest.approx(7.0)
+    assert model.reversal_time(LEADS, delivered) == pytest.approx(7.0)
+
+
+@pytest.mark.parametrize("leads, delivered", [
+    (LEADS, [True] * len(LEADS)),
+    (LEADS, [False] * len(LEADS)),
+    (LEADS, [lead <= 16 or lead == 30 for lead in LEADS]),
+    (LEADS[:-1], [lead <= 16 for lead in LEADS]),
+    ([float("nan")] + LEADS[1:], [lead <= 16 for lead in LEADS]),
+])
+def test_reversal_time_garbled_fails(leads, delivered):
+    with pytest.raises(MeasurementError):
+        model.reversal_time(leads, delivered)
+
+
+def test_fall_delay_takes_the_longest_in_either_order():
+    assert model.fall_delay([10.0, 20.0], [70.0, 75.0]) == pytest.approx(60.0)
+    assert model.fall_delay([20.0, 10.0], [75.0, 70.0]) == pytest.approx(60.0)
+    assert model.fall_delay([10.0, 20.0], [65.0, 82.0]) == pytest.approx(62.0)
+
+
+@pytest.mark.parametrize("falls, outputs", [([], []), ([10.0], [5.0]), ([10.0, 20.0], [70.0]),
+                                            ([10.0], [float("nan")])])
+def test_fall_delay_garbled_fails(falls, outputs):
+    with pytest.raises(MeasurementError):
+        model.fall_delay(falls, outputs)
+
+
+def pulse(rise, fall, stop=3e-6):
+    """An output through 0.6 V at rise and at fall, on 2 ns edges."""
+    times = numpy.arange(0, stop, 1e-9)
+    return times, numpy.interp(times, [0, rise - 1e-9, rise + 1e-9, fall - 1e-9, fall + 1e-9, stop],
+                               [0, 0, 1.2, 1.2, 0, 0])
+
+
+def test_late_edge_known_answer():
+    times, cmp = pulse(1.5003e-6, 1.6007e-6)
+    edge, fall = model.late_edge(times, cmp, 1.2)
+    assert edge == pytest.approx(1.5003e-6, abs=1e-12)
+    assert fall == pytest.approx(1.6007e-6, abs=1e-12)
+
+
+def test_late_edge_lost_reads_none():
+    times = numpy.arange(0, 3e-6, 1e-9)
+    assert model.late_edge(times, numpy.zeros_like(times), 1.2) is None
+
+
+def test_late_edge_that_never_falls_fails():
+    times, cmp = pulse(1.5e-6, 4e-6)
+    with pytest.raises(MeasurementError):
+        model.late_edge(times, cmp, 1.2)
+
+
+def test_reversal_deck_falls_each_ramp_back_at_its_time(tmp_path):
+    falls = [2.0e-6, 2.1e-6]
+    deck = model.reversal_deck(tmp_path / "copy.spice", REST, 1.2, falls, 2.5e-6)
+    ramps = [line for line in deck.splitlines() if line.startswith("vramp")]
+    assert len(ramps) == 3
+    start = REST - ramp.RUN_IN * measure.LSB
+    for line, fall in zip(ramps[1:], falls):
+        points = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+        times, levels = points[::2], points[1::2]
+        index = times.index(fall)
+        assert levels[index] == pytest.approx(start + ramp.TARGET * (fall - ramp.RELEASE))
+        assert times[index + 1] == pytest.approx(fall + model.REVERSAL_EDGE)
+        assert levels[index + 1] == pytest.approx(start)
+    assert "v(cmp2)" in deck and ".tran 1n 2.5e-06" in deck
+    # the neighbours' copies load the shared lines as in the comparator run
+    assert any(line.startswith("xodd ") and line.endswith("column_x128") for line in deck.splitlines())
+    assert any(line.startswith("xeven ") and line.endswith("column_x127") for line in deck.splitlines())
+
+
+def comparator_reversal(tmp_path, lead):
+    program = tmp_path / "comparator_reversal.vvp"
+    if not program.exists():
+        done = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "comparator_reversal", "-o", str(program),
+                               str(CASES / "model_typical.svh"), str(spice.ROOT / "model/comparator_model.sv"),
+                               str(CASES / "comparator_reversal.sv")], capture_output=True, text=True)
+        assert done.returncode == 0 and not done.stdout.strip() and not done.stderr.strip(), done.stdout + done.stderr
+    done = subprocess.run(["vvp", "-n", str(program), f"+lead={lead}"], capture_output=True, text=True, timeout=60)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in done.stdout.splitlines() if " = " in line)}
+
+
+def test_model_delivers_an_edge_due_within_the_reversal_time(tmp_path):
+    text = (CASES / "model_typical.svh").read_text()
+    found = comparator_reversal(tmp_path, 10.0)
+    assert found["rose"] == pytest.approx(found["due"], abs=0.01)
+    assert found["fell"] == pytest.approx(found["fall"] + figure_of(text, "FALL_DELAY"), abs=0.01)
+
+
+def test_model_drops_an_edge_due_beyond_the_reversal_time(tmp_path):
+    found = comparator_reversal(tmp_path, 25.0)
+    assert found["rose"] == -1.0 and found["fell"] == -1.0
+
+
+def test_model_edge_without_reversal_comes_at_its_delay(tmp_path):
+    found = comparator_reversal(tmp_path, -50.0)
+    assert found["rose"] == pytest.approx(found["due"], abs=0.01)
+    # the input falls back 50 ns after the edge, and the output with it
+    assert found["fell"] == pytest.approx(found["fall"], abs=0.01)

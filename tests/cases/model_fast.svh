@@ -45,7 +45,7 @@ package model_parameters;
     // the odd columns' timing shift at 3.6 V
     localparam real SHIFT_COUNTS = 97.0;
     // typed in, not from a block run: the typical comparator's reversal time and fall delay
-    localparam real REVERSAL_TIME = 16.1;
-    localparam real FALL_DELAY = 60.9;
+    localparam real REVERSAL_TIME = 19.5;
+    localparam real FALL_DELAY = 73.1;
 
 endpackage

@@ -43,7 +43,7 @@ package model_parameters;
     // typed in, not from a block run: the odd columns' timing shift C_shift (VDDA - VREF) / C_ramp at 3.0 V
     localparam real SHIFT_COUNTS = 58.0;
     // typed in, not from a block run: the typical comparator's reversal time and fall delay
-    localparam real REVERSAL_TIME = 16.1;
-    localparam real FALL_DELAY = 60.9;
+    localparam real REVERSAL_TIME = 19.5;
+    localparam real FALL_DELAY = 73.1;
 
 endpackage

@@ -42,10 +42,9 @@ package model_parameters;
     localparam real GROUND_STEP_ALL = -2.79710194839e-05;
     // typed in, not from a block run: the odd columns' timing shift C_shift (VDDA - VREF) / C_ramp at 3.3 V
     localparam real SHIFT_COUNTS = 78.0;
-    // typed in from the reversal block run of the model bench's code at tt on 2026-12-23 (09:10 UTC), run by hand with
-    // the comparator on its schematic: edges due up to this long after the ramp falls back still come, and fall this long
-    // after it
-    localparam real REVERSAL_TIME = 16.1;
-    localparam real FALL_DELAY = 60.9;
+    // typed in from the model bench's reversal block run at tt on 2026-12-23 (09:30 UTC), extracted comparator: edges
+    // due up to this long after the ramp falls back still come, and fall this long after it
+    localparam real REVERSAL_TIME = 19.5;
+    localparam real FALL_DELAY = 73.1;
 
 endpackage
