@@ -77,14 +77,26 @@ if {[llength [lsort -unique $count_bits]] != 11} {
     exit 1
 }
 
-# the column's capture logic: its registers and the cells in their data fan-in short of other registers
+# the column's capture logic: its registers and the cells in their data fan-in short of other registers. The flag
+# of a comparator high as a window opens is the column's own, though the count clock clocks it
 set capture [all_registers -cells -clock [get_clocks cmp]]
+set capture_data [all_registers -data_pins -clock [get_clocks cmp]]
+foreach pin [all_registers -data_pins -clock [get_clocks clock]] {
+    if {[string match "column.opened_high*" [get_full_name $pin]]} {
+        lappend capture_data $pin
+        lappend capture [get_cells -of_objects $pin]
+    }
+}
+if {[llength $capture_data] != [llength [all_registers -data_pins -clock [get_clocks cmp]]] + 1} {
+    puts stderr "no single opened_high register in the column"
+    exit 1
+}
 set registers {}
 foreach cell [all_registers -cells] {
     dict set registers [get_full_name $cell] 1
 }
 set capture_logic $capture
-foreach cell [get_fanin -to [all_registers -data_pins -clock [get_clocks cmp]] -only_cells -flat] {
+foreach cell [get_fanin -to $capture_data -only_cells -flat] {
     if {![dict exists $registers [get_full_name $cell]]} {
         lappend capture_logic $cell
     }
