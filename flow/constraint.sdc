@@ -7,6 +7,14 @@ create_clock -name clock -period $period [get_ports clock]
 # shortest time between two edges, so that the registers' own enable paths are timed
 create_clock -name cmp -period $period [get_ports cmp]
 
+# the sequencer's opening register pulses through the first count of each window and clocks the column's
+# opened_high flag on its fall, a whole count after its rise. Before synthesis names the register there is no
+# pin, and an unclocked flag then fails check_setup
+set opening [get_pins -quiet rows.opening*/Q]
+if {[llength $opening]} {
+    create_generated_clock -name opening -source [get_ports clock] -edges {1 3 5} $opening
+}
+
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
@@ -36,6 +44,12 @@ set_max_delay -ignore_clock_latency [expr $period / 2] -from [get_clocks clock] 
 set_max_delay -ignore_clock_latency $period -from [get_clocks cmp] -to [get_clocks clock]
 set_false_path -hold -from [get_clocks clock] -to [get_clocks cmp]
 set_false_path -hold -from [get_clocks cmp] -to [get_clocks clock]
+
+# the flag samples the comparator's level as opening falls, asynchronously, and is read only at the readout
+if {[llength $opening]} {
+    set_max_delay -ignore_clock_latency $period -from [get_clocks cmp] -to [get_clocks opening]
+    set_false_path -hold -from [get_clocks cmp] -to [get_clocks opening]
+}
 
 # the reference columns' edges are asynchronous and enter through synchronisers; the input delay only
 # gives them an arrival for the bound

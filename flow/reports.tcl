@@ -56,6 +56,7 @@ tee -quiet -file $reports/cells.rpt {report_cell_usage -verbose}
 set row_counts 1752
 set counting [expr 1472.0 / $row_counts]
 create_clock -name cmp -period [expr 10.0 * $row_counts / 2] [get_ports cmp]
+create_clock -name opening -period [expr 10.0 * $row_counts / 2] [get_pins rows.opening*/Q]
 set_propagated_clock [all_clocks]
 set_power_activity -input -activity [expr 2.0 / $row_counts] -clock [get_clocks clock]
 
@@ -72,32 +73,42 @@ foreach cell [all_registers -cells -clock [get_clocks clock]] {
         }
     }
 }
+# the sequencer's controls change a few times a row, at the edges of its phases; left to propagation, their
+# activity came out near the count's and swamped the capture figure. Synthesis merges window into count_enable
+# and ramp_reset into count_load
+set controls {}
+foreach cell [all_registers -cells -clock [get_clocks clock]] {
+    if {[regexp {^rows\.(az|plate_supply_n|plate_reference_n|ramp_reset|preset|clear_n|count_enable|count_load|phase|window|opening|readout|row_done)\$} [get_full_name $cell] -> control]} {
+        set_power_activity -pins [get_pins -of_objects $cell -filter "direction == output"] \
+            -activity [expr 2.0 / $row_counts] -clock [get_clocks clock]
+        lappend controls $control
+    }
+}
+foreach control {clear_n phase count_enable opening} {
+    if {[lsearch -exact $controls $control] < 0} {
+        puts stderr "no sequencer register $control among [lsort $controls]"
+        exit 1
+    }
+}
 if {[llength [lsort -unique $count_bits]] != 11} {
     puts stderr "gray count registers found for bits [lsort -integer -unique $count_bits], not 0 to 10"
     exit 1
 }
 
-# the column's capture logic: its registers and the cells in their data fan-in short of other registers. The flag
-# of a comparator high as a window opens is the column's own, though the count clock clocks it
-set capture [all_registers -cells -clock [get_clocks cmp]]
-set capture_data [all_registers -data_pins -clock [get_clocks cmp]]
-foreach pin [all_registers -data_pins -clock [get_clocks clock]] {
-    if {[string match "column.opened_high*" [get_full_name $pin]]} {
-        lappend capture_data $pin
-        lappend capture [get_cells -of_objects $pin]
-    }
-}
-if {[llength $capture_data] != [llength [all_registers -data_pins -clock [get_clocks cmp]]] + 1} {
-    puts stderr "no single opened_high register in the column"
-    exit 1
-}
+# the column's capture logic: its registers, with the opened_high flag on the opening clock, and the cells in their
+# data fan-in short of other registers
+set capture [concat [all_registers -cells -clock [get_clocks cmp]] [all_registers -cells -clock [get_clocks opening]]]
+set capture_data [concat [all_registers -data_pins -clock [get_clocks cmp]] \
+                      [all_registers -data_pins -clock [get_clocks opening]]]
 set registers {}
 foreach cell [all_registers -cells] {
     dict set registers [get_full_name $cell] 1
 }
 set capture_logic $capture
+# the flag's fan-in reaches the cmp port, which stands for the top instance and is no cell of the column
 foreach cell [get_fanin -to $capture_data -only_cells -flat] {
-    if {![dict exists $registers [get_full_name $cell]]} {
+    if {![dict exists $registers [get_full_name $cell]]
+        && [llength [get_lib_cells -quiet */[get_property $cell ref_name]]]} {
         lappend capture_logic $cell
     }
 }

@@ -106,7 +106,6 @@ module model_bench;
         );
 
         capture capture (
-            .clock       (clock),
             .clear_n     (clear_n),
             .phase       (phase),
             .window      (count_enable),

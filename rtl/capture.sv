@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
 module capture (
-    input  logic        clock,
     input  logic        clear_n,
     input  logic        phase,
     input  logic        window,
@@ -44,12 +43,13 @@ module capture (
         end
     end
 
-    // comparator already high at the end of a window's first count. cmp is sampled
-    // without a synchroniser: the flag is read only at the readout, over 12 us later
-    always_ff @(posedge clock or negedge clear_n) begin
+    // comparator already high at the end of a window's first count, where opening falls. cmp is sampled without a
+    // synchroniser, because the flag is read only at the readout, over 12 us later. opening clocks the flag twice a
+    // row: on the 100 MHz count clock it drew 4.3 uW, four times the rest of the column's capture
+    always_ff @(negedge opening or negedge clear_n) begin
         if (!clear_n)
             opened_high <= 1'b0;
-        else if (opening && cmp)
+        else if (cmp)
             opened_high <= 1'b1;
     end
 

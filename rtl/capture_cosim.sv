@@ -53,7 +53,6 @@ module capture_cosim (
     );
 
     capture column (
-        .clock        (clock),
         .clear_n      (reset_n),
         .phase        (phase),
         .window       (window),

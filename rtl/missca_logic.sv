@@ -124,7 +124,6 @@ module missca_logic (
     );
 
     capture column (
-        .clock        (clock),
         .clear_n      (clear_n),
         .phase        (phase),
         .window       (window),

@@ -1,6 +1,6 @@
 # MISSCA datasheet
 
-MISSCA is a 10-bit single-slope column ADC for the readout of a low-light image sensor on IHP SG13G2. Each of 256 columns compares its pixel, through a pair of coupling capacitors, against a ramp that one transistor ramp generator drives for the whole array. A global Gray count at 100 MHz runs in the 1.2 V domain, and each column captures it at its comparator edge, once for the pixel's reset level and once for its signal level. The code is the difference of the two captures (digital CDS), 12 bits signed with an over-range flag.
+MISSCA is a 10-bit single-slope column ADC for the readout of a low-light image sensor on IHP SG13G2. Each of 256 columns compares its pixel, through a pair of coupling capacitors, against a ramp that one transistor ramp generator drives for the whole array. A global Gray count at 100 MHz runs in the 1.2 V domain, and each column captures it at its comparator edge, once for the pixel's reset level and once for its signal level. The code is the difference of the two captures (digital CDS), 12 bits signed with an over-range and an under-range flag.
 
 The comparator's second stage keeps a constant supply current. Its common-source device and a PMOS clamp from the output to ground share one cascoded current-source load, so whatever current the device does not take flows through the clamp, and the stage draws the same current from VDDA and into GNDA in either output state (RUSH current compensation, after Kato et al., "Circuit Techniques to Improve Low-Light Characteristics and High-Accuracy Evaluation System for CMOS Image Sensor", Section 2). The output swing is clamped to about 1.5 V, and a level shifter on VDDL reads it into the 1.2 V domain.
 
@@ -68,7 +68,15 @@ One row takes 1752 counts (17.52 us). The sequencer changes every control on the
 | Signal window | 1248 | low | rises through the 1 V range | runs |
 | Readout | 60 | low | held | held at 0 |
 
-The ramp rises 97.66 mV/us at full scale, one LSB (0.977 mV) a count. A dark pixel crosses 64 counts into each window in an even column and 46 to 113 counts later in an odd one, and the result is the signal capture less the reset capture. The result is signed, so a pixel that stands 1.5 LSB above its reset level reads -1 or -2. A pixel that does not cross in the signal window, or crosses more than 1023 counts after its reset crossing, reads 1023 with over_range set.
+The ramp rises 97.66 mV/us at full scale, one LSB (0.977 mV) a count. A dark pixel crosses 64 counts into each window in an even column and 46 to 113 counts later in an odd one, and the result is the signal capture less the reset capture. The result is signed, so a pixel that stands 1.5 LSB above its reset level reads -1 or -2. Each capture takes only an edge that comes while its window runs, and the flags tell the user why a code stands at either end of its range.
+
+| Output | Condition | Meaning for the user |
+|---|---|---|
+| result from -32 to 1023, both flags low | both edges inside their windows | the pixel's code |
+| 1023, over_range high | no edge in the signal window, an edge after the window has closed, no edge in the reset window, or a difference above 1023 counts | the pixel stands more than full scale below its reset level, or its reset level fell after auto-zero further than the reset window holds (about 130 LSB in an even column at tt, the timing shift less in an odd one); the true code is 1023 or more, or unknown |
+| -32, under_range high | a comparator already high at the end of the first count of either window, or a difference below -32 counts | the pixel stands more than 32 LSB above its reset level, or its reset level rose after auto-zero; the true code is -32 or less |
+
+A crossing in the signal window's last comparator delay (a pixel about 1.13 V below its reset level in an even column) gives an edge up to 16 ns after the window has closed, while the ramp falls back. That edge is not taken, so the row reads 1023 with over_range set. Under-range reads -32 in odd and even columns alike. An even column could read down to about -55 before its comparator is already high as the signal window opens, and an odd one 46 to 113 counts further, so a floor common to both keeps the same pixel at the same code and flags in either parity. The two flags are never high together.
 
 ## Calibration
 

@@ -27,14 +27,16 @@ The constraints are in flow/constraint.sdc.
 |---|---|
 | clock | 10 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold, propagated once the tree is built |
 | cmp | 10 ns clock on the comparator edge, which clocks the capture registers |
+| opening | generated from clock on the sequencer's opening register, which clocks the column's opened_high flag on its fall |
 | start_row, calibrate_request, reset_n | input delay 2 ns against clock, driven by sg13g2_buf_4 |
 | every output | output delay 2 ns against clock, 10 fF load |
 | clock to cmp | set_max_delay -ignore_clock_latency 5 ns, hold cut |
 | cmp to clock | set_max_delay -ignore_clock_latency 10 ns, hold cut |
+| cmp to opening | set_max_delay -ignore_clock_latency 10 ns, hold cut |
 | cmp_bottom, cmp_top | input delay 0 against clock, set_max_delay 10 ns, hold cut |
 | fanout | at most 8 |
 
-The capture registers sample the registered Gray count at the comparator edge, at any moment of a count, so the crossing from clock to cmp is asynchronous by design. A sample taken while the count changes resolves to one of two neighbouring counts only while every bit arrives within half a count of the others, so that crossing is bounded to 5 ns rather than cut. The sequencer's clear_n and phase cross the same way and are bounded alike. The captured counts are read through the readout subtraction long after the window, and are bounded to one count. The reference columns' edges enter the calibration through two-stage synchronisers, and their input delay of zero only gives the bound an arrival. The reset is taken as synchronous to the count clock, so its release is timed for recovery against clock.
+The capture registers sample the registered Gray count at the comparator edge, at any moment of a count, so the crossing from clock to cmp is asynchronous by design. A sample taken while the count changes resolves to one of two neighbouring counts only while every bit arrives within half a count of the others, so that crossing is bounded to 5 ns rather than cut. The sequencer's clear_n and phase cross the same way and are bounded alike. The captured counts are read through the readout subtraction long after the window, and are bounded to one count. The opened_high flag samples the comparator's level as the opening pulse falls, at the end of a window's first count, and is read only at the readout, so that crossing is bounded to one count as well. The reference columns' edges enter the calibration through two-stage synchronisers, and their input delay of zero only gives the bound an arrival. The reset is taken as synchronous to the count clock, so its release is timed for recovery against clock.
 
 ## Sign-off of the routed logic
 
@@ -48,7 +50,7 @@ The routed database (6_final.odb) is timed with OpenSTA inside OpenROAD, one cor
 
 The violation count is the detailed router's last count, which its report must list entry by entry, plus the nets that check_antennas finds on the routed database. A missing report, or a router log without a count, stops the bench.
 
-Power is reported at the typical corner with the switching activity of one row of 1752 counts. The count runs through 1472 of them, so Gray bit k toggles once every 2^(k+1) counts (the top bit every 1024) and binary bit k once every 2^k. The comparator rises once in each of the two conversions, each captured bit changes once a row on average, and the other inputs switch twice a row. The capture figure is the column's 24 capture registers with the cells of their data fan-in short of other registers (the enable multiplexers and the count buffers that feed them). The column's load on the count bus is charged to the count's drivers, and the rest of the logic is shared by every column.
+Power is reported at the typical corner with the switching activity of one row of 1752 counts. The count runs through 1472 of them, so Gray bit k toggles once every 2^(k+1) counts (the top bit every 1024) and binary bit k once every 2^k. The comparator rises once in each of the two conversions, each captured bit changes once a row on average, and the other inputs switch twice a row. The capture figure is the column's 24 capture registers and its opened_high flag with the cells of their data fan-in short of other registers (the enable multiplexers and the count buffers that feed them). The power step sets the opening clock to two pulses a row, as the comparator's. The column's load on the count bus is charged to the count's drivers, and the rest of the logic is shared by every column.
 
 ## Results
 

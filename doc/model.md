@@ -8,7 +8,7 @@ The model is one column of MISSCA in SystemVerilog with real-valued signals, run
 |---|---|---|---|
 | ramp_model | clock, ramp_reset, trim[5:0], vrst (V) | level (V), the far end of the ramp line | Held at FOLLOWER_SHIFT + FOLLOWER_GAIN vrst while ramp_reset is high. From its fall the level rises by u + b2 u^2 + b3 u^3, with u = s (t - lag) and t in ns, evaluated on each rising clock edge. The slope s is the binary DAC, SLOPE_CODE0 plus SLOPE_BIT0 to SLOPE_BIT5 for the bits set, times FIT_SCALE; FIT_SCALE, b2, b3 and lag are interpolated in the trim code between the four fitted codes. |
 | summing_node | ramp, pixel, plate, ground (V), az | difference (V), the comparator's input | Stores ramp, pixel and plate while az is high. Otherwise difference = ATTENUATION (ramp rise + pixel change + plate change + ground) + RELEASE_STEP, so the comparator trips where the ramp has risen as far as the pixel has fallen, less RELEASE_STEP / ATTENUATION, plus what the plate has fallen. |
-| comparator_model | difference, az | cmp | At the first rise of difference through zero, interpolated between its last two samples, cmp rises DELAY_NOMINAL (rate / RATE_NOMINAL)^-DELAY_EXPONENT ns later, rate being the slope of difference there in V/ns. It falls while az is high or difference is negative. |
+| comparator_model | difference, az | cmp | At the first rise of difference through zero, interpolated between its last two samples, cmp rises DELAY_NOMINAL (rate / RATE_NOMINAL)^-DELAY_EXPONENT ns later, rate being the slope of difference there in V/ns. It falls while az is high or difference is negative. An edge due within REVERSAL_TIME ns of difference falling back below zero still comes, and then falls FALL_DELAY ns after difference fell; one due later never comes. |
 | ground_model | flipped[8:0] | step (V) | step = GROUND_STEP_ALL flipped / 255, input-referred at the column line, positive toward an earlier crossing. |
 | column_model | pixel, ramp (V), az, odd, plate_supply_n, plate_reference_n, flipped[8:0] | cmp | The three above in one column, with its shift plate. The plate's pull, in ramp volts, is C_shift (VDDA - VREF) / C_ramp = SHIFT_COUNTS / 1024 V while SW1 alone is on, 0 while SW2 alone is on, and held while both are off. An even column (odd low) holds SW1 off and SW2 on. Both switches on is a fatal error. |
 
@@ -39,13 +39,14 @@ calibration_bench runs the start-up calibration of missca_logic on the model. It
 | ATTENUATION, DELAY_NOMINAL, DELAY_EXPONENT | five columns at the far end of the array's lines, each on a bench ramp at 0.6 to 1.6 times 97.66 mV/us through 300 Ohm, beside the neighbours' copy | input rate over ramp rate; power law of the delay from the input's return to its auto-zero value to the CMP_L edge |
 | RELEASE_STEP | one more column on the shared ramp line, held by the ramp generator at the searched code | input less the ramp's share, from 200 ns after the preset to 6 us |
 | GROUND_STEP_ALL | the array at half scale with the 255 neighbours crossing 16 counts ahead of the victim, against the quiet conversion | victim's edge code shift times the ramp's volts per count |
-| SHIFT_COUNTS | none yet; typed in for each corner | C_shift (VDDA - VREF) / C_ramp with C_shift about 6.3 fF and C_ramp 100 fF, in counts of 0.977 mV |
+| SHIFT_COUNTS | an odd victim in the array at half scale, beside the even victim's first run | the difference of their inputs once the plates have switched, over the odd input's gain from the ramp line, in counts of 0.977 mV |
+| REVERSAL_TIME, FALL_DELAY | even columns at the far end of the array's lines, each on a bench ramp at 97.66 mV/us through 300 Ohm; a first run with one column gives the CMP_L edge's due time, and a second has 30 more whose ramps fall back to the preset level within 10 ns, starting 0 to 80 ns ahead of that time | REVERSAL_TIME midway between the longest lead still delivered and the shortest lost, both counted from the start of the ramp's fall because the model's ramp falls back at once; FALL_DELAY the longest time from that start to the delivered edge's fall |
 
-The model bench then runs calibration_bench and prints dnl_lsb and inl_lsb from a code density sweep of the model at the trim code that the calibration chose: 16 evenly spread inputs a code from -8 to 1040 LSB, with the neighbours converting across the range. INL is taken at each code's lower transition against the endpoint line through the first and last transitions, and the end codes are left out of both. agreement_lsb is the largest code difference between the model with quiet neighbours and five array conversions at 5, 250, 500, 750 and 990 mV, each converted exactly as the conversion bench converts. The model bench then converts the same five inputs on odd columns and prints their codes and edge codes, odd_even_lsb (the largest difference from the even model codes), and the latest reset edge of the even and the odd columns in counts from the ramp's release.
+The model bench prints reversal_time_ns and fall_delay_ns. It then runs calibration_bench and prints dnl_lsb and inl_lsb from a code density sweep of the model at the trim code that the calibration chose: 16 evenly spread inputs a code from -8 to 1040 LSB, with the neighbours converting across the range. INL is taken at each code's lower transition against the endpoint line through the first and last transitions, and the end codes are left out of both. agreement_lsb is the largest code difference between the model with quiet neighbours and five array conversions at 5, 250, 500, 750 and 990 mV, each converted exactly as the conversion bench converts. The model bench then converts the same five inputs on odd columns and prints their codes and edge codes, odd_even_lsb (the largest difference from the even model codes), and the latest reset edge of the even and the odd columns in counts from the ramp's release.
 
 ## Full scale bench
 
-The fullscale bench makes the ramp and comparator block runs of the model bench (full-length ramps at codes 0, 32 and 63, the DAC trials, and the comparator run at code 32), writes the model's parameters with no ground step, since the calibration rows convert the two references alone, and runs calibration_bench. It then reruns the transistor ramp generator at the chosen code for a full-length ramp and prints its full scale.
+The fullscale bench makes the ramp and comparator block runs of the model bench (full-length ramps at codes 0, 32 and 63, the DAC trials, the comparator run at code 32, and the reversal runs), writes the model's parameters with no ground step, since the calibration rows convert the two references alone, and runs calibration_bench. It then reruns the transistor ramp generator at the chosen code for a full-length ramp and prints its full scale.
 
 | Figure | Meaning |
 |---|---|
@@ -80,10 +81,14 @@ At tt the model's delay at the delay bench's own ramp (code 32, 95.73 mV/us) is 
 
 The model bench converts the five agreement inputs on an odd victim in the array as well, in windows of 224 counts preset where the odd victim crosses. That crossing lies later on the ramp by the difference between the odd and an even victim's inputs once the plates have switched, over the odd input's gain from the ramp line, which a first run of the odd victim at half scale gives. The same figure, in counts, is the model's SHIFT_COUNTS (timing_shift_counts). The model converts, on each parity, the column line's own fall between the two crossings of the matching transistor run, so that the pixel model's transfer and its sampled sink's release step stay out of the comparison, and agreement_lsb is the worse of agreement_even_lsb and agreement_odd_lsb. Earlier, with the nominal pixel steps as the model's inputs and the sink's hold capacitor at 150 fF, the array's codes fell about 1.1 LSB below the model's at 990 mV and the odd column's differed by 2 codes at tt (`signoff sim signoff/missca.toml model --corner tt`, 20:52 to 21:10 UTC). With the column line's own step and 1.35 pF, the same command (22:05 to 22:24 UTC) read agreement_even_lsb 1, agreement_odd_lsb 1, a timing shift of 79.7 counts, DNL 0.064 LSB and INL 0.445 LSB.
 
+### Reversal time
+
+A crossing made late enough gives an edge after the ramp has started to fall back at the end of its window, because the comparator is still slewing toward its trip point. In the reversal runs at tt (`signoff sim signoff/missca.toml model --corner tt --samples 0`, 2026-12-23, 09:27 to 09:34 UTC, extracted comparator, other blocks schematic), edges due up to 18.5 ns after the ramp starts to fall still came and those due 20.5 ns after it were lost, so reversal_time_ns reads 19.51. An edge that comes late arrives up to 4.5 ns after its due time and falls at most 73.06 ns after the ramp started to fall (fall_delay_ns). The comparator's delay in the second run is 383.7 ns against the comparator run's 383.5 ns. The same run held dnl_lsb at 0.0635, inl_lsb at 0.433 and agreement_lsb at 1, as before the model delivered late edges, since no conversion of the model bench crosses within a delay of a window's end. On the schematic comparator, the reversal runs alone (model.reversal by hand on the netlists of `make all`, 09:26 UTC) read 16.6 ns and 61.0 ns. The logic bench's parameter files carry the tt figures, typed in. Only tt was run; ss_cold and ff_hot are not yet recorded.
+
 ## Planted fault
 
 The planted fault ramp_follower_well_on_supply ties the ramp follower's well to VDDA instead of its source. At tt the far end of the ramp line then rises at 67.9 mV/us at code 32 against 95.7 mV/us, the trim search ends at code 63 (81.0 mV/us), and the ramp bows the other way (b2 of -0.0126 per volt). The model bench reads an INL of 9.0 LSB and a DNL of 0.60 LSB, while the model still agrees with the array within 1 LSB, the top input saturating in both. The fault entry now expects the row ramp_inl of the bow bench to fail, because the model bench at every corner was the longest part of the planted faults. The bow bench fits the model's cubic to the transistor ramp's block runs at codes 0, 32 and 63 alone, about 40 s at tt. With the fault it read 6.18 LSB at tt against 0.57 LSB without (`signoff sim signoff/missca.toml bow --corner tt`, 2026-12-22 at 18:47 UTC, in a patched copy and in the project).
 
 ## Limits of the model
 
-The model carries no noise and no mismatch, so its DNL holds quantisation and the ramp's own shape only. The ground step is linear in the number of neighbours and static once they flip, taken at one lead of 16 counts; the interference bench measures the lead where it peaks. The delay does not depend on the crossing level, which the delay bench holds within 1.2 ns across the range. The timing shift is taken at half scale, and it is one step per row, the same in both windows; the charge that the plate switches inject is not carried.
+The model carries no noise and no mismatch, so its DNL holds quantisation and the ramp's own shape only. The ground step is linear in the number of neighbours and static once they flip, taken at one lead of 16 counts; the interference bench measures the lead where it peaks. The delay does not depend on the crossing level, which the delay bench holds within 1.2 ns across the range. The reversal time is taken at the nominal ramp rate only, and a late edge falls a fixed time after the ramp falls back. The timing shift is taken at half scale, and it is one step per row, the same in both windows; the charge that the plate switches inject is not carried.
