@@ -76,7 +76,7 @@ The ramp rises 97.66 mV/us at full scale, one LSB (0.977 mV) a count. A dark pix
 | 1023, over_range high | no edge in the signal window, an edge after the window has closed, no edge in the reset window, or a difference above 1023 counts | the pixel stands more than full scale below its reset level, or its reset level fell after auto-zero further than the reset window holds (about 130 LSB in an even column at tt, the timing shift less in an odd one); the true code is 1023 or more, or unknown |
 | -32, under_range high | a comparator already high at the end of the first count of either window, or a difference below -32 counts | the pixel stands more than 32 LSB above its reset level, or its reset level rose after auto-zero; the true code is -32 or less |
 
-A crossing in the signal window's last comparator delay (a pixel about 1.13 V below its reset level in an even column) gives an edge up to 16 ns after the window has closed, while the ramp falls back. That edge is not taken, so the row reads 1023 with over_range set. Under-range reads -32 in odd and even columns alike. An even column could read down to about -55 before its comparator is already high as the signal window opens, and an odd one 46 to 113 counts further, so a floor common to both keeps the same pixel at the same code and flags in either parity. The two flags are never high together.
+A crossing in the signal window's last comparator delay (a pixel about 1.13 V below its reset level in an even column) gives an edge up to about 20 ns after the window has closed, while the ramp falls back. That edge is not taken, so the row reads 1023 with over_range set. Under-range reads -32 in odd and even columns alike. An even column could read down to about -55 before its comparator is already high as the signal window opens, and an odd one 46 to 113 counts further, so a floor common to both keeps the same pixel at the same code and flags in either parity. The two flags are never high together.
 
 ## Calibration
 

@@ -70,7 +70,9 @@ The readout subtracts the reset count from the signal count in 12 bits and sets 
 
 Under-range reads -32 so that the same pixel reads the same code and flags in odd and even columns. An even column's comparator, preset 64 LSB below its auto-zero level and tripping about 8 LSB early through the release step, reads a pixel up to about 55 LSB above its reset level before its comparator is already high as the signal window opens, and an odd column reads 46 to 113 counts further, since the timing shift steps its input down in both windows. Every column reads down to -32 and clips there, which also keeps the code monotonic in the pixel. A comparator already high as the reset window opens leaves no reset level to subtract, and it reads under-range as well.
 
-An edge can come after its window has closed. The comparator finishes a crossing made in the window's last delay while the ramp falls back, for up to its reversal time (16.1 ns at tt, Real-number model). Such an edge found the count at its last value or back at 0, and with the captures qualified by phase alone it read minus the reset count (about -90 in an even column) with over_range low. It is now not taken, and the row reads 1023 with over_range set.
+An edge can come after its window has closed. The comparator finishes a crossing made in the window's last delay while the ramp falls back, for up to its reversal time (19.5 ns at tt on the extracted comparator, Real-number model). Such an edge found the count at its last value or back at 0, and with the captures qualified by phase alone it read minus the reset count (about -90 in an even column) with over_range low. It is now not taken, and the row reads 1023 with over_range set.
+
+In the array benches the capture logic runs in ngspice through d_cosim as capture_cosim, which takes the window as its count enable without its load, derives opening from it on the count clock, and returns under_range beside over_range and both valid bits. A transistor conversion whose flags are not both valid with under_range low fails, and one with over_range set fails unless the bench expects the saturation code.
 
 ## Calibration
 
@@ -90,7 +92,7 @@ The search tries codes from the most significant bit down and keeps a bit while 
 
 The logic bench (`python3 -m missca.logic`, run by `signoff sim signoff/missca.toml logic --corner tt --samples 0`) compiles missca_logic with the real-number model (ramp_model and four column_models: an even and an odd column on one pixel, and both references, which are even) in Icarus with `-g2012 -Wall`, three times. The typical ramp takes the model's typical parameter file. The slow ramp takes a file of typed-in figures whose mid code runs at 0.70 of the nominal slope, with a trim span wide enough to reach full scale, so that the first trial misses the top edge. The fast ramp takes the typical figures on a code 0 that already runs at 1.004 of the nominal slope, so that the search keeps no bit. None of the three files comes from a block run. Each file carries the comparator's reversal time and fall delay that the model bench measured at tt (19.5 and 73.1 ns), typed in. The typical and fast files carry a shift of 78 and 97 counts; the slow file carries the largest, 97 counts, beside its delay of about 44 counts at the calibrated code, so that an odd column's edges come as late in their windows as the design allows. The top reference's pixel steps 1 V down on the preset line, and the column's pixel steps to its signal level in the transfer. The logic captures the even or the odd column, as the case chooses, and each row's result and flags are read at the readout's last clock, after any late edge. Two cases place an edge 15 ns after a window's end, within the model's reversal time: a bisection over the pixel, one row a step, finds the signal level whose edge comes that long after the signal window, and the drop of the pixel after auto-zero whose reset edge comes that long after the reset window, in the transfer. Three cases put a pixel 20, 48 and 100 LSB above its reset level, each in an even and an odd column. A second ramp and reference pair, run by the bench's own timing, gives the full scale of each of the 64 codes from the references' edge times, against which the calibration is checked. In every case the bench times the plate controls against AZ in each row, normal and calibration rows alike, and samples them between clock edges: both switches on, SW1 on outside auto-zero and its two clocks after, SW2 on while AZ is high, or the plate off VREF from the preset to the end of the readout or between rows, each counts against its check. Each failed check prints its name. The bench prints failures and unknown_outputs, and it fails on a missing tool, a compiler diagnostic, an unparsed line or a crash. An odd column's model also prints a fatal line, which fails the bench, whenever both its plate switches are on.
 
-Results of `signoff sim signoff/missca.toml logic --corner tt --samples 0` on 2026-12-23 at 09:35 UTC (95 checks, no failure, no unknown output), from the model with typed-in parameters:
+Results of `signoff sim signoff/missca.toml logic --corner tt --samples 0` on 2026-12-23 at 09:55 UTC (95 checks, no failure, no unknown output), from the model with typed-in parameters:
 
 | Case | Result | Check |
 |---|---|---|
@@ -118,6 +120,6 @@ Results of `signoff sim signoff/missca.toml logic --corner tt --samples 0` on 20
 | odd column, slow, at 0 and 1 V | 0 and 1019, as the even column; reset edges 99.65 and 196.18 counts after the release, 96.53 apart | as typical; the shift is 96.53 counts at this ramp |
 | calibration, fast | no bit kept, code 0 converted in a seventh trial; trim 0, 1019.99 counts, the nearest code | as typical, and code 0 after 28 rows |
 
-Every calibration row's window lasted 1536 counts. In the slow case the odd column's reset edge comes 196 counts into the 224-count window, and its edge at 1 V about 1215 counts into the 1248-count one. A copy of the sequencer with the former windows of 128 and 1152 counts fails nine checks in the typical case, since the odd column's reset edge then comes after its window. The planted fault seventh_comparison_farther turns the seventh comparison round; the bench on a patched copy (2026-12-22, 18:50 UTC) then reads trim 36 at 1016.25 counts for the typical ramp, trim 58 at 1030.66 counts for the slow one and trim 1 at 1013.58 counts for the fast one, and fails seven checks. The planted fault signal_capture_without_window lets the signal capture's valid bit take any edge of its phase. The bench on a patched copy of the committed worktree (2026-12-23, 09:35 UTC) reads -32 with under_range for the late signal edge, where the edge found the held count 0 and the difference was minus the reset count, and the result changes six times while result_valid is high; it fails those two checks. Before the bench read the result at the readout's last clock, the same fault failed only the second (Logic bench: the result read before a late edge).
+Every calibration row's window lasted 1536 counts. In the slow case the odd column's reset edge comes 196 counts into the 224-count window, and its edge at 1 V about 1215 counts into the 1248-count one. A copy of the sequencer with the former windows of 128 and 1152 counts fails nine checks in the typical case, since the odd column's reset edge then comes after its window. The planted fault seventh_comparison_farther turns the seventh comparison round; the bench on a patched copy (2026-12-22, 18:50 UTC) then reads trim 36 at 1016.25 counts for the typical ramp, trim 58 at 1030.66 counts for the slow one and trim 1 at 1013.58 counts for the fast one, and fails seven checks. The planted fault signal_capture_without_window lets the signal capture's valid bit take any edge of its phase. The bench on a patched copy of commit f694756 (2026-12-23, 09:49 UTC) reads -32 with under_range for the late signal edge, where the edge found the held count 0 and the difference was minus the reset count, and the result changes six times while result_valid is high; it fails those two checks. Before the bench read the result at the readout's last clock, the same fault failed only the second (Logic bench: the result read before a late edge).
 
 The power bench takes its auto-zero, ramp reset and hold, and the VRST step from the sequencer in Icarus through d_cosim, with the count clock as a digital oscillator, over one row of 1752 counts, and reads 17.2123 uW at tt on the schematic with the comparator extracted (`signoff sim signoff/missca.toml power --corner tt --samples 0`, 2026-12-22 at 19:08 UTC). The column in that bench is an even one, its plate held on VREF, and the cosimulation keeps the plate controls inside: as outputs of their own they stopped ngspice with a time reversal in the Icarus shim at the first plate edge after the release.
