@@ -54,19 +54,19 @@ Power is reported at the typical corner with the switching activity of one row o
 
 ## Results
 
-Figures from `signoff sim signoff/missca.toml flow --corner tt --samples 0` on 2026-12-22 between 18:55 and 18:59 UTC (275 s for the flow), on the logic with the plate controls and the windows of 224 and 1248 counts. A run of the same logic between 18:10 and 18:15 UTC gave the same figures. The last column gives the clean-clone CI run of 15:08 UTC on the logic before the timing shift, whose figures a run of that logic at 18:28 UTC repeated.
+Figures from `signoff sim signoff/missca.toml flow --corner tt --samples 0` on 2026-12-23 between 09:49 and 09:54 UTC (278 s for the flow), on the logic whose captures take an edge only inside their window, with the opened_high flag on the opening clock. The second column gives `python3 -m missca.flow` on a clean copy of the logic before that change (commit 7202e11), between 09:49 and 09:53 UTC, which repeated the figures of the run of 2026-12-22 at 18:55 UTC.
 
-| Figure | Value | Before the timing shift | Row |
+| Figure | Value | Before the window rule | Row |
 |---|---|---|---|
-| worst setup slack, slow corner | 1.954 ns | 2.292 ns | flow_setup, at least 0 |
-| worst hold slack, fast corner | 0.107 ns | 0.115 ns | flow_hold, at least 0 |
+| worst setup slack, slow corner | 2.135 ns | 1.954 ns | flow_setup, at least 0 |
+| worst hold slack, fast corner | 0.107 ns | 0.107 ns | flow_hold, at least 0 |
 | routing and antenna violations | 0 | 0 | flow_violations, at most 0 |
-| cells, fill excluded | 1531 | 1601 | |
-| standard-cell area | 23043 um2 | 23545 um2 | |
-| whole logic power, typical | 1379 uW | 1382 uW | |
-| one column's capture logic, typical | 1.01 uW (0.54 uW in the 24 registers) | 0.72 uW (0.29 uW) | |
-| one column's capture logic, area | 1667 um2 in 67 cells | 1671 um2 in 69 cells | |
+| cells, fill excluded | 1629 | 1531 | |
+| standard-cell area | 24041 um2 | 23043 um2 | |
+| whole logic power, typical | 1810 uW | 1379 uW | |
+| one column's capture logic, typical | 0.94 uW (0.43 uW in the 25 registers) | 1.01 uW (0.54 uW in the 24 registers) | |
+| one column's capture logic, area | 1831 um2 in 76 cells | 1667 um2 in 67 cells | |
 
-The whole logic's power is mostly its 191 sequential cells and their clock tree at 100 MHz, none of it gated. It is drawn once for the array, while the capture figure is drawn by each of the 256 columns. The capture logic's area, at the plan's column pitch of 5 um, is 333 um of column height.
+The whole logic's power is mostly its 193 sequential cells and their clock tree at 100 MHz, none of it gated. It is drawn once for the array, while the capture figure is drawn by each of the 256 columns. The capture logic's area, at the plan's column pitch of 5 um, is 366 um of column height.
 
-The capture RTL is unchanged. Its power moved from the reset to the signal registers: signal_gray[0] now reads 0.16 uW against 0.009 uW before, and reset_gray[0] 0.010 uW against 0.049 uW. The capture enables come from the sequencer's phase and clear_n registers, whose activity the power step propagates rather than sets, so the figure follows the sequencer's logic more than the column's.
+The power step now sets the activity of the sequencer's control registers (clear_n, phase, count_enable with the window merged into it, count_load, opening and the other phase controls) to two changes a row. Left to propagation, as before, their activity on the new logic came out near the count's, and the capture figure read 41 uW, most of it in the buffers of clear_n. The whole logic's figure rose from 1379 to 1810 uW, 288 uW of it in combinational cells (3.9 uW before), mostly the sequencer's next-state logic, whose activity the step propagates. The same logic with phase raised at the start of the transfer, as before, read 1812 uW (a patched copy, `python3 -m missca.flow`, 09:56 to 10:01 UTC), so phase's new timing is not the cause. That rise is an estimate of propagated activity and has not been traced further. The first run with opened_high on the count clock read 4.3 uW in that one register, and one with the opening clock modelled at half a count read 0.37 ns of setup slack on the recovery of clear_n at the flag. The generated clock now falls a whole count after it rises, as the opening register does.
