@@ -354,3 +354,41 @@ extracted comparator with the other blocks on the schematic.
      - The datasheet states the interference per window mode with the run that made each figure, and quotes
        the bow of the signal window of a whole row beside the lone ramp's.
      - datasheet; bow bench (row_inl_lsb, quoted)
+
+Review of the timing shift
+--------------------------
+
+The column with the timing shift was reviewed from its benches, its runs and the logic's source, with a
+second row run by hand on the ramp generator. The cases below are repaired. Its other cases (L14 to L19
+and L21) belong to the column strip, the column's own sink and the gain mismatch, and are not yet in this
+table; function_mismatch stands on signoff/pending meanwhile.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L20
+     - Every row carried the previous row's ramp reset. The reset kicked VBF, the gate line of the ramp
+       follower's source, which recovered in about 3.7 us, and the second row's CDS code read 1.1 to 1.3 LSB
+       above the first.
+     - high
+     - The follower's bias master runs at 20 uA, ten times its former current, so VBF recovers within about
+       0.3 us. A replica of the ramp master drives the ramp source's cascode gates alone, because the reset's
+       kick on those gates otherwise reached VBR through the master's resistor.
+     - rows bench (row_step, row_step_stretch); the conversion bench's pair behind a previous row
+       (function rows)
+   * - L22
+     - The capture registers were qualified by phase alone. An edge after the signal window had closed was
+       captured at count 0 and read minus the reset count with over_range low, and a pixel more than 64 LSB
+       above its reset level read differently in odd and even columns.
+     - medium
+     - A capture takes an edge only inside its window, so a late edge reads 1023 with over_range. A
+       comparator already high as a window opens, or a result below -32, reads -32 with under_range in
+       either parity. The model delivers an edge due within the comparator's reversal time of the ramp
+       falling back, from a block run at the same corner.
+     - logic bench (logic_bench) with the planted fault signal_capture_without_window; model bench
