@@ -25,35 +25,36 @@ half the array commits at once.
 
 The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor row. The input network, level shifter, ramp generator, bias and control shifters are schematics with estimated wire loads, so the sign-off tool calls a transistor row "met on the schematic". The model rows come from the real-number model, whose parameters the same run takes from block runs at the same corner. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time.
 
-All figures below come from one clean-clone `bash .ci/run` of commit 3259545, started 2026-12-23 07:52 UTC, which passed in 1101 s on 8 cores with no other work on the machine (the run of record). Each window's worst and its lead are in the datasheet's Interference by window.
+All figures below come from one clean-clone `bash .ci/run` of commit 3321474, started 2026-12-23 12:58 UTC, which ended SIGNOFF OPEN in 1561 s on 8 cores with no other work on the machine (the run of record): every row is met except function_mismatch, which stands on `signoff/pending`. Each window's worst and its lead are in the datasheet's Interference by window.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| function: CDS code error, dark and half scale | 2 LSB | 0.212 | 0.413 | 0.247 | schematic, comparator extracted | met |
-| function_mismatch: five samples at tt | 2 LSB | 0.110 to 1.856 | | | schematic, comparator extracted | met |
-| interference: worst over the reset window, the signal window and both | 0.3 LSB | 0.109 | 0.074 | 0.138 | schematic, comparator extracted | met |
-| interference_stretch | 0.1 LSB | 0.109 | 0.074 | 0.138 | schematic, comparator extracted | missed at tt and ff_hot, gates nothing |
-| interference_held: every plate on VREF (own, quoted) | | 0.094 | 0.066 | 0.209 | schematic, comparator extracted | |
+| function: CDS code error, dark, half scale, and half scale behind a previous row | 2 LSB | 0.242 | 0.262 | 0.146 | schematic, comparator extracted | met |
+| function_mismatch: five samples at tt | 2 LSB | 1.108 to 2.128 | | | schematic, comparator extracted | missed in sample 2, on signoff/pending |
+| interference: worst over the reset window, the signal window and both | 0.3 LSB | 0.099 | 0.065 | 0.141 | schematic, comparator extracted | met |
+| interference_stretch | 0.1 LSB | 0.099 | 0.065 | 0.141 | schematic, comparator extracted | missed at ff_hot, gates nothing |
+| interference_held: every plate on VREF (own, quoted) | | 0.089 | 0.054 | 0.207 | schematic, comparator extracted | |
 | stage2_step: supply current step | 10% | 1.73 | 2.01 | 1.30 | schematic, comparator extracted | met |
-| stage2_step_mismatch: ten samples at tt | 10% | 1.63 to 1.78 | | | schematic, comparator extracted | met |
-| delay_difference | 5 ns | 0.72 | 0.55 | 0.47 | schematic, comparator extracted | met |
-| noise: one CDS pair, estimate from .noise | 400 uVrms | 287 | 248 | 337 | schematic, comparator extracted | met |
-| power: column, ramp generator excluded | 20 uW | 17.19 | | | schematic, comparator extracted | met |
-| dnl, inl: after calibration | 0.5, 2 LSB | 0.064, 0.433 | 0.061, 0.389 | 0.058, 0.499 | model | met |
+| stage2_step_mismatch: ten samples at tt | 10% | 1.68 to 1.76 | | | schematic, comparator extracted | met |
+| delay_difference | 5 ns | 0.43 | 0.15 | 0.28 | schematic, comparator extracted | met |
+| noise: one CDS pair, estimate from .noise | 400 uVrms | 287 | 249 | 337 | schematic, comparator extracted | met |
+| power: column, ramp generator excluded | 20 uW | 17.43 | | | schematic, comparator extracted | met |
+| dnl, inl: after calibration | 0.5, 2 LSB | 0.060, 0.134 | 0.062, 0.104 | 0.063, 0.177 | model | met |
 | model_agreement: five inputs, odd and even columns | 1 LSB | 1 | 1 | 1 | model against schematic, comparator extracted | met |
-| full_scale: after calibration | 1015 to 1031 counts | 1022.9 | 1025.4 | 1019.8 | model's calibration, schematic ramp generator rerun | met |
-| gain before and after trim (quoted) | | +1.79%, -0.01% | +11.41%, +0.23% | -7.79%, -0.31% | schematic ramp generator; model's calibration | |
+| full_scale: after calibration | 1015 to 1031 counts | 1026.3 | 1023.1 | 1024.2 | model's calibration, schematic ramp generator rerun | met |
+| gain before and after trim (quoted) | | +1.54%, +0.32% | +11.19%, +0.01% | -8.07%, +0.12% | schematic ramp generator; model's calibration | |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL and model in Icarus | met |
-| flow_setup, flow_hold, flow_violations | at least 0 ns, 0 | 1.954 ns, 0.107 ns, 0 | | | routed logic, OpenROAD | met |
-| odd_even: odd against even column, half scale (own) | 0.5 LSB | 0.271 | 0.160 | 0.415 | schematic, comparator extracted | met |
-| shift: odd behind even (own, quoted) | | 79.2 counts | 46.1 counts | 112.7 counts | schematic, comparator extracted | |
-| shift_clear: odd crossing after the even edge (own) | at least 0 | 51.3 counts | 15.1 counts | 90.8 counts | schematic, comparator extracted | met |
-| shift_room: window left after the odd edge (own) | at least 0 | 52.5 counts | 82.7 counts | 25.2 counts | schematic, comparator extracted | met |
-| ramp_inl: the ramp's own INL from the model's fit (own) | 2 LSB | 0.567 | 0.491 | 0.632 | model fit of schematic ramp runs | met |
+| flow_setup, flow_hold, flow_violations | at least 0 ns, 0 | 2.135 ns, 0.107 ns, 0 | | | routed logic, OpenROAD | met |
+| odd_even: odd against even column, half scale (own) | 0.5 LSB | 0.103 | 0.061 | 0.190 | schematic, comparator extracted | met |
+| shift: odd behind even (own, quoted) | | 78.8 counts | 46.1 counts | 112.9 counts | schematic, comparator extracted | |
+| shift_clear: odd crossing after the even edge (own) | at least 0 | 51.0 counts | 15.1 counts | 91.1 counts | schematic, comparator extracted | met |
+| shift_room: window left after the odd edge (own) | at least 0 | 52.9 counts | 82.2 counts | 24.4 counts | schematic, comparator extracted | met |
+| ramp_inl: the ramp's own INL from the model's fit (own) | 2 LSB | 0.173 | 0.123 | 0.244 | model fit of schematic ramp runs | met |
+| row_step: second row's CDS code less the first's at 0, 512 and 1000 LSB (own) | 0.5 LSB | 0.010 | 0.007 | 0.007 | schematic ramp generator, bias and control shifters | met, and the 0.1 LSB stretch row |
 
-At tt and ss_cold the held figures (0.094 and 0.066 LSB) lie below the shifted ones (0.109 and 0.074 LSB): the timing shift pays at ff_hot, where the columns' edges are fastest and the held array reads 0.209 LSB. The shifted worst at tt and ss_cold stands about 0.02 LSB above the leads a hundredth of a count on either side, which is the scatter of the bench's transient (Benches, Interference bench). Before the column bias sampling and the timing shift, the same interference bench read 0.249 LSB at tt and 0.425 LSB at ff_hot (`signoff sim signoff/missca.toml interference`, 2026-12-22, 18:59 and 19:19 UTC, comparator extracted, other blocks schematic), with the neighbours crossing the reset window a fraction of a count ahead of the victim. The peak at ff_hot was confirmed outside CI on the code of the run of record (`python3 -m missca.interference --confirm 0.073 reset` in the header and netlists of `signoff sim signoff/missca.toml interference --corner ff_hot`, 2026-12-23, 07:41 to 07:49 UTC, comparator extracted, other blocks schematic). It read -0.1379 LSB at the bench's 2 ns step against -0.1242 LSB at 0.5 ns, so the bench's step reads that peak 0.014 LSB high (Benches, Interference bench). The path that moved the victim, and the repair, are in the design note Interference path in the reset window.
+The ramp's reset at each readout used to leave the next row's code 1.1 to 1.3 LSB high (two-row bench, 09:00 UTC, before the fix); the bias block now holds VBF and the ramp source's cascode gates against that kick (Benches, Two-row bench). The capture registers take an edge only inside their window, and the readout flags over-range and under-range (Logic). The new bias devices come before the columns in every deck and moved every mismatch sample's draw, so CI's own seed now reads 2.13 LSB in sample 2: the C_pix to C_ramp ratio's mismatch (about 1 LSB sigma at half scale) decides the row with the draw. A first attempt at the fix, an input network eight times larger, held thirty samples within 2 LSB but failed the model's INL at ff_hot and took CI past 30 minutes, so it was not kept (the failure note on function_mismatch). The held figure at ff_hot (0.207 LSB) lies above the shifted one (0.141 LSB): the timing shift pays where the columns' edges are fastest. The design note Interference path in the reset window gives the path that moved the victim and its repair.
 
-Two items stand on `signoff/pending` with their reasons: the column's width against a pitch that a sensor can use, and function_mismatch, which is met on CI's seed but reads 2.11 LSB in one of five samples of another draw (seed 2, outside CI). The datasheet (MISSCA datasheet) is the reference manual with pins, timing, calibration, power and plots. `doc/failures/` holds a note for each design failure met on the way, and the design review table the reviews' cases with their fixes.
+Two items stand on `signoff/pending` with their reasons: the column's width against a pitch that a sensor can use, and function_mismatch. The datasheet (MISSCA datasheet) is the reference manual with pins, timing, calibration, power and plots. `doc/failures/` holds a note for each design failure met on the way, and the design review table the reviews' cases with their fixes.
 
 ## Use
 
@@ -68,7 +69,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
 | `make plots`, `make picture` | redraw the datasheet's plots from the typical corner of the last `make test`, and doc/comparator-layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
-In a clean clone on 8 cores with an empty HOME and no other work on the machine, `bash .ci/run` ended SIGNOFF PASS for the comparator and for the column in 1101 s (commit 3259545, 2026-12-23 07:52 UTC), and in 1088 s with the same figures on 7a383b8 (08:18 UTC), which changes the plot script and documents only. On the same machine and also alone, `signoff run signoff/missca.toml` on the code before the shared operating point (e517cb2) took 1502 s at 06:30 UTC, and earlier clean clones of that code took 1708 and 1972 s with other work sharing the machine. The shared operating point of the array decks (Benches, Conversion timing in the array benches) saves about an eighth of every array run, and the interference search at ss_cold needed 53 array runs in place of 65; the rest of the difference is the machine's own speed, which varies from run to run. Most of the time is the interference bench's search at the three corners, 53 to 55 array runs each on a pool of six ngspice processes, and the model bench's twelve array runs at each corner. Run alone at one corner, the interference bench took 270 s at tt and at ff_hot (394 s at ss_cold on the code before), and the model bench 260 s at tt.
+In a clean clone on 8 cores with an empty HOME and no other work on the machine, `bash .ci/run` on 3321474 (2026-12-23 12:58 UTC) took 1561 s and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the column, whose only open row is function_mismatch. The run before the two-row bench, the previous row and the comparator's reversal runs took 1101 s (3259545). Most of the time is the interference bench's search at the three corners, about 53 array runs each on a pool of six ngspice processes, and the model bench's array runs at each corner.
 
 ## Layout of the repository
 

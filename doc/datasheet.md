@@ -102,36 +102,39 @@ The fullscale bench judges the calibration's result. It runs the calibration on 
 
 ## Results
 
-Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone of commit 3259545, started 2026-12-23 07:52 UTC (1101 s in all). The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor run, and the input network, level shifter, ramp generator, bias and control shifters as schematics with estimated wire loads. The model's parameters come from block runs of the same sign-off run at the same corner.
+Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone of commit 3321474, started 2026-12-23 12:58 UTC (1561 s in all). The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor run, and the input network, level shifter, ramp generator, bias and control shifters as schematics with estimated wire loads. The model's parameters come from block runs of the same sign-off run at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| function_typical: CDS code error | 2 LSB | 0.212 | | | schematic, comparator extracted |
-| function: CDS code error, dark and half scale | 2 LSB | 0.212 | 0.413 | 0.247 | schematic, comparator extracted |
-| function_mismatch: five samples at tt | 2 LSB | 0.110 to 1.856 | | | schematic, comparator extracted |
-| interference: worst over the reset window, the signal window and both | 0.3 LSB | 0.109 | 0.074 | 0.138 | schematic, comparator extracted |
+| function_typical: CDS code error | 2 LSB | 0.242 | | | schematic, comparator extracted |
+| function: CDS code error, dark, half scale, and half scale behind a previous row | 2 LSB | 0.242 | 0.262 | 0.146 | schematic, comparator extracted |
+| function_mismatch: five samples at tt | 2 LSB | 1.108 to 2.128 | | | schematic, comparator extracted |
+| interference: worst over the reset window, the signal window and both | 0.3 LSB | 0.099 | 0.065 | 0.141 | schematic, comparator extracted |
 | stage2_step: supply and ground current step | 10% | 1.73 | 2.01 | 1.30 | schematic, comparator extracted |
-| stage2_step_mismatch: ten samples at tt | 10% | 1.63 to 1.78 | | | schematic, comparator extracted |
-| delay_difference: bottom against top of range | 5 ns | 0.72 | 0.55 | 0.47 | schematic, comparator extracted |
-| noise: one CDS pair, estimate from .noise | 400 uVrms | 287 | 248 | 337 | schematic, comparator extracted |
-| power: column, ramp generator excluded | 20 uW | 17.19 | | | schematic, comparator extracted |
-| dnl: peak after calibration | 0.5 LSB | 0.064 | 0.061 | 0.058 | model |
-| inl: peak after calibration, endpoint line | 2 LSB | 0.433 | 0.389 | 0.499 | model |
+| stage2_step_mismatch: ten samples at tt | 10% | 1.68 to 1.76 | | | schematic, comparator extracted |
+| delay_difference: bottom against top of range | 5 ns | 0.43 | 0.15 | 0.28 | schematic, comparator extracted |
+| noise: one CDS pair, estimate from .noise | 400 uVrms | 287 | 249 | 337 | schematic, comparator extracted |
+| power: column, ramp generator excluded | 20 uW | 17.43 | | | schematic, comparator extracted |
+| dnl: peak after calibration | 0.5 LSB | 0.060 | 0.062 | 0.063 | model |
+| inl: peak after calibration, endpoint line | 2 LSB | 0.134 | 0.104 | 0.177 | model |
 | model_agreement: five inputs, odd and even columns | 1 LSB | 1 | 1 | 1 | model against schematic, comparator extracted |
-| full_scale: after calibration | 1015 to 1031 counts | 1022.9 | 1025.4 | 1019.8 | model's calibration, schematic ramp generator rerun |
-| offset after auto-zero and CDS (quoted) | | 0.0015 LSB | 0.0013 LSB | 0.0016 LSB | schematic, comparator extracted |
-| gain before trim, code 32 (quoted) | | 1.79% | 11.41% | -7.79% | schematic ramp generator |
-| gain after trim (quoted) | | -0.01% | 0.23% | -0.31% | model's calibration, schematic ramp generator rerun |
+| full_scale: after calibration | 1015 to 1031 counts | 1026.3 | 1023.1 | 1024.2 | model's calibration, schematic ramp generator rerun |
+| offset after auto-zero and CDS (quoted) | | 0.0015 LSB | 0.0014 LSB | 0.0016 LSB | schematic, comparator extracted |
+| gain before trim, code 32 (quoted) | | 1.54% | 11.19% | -8.07% | schematic ramp generator |
+| gain after trim (quoted) | | 0.32% | 0.01% | 0.12% | model's calibration, schematic ramp generator rerun |
 | logic_bench: failed checks | 0 | 0 | | | RTL and model in Icarus |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
-| flow_setup: worst of slow and fast corners, 5% derate | at least 0 ns | 1.954 | | | routed logic, OpenROAD |
+| flow_setup: worst of slow and fast corners, 5% derate | at least 0 ns | 2.135 | | | routed logic, OpenROAD |
 | flow_hold: worst of slow and fast corners, 5% derate | at least 0 ns | 0.107 | | | routed logic, OpenROAD |
 | flow_violations: routing and antenna | 0 | 0 | | | routed logic, OpenROAD |
-| odd_even: odd against even column, half scale (own) | 0.5 LSB | 0.271 | 0.160 | 0.415 | schematic, comparator extracted |
-| shift_clear, shift_room (own) | at least 0 | 51.3, 52.5 counts | 15.1, 82.7 counts | 90.8, 25.2 counts | schematic, comparator extracted |
-| ramp_inl: the ramp's own INL (own) | 2 LSB | 0.567 | 0.491 | 0.632 | model fit of schematic ramp runs |
+| odd_even: odd against even column, half scale (own) | 0.5 LSB | 0.103 | 0.061 | 0.190 | schematic, comparator extracted |
+| shift_clear, shift_room (own) | at least 0 | 51.0, 52.9 counts | 15.1, 82.2 counts | 91.1, 24.4 counts | schematic, comparator extracted |
+| ramp_inl: the ramp's own INL (own) | 2 LSB | 0.173 | 0.123 | 0.244 | model fit of schematic ramp runs |
+| row_step: second row against the first (own) | 0.5 LSB | 0.010 | 0.007 | 0.007 | schematic ramp generator, bias and control shifters |
 
-Every row with a limit is met at every corner where it is judged. The stretch row interference_stretch (0.1 LSB) is printed and gates nothing; it is missed at tt (0.109 LSB) and ff_hot (0.138 LSB). model_agreement sits at its limit: the edge codes of the model and the transistors agree within 0.05 counts, and one count comes from where each edge falls against the clock. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time, because ngspice has no periodic noise analysis. DNL and INL come from the model only. The function rows convert at dark and half scale, and since the run of record at half scale behind a previous row as well (Row timing). function_mismatch holds on CI's seed only: another draw of five samples at tt (seed 2, `signoff sim signoff/missca.toml conversion --corner tt --samples 5 --seed 2`, 07:40 UTC) reads 0.13 to 2.11 LSB, over the limit in one sample. Since the run of record the bias block's added devices (Row timing) have moved every sample's draw, and CI's own seed reads 1.11 to 2.13 LSB (`signoff sim signoff/missca.toml conversion --corner tt`, 09:33 UTC), so the row stands on the pending list. At 990 mV the five mismatch samples read -0.66 to +1.70 LSB in runs outside CI on the code before the shared trim shifters (Conversion sweep, With mismatch), most of it the gain of the C_pix to C_ramp ratio.
+Every row with a limit is met at every corner where it is judged, except function_mismatch, which reads 2.13 LSB in its second sample and stands on the pending list. The stretch row interference_stretch (0.1 LSB) is printed and gates nothing; it is missed at ff_hot (0.141 LSB). The stretch row of row_step (0.1 LSB) is met at every corner. model_agreement sits at its limit: the edge codes of the model and the transistors agree within 0.05 counts, and one count comes from where each edge falls against the clock. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time, because ngspice has no periodic noise analysis. DNL and INL come from the model only. The function rows convert at dark, at half scale, and at half scale behind a previous row (Row timing), whose pair reads within 0.011 LSB of the first row's at every corner.
+
+function_mismatch turns on the C_pix to C_ramp ratio, whose mismatch moves the half-scale edge code by about 1 LSB sigma, with up to one count of quantisation on top. The bias block's devices for the row-history fix come before the columns in every deck and moved every sample's draw: on the same seed the five samples read 0.11 to 1.86 LSB before them, and another draw (seed 2, 07:40 UTC, before them) read up to 2.11 LSB. An input network eight times larger held thirty samples within 2 LSB at half scale and at 990 mV, but took the odd column's reset edge to the end of its window at ff_hot, where the model's INL read 5.45 LSB, so it is not in this design (failure note on function_mismatch). At 990 mV the five mismatch samples read -0.66 to +1.70 LSB in runs outside CI on the code before the shared trim shifters (Conversion sweep, With mismatch).
 
 ## Interference by window
 
@@ -139,13 +142,13 @@ The interference bench converts the CDS pair as a row does and searches the neig
 
 | Mode | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| neighbours crossing the reset window | 0.109 LSB at 0.5 counts | 0.074 LSB at 0.345 counts | 0.138 LSB at 0.073 counts |
-| neighbours crossing the signal window | 0.058 LSB at 0.177 counts | 0.046 LSB at 0.191 counts | 0.126 LSB at 0.050 counts |
-| neighbours crossing both windows, grid worst | 0.062 LSB at 1 count | 0.036 LSB at -1 count | 0.021 LSB at 0.5 counts |
-| every plate held on VREF, at each mode's worst lead (quoted) | 0.094 LSB | 0.066 LSB | 0.209 LSB |
-| array runs of the search, with the quiet reference | 53 | 53 | 55 |
+| neighbours crossing the reset window | 0.099 LSB at 0.25 counts | 0.065 LSB at 46.3 counts | 0.141 LSB at 0.073 counts |
+| neighbours crossing the signal window | 0.054 LSB at 0.205 counts | 0.033 LSB at 0.191 counts | 0.117 LSB at 0.053 counts |
+| neighbours crossing both windows | 0.046 LSB at 48 counts | 0.027 LSB at -16 counts | 0.053 LSB at -22.7 counts |
+| every plate held on VREF, at each mode's worst lead (quoted) | 0.089 LSB | 0.054 LSB | 0.207 LSB |
+| array runs of the search, with the quiet reference | 55 | 63 | 57 |
 
-A lead is positive where the neighbours cross first. At tt and ss_cold the reset window's worst stands about 0.02 LSB above the leads a hundredth of a count on either side (0.085 and 0.075 LSB at tt, 0.057 LSB on both sides at ss_cold), which is the scatter of the bench's transient. At ff_hot the peak is smooth, and a run at a 0.5 ns step reads it at 0.124 LSB against the bench's 0.138 LSB (Benches, Interference bench). Before the column bias sampling and the timing shift the reset window's worst read 0.425 LSB at ff_hot and 0.249 LSB at tt. The remaining path is the logic ground and VBP moved by the 127 even neighbours that commit with an even victim (design note: Interference path in the reset window).
+A lead is positive where the neighbours cross first. The interference figure carries a numerical scatter of about 0.02 LSB between leads a hundredth of a count apart (Benches, Interference bench).
 
 The ramp's bow through a whole row, in the signal window after the reset window and the transfer at code 32, adds 0.011 LSB at tt and 0.017 LSB at ff_hot to the bow of one ramp after a preset (bow bench, row_inl_more_lsb, `signoff sim signoff/missca.toml parity bow --corner tt,ff_hot`, 20:47 UTC).
 
@@ -155,15 +158,15 @@ The column power row leaves the shared ramp generator out. The table gives the s
 
 | Consumer | Power | Share of one column |
 |---|---|---|
-| column: comparator and level shifter, with 1/256 of the bias block | 17.2 uW | 17.2 uW |
+| column: comparator and level shifter, with 1/256 of the bias block | 17.43 uW | 17.43 uW |
 | ramp generator, its source follower at 500 uA | 1631 uW | 6.4 uW |
-| bias block, with the VREF follower at 150 uA | 537 uW | 2.1 uW, inside the column figure |
-| logic shared by the array: Gray count, sequencer, calibration, readout | 1381 uW | 5.4 uW |
-| capture registers of one column, with their fan-in | 0.72 uW | 0.72 uW |
+| bias block, with the VREF follower at 150 uA and the ramp follower's master at 20 uA | 600 uW | 2.3 uW, inside the column figure |
+| logic shared by the array: Gray count, sequencer, calibration, readout | 1810 uW | 7.1 uW |
+| capture registers of one column, with their fan-in | 0.94 uW | 0.94 uW |
 
-A column with its share of every shared block and of the logic draws about 29.7 uW.
+A column with its share of every shared block and of the logic draws about 31.9 uW. The logic's figure rose from 1381 uW with the capture windows, 288 uW of it in combinational cells whose activity the flow's power step propagates; it is an estimate that has not been traced further (Flow).
 
-Since the run of record the bias block draws 19 uA more, for the ramp follower's master at 20 uA and the replica of the ramp master: 600 uW at tt, and 17.43 uW for the column with its 1/256 of the bias block (`signoff sim signoff/missca.toml power --corner tt --samples 0`, 2026-12-23 09:22 UTC, schematic, comparator extracted).
+The bias block draws 19 uA more than before the row-history fix, for the ramp follower's master at 20 uA and the replica of the ramp master.
 
 ## Plots
 
