@@ -91,6 +91,23 @@ def bow(times, far, held_preset):
             "bow3": float(fit.coef[3] / slope ** 3), "lag": float(lag), "residual_lsb": residual / measure.LSB}
 
 
+def neighbour_deck(title, copy, controls, vddl):
+    """The shared blocks, lines and rails with the neighbours' copies on one pixel level, for block runs of test
+    columns at the far end."""
+    odd, even = array.copies()
+    return [f"* {title}", *array.includes(copy), *array.shared_blocks(controls, vddl), *array.far_end(),
+            "isink vdda vbn_pad 5u", "xsink_master vbn_pad vbn_pad 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1",
+            "xvbn_line vbn_pad vbn line", "cvbn vbn_pad 0 1p",
+            "vfd fd_source 0 {fd_reset}", "rfd fd_source fd 1k",
+            f"xpixel_odd fd pix_odd vddpix gnda_far vbn az_far pixel_x{odd}",
+            f"xpixel_even fd pix_even vddpix gnda_far vbn az_far pixel_x{even}",
+            "xodd pix_odd ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_odd vdda_far "
+            f"gnda_far vddl_far gndl_far {array.plates(True)} column_x{odd}",
+            "xeven pix_even ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_even vdda_far "
+            f"gnda_far vddl_far gndl_far {array.plates(False)} column_x{even}",
+            f"cload_odd cmp_odd gndl_far {5e-15 * odd:g}", f"cload_even cmp_even gndl_far {5e-15 * even:g}"]
+
+
 def comparator_deck(copy, rest, trim, vddl):
     """Columns at the far end of the array's lines and rails. Each of the first has its own bench ramp at one
     rate; the last shares the ramp line, held by the generator at the trim code, with the neighbours' copies, so
@@ -102,19 +119,7 @@ def comparator_deck(copy, rest, trim, vddl):
                               vrst=[(0, array.conditions()["ramp_rest"]), (ramp.PRESET, ramp.start_level(array.conditions()["ramp_rest"]))],
                               trim=trim, plate_supply=[(0, 0), (delay.AUTO_ZERO_END + 20e-9, vddl)],
                               plate_reference=[(0, vddl), (delay.AUTO_ZERO_END + 40e-9, 0)])
-    odd, even = array.copies()
-    lines = ["* comparator delay against the input's rate, at the bottom of the range", *array.includes(copy),
-             *array.shared_blocks(controls, vddl), *array.far_end(),
-             "isink vdda vbn_pad 5u", "xsink_master vbn_pad vbn_pad 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1",
-             "xvbn_line vbn_pad vbn line", "cvbn vbn_pad 0 1p",
-             "vfd fd_source 0 {fd_reset}", "rfd fd_source fd 1k",
-             f"xpixel_odd fd pix_odd vddpix gnda_far vbn az_far pixel_x{odd}",
-             f"xpixel_even fd pix_even vddpix gnda_far vbn az_far pixel_x{even}",
-             "xodd pix_odd ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_odd vdda_far "
-             f"gnda_far vddl_far gndl_far {array.plates(True)} column_x{odd}",
-             "xeven pix_even ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_even vdda_far "
-             f"gnda_far vddl_far gndl_far {array.plates(False)} column_x{even}",
-             f"cload_odd cmp_odd gndl_far {5e-15 * odd:g}", f"cload_even cmp_even gndl_far {5e-15 * even:g}"]
+    lines = neighbour_deck("comparator delay against the input's rate, at the bottom of the range", copy, controls, vddl)
     probes = []
     for index, factor in enumerate(RATES):
         slope = ramp.TARGET * factor
@@ -145,19 +150,7 @@ def reversal_deck(copy, rest, vddl, falls, stop):
     controls = array.Controls(az=[(0, vddl), (delay.AUTO_ZERO_END, 0)], reset=[(0, vddl)], hold=[(0, vddl)],
                               vrst=[(0, rest)], plate_supply=[(0, 0), (delay.AUTO_ZERO_END + 20e-9, vddl)],
                               plate_reference=[(0, vddl), (delay.AUTO_ZERO_END + 40e-9, 0)])
-    odd, even = array.copies()
-    lines = ["* comparator edges with the ramp falling back after the crossing", *array.includes(copy),
-             *array.shared_blocks(controls, vddl), *array.far_end(),
-             "isink vdda vbn_pad 5u", "xsink_master vbn_pad vbn_pad 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1",
-             "xvbn_line vbn_pad vbn line", "cvbn vbn_pad 0 1p",
-             "vfd fd_source 0 {fd_reset}", "rfd fd_source fd 1k",
-             f"xpixel_odd fd pix_odd vddpix gnda_far vbn az_far pixel_x{odd}",
-             f"xpixel_even fd pix_even vddpix gnda_far vbn az_far pixel_x{even}",
-             "xodd pix_odd ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_odd vdda_far "
-             f"gnda_far vddl_far gndl_far {array.plates(True)} column_x{odd}",
-             "xeven pix_even ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_even vdda_far "
-             f"gnda_far vddl_far gndl_far {array.plates(False)} column_x{even}",
-             f"cload_odd cmp_odd gndl_far {5e-15 * odd:g}", f"cload_even cmp_even gndl_far {5e-15 * even:g}"]
+    lines = neighbour_deck("comparator edges with the ramp falling back after the crossing", copy, controls, vddl)
     probes = []
     for index, fall in enumerate([None, *falls]):
         points = [(0, rest), (ramp.PRESET, rest), (ramp.PRESET + 1e-9, start), (ramp.RELEASE, start)]
