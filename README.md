@@ -52,7 +52,7 @@ All figures below come from one clean-clone `bash .ci/run` of commit 3321474, st
 | ramp_inl: the ramp's own INL from the model's fit (own) | 2 LSB | 0.173 | 0.123 | 0.244 | model fit of schematic ramp runs | met |
 | row_step: second row's CDS code less the first's at 0, 512 and 1000 LSB (own) | 0.5 LSB | 0.010 | 0.007 | 0.007 | schematic ramp generator, bias and control shifters | met, and the 0.1 LSB stretch row |
 
-The ramp's reset at each readout used to leave the next row's code 1.1 to 1.3 LSB high (two-row bench, 09:00 UTC, before the fix); the bias block now holds VBF and the ramp source's cascode gates against that kick (Benches, Two-row bench). The capture registers take an edge only inside their window, and the readout flags over-range and under-range (Logic). The new bias devices come before the columns in every deck and moved every mismatch sample's draw, so CI's own seed now reads 2.13 LSB in sample 2: the C_pix to C_ramp ratio's mismatch (about 1 LSB sigma at half scale) decides the row with the draw. A first attempt at the fix, an input network eight times larger, held thirty samples within 2 LSB but failed the model's INL at ff_hot and took CI past 30 minutes, so it was not kept (the failure note on function_mismatch). The held figure at ff_hot (0.207 LSB) lies above the shifted one (0.141 LSB): the timing shift pays where the columns' edges are fastest. The design note Interference path in the reset window gives the path that moved the victim and its repair.
+The ramp's reset at each readout used to leave the next row's code 1.1 to 1.3 LSB high (`signoff sim signoff/missca.toml rows --corner tt --samples 0`, 2026-12-23 09:00 UTC, before the fix, schematic); the bias block now holds VBF and the ramp source's cascode gates against that kick (Benches, Two-row bench). The capture registers take an edge only inside their window, and the readout flags over-range and under-range (Logic). The new bias devices come before the columns in every deck and moved every mismatch sample's draw, so CI's own seed now reads 2.13 LSB in sample 2: the C_pix to C_ramp ratio's mismatch (about 1 LSB sigma at half scale) decides the row with the draw. A first attempt at the fix, an input network eight times larger, held thirty samples at tt within 2 LSB (`make mismatch` on its own branch, 2026-12-23 10:05 to 10:30 UTC, schematic, comparator extracted) but failed the model's INL at ff_hot (5.45 LSB, model) in a clean-clone `bash .ci/run` of that design (12:24 to 12:57 UTC), whose spec check alone took 1834 s, so it was not kept (the failure note on function_mismatch). The held figure at ff_hot (0.207 LSB) lies above the shifted one (0.141 LSB): the timing shift pays where the columns' edges are fastest. The design note Interference path in the reset window gives the path that moved the victim and its repair.
 
 Two items stand on `signoff/pending` with their reasons: the column's width against a pitch that a sensor can use, and function_mismatch. The datasheet (MISSCA datasheet) is the reference manual with pins, timing, calibration, power and plots. `doc/failures/` holds a note for each design failure met on the way, and the design review table the reviews' cases with their fixes.
 
@@ -69,7 +69,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
 | `make plots`, `make picture` | redraw the datasheet's plots from the typical corner of the last `make test`, and doc/comparator-layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
-In a clean clone on 8 cores with an empty HOME and no other work on the machine, `bash .ci/run` on 3321474 (2026-12-23 12:58 UTC) took 1561 s and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the column, whose only open row is function_mismatch. The run before the two-row bench, the previous row and the comparator's reversal runs took 1101 s (3259545). Most of the time is the interference bench's search at the three corners, about 53 array runs each on a pool of six ngspice processes, and the model bench's array runs at each corner.
+In a clean clone on 8 cores with an empty HOME and no other work on the machine, `bash .ci/run` on 3321474 (2026-12-23 12:58 UTC) took 1561 s and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the column, whose only open row is function_mismatch. The same command on a311784, which adds documents and a refactor of the model's block-run decks with the same deck text, took 1800 s at 13:29 UTC with the same figures: the margin to 30 minutes is thin, and the machine's speed varies by about 30% between runs. The run before the two-row bench, the previous row and the comparator's reversal runs took 1101 s (3259545). Most of the time is the interference bench's search at the three corners, about 53 array runs each on a pool of six ngspice processes, and the model bench's array runs at each corner.
 
 ## Layout of the repository
 
