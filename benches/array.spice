@@ -78,3 +78,11 @@ xsample VBN AZ hold GNDA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 xhold hold 0 cap_cmim w=30u l=30u m=1
 xsink PIX hold GNDA GNDA sg13_hv_nmos w=2u l=4u ng=1 m=1
 .ends pixel
+
+* the capture registers' clock load on CMP_L: the first cell of the capture logic, and
+* behind it 24 clock pins of 2.8 ff (two 11-bit counts and two valid bits), the flag's
+* data pin and about 20 ff of wire, all on the column's own logic supply
+.subckt capture_load CMP_L VDDL GNDL
+xbuffer clock CMP_L VDDL GNDL sg13g2_buf_1
+cclock clock GNDL 90f
+.ends capture_load

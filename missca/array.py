@@ -78,7 +78,13 @@ class Prepared:
 def includes(copy):
     netlist = os.environ.get("SIGNOFF_NETLIST") or str(copy.parent / "cells_for_check.spice")
     return [spice.header(), f".include {CONDITIONS}", f'.include "{netlist}"', f".include {COLUMN}",
-            f".include {ARRAY}", f".include {copy}", ".options method=gear reltol=1e-4 rshunt=1e12"]
+            f".include {ARRAY}", f".include {spice.standard_cells()}", f".include {copy}",
+            ".options method=gear reltol=1e-4 rshunt=1e12"]
+
+
+def capture_load(node, factor=1, vddl="vddl_far", gndl="gndl_far"):
+    """The capture registers' clock load on one CMP_L, or on a copy's, on the column's own logic supply."""
+    return f"xclock_{node} {node} {vddl} {gndl} capture_load" + (f"_x{factor}" if factor != 1 else "")
 
 
 def shared_blocks(controls, vddl):
@@ -151,17 +157,20 @@ def ramp_load(victim_levels=None, neighbour_levels=None, victim_odd=False):
             "rload_inn_odd load_inn_odd 0 1e9", "rload_inp_even load_inp_even 0 1e9", "rload_inn_even load_inn_even 0 1e9"]
 
 
-def columns(victim_fd, neighbour_fd, victim_odd=False):
+def columns(victim_fd, neighbour_fd, victim_odd=False, odd_fd=None):
     """Victim and neighbours at the far end, each with its pixel; pixel sinks biased from the pad. The neighbours
-    are an odd and an even copy, whose pixels share one gate source; only the odd columns switch their plates."""
+    are an odd and an even copy, whose pixels share one gate source unless the odd copy has its own, odd_fd; only
+    the odd columns switch their plates."""
     odd, even = copies(victim_odd)
+    odd_gate = "fd_odd" if odd_fd else "fd_neighbours"
+    own = [f"vfd_odd fd_odd_source 0 {pwl(odd_fd)}", "rfd_odd fd_odd_source fd_odd 1k"] if odd_fd else []
     return [f"vfd_victim fd_victim_source 0 {pwl(victim_fd)}", "rfd_victim fd_victim_source fd_victim 1k",
             f"vfd_neighbours fd_neighbours_source 0 {pwl(neighbour_fd)}",
-            "rfd_neighbours fd_neighbours_source fd_neighbours 1k",
+            "rfd_neighbours fd_neighbours_source fd_neighbours 1k", *own,
             "isink vdda vbn_pad 5u", "xsink_master vbn_pad vbn_pad 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1",
             "xvbn_line vbn_pad vbn line", "cvbn vbn_pad 0 1p",
             "xpixel_victim fd_victim pix_victim vddpix gnda_far vbn az_far pixel",
-            f"xpixel_odd fd_neighbours pix_odd vddpix gnda_far vbn az_far pixel_x{odd}",
+            f"xpixel_odd {odd_gate} pix_odd vddpix gnda_far vbn az_far pixel_x{odd}",
             f"xpixel_even fd_neighbours pix_even vddpix gnda_far vbn az_far pixel_x{even}",
             "xvictim pix_victim ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_victim vdda_far gnda_far "
             f"vddl_far gndl_far {plates(victim_odd)} column",
@@ -169,8 +178,7 @@ def columns(victim_fd, neighbour_fd, victim_odd=False):
             f"gnda_far vddl_far gndl_far {plates(True)} column_x{odd}",
             "xeven pix_even ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_even vdda_far "
             f"gnda_far vddl_far gndl_far {plates(False)} column_x{even}",
-            "cload_victim cmp_victim gndl_far 5f", f"cload_odd cmp_odd gndl_far {5e-15 * odd:g}",
-            f"cload_even cmp_even gndl_far {5e-15 * even:g}"]
+            capture_load("cmp_victim"), capture_load("cmp_odd", odd), capture_load("cmp_even", even)]
 
 
 @dataclass

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -10,8 +11,10 @@ MID_SCALE = 0.5
 # the product's reset window; each window starts 64 lsb below the victim's crossing, so the later odd
 # neighbours of a timing-shifted array also cross inside it
 COUNTS = 224
-MODES = ("reset", "signal", "both")
-WINDOWS = ("reset", "signal")
+# in image, the odd neighbours' pixels stand one timing shift lower than the even ones', so that all 255 cross the
+# signal window together, as an image may have them
+MODES = ("reset", "signal", "both", "image")
+WINDOWS = ("reset", "signal", "image")
 QUIET_STEP = window.QUIET * measure.LSB
 # leads in counts, positive where the neighbours cross first; the search starts at minus the victim's delay
 COARSE = (-16, -4, -1, -0.25, 0, 0.25, 0.5, 1, 4, 16, 48)
@@ -20,6 +23,10 @@ ROUNDS = 20
 DIGITS = 3
 GOLDEN = (3 - math.sqrt(5)) / 2
 ROUND_RUNS = 4
+# the odd neighbours' later crossing, first read from their input step, is corrected from image runs at lead 0
+# until their edge comes within ALIGNED counts of the even neighbours'
+ALIGN_RUNS = 3
+ALIGNED = 0.05
 CONFIRM_STEP = 0.5e-9
 # the victim crosses 64 counts into the signal window; the runs stop 96 counts later, which holds its edge and
 # the neighbours' when they cross as far behind it as its delay (31.5 counts at ss_cold; delay_counts checks it)
@@ -37,18 +44,23 @@ def case_name(mode, lead):
     return "quiet" if mode == "quiet" else f"{mode}_{label(lead)}"
 
 
-def case(mode, lead):
+def case(mode, lead, later=None):
     """The CDS pair of a mode, its neighbours crossing lead counts before the victim (after it where negative)
-    in the windows that the mode names and 200 lsb behind it in the others."""
+    in the windows that the mode names and 200 lsb behind it in the others. In image, the odd neighbours' pixels
+    fall later volts less, the ramp volts by which an odd column crosses after an even one."""
     if mode != "quiet" and mode not in MODES:
         raise ValueError(f"no mode {mode!r}")
     reset = -lead * measure.LSB if mode in ("reset", "both") else QUIET_STEP
-    signal = MID_SCALE - lead * measure.LSB if mode in ("signal", "both") else MID_SCALE + QUIET_STEP
-    return window.Conversion(MID_SCALE, reset, signal)
+    signal = MID_SCALE - lead * measure.LSB if mode in ("signal", "both", "image") else MID_SCALE + QUIET_STEP
+    if mode != "image":
+        return window.Conversion(MID_SCALE, reset, signal)
+    if later is None or not later > 0:
+        raise measure.MeasurementError(f"the image mode needs the odd columns' later crossing, not {later}")
+    return window.Conversion(MID_SCALE, reset, signal, odd_signal=signal - later)
 
 
 def crossed(mode):
-    return {"quiet": (), "reset": ("reset",), "signal": ("signal",), "both": ("reset", "signal")}[mode]
+    return {"quiet": (), "reset": ("reset",), "signal": ("signal",), "both": ("reset", "signal"), "image": ("signal",)}[mode]
 
 
 def shift(quiet, active):
@@ -79,12 +91,15 @@ def coarse_leads(delay):
 
 
 def measured_leads(result, mode):
-    """Counts by which the neighbours' edge leads the victim's, in each window where the mode has them cross."""
+    """Counts by which the neighbours' edge leads the victim's, in each window where the mode has them cross, and
+    the odd neighbours' too in image."""
     leads = {}
     for label in crossed(mode):
-        if f"neighbours_{label}" not in result:
-            raise measure.MeasurementError(f"the neighbours have no edge in the {label} window")
-        leads[label] = (result[f"edge_{label}"] - result[f"neighbours_{label}"]) / measure.COUNT
+        keys = {label: f"neighbours_{label}"} | ({"odd": f"odd_neighbours_{label}"} if mode == "image" else {})
+        for name, key in keys.items():
+            if key not in result:
+                raise measure.MeasurementError(f"the {'odd ' * (name == 'odd')}neighbours have no edge in the {label} window")
+            leads[name] = (result[f"edge_{label}"] - result[key]) / measure.COUNT
     return leads
 
 
@@ -146,15 +161,17 @@ class Cases:
     def __init__(self, bench, plan, pool, held=False, max_step=None, tag=""):
         self.bench, self.plan, self.pool, self.held, self.max_step, self.tag = bench, plan, pool, held, max_step, tag
         self.results, self.jobs = {}, {}
+        self.later = None
+
+    def run(self, mode, lead, name):
+        return self.pool.submit(window.simulate, self.bench, case(mode, lead, self.later), name,
+                                neighbours_flip=mode != "quiet", with_logic=False, plan=self.plan, held=self.held,
+                                max_step=self.max_step, until=SIGNAL_TAIL * measure.COUNT)
 
     def submit(self, pairs):
         for mode, lead in pairs:
             if (mode, lead) not in self.results and (mode, lead) not in self.jobs:
-                name = self.tag + case_name(mode, lead)
-                self.jobs[mode, lead] = self.pool.submit(window.simulate, self.bench, case(mode, lead), name,
-                                                         neighbours_flip=mode != "quiet", with_logic=False, plan=self.plan,
-                                                         held=self.held, max_step=self.max_step,
-                                                         until=SIGNAL_TAIL * measure.COUNT)
+                self.jobs[mode, lead] = self.run(mode, lead, self.tag + case_name(mode, lead))
 
     def wait(self, pairs):
         """Results of the pairs, each checked against the full-length ramp in both windows."""
@@ -169,6 +186,24 @@ class Cases:
     def shifts(self, pairs):
         quiet, *results = self.wait([("quiet", 0.0), *pairs])
         return [shift(quiet, result) for result in results]
+
+    def submit_odd(self):
+        """The odd victim's run under the plan, from which measure_later reads the odd columns' later crossing."""
+        conversion = dataclasses.replace(case("quiet", 0.0), victim_odd=True)
+        self.odd_job = self.pool.submit(window.first_odd, self.bench, conversion, self.plan)
+
+    def measure_later(self):
+        """The odd columns' later crossing in volts, aligned so that in image their edges come with the even ones'."""
+        self.later = window.later_crossing(self.wait([("quiet", 0.0)])[0], self.odd_job.result())
+        for index in range(ALIGN_RUNS):
+            name = f"{self.tag}align_{index}"
+            leads = measured_leads(conversion.checked(self.run("image", 0.0, name).result(), name), "image")
+            self.misalignment = leads["odd"] - leads["signal"]
+            if abs(self.misalignment) <= ALIGNED:
+                return self.later
+            self.later -= self.misalignment * measure.LSB
+        raise measure.MeasurementError(f"the odd neighbours' edge still stands {self.misalignment:.3g} counts from the "
+                                       f"even ones' after {ALIGN_RUNS} alignment runs")
 
     @property
     def runs(self):
@@ -186,8 +221,10 @@ def search(cases):
     """Coarse leads from minus the victim's delay to +48 counts in each mode, then a golden-section search of
     the worst bracket of the modes that searched_modes names, together. Returns the delay, the brackets and the
     rounds."""
-    cases.submit([("quiet", 0.0)] + [(mode, lead) for mode in MODES for lead in COARSE if lead >= 0])
+    cases.submit_odd()
+    cases.submit([("quiet", 0.0)] + [(mode, lead) for mode in MODES if mode != "image" for lead in COARSE if lead >= 0])
     delay = delay_counts(cases.wait([("quiet", 0.0)])[0])
+    cases.measure_later()
     leads = coarse_leads(delay)
     for mode in MODES:
         cases.submit([(mode, lead) for lead in leads])
@@ -199,6 +236,8 @@ def search(cases):
 def report(cases, delay, brackets, rounds):
     """The figures of the search, each case under its own name; the worst lead of each mode."""
     print(f"delay_counts = {delay:.5g}")
+    print(f"later_mv = {cases.later * 1e3:.5g}")
+    print(f"alignment_counts = {cases.misalignment:.4g}")
     for mode in MODES:
         leads = sorted(lead for kind, lead in cases.results if kind == mode)
         for lead, value in zip(leads, cases.shifts([(mode, lead) for lead in leads])):
@@ -207,7 +246,7 @@ def report(cases, delay, brackets, rounds):
         print(f"shift_{mode}_lsb = {bracket.value:.5g}")
         print(f"lead_{mode}_counts = {bracket.best:g}")
         for label, counts in measured_leads(cases.results[mode, bracket.best], mode).items():
-            print(f"measured_lead_{mode}{'_' + label if mode == 'both' else ''}_counts = {counts:.4g}")
+            print(f"measured_lead_{mode}{'_' + label if mode == 'both' or label == 'odd' else ''}_counts = {counts:.4g}")
         print(f"bracket_{mode}_counts = {bracket.width:.4g}")
     print(f"refinement_rounds = {rounds}")
     print(f"array_runs = {cases.runs}")
@@ -216,8 +255,9 @@ def report(cases, delay, brackets, rounds):
 
 
 def held_shift(held, worsts):
-    """The refined worst lead of each mode with the timing-shift switches held, against a held quiet run."""
-    pairs = sorted(worsts.items())
+    """The refined worst lead of each mode with the timing-shift switches held, against a held quiet run. The image
+    mode is left out: with the switches held its odd neighbours would cross one shift ahead of the even ones."""
+    pairs = sorted((mode, lead) for mode, lead in worsts.items() if mode != "image")
     shifts = held.shifts(pairs)
     for pair, value in zip(pairs, shifts):
         print(f"held_{case_name(*pair)}_lsb = {value:.5g}")
@@ -264,6 +304,9 @@ def confirm(mode, lead):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
             coarse, fine = Cases(bench, plan, pool), Cases(bench, plan, pool, max_step=CONFIRM_STEP, tag="fine_")
+            if mode == "image":
+                coarse.submit_odd()
+                fine.later = coarse.measure_later()
             coarse.submit([("quiet", 0.0), (mode, lead)])
             fine.submit([("quiet", 0.0), (mode, lead)])
             value, fine_value = coarse.shifts([(mode, lead)])[0], fine.shifts([(mode, lead)])[0]

@@ -105,7 +105,7 @@ def neighbour_deck(title, copy, controls, vddl):
             f"gnda_far vddl_far gndl_far {array.plates(True)} column_x{odd}",
             "xeven pix_even ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_even vdda_far "
             f"gnda_far vddl_far gndl_far {array.plates(False)} column_x{even}",
-            f"cload_odd cmp_odd gndl_far {5e-15 * odd:g}", f"cload_even cmp_even gndl_far {5e-15 * even:g}"]
+            array.capture_load("cmp_odd", odd), array.capture_load("cmp_even", even)]
 
 
 def comparator_deck(copy, rest, trim, vddl):
@@ -134,7 +134,7 @@ def comparator_deck(copy, rest, trim, vddl):
         lines += [f"xpixel{index} fd pix{index} vddpix gnda_far vbn az_far pixel",
                   f"xtest{index} pix{index} {line} vref_far vbp_far vbpc_far vcl_far az_far cmp{index} "
                   f"vdda_far gnda_far vddl_far gndl_far {array.plates(False)} column",
-                  f"cload{index} cmp{index} gndl_far 5f"]
+                  array.capture_load(f"cmp{index}")]
         probes += [f"v(xtest{index}.inp,xtest{index}.inn)", f"v(cmp{index})", f"v({line})"]
     lines += [f".tran 2n {stop:.9g}", ".control", "run", f"wrdata comparator.data {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines)
@@ -164,7 +164,7 @@ def reversal_deck(copy, rest, vddl, falls, stop):
                   f"xpixel{index} fd pix{index} vddpix gnda_far vbn az_far pixel",
                   f"xtest{index} pix{index} ramp_far{index} vref_far vbp_far vbpc_far vcl_far az_far cmp{index} "
                   f"vdda_far gnda_far vddl_far gndl_far {array.plates(False)} column",
-                  f"cload{index} cmp{index} gndl_far 5f"]
+                  array.capture_load(f"cmp{index}")]
         probes += [f"v(xtest{index}.inp,xtest{index}.inn)", f"v(cmp{index})"]
     lines += [f".tran 1n {stop:.9g}", ".control", "run", f"wrdata reversal.data {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines)

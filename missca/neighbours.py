@@ -28,9 +28,10 @@ def cells_text():
 
 def write_copy(folder, cells=None):
     """Write the neighbours as a column and a pixel multiplied by 128 and by 127; return the file."""
-    text = (cells if cells is not None else cells_text()) + COLUMN.read_text() + ARRAY.read_text()
+    text = ((cells if cells is not None else cells_text()) + COLUMN.read_text() + ARRAY.read_text()
+            + spice.standard_cells().read_text())
     path = Path(folder) / "neighbours.spice"
-    path.write_text("".join(netlist.multiplied(text, ["column", "pixel"], factor) for factor in (ODD, EVEN)))
+    path.write_text("".join(netlist.multiplied(text, ["column", "pixel", "capture_load"], factor) for factor in (ODD, EVEN)))
     return path
 
 
@@ -48,6 +49,7 @@ def _fixture(tag, cell, scale, odd):
     lifted 80 mV from then on, near the shift at tt (45 to 109 mV over the corners), so that it still starts
     below its trip point and flips inside the rising step."""
     lift = "+0.08" if odd else ""
+    load = "capture_load" if scale == 1 else f"capture_load_x{scale}"
     if odd:
         plates = f"plate_supply_{tag} plate_reference_{tag}"
         sources = (f"vplate_supply_{tag} plate_supply_{tag} 0 pwl(0 0 2.04u 0 2.05u {{vdd}})\n"
@@ -69,7 +71,7 @@ vvdda_{tag} vdda_{tag} 0 {{vdd}}
 vvddl_{tag} vddl_{tag} 0 {{vddl}}
 {sources}
 x{tag} pix_{tag} ramp_{tag} vref_{tag} vbp_{tag} vbpc_{tag} vcl_{tag} az_{tag} cmp_{tag} vdda_{tag} 0 vddl_{tag} 0 {plates} {cell}
-cload_{tag} cmp_{tag} 0 {5e-15 * scale:g}
+xclock_{tag} cmp_{tag} vddl_{tag} 0 {load}
 .meas tran static_{tag} avg i(vvdda_{tag}) from=1.5u to=2u
 .meas tran idle_{tag} avg i(vvdda_{tag}) from=2.6u to=2.95u
 .meas tran ramp_{tag} integ i(vramp_{tag}) from=2.95u to=3.45u
@@ -98,7 +100,8 @@ def check_deck(copy, cells):
         odd = parity == "odd"
         fixtures += [_fixture(f"victim_{parity}", "column", 1, odd), _fixture(f"copy_{parity}", f"column_x{factor}", factor, odd)]
     body = ["* neighbour copy check", nominal_header(), f".include {CONDITIONS}",
-            f'.include "{cells}"', f".include {COLUMN}", f".include {copy}",
+            f'.include "{cells}"', f".include {COLUMN}", f".include {ARRAY}", f".include {spice.standard_cells()}",
+            f".include {copy}",
             ".options method=gear reltol=1e-4", ".param vramp=1.4",
             "vdda vdda 0 {vdd}",
             "iref vdda iref_in {iref}",

@@ -35,6 +35,11 @@ def figures(text):
     return found
 
 
+def standard_cells():
+    """The kit's standard cell netlist, whose first cell of the capture logic loads each CMP_L."""
+    return Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
 def environment():
     """The sign-off tool's environment where it set one; a plain kit set-up for tests otherwise."""
     env = dict(os.environ)

@@ -146,12 +146,14 @@ def after_previous(plan, previous, vddl):
 
 @dataclass
 class Conversion:
-    """A CDS pair: the victim's pixel step, and the neighbours' steps in the reset and signal windows, in volts."""
+    """A CDS pair: the victim's pixel step, and the neighbours' steps in the reset and signal windows, in volts.
+    odd_signal, where given, is the odd neighbours' own step in the signal window."""
 
     victim: float
     neighbours_reset: float
     neighbours_signal: float
     victim_odd: bool = False
+    odd_signal: float = None
 
 
 @dataclass
@@ -276,6 +278,10 @@ def deck(prepared, conversion, vddl, reset, signal, with_logic, name, held=False
     victim_fd = moved([(0, pixel.reset), (transfer, pixel.gate_for_step(conversion.victim))], lead)
     neighbour_fd = moved([(0, pixel.reset), (QUIET_SHIFT, pixel.gate_for_step(conversion.neighbours_reset)),
                           (transfer, pixel.gate_for_step(conversion.neighbours_signal))], lead)
+    odd_fd = None
+    if conversion.odd_signal is not None:
+        odd_fd = moved([(0, pixel.reset), (QUIET_SHIFT, pixel.gate_for_step(conversion.neighbours_reset)),
+                        (transfer, pixel.gate_for_step(conversion.odd_signal))], lead)
     logic = array.Logic(reset_n=moved([(0, 0), (reset.release - 50e-9, vddl)], lead),
                         enable=moved([(0, 0), (reset.load - 5e-9, vddl)], lead),
                         load=moved([(0, 0), (reset.load - 7e-9, vddl), (reset.load + 3e-9, 0),
@@ -286,7 +292,7 @@ def deck(prepared, conversion, vddl, reset, signal, with_logic, name, held=False
     # measures go in the control block: with .meas lines as well, ngspice -b runs the transient twice
     lines = ["* victim column at the far end of the rail with its 255 neighbours", *array.includes(prepared.copy),
              *array.shared_blocks(plan, vddl), *array.far_end(),
-             *array.columns(victim_fd, neighbour_fd, conversion.victim_odd),
+             *array.columns(victim_fd, neighbour_fd, conversion.victim_odd, odd_fd),
              *array.logic(logic, vddl, clock_file(name)) * with_logic, *[f".include {start}"] * (start is not None),
              f".tran 2n {stop:.12g}" + (f" 0 {max_step:.12g}" if max_step else ""),
              f".save {' '.join(probes + array.result_probes() * with_logic)}", ".control", "run",
@@ -332,6 +338,10 @@ def analysed(waves, full, line, reset, signal, vddl, leads=None, later=0.0):
         result[f"edge_{label}"] = edge(times, victim, vddl, window, f"the victim's {label}")
         if label in leads:
             result[f"neighbours_{label}"] = edge(times, waves["cmp_even"], vddl, window, f"the neighbours' {label}")
+            try:
+                result[f"odd_neighbours_{label}"] = edge(times, waves["cmp_odd"], vddl, window, "")
+            except measure.MeasurementError:
+                pass
     result["expected"] = (full.rise_time(result["rise_signal"]) - full.rise_time(result["rise_reset"])) / measure.COUNT
     return result
 

@@ -1,5 +1,6 @@
 import math
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -33,8 +34,15 @@ def test_cases_set_the_neighbours_pixel_steps():
     assert (signal.neighbours_reset, signal.neighbours_signal) == pytest.approx((200 * LSB, 0.5 + 4 * LSB))
     both = interference.case("both", 0.25)
     assert (both.neighbours_reset, both.neighbours_signal) == pytest.approx((-0.25 * LSB, 0.5 - 0.25 * LSB))
+    assert both.odd_signal is None
+    image = interference.case("image", 0.25, 0.08)
+    assert (image.neighbours_reset, image.neighbours_signal) == pytest.approx((200 * LSB, 0.5 - 0.25 * LSB))
+    assert image.odd_signal == pytest.approx(0.5 - 0.25 * LSB - 0.08)
     with pytest.raises(ValueError):
         interference.case("reset_signal", 0)
+    for later in (None, 0.0, -0.08):
+        with pytest.raises(measure.MeasurementError):
+            interference.case("image", 0.25, later)
 
 
 def test_coarse_leads_start_at_minus_the_delay():
@@ -92,14 +100,15 @@ def test_refinement_of_three_brackets_together():
 
 
 def test_both_windows_are_refined_only_where_they_hold_the_largest_magnitude():
-    def brackets(reset, signal, both):
+    def brackets(reset, signal, both, image=0.0):
         return {mode: interference.Bracket([0.0, 1.0], [value, 0.0])
-                for mode, value in (("reset", reset), ("signal", signal), ("both", both))}
+                for mode, value in (("reset", reset), ("signal", signal), ("both", both), ("image", image))}
 
-    assert interference.searched_modes(brackets(-0.1, 0.05, 0.08)) == ["reset", "signal"]
-    assert interference.searched_modes(brackets(0.05, -0.1, 0.08)) == ["reset", "signal"]
-    assert interference.searched_modes(brackets(-0.05, 0.08, -0.1)) == ["reset", "signal", "both"]
-    assert interference.searched_modes(brackets(0.08, -0.05, 0.08)) == ["reset", "signal", "both"]
+    assert interference.searched_modes(brackets(-0.1, 0.05, 0.08)) == ["reset", "signal", "image"]
+    assert interference.searched_modes(brackets(0.05, -0.1, 0.08)) == ["reset", "signal", "image"]
+    assert interference.searched_modes(brackets(-0.05, 0.08, -0.1)) == ["reset", "signal", "both", "image"]
+    assert interference.searched_modes(brackets(0.08, -0.05, 0.08)) == ["reset", "signal", "both", "image"]
+    assert interference.searched_modes(brackets(0.05, 0.02, 0.08, 0.1)) == ["reset", "signal", "image"]
 
 
 def test_worst_from_unequal_values_in_both_orders():
@@ -126,6 +135,9 @@ def test_delay_whose_late_neighbours_outlast_the_run_fails():
 
 RESET_SHIFT = peaked(0.26, -0.16, 0.3)
 SIGNAL_SHIFT = peaked(0.24, 0.08, 0.2)
+# the odd neighbours' part where they cross the signal window too, and their later crossing in volts
+ODD_SHIFT = peaked(0.24, 0.06, 0.2)
+LATER = 0.08
 
 
 def synthetic(bench, conversion, name, neighbours_flip, with_logic, plan, held, max_step, until, drop=None):
@@ -139,16 +151,21 @@ def synthetic(bench, conversion, name, neighbours_flip, with_logic, plan, held, 
     if abs(reset_lead) < 100:
         result["edge_reset"] -= RESET_SHIFT(reset_lead) * COUNT
         result["neighbours_reset"] = result["edge_reset"] - reset_lead * COUNT
+    odd_lead = (conversion.victim - conversion.odd_signal - LATER) / LSB if conversion.odd_signal is not None else math.inf
     if abs(signal_lead) < 100:
-        result["edge_signal"] += SIGNAL_SHIFT(signal_lead) * COUNT
+        result["edge_signal"] += (SIGNAL_SHIFT(signal_lead) + (ODD_SHIFT(odd_lead) if abs(odd_lead) < 100 else 0)) * COUNT
         result["neighbours_signal"] = result["edge_signal"] - signal_lead * COUNT
+    if abs(odd_lead) < 100:
+        result["odd_neighbours_signal"] = result["edge_signal"] - odd_lead * COUNT
     if drop and drop in name:
         del result[f"neighbours_{drop.split('_')[0]}"]
     return result
 
 
-def searched(monkeypatch, capsys, stand_in=synthetic):
+def searched(monkeypatch, capsys, stand_in=synthetic, first_later=LATER):
     monkeypatch.setattr(window, "simulate", stand_in)
+    monkeypatch.setattr(window, "first_odd", lambda bench, conversion, plan: {"victim_odd": conversion.victim_odd})
+    monkeypatch.setattr(window, "later_crossing", lambda even, odd: first_later if odd["victim_odd"] else math.nan)
     with ThreadPoolExecutor(max_workers=2) as pool:
         cases = interference.Cases(None, None, pool)
         delay, brackets, rounds = interference.search(cases)
@@ -179,11 +196,15 @@ def test_search_reports_each_mode_and_case(monkeypatch, capsys):
     assert figures["bracket_both_counts"] == pytest.approx(0.5)
     assert figures["bracket_reset_counts"] <= interference.RESOLUTION
     assert {"measured_lead_both_reset_counts", "measured_lead_both_signal_counts"} <= set(figures)
+    assert figures["later_mv"] == pytest.approx(LATER * 1e3)
+    assert figures["shift_image_lsb"] == pytest.approx(0.14, rel=1e-3)
+    assert figures["lead_image_counts"] == pytest.approx(0.24, abs=interference.RESOLUTION)
+    assert figures["measured_lead_image_odd_counts"] == pytest.approx(figures["lead_image_counts"], abs=1e-6)
     assert figures["shift_lsb"] == pytest.approx(0.16, rel=1e-3)
     assert figures["reset_m4_lsb"] == pytest.approx(RESET_SHIFT(-4), abs=1e-5)
     assert figures["signal_0p25_lsb"] == pytest.approx(SIGNAL_SHIFT(0.25), abs=1e-5)
     assert figures["reset_m27p346_lsb"] < 0 < figures["signal_m27p346_lsb"]
-    runs = sum(1 for name in figures if re.fullmatch(r"(reset|signal|both)_m?[\dp]+_lsb", name)) + 1
+    runs = sum(1 for name in figures if re.fullmatch(r"(reset|signal|both|image)_m?[\dp]+_lsb", name)) + 1
     assert figures["array_runs"] == runs
 
 
@@ -204,3 +225,42 @@ def test_stray_window_fails_the_search(monkeypatch, capsys):
 
     with pytest.raises(SystemExit):
         searched(monkeypatch, capsys, straying)
+
+
+def test_image_worse_than_the_reset_window_sets_the_figure(monkeypatch, capsys):
+    odd = peaked(0.3, 0.12, 0.2)
+    monkeypatch.setattr(sys.modules[__name__], "ODD_SHIFT", odd)
+    figures = searched(monkeypatch, capsys)
+    worst = max(SIGNAL_SHIFT(lead / 1000) + odd(lead / 1000) for lead in range(0, 600))
+    assert figures["shift_image_lsb"] == pytest.approx(worst, rel=1e-3)
+    assert figures["shift_lsb"] == figures["shift_image_lsb"] > 0.16
+
+
+def test_odd_neighbours_without_an_edge_fail_the_image_mode(monkeypatch, capsys):
+    def dropping(*arguments, **keywords):
+        result = synthetic(*arguments, **keywords)
+        result.pop("odd_neighbours_signal", None)
+        return result
+
+    with pytest.raises(measure.MeasurementError):
+        searched(monkeypatch, capsys, dropping)
+
+
+def test_odd_neighbours_are_aligned_from_a_first_estimate(monkeypatch, capsys):
+    figures = searched(monkeypatch, capsys, first_later=LATER + 0.7 * LSB)
+    assert figures["later_mv"] == pytest.approx(LATER * 1e3, abs=1e-6)
+    assert figures["alignment_counts"] == pytest.approx(0, abs=1e-6)
+    assert figures["measured_lead_image_odd_counts"] == pytest.approx(figures["lead_image_counts"], abs=1e-6)
+    figures = searched(monkeypatch, capsys, first_later=LATER - 0.4 * LSB)
+    assert figures["later_mv"] == pytest.approx(LATER * 1e3, abs=1e-6)
+
+
+def test_odd_neighbours_that_do_not_align_fail_the_search(monkeypatch, capsys):
+    def drifting(*arguments, **keywords):
+        result = synthetic(*arguments, **keywords)
+        if "align" in arguments[2]:
+            result["odd_neighbours_signal"] = result["neighbours_signal"] + 0.5 * COUNT
+        return result
+
+    with pytest.raises(measure.MeasurementError):
+        searched(monkeypatch, capsys, drifting)

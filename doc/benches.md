@@ -4,13 +4,15 @@ Every bench runs under the sign-off tool, which supplies the kit's models, the c
 
 ## Test array
 
-The victim column sits at the far end of 16-segment rails of the corner's rail_ohm (5.0 Ohm typical, 5.85 Ohm at the high-end sheet resistance), each segment with its share of 613 fF to the substrate. GNDA, VDDA, GNDL and VDDL each have such a rail. The ramp line (28 Ohm, 141 fF), the AZ line and the lines of VREF, VBP, VBPC and VCL (113 Ohm, 96 fF each) run along the same path, and the bias block, the ramp generator and the control shifters sit at the pad end. The 255 neighbours are two copies, each of the column and its pixel, written from the netlist under test with every element multiplied: beside an even victim 128 odd columns and 127 even, beside an odd victim 127 odd and 128 even. The copies share the victim's far-end nodes, and their pixels share one gate source. The ramp-only runs load the ramp line with the input networks split the same way.
+The victim column sits at the far end of 16-segment rails of the corner's rail_ohm (5.0 Ohm typical, 5.85 Ohm at the high-end sheet resistance), each segment with its share of 613 fF to the substrate. GNDA, VDDA, GNDL and VDDL each have such a rail. The ramp line (28 Ohm, 141 fF), the AZ line and the lines of VREF, VBP, VBPC and VCL (113 Ohm, 96 fF each) run along the same path, and the bias block, the ramp generator and the control shifters sit at the pad end. The 255 neighbours are two copies, each of the column and its pixel, written from the netlist under test with every element multiplied: beside an even victim 128 odd columns and 127 even, beside an odd victim 127 odd and 128 even. The copies share the victim's far-end nodes, and their pixels share one gate source unless a case gives the odd copy its own. The ramp-only runs load the ramp line with the input networks split the same way.
+
+Every CMP_L carries the capture registers' clock load (capture_load in the test array's netlist): the kit's sg13g2_buf_1, the first cell of the capture logic, driving 90 fF, both on the column's own VDDL and GNDL at the far end. The 90 fF are the 24 clock pins of the two 11-bit counts and two valid bits at 2.8 fF each in the kit's library, the flag's data pin and about 20 fF of wire. The copies carry it multiplied with the column, so the logic rails take the charge of every column's edge.
 
 | Node | Column | Load |
 |---|---|---|
-| cmp_victim | the victim, even unless the conversion asks for an odd one | 5 fF |
-| cmp_odd | odd copy, plate lines switching | 5 fF a column |
-| cmp_even | even copy, plate held on VREF | 5 fF a column |
+| cmp_victim | the victim, even unless the conversion asks for an odd one | capture_load |
+| cmp_odd | odd copy, plate lines switching | capture_load, a column each |
+| cmp_even | even copy, plate held on VREF | capture_load, a column each |
 | pix_victim, pix_odd, pix_even | the column lines | |
 
 Every column carries a shift capacitor from INP to a plate node and two switches (Kato et al., "Circuit Techniques to Improve Low-Light Characteristics and High-Accuracy Evaluation System for CMOS Image Sensor", Section 2). An odd column holds its plate on VDDA through auto-zero, then opens SW1 and closes SW2, so that the plate falls to VREF and INP steps down. The ramp must then rise C_shift (VDDA - VREF) / C_ramp further before INP is back at its auto-zero level, about 78 counts at tt and 46 to 113 counts over the corners (below), in both windows alike, and CDS removes it. An even column ties PLATE_SUPPLY_N to VDDA and PLATE_REFERENCE_N to GNDA, so its plate stays on VREF. The odd columns' plate lines come from the bench's 1.2 V sources through their own level_up shifters at the pad and run to the far end like AZ (28 Ohm, 141 fF). A bench of one column runs an even column.
@@ -22,7 +24,7 @@ Every column carries a shift capacitor from INP to a plate node and two switches
 
 Without a plan of their own, both lines hold every plate on VREF, as in the trim search and the full-length ramp.
 
-The copies are checked before any figure is taken, without mismatch, because the victim's own mismatch is not the copies'. Each copy runs on its own sources beside one column of its parity, and the check compares static VDDA current in and after auto-zero, the charge drawn from RAMP, PIX, VREF and VBP for a 10 mV step, and the charge from VDDA and VDDL over one flip, each 128 or 127 times the single column's within 2%. The odd pair also switches its plates after auto-zero, and the charge drawn from each plate line and from VREF in that step is held to the same 2% of 128. Its ramp runs 80 mV higher from then on, near the shift at tt (45 to 109 mV over the corners), so that the odd pair still starts below its trip point and flips inside the rising step. Each multiplied cell is checked once, in the parity it has beside an even victim. The bench prints the ratios as odd_copy_ratio_NAME and even_copy_ratio_NAME and stops on one outside its limit.
+The copies are checked before any figure is taken, without mismatch, because the victim's own mismatch is not the copies'. Each copy runs on its own sources beside one column of its parity, and the check compares static VDDA current in and after auto-zero, the charge drawn from RAMP, PIX, VREF and VBP for a 10 mV step, and the charge from VDDA and VDDL over one flip with the capture load, each 128 or 127 times the single column's within 2%. The odd pair also switches its plates after auto-zero, and the charge drawn from each plate line and from VREF in that step is held to the same 2% of 128. Its ramp runs 80 mV higher from then on, near the shift at tt (45 to 109 mV over the corners), so that the odd pair still starts below its trip point and flips inside the rising step. Each multiplied cell is checked once, in the parity it has beside an even victim. The bench prints the ratios as odd_copy_ratio_NAME and even_copy_ratio_NAME and stops on one outside its limit.
 
 The pixel model is an sg13_hv_nmos source follower with its row-select device, a column line of 2 kOhm and 2 pF in five sections, and a 5 uA sink on the column's own GNDA whose gate comes from a master at the pad.
 
@@ -134,32 +136,36 @@ A lead L counts is positive where the neighbours cross before the victim and neg
 | reset | column lines L LSB up at 1.05 us | 200 LSB behind the victim | reset_L_lsb |
 | signal | column lines 200 LSB down at 1.05 us | pixel L LSB less than the victim's | signal_L_lsb |
 | both | column lines L LSB up at 1.05 us | pixel L LSB less than the victim's | both_L_lsb |
+| image | column lines 200 LSB down at 1.05 us | even pixels L LSB less than the victim's, odd pixels one timing shift less again, so that all 255 cross together | image_L_lsb |
+
+The image case is the signal window of an image whose odd pixels differ from the even ones by the timing shift. The odd neighbours' later crossing is first read from an odd victim's input step under the same plan (later_crossing, as in the parity bench), and then corrected from image runs at lead 0 until the odd neighbours' edge comes within 0.05 counts of the even ones', at most three runs; the bench stops if it does not.
 
 In a name, a minus sign reads m and a decimal point p: reset_m4_lsb is the reset case at L = -4, signal_0p25_lsb the signal case at L = 0.25. The pixel's transfer is swept to 0.2 V above its reset level, so that its column line can step up.
 
 ### Search
 
-The quiet reference gives the victim's delay D in its reset window (edge less crossing). Each mode runs the coarse leads -D, -16, -4, -1, -0.25, 0, 0.25, 0.5, 1, 4, 16 and 48 counts, those below -D left out. Around the largest magnitude of each window's mode, between its neighbours on the grid, a golden-section search on the magnitude runs for both modes together until each bracket is at most 0.02 counts wide, at most 20 rounds. The mode with both windows joins the search only where its largest magnitude on the grid is at least the windows' largest; otherwise its worst stays the grid's, and its bracket width says so. Both windows at one lead largely cancel in the CDS pair: in the clean-clone run of 2026-12-22 23:48 UTC, whose search still refined all three modes, their worst was 0.068, 0.035 and 0.021 LSB at tt, ss_cold and ff_hot against the windows' 0.114, 0.057 and 0.127 LSB, and at ss_cold their search took 17 of the bench's 73 runs across a bracket of 15.5 counts. A round holds at most four runs: one lead in each open bracket, and a second in the widest while there is room. Leads are rounded to 0.001 counts. The cases run on a pool of six ngspice processes (MISSCA_WORKERS sets another size); every round waits for all of its runs, so the leads and figures do not depend on the order in which runs finish. Each run stops 160 counts into its signal window, 96 counts after the victim's crossing, which holds the victim's edge and the neighbours' when they cross as far behind it as its delay; the signal window's remaining counts would move neither edge.
+The quiet reference gives the victim's delay D in its reset window (edge less crossing). Each mode runs the coarse leads -D, -16, -4, -1, -0.25, 0, 0.25, 0.5, 1, 4, 16 and 48 counts, those below -D left out. Around the largest magnitude of each window's mode (reset, signal and image), between its neighbours on the grid, a golden-section search on the magnitude runs for these modes together until each bracket is at most 0.02 counts wide, at most 20 rounds. The mode with both windows joins the search only where its largest magnitude on the grid is at least the windows' largest; otherwise its worst stays the grid's, and its bracket width says so. Both windows at one lead largely cancel in the CDS pair: in the clean-clone run of 2026-12-22 23:48 UTC, whose search still refined all three modes, their worst was 0.068, 0.035 and 0.021 LSB at tt, ss_cold and ff_hot against the windows' 0.114, 0.057 and 0.127 LSB, and at ss_cold their search took 17 of the bench's 73 runs across a bracket of 15.5 counts. A round holds at most four runs: one lead in each open bracket, and a second in the widest while there is room. Leads are rounded to 0.001 counts. The cases run on a pool of six ngspice processes (MISSCA_WORKERS sets another size); every round waits for all of its runs, so the leads and figures do not depend on the order in which runs finish. Each run stops 160 counts into its signal window, 96 counts after the victim's crossing, which holds the victim's edge and the neighbours' when they cross as far behind it as its delay; the signal window's remaining counts would move neither edge.
 
 ### Figures
 
 | Figure | Meaning |
 |---|---|
 | shift_lsb | largest magnitude over every case; the rows interference and interference_stretch judge it |
-| shift_reset_lsb, shift_signal_lsb, shift_both_lsb | largest magnitude of each mode |
-| lead_reset_counts, lead_signal_counts, lead_both_counts | the set lead where it lies |
-| measured_lead_reset_counts, measured_lead_signal_counts, measured_lead_both_reset_counts, measured_lead_both_signal_counts | the lead of that case from the neighbours' and the victim's edges, in each window that the neighbours cross |
-| bracket_reset_counts, bracket_signal_counts, bracket_both_counts | width of each mode's final bracket |
-| reset_L_lsb, signal_L_lsb, both_L_lsb | every case's signed shift |
+| shift_reset_lsb, shift_signal_lsb, shift_both_lsb, shift_image_lsb | largest magnitude of each mode; the row interference_image judges the image mode |
+| lead_MODE_counts | the set lead where it lies |
+| measured_lead_reset_counts, measured_lead_signal_counts, measured_lead_both_reset_counts, measured_lead_both_signal_counts, measured_lead_image_counts, measured_lead_image_odd_counts | the lead of that case from the neighbours' and the victim's edges, in each window that the neighbours cross, and for the odd neighbours in image |
+| bracket_MODE_counts | width of each mode's final bracket |
+| reset_L_lsb, signal_L_lsb, both_L_lsb, image_L_lsb | every case's signed shift |
+| later_mv, alignment_counts | the odd neighbours' later crossing that the image case uses, and their edge's last distance from the even ones' at lead 0 |
 | delay_counts | D, the victim's delay in the quiet reference's reset window |
-| refinement_rounds, array_runs | rounds of the search, and array runs with the quiet reference |
-| shift_held_lsb, held_MODE_L_lsb | the same at each mode's worst lead with every plate held on VREF, so that odd and even columns cross together, against a held quiet reference; quoted by the row interference_held and never judged |
+| refinement_rounds, array_runs | rounds of the search, and array runs with the quiet reference; the odd victim's run and the alignment runs come on top |
+| shift_held_lsb, held_MODE_L_lsb | the same at the worst lead of each mode but image with every plate held on VREF, so that odd and even columns cross together, against a held quiet reference; quoted by the row interference_held and never judged |
 
 `python3 -m missca.interference --confirm LEAD MODE` runs outside sign-off. It reruns the quiet reference and one case at the bench's time step and at a 0.5 ns maximum step and prints both shifts (MODE_L_lsb and MODE_L_fine_lsb). It takes the sign-off tool's environment (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the corner's SIGNOFF_ parameters) or, without it, the typical corner on the schematic.
 
 ### Results
 
-The first runs of this bench, before the column bias sampling and before the timing shift (`signoff sim signoff/missca.toml interference`, 2026-12-22, 18:59 UTC at tt and 19:19 UTC at ff_hot, comparator extracted), read 0.249 LSB at tt and 0.425 LSB at ff_hot, both in the reset window a fraction of a count ahead of the victim. With both repairs the same command at ff_hot (20:33 to 20:45 UTC, with the sink's hold capacitor at 150 fF) read:
+The first runs of this bench, before the column bias sampling and before the timing shift (`signoff sim signoff/missca.toml interference`, 2026-12-22, 18:59 UTC at tt and 19:19 UTC at ff_hot, comparator extracted), read 0.249 LSB at tt and 0.425 LSB at ff_hot, both in the reset window a fraction of a count ahead of the victim. With both repairs the same command at ff_hot (20:33 to 20:45 UTC, with the sink's hold capacitor at 150 fF, 5 fF on each CMP_L and no image case) read:
 
 | Figure | ff_hot |
 |---|---|
