@@ -51,20 +51,23 @@ xin_sw2 in_plate 0 vref vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1
 xcomparator inp inn az vbp vbpc vcl out vdda 0 vdda2 gnda2 comparator
 
 * load: the level shifter's devices and wire loads, as in its cell
-xls_m1 ls_x 0 vddl vddl sg13_hv_pmos w=0.3u l=5u ng=1 m=1
-xls_m2 ls_x out 0 0 sg13_hv_nmos w=0.3u l=1u ng=1 m=1
-xls_m3 ls_x out ls_feedback 0 sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
-xls_m4 ls_feedback ls_y 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xls_m5 ls_y 0 vddl vddl sg13_hv_pmos w=0.3u l=5u ng=1 m=1
-xls_m6 ls_y ls_x 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xls_m7 ls_y ls_x vddl vddl sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+xls_m1 ls_x ls_quiet_gndl ls_quiet_vddl ls_quiet_vddl sg13_hv_pmos w=0.3u l=5u ng=1 m=1
+xls_m2 ls_x out ls_quiet_gndl ls_quiet_gndl sg13_hv_nmos w=0.3u l=1u ng=1 m=1
+xls_m3 ls_x out ls_feedback ls_quiet_gndl sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
+xls_m4 ls_feedback ls_y ls_quiet_gndl ls_quiet_gndl sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xls_m5 ls_y ls_quiet_gndl ls_quiet_vddl ls_quiet_vddl sg13_hv_pmos w=0.3u l=5u ng=1 m=1
+xls_m6 ls_y ls_x ls_quiet_gndl ls_quiet_gndl sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xls_m7 ls_y ls_x ls_quiet_vddl ls_quiet_vddl sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
 xls_m8 ls_z ls_y 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xls_m9 ls_z ls_y vddl vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 xls_m10 cmp_l ls_z 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xls_m11 cmp_l ls_z vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xls_m12 0 vddl 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1
-cls_wire1 ls_x 0 1f m=1
-cls_wire2 ls_y 0 1f m=1
+xls_m13 ls_quiet_gndl ls_quiet_vddl ls_quiet_gndl ls_quiet_gndl sg13_lv_nmos w=12u l=12u ng=1 m=1
+xls_r1 vddl ls_quiet_vddl 0 rppd w=0.5u l=77u m=1 b=0
+xls_r2 0 ls_quiet_gndl 0 rppd w=0.5u l=77u m=1 b=0
+cls_wire1 ls_x ls_quiet_gndl 1f m=1
+cls_wire2 ls_y ls_quiet_gndl 1f m=1
 cload cmp_l 0 5f
 
 .tran 1n 3.6u

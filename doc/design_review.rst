@@ -392,3 +392,9 @@ table; function_mismatch stands on signoff/pending meanwhile.
        either parity. The model delivers an edge due within the comparator's reversal time of the ramp
        falling back, from a block run at the same corner.
      - logic bench (logic_bench) with the planted fault signal_capture_without_window; model bench
+   * - L23
+     - Capture registers' clock load on CMP_L: neighbours' commits dipped the far logic rails 160 mV under
+       the victim's shifter, 0.30 LSB at ff_hot.
+     - high
+     - Threshold stages run from VDDL and GNDL through a 143 ns filter.
+     - interference bench, image case

@@ -118,11 +118,11 @@ def test_noise_without_resistor_noise_fails():
 
 
 def kit_devices(lines):
-    """(model, w, l, ng, m) of each kit transistor and MIM capacitor in xschem or SPICE lines."""
+    """(model, w, l, ng, m) of each kit transistor, MIM capacitor and rppd resistor in xschem or SPICE lines."""
     found = []
     for line in lines:
         fields = dict(re.findall(r"(\w+)=(\S+?)[ }]", line + " "))
-        model = re.search(r"\b(sg13_(?:hv|lv)_[np]mos|cap_cmim)\b", line)
+        model = re.search(r"\b(sg13_(?:hv|lv)_[np]mos|cap_cmim|rppd)\b", line)
         if model and "w" in fields:
             found.append((model.group(1), fields["w"], fields["l"], fields.get("ng", "1"), fields["m"]))
     return sorted(found)

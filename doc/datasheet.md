@@ -2,7 +2,7 @@
 
 MISSCA is a 10-bit single-slope column ADC for the readout of a low-light image sensor on IHP SG13G2. Each of 256 columns compares its pixel, through a pair of coupling capacitors, against a ramp that one transistor ramp generator drives for the whole array. A global Gray count at 100 MHz runs in the 1.2 V domain, and each column captures it at its comparator edge, once for the pixel's reset level and once for its signal level. The code is the difference of the two captures (digital CDS), 12 bits signed with an over-range and an under-range flag.
 
-The comparator's second stage keeps a constant supply current. Its common-source device and a PMOS clamp from the output to ground share one cascoded current-source load, so whatever current the device does not take flows through the clamp, and the stage draws the same current from VDDA and into GNDA in either output state (RUSH current compensation, after Kato et al., "Circuit Techniques to Improve Low-Light Characteristics and High-Accuracy Evaluation System for CMOS Image Sensor", Section 2). The output swing is clamped to about 1.5 V, and a level shifter on VDDL reads it into the 1.2 V domain.
+The comparator's second stage keeps a constant supply current. Its common-source device and a PMOS clamp from the output to ground share one cascoded current-source load, so whatever current the device does not take flows through the clamp, and the stage draws the same current from VDDA and into GNDA in either output state (RUSH current compensation, after Kato et al., "Circuit Techniques to Improve Low-Light Characteristics and High-Accuracy Evaluation System for CMOS Image Sensor", Section 2). The output swing is clamped to about 1.5 V, and a level shifter on VDDL reads it into the 1.2 V domain. The shifter's threshold stages run from a filtered copy of VDDL and GNDL, so that the capture logic's supply current, which every column draws on its edge, does not move the threshold of a column still deciding.
 
 Odd columns convert a fixed number of counts later than even ones (timing shift, after the same paper, Section 2). Each column has a shift capacitor on its comparator input whose far plate an odd column moves from VDDA to VREF once auto-zero has opened, so its crossings come 46 to 113 counts later in both windows and CDS removes the shift. An even column holds its plate on VREF. With an even victim, only the 127 even neighbours then flip within its slewing time, and the 128 odd ones commit after its edge. Neighbours crossing together with a column still move its code by a fraction of an LSB through the logic ground and the bias lines (Results, Interference by window).
 
@@ -14,7 +14,7 @@ At start-up a calibration converts two reference columns, whose pixels stand at 
 |---|---|---|---|
 | Input network | input_network | C_pix and C_ramp of two 5.72 um cap_cmim units each (about 100 fF), C_ref of four (about 200 fF), the shift capacitor C_shift (cap_cmim 2 um by 2 um, about 6.3 fF) with its plate switches SW1 to VDDA and SW2 to VREF | VDDA (switch wells) |
 | Comparator | comparator | PMOS pair at 3 uA with diode loads, stage 2 with its cascoded load and clamp branch (1.5 uA in all), two auto-zero switches, band limit by a MOS gate capacitance on the output | VDDA |
-| Level shifter | level_shifter | constant-current first stage and second stage on VDDL, local decoupling | VDDL |
+| Level shifter | level_shifter | constant-current threshold stages on QUIET_VDDL and QUIET_GNDL, each fed through 39 kOhm of rppd with 1.8 pF across (a filter of about 143 ns); output inverters on VDDL with 200 fF of local decoupling | VDDL |
 | Ramp generator | ramp_generator | cascoded PMOS source with rppd degeneration and a 6-bit binary trim DAC, 10 pF cap_cmim integrator, reset and hold switches, PMOS source follower at 500 uA | VDDA, shared |
 | Bias | bias | masters for VBP, VBPC, VCL and the ramp source from one reference current, a replica of the ramp master for the source's cascode gates, the ramp follower's master at 20 uA, the VREF follower, decoupling | VDDA, shared |
 | Control shifters | level_up | 1.2 V to 3.3 V for AZ, ramp reset and hold, the six trim bits and the odd columns' two plate controls | VDDL and VDDA, shared |
@@ -29,7 +29,7 @@ At start-up a calibration converts two reference columns, whose pixels stand at 
 | VREF | input | analog | return of C_ref, from the bias block's follower |
 | VBP, VBPC, VCL | input | bias | stage 1 tail and stage 2 load, load cascode, clamp gate |
 | AZ | input | 3.3 V | auto-zero, high during auto-zero |
-| CMP_L | output | 1.2 V | comparator edge to the capture registers |
+| CMP_L | output | 1.2 V | comparator edge to the capture registers, whose clock buffer loads it (Operating conditions) |
 | VDDA, GNDA | supply | 3.3 V | analog supply and ground |
 | VDDL, GNDL | supply | 1.2 V | level shifter |
 | PLATE_SUPPLY_N | input | 3.3 V | gate of SW1, plate to VDDA, on when low; an even column ties it to VDDA |
@@ -49,6 +49,7 @@ The ports of missca_logic are listed in the logic reference (Logic, Ports of mis
 | Integrator level held during auto-zero (VRST) | | 0.40 V | |
 | Ground rail from the farthest column to the pad | | 5.0 Ohm | 5.85 Ohm |
 | Input range, pixel fall below its reset level | 0 | | 1 V (1023 counts) |
+| Load on CMP_L, on the column's VDDL and GNDL | | one sg13g2_buf_1 driving 90 fF | |
 
 The pixel array's column current sinks must hold their bias during a row. The test array samples each sink's gate from the shared bias line while AZ is high and holds it on 1.35 pF to the pad ground (column bias sampling, after Hyeon et al., "A Low-Power CMOS Image Sensor With Multiple-Column-Parallel Readout Structure", Section III). With a shared, unsampled bias line, bright neighbours whose column lines fall after auto-zero moved a column's reset level by 0.16 mV at ff_hot (design note: Interference path in the reset window).
 
