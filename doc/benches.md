@@ -55,7 +55,7 @@ Every array run of a bench starts from one operating point for each kind of deck
 |---|---|---|
 | conversion | trim search on the ramp generator alone (six binary steps and a seventh comparison toward 97.66 mV/us), a full-length ramp at the chosen code, then three CDS pairs in the array with quiet neighbours: dark, half scale, and half scale behind a previous row. The capture logic runs in Icarus through d_cosim. | error_lsb (largest magnitude of code less expected code over the three pairs), offset_lsb (dark), code, edge_code (the code from edge times, unquantised), follow_counts (the worst window's count error at its crossing), trim_code; for the pair behind a previous row previous_error_lsb, previous_code, previous_edge_code, previous_step_lsb (its edge code less the half-scale pair's) and previous_follow_counts |
 | rows | trim search as in conversion, then the ramp generator, bias and control shifters over two whole rows on the sequencer's timing, the ramp line loaded by the input networks of 256 columns (Two-row bench) | step_lsb (largest magnitude of the second row's code less the first's at 0, 512 and 1000 LSB), the codes and steps at each level, rest_step_mv, vbf_step_mv, source_vsd_min_v |
-| interference | as conversion at half scale, with 224-count windows under one plan; the even copy crosses the reset window, the signal window or both (the odd copy its shift later) at leads from minus the victim's delay to 48 counts, against neighbours quiet in both (Interference bench) | shift_lsb, the largest magnitude of the victim's CDS shift taken from its edge times, over every case |
+| interference | as conversion at half scale, with 224-count windows under one plan; the even copy crosses the reset window, the signal window or both (the odd copy its shift later), or both copies cross the signal window together (image), at leads from minus the victim's delay to 48 counts, against neighbours quiet in both (Interference bench) | shift_lsb, the largest magnitude of the victim's CDS shift taken from its edge times, over every case; shift_image_lsb, that of the image case |
 | stage2 | comparator with its input network and level shifter, bias block, ramp from a bench source through 300 Ohm across -80 to +160 counts | step_pct: VDDA2 and GNDA2 current over counts -64 to -48 of the crossing against 8-count averages 2, 8, 32, 56 and 96 counts after the CMP_L edge |
 | delay | two comparators on the transistor ramp: a dark pixel crossing after the row's 64-count run-in, and a pixel 0.97 V down crossing after about a thousand counts | difference_ns, taken where each comparator's own input difference returns to its auto-zero value |
 | noise | .noise at the trip point with the stage 2 output held at mid swing, weighted by a box average over the integration time that a transient at the same corner measures and by the CDS difference of a full-scale pixel; the ramp source's current noise integrated on the 10 pF integrator up to each crossing; the ramp buffer's noise | cds_uvrms, an estimate from .noise, and rppd_share_pct, the share of the weighted noise from rppd resistors |

@@ -93,61 +93,64 @@ The figures come from `signoff sim signoff/missca.toml rows --corner CORNER --sa
 
 A calibration row has the auto-zero, release and preset phases of a normal row and then one window of 1536 counts, 1716 counts in all. The two reference columns' edges pass two-stage synchronizers, and the calibration counts clocks between them. A missing top edge reads as the longest count, so the trial counts as too slow. Each trial sums four rows and compares the sum with 4 x 1023. The search sets the trim bits from the top down and keeps a bit while the sum is at or above the target, because a higher code gives a faster ramp. A seventh comparison between the final code and the next code up keeps the nearer. A calibration takes 24 or 28 rows, 0.41 to 0.48 ms.
 
-The fullscale bench judges the calibration's result. It runs the calibration on the real-number model, whose ramp and comparator come from block runs of the transistor circuit at the same corner, and reruns the transistor ramp generator at the chosen code (Real-number model, Full scale bench).
+The fullscale bench judges the calibration's result. It runs the calibration on the real-number model, whose ramp and comparator come from block runs of the transistor circuit at the same corner, and reruns the transistor ramp generator at the chosen code (Real-number model, Full scale bench). The table comes from the run of record (Results).
 
 | Corner | Trim code | Full scale at code 32 | Full scale at the chosen code |
 |---|---|---|---|
-| tt | 35 | 1041.2 counts (+1.78%) | 1022.8 counts (-0.02%) |
-| ss_cold | 50 | 1139.7 counts (+11.41%) | 1025.3 counts (+0.22%) |
-| ff_hot | 20 | 943.2 counts (-7.80%) | 1019.7 counts (-0.32%) |
+| tt | 35 | 1038.8 counts (+1.54%) | 1020.3 counts (-0.26%) |
+| ss_cold | 50 | 1137.5 counts (+11.19%) | 1023.1 counts (+0.01%) |
+| ff_hot | 19 | 940.4 counts (-8.07%) | 1024.2 counts (+0.12%) |
 
 ## Results
 
-Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone of commit 3321474, started 2026-12-23 12:58 UTC (1561 s in all). The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor run, and the input network, level shifter, ramp generator, bias and control shifters as schematics with estimated wire loads. The model's parameters come from block runs of the same sign-off run at the same corner.
+Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone of commit 7a3a2df, started 2026-12-24 00:35 UTC (1734 s in all). Every CMP_L carries the capture registers' clock load, the kit's sg13g2_buf_1 driving 90 fF on the column's VDDL and GNDL (Benches, Test array). The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor run, and the input network, level shifter, ramp generator, bias and control shifters as schematics with estimated wire loads. The model's parameters come from block runs of the same sign-off run at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| function_typical: CDS code error | 2 LSB | 0.242 | | | schematic, comparator extracted |
-| function: CDS code error, dark, half scale, and half scale behind a previous row | 2 LSB | 0.242 | 0.262 | 0.146 | schematic, comparator extracted |
-| function_mismatch: five samples at tt | 2 LSB | 1.108 to 2.128 | | | schematic, comparator extracted |
-| interference: worst over the reset window, the signal window and both | 0.3 LSB | 0.099 | 0.065 | 0.141 | schematic, comparator extracted |
-| stage2_step: supply and ground current step | 10% | 1.73 | 2.01 | 1.30 | schematic, comparator extracted |
-| stage2_step_mismatch: ten samples at tt | 10% | 1.68 to 1.76 | | | schematic, comparator extracted |
-| delay_difference: bottom against top of range | 5 ns | 0.43 | 0.15 | 0.28 | schematic, comparator extracted |
-| noise: one CDS pair, estimate from .noise | 400 uVrms | 287 | 249 | 337 | schematic, comparator extracted |
-| power: column, ramp generator excluded | 20 uW | 17.43 | | | schematic, comparator extracted |
-| dnl: peak after calibration | 0.5 LSB | 0.060 | 0.062 | 0.063 | model |
-| inl: peak after calibration, endpoint line | 2 LSB | 0.134 | 0.104 | 0.177 | model |
+| function_typical: CDS code error | 2 LSB | 0.758 | | | schematic, comparator extracted |
+| function: CDS code error, dark, half scale, and half scale behind a previous row | 2 LSB | 0.758 | 0.262 | 0.146 | schematic, comparator extracted |
+| function_mismatch: five samples at tt | 2 LSB | 0.108 to 2.128 | | | schematic, comparator extracted |
+| interference: worst over the reset window, the signal window, both, and the image case | 0.3 LSB | 0.070 | 0.074 | 0.081 | schematic, comparator extracted |
+| stage2_step: supply and ground current step | 10% | 1.73 | 2.02 | 1.31 | schematic, comparator extracted |
+| stage2_step_mismatch: ten samples at tt | 10% | 1.69 to 1.77 | | | schematic, comparator extracted |
+| delay_difference: bottom against top of range | 5 ns | 0.43 | 0.05 | 0.34 | schematic, comparator extracted |
+| noise: one CDS pair, estimate from .noise | 400 uVrms | 285 | 249 | 330 | schematic, comparator extracted |
+| power: column, ramp generator excluded | 20 uW | 17.46 | | | schematic, comparator extracted |
+| dnl: peak after calibration | 0.5 LSB | 0.059 | 0.062 | 0.063 | model |
+| inl: peak after calibration, endpoint line | 2 LSB | 0.171 | 0.106 | 0.173 | model |
 | model_agreement: five inputs, odd and even columns | 1 LSB | 1 | 1 | 1 | model against schematic, comparator extracted |
-| full_scale: after calibration | 1015 to 1031 counts | 1026.3 | 1023.1 | 1024.2 | model's calibration, schematic ramp generator rerun |
-| offset after auto-zero and CDS (quoted) | | 0.0015 LSB | 0.0014 LSB | 0.0016 LSB | schematic, comparator extracted |
+| full_scale: after calibration | 1015 to 1031 counts | 1020.3 | 1023.1 | 1024.2 | model's calibration, schematic ramp generator rerun |
+| offset after auto-zero and CDS, dark pixel, quiet neighbours (quoted) | | 0.0015 LSB | 0.0014 LSB | 0.0016 LSB | schematic, comparator extracted |
 | gain before trim, code 32 (quoted) | | 1.54% | 11.19% | -8.07% | schematic ramp generator |
-| gain after trim (quoted) | | 0.32% | 0.01% | 0.12% | model's calibration, schematic ramp generator rerun |
+| gain after trim (quoted) | | -0.26% | 0.01% | 0.12% | model's calibration, schematic ramp generator rerun |
 | logic_bench: failed checks | 0 | 0 | | | RTL and model in Icarus |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | flow_setup: worst of slow and fast corners, 5% derate | at least 0 ns | 2.135 | | | routed logic, OpenROAD |
 | flow_hold: worst of slow and fast corners, 5% derate | at least 0 ns | 0.107 | | | routed logic, OpenROAD |
 | flow_violations: routing and antenna | 0 | 0 | | | routed logic, OpenROAD |
-| odd_even: odd against even column, half scale (own) | 0.5 LSB | 0.103 | 0.061 | 0.190 | schematic, comparator extracted |
-| shift_clear, shift_room (own) | at least 0 | 51.0, 52.9 counts | 15.1, 82.2 counts | 91.1, 24.4 counts | schematic, comparator extracted |
+| odd_even: odd against even column, half scale (own) | 0.5 LSB | 0.099 | 0.055 | 0.181 | schematic, comparator extracted |
+| shift_clear, shift_room (own) | at least 0 | 50.4, 52.3 counts | 14.8, 82.0 counts | 89.5, 22.9 counts | schematic, comparator extracted |
 | ramp_inl: the ramp's own INL (own) | 2 LSB | 0.173 | 0.123 | 0.244 | model fit of schematic ramp runs |
 | row_step: second row against the first (own) | 0.5 LSB | 0.010 | 0.007 | 0.007 | schematic ramp generator, bias and control shifters |
+| interference_image: all 255 neighbours in the signal window, odd pixels one timing shift lower (own) | 0.3 LSB | 0.057 | 0.070 | 0.081 | schematic, comparator extracted |
 
-Every row with a limit is met at every corner where it is judged, except function_mismatch, which reads 2.13 LSB in its second sample and stands on the pending list. The stretch row interference_stretch (0.1 LSB) is printed and gates nothing; it is missed at ff_hot (0.141 LSB). The stretch row of row_step (0.1 LSB) is met at every corner. model_agreement sits at its limit: the edge codes of the model and the transistors agree within 0.05 counts, and one count comes from where each edge falls against the clock. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time, because ngspice has no periodic noise analysis. DNL and INL come from the model only. The function rows convert at dark, at half scale, and at half scale behind a previous row (Row timing), whose pair reads within 0.011 LSB of the first row's at every corner.
+Every row with a limit is met at every corner where it is judged, except function_mismatch, which reads 2.13 LSB in its second sample and stands on the pending list. The stretch rows interference_stretch (0.1 LSB) and row_step_stretch (0.1 LSB) are printed, gate nothing, and are met at every corner. The offset is that of a dark pixel with the neighbours quiet. model_agreement sits at its limit: the edge codes of the model and the transistors agree within 0.05 counts, and one count comes from where each edge falls against the clock. The same holds for the function rows: at tt the half-scale edge code reads 510.27 against 510.24 expected, and its quantised code reads 511, 0.76 LSB off. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time, because ngspice has no periodic noise analysis; it weights a .noise run of 20 points a decade, which does not resolve the CDS weight above about 1 MHz. At ff_low_hot the same spectra resampled on a 500 Hz grid give 376.0 uVrms against 353.6 uVrms as the bench computes them (design failure note: interference through the capture registers' clock load). DNL and INL come from the model only. The function rows convert at dark, at half scale, and at half scale behind a previous row (Row timing), whose pair reads within 0.008 LSB of the first row's at every corner.
 
-function_mismatch turns on the C_pix to C_ramp ratio, whose mismatch moves the half-scale edge code by about 1 LSB sigma, with up to one count of quantisation on top. The bias block's devices for the row-history fix come before the columns in every deck and moved every sample's draw: on the same seed the five samples read 0.11 to 1.86 LSB before them, and another draw (seed 2, 07:40 UTC, before them) read up to 2.11 LSB. An input network eight times larger held thirty samples within 2 LSB at half scale and at 990 mV, but took the odd column's reset edge to the end of its window at ff_hot, where the model's INL read 5.45 LSB, so it is not in this design (failure note on function_mismatch). At 990 mV the five mismatch samples read -0.66 to +1.70 LSB in runs outside CI on the code before the shared trim shifters (Conversion sweep, With mismatch).
+function_mismatch turns on the C_pix to C_ramp ratio, whose mismatch moves the half-scale edge code by about 1 LSB sigma, with up to one count of quantisation on top. Sample 2's edge code stands 1.62 LSB below its expected code, so where its two edges fall against the clock decides whether it reads 1.13 or 2.13 LSB. An input network eight times larger held thirty samples within 2 LSB at half scale and at 990 mV, but took the odd column's reset edge to the end of its window at ff_hot, where the model's INL read 5.45 LSB, so it is not in this design (failure note on function_mismatch). At 990 mV the five mismatch samples read -0.66 to +1.70 LSB in runs outside CI on the code before the shared trim shifters (Conversion sweep, With mismatch).
 
 ## Interference by window
 
-The interference bench converts the CDS pair as a row does and searches the neighbours' lead in each window mode from minus the victim's delay to +48 counts; each window's worst is refined to 0.02 counts, and both windows together where they hold the largest magnitude on the grid (Benches, Interference bench). From the run of record above (comparator extracted, other blocks schematic):
+The interference bench converts the CDS pair as a row does and searches the neighbours' lead in each window mode from minus the victim's delay to +48 counts; each window's worst is refined to 0.02 counts, and both windows together where they hold the largest magnitude on the grid (Benches, Interference bench). In the image case the odd neighbours' pixels stand one timing shift lower than the even ones', so that all 255 cross the signal window with the victim. From the run of record above (comparator extracted, other blocks schematic):
 
 | Mode | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| neighbours crossing the reset window | 0.099 LSB at 0.25 counts | 0.065 LSB at 46.3 counts | 0.141 LSB at 0.073 counts |
-| neighbours crossing the signal window | 0.054 LSB at 0.205 counts | 0.033 LSB at 0.191 counts | 0.117 LSB at 0.053 counts |
-| neighbours crossing both windows | 0.046 LSB at 48 counts | 0.027 LSB at -16 counts | 0.053 LSB at -22.7 counts |
-| every plate held on VREF, at each mode's worst lead (quoted) | 0.089 LSB | 0.054 LSB | 0.207 LSB |
-| array runs of the search, with the quiet reference | 55 | 63 | 57 |
+| even neighbours crossing the reset window | 0.070 LSB at 0.25 counts | 0.074 LSB at 46.3 counts | 0.077 LSB at 0.11 counts |
+| even neighbours crossing the signal window | 0.044 LSB at 28.2 counts | 0.051 LSB at 46.2 counts | 0.055 LSB at 2.85 counts |
+| even neighbours crossing both windows | 0.029 LSB at -1 counts | 0.025 LSB at -31.8 counts | 0.018 LSB at 48 counts |
+| image: all 255 neighbours crossing the signal window | 0.057 LSB at 0.19 counts | 0.070 LSB at 4.73 counts | 0.081 LSB at 3.29 counts |
+| odd neighbours' shift in the image case, and their edge's distance from the even ones' | 77.2 mV, 0.001 counts | 45.0 mV, 0.004 counts | 110.2 mV, 0.003 counts |
+| every plate held on VREF, at the worst lead of each mode but image (quoted) | 0.063 LSB | 0.035 LSB | 0.117 LSB |
+| array runs of the search, with the quiet reference | 81 | 97 | 85 |
 
 A lead is positive where the neighbours cross first. The interference figure carries a numerical scatter of about 0.02 LSB between leads a hundredth of a count apart (Benches, Interference bench).
 
@@ -159,7 +162,7 @@ The column power row leaves the shared ramp generator out. The table gives the s
 
 | Consumer | Power | Share of one column |
 |---|---|---|
-| column: comparator and level shifter, with 1/256 of the bias block | 17.43 uW | 17.43 uW |
+| column: comparator and level shifter, with 1/256 of the bias block | 17.46 uW | 17.46 uW |
 | ramp generator, its source follower at 500 uA | 1631 uW | 6.4 uW |
 | bias block, with the VREF follower at 150 uA and the ramp follower's master at 20 uA | 600 uW | 2.3 uW, inside the column figure |
 | logic shared by the array: Gray count, sequencer, calibration, readout | 1810 uW | 7.1 uW |

@@ -8,4 +8,4 @@ A first attempt at the fix scaled every capacitor of the input network by eight 
 
 With the row-history fix and the capture windows, a clean-clone `bash .ci/run` of that design (2026-12-23, 12:24 to 12:57 UTC) failed. The model's INL at ff_hot read 5.45 LSB against 2 LSB at code 44, with the odd column's reset edge 215.9 counts into the 224-count window. Interference at ff_hot rose to 0.292 LSB against 0.141 on the same logic with the two-unit network. The spec check alone took 1834 s, past the 30 minutes that CI has. The comparator's delay had grown by about 10 counts with the larger input (335 ns against 233 ns in the comparator bench at tt), which takes the odd column's edge to the end of its reset window at ff_hot, and a ramp line of 108 pF against 15 pF while the ramp runs. The network was not kept. The next attempt must size the delay and the reset window together with the capacitors.
 
-The level shifter's supply filter and the capture registers' clock load on every CMP_L (design failure note: interference through the capture registers' clock load) add devices to every column, so CI's seed drew other values once more. In `signoff run signoff/missca.toml` of 2026-12-23 from 23:11 UTC (comparator extracted, other blocks schematic) its five samples read 0.11 to 1.46 LSB, and the row is met on that seed. The cause is unchanged, and other draws have reached 2.13 LSB, so the row holds for CI's draw but not for any draw; signoff/pending carries that as a row of the project's own.
+The level shifter's supply filter and the capture registers' clock load on every CMP_L (design failure note: interference through the capture registers' clock load) left the draws as they were. Sample 2's edge code stands 1.62 LSB below its expected code, and the quantised code reads 1.13 or 2.13 LSB off with where the two edges fall against the clock: `signoff run signoff/missca.toml` with the first filter (2026-12-23 from 23:11 UTC) read 1.13 LSB, and the clean-clone `bash .ci/run` of the design (7a3a2df, 2026-12-24 00:35 UTC) read 2.13 LSB, both on the comparator extracted and the other blocks on the schematic. The row stays on signoff/pending.

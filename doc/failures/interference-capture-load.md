@@ -15,9 +15,9 @@ The threshold stages, M1 to M7 with their wire loads, run from QUIET_VDDL and QU
 | before | none | none | none | | | 0.300 (held 0.454) |
 | 1 | 19.7 kOhm | 8u by 8u, 0.8 pF | about 32 ns | 0.133, image | 0.141, image | 0.189, image (held 0.203) |
 | 2 | 19.7 kOhm | 12u by 12u, 1.8 pF | about 72 ns | 0.103, image | | 0.091, image (held 0.125) |
-| 3 | 39.2 kOhm | 12u by 12u, 1.8 pF | about 143 ns | 0.070, reset | 0.074, reset | |
+| 3 | 39.2 kOhm | 12u by 12u, 1.8 pF | about 143 ns | 0.070, reset | 0.074, reset | 0.081, image (held 0.117) |
 
-The figures are LSB. Attempt 1 came from `signoff run signoff/missca.toml` from 23:11 UTC, in which the image mode still set the odd neighbours' shift from their input step alone, so their edge came 0.5 to 1 count before the even ones'. Attempts 2 and 3 align the odd neighbours' edges within 0.03 counts (`--corner tt,ff_hot` from 23:46 UTC and `--corner tt,ss_cold` from 00:01 UTC). Attempt 1 already met the 0.3 LSB row. Attempt 3 also meets the 0.1 LSB stretch row at tt and ss_cold, which the earlier design met with 5 fF on CMP_L, and it is the design. Its figures at every corner are in the datasheet.
+The figures are LSB. Attempt 1 came from `signoff run signoff/missca.toml` from 23:11 UTC, in which the image mode still set the odd neighbours' shift from their input step alone, so their edge came 0.5 to 1 count before the even ones'. Attempts 2 and 3 align the odd neighbours' edges within 0.03 counts (`--corner tt,ff_hot` from 23:46 UTC and `--corner tt,ss_cold` from 2026-12-24 00:01 UTC; attempt 3 at ff_hot from the clean-clone `bash .ci/run` of 7a3a2df, 00:35 UTC). Attempt 1 already met the 0.3 LSB row. Attempt 3 also meets the 0.1 LSB stretch row at every corner, which the earlier design missed at ff_hot even with 5 fF on CMP_L, and it is the design. Its figures at every corner are in the datasheet.
 
 ## Noise
 
