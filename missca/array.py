@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import measure, neighbours, spice
-from .neighbours import ARRAY, COLUMN, CONDITIONS
+from .neighbours import ARRAY, COLUMN, CONDITIONS, capture_load
 
 LOGIC = spice.ROOT / "build/logic/capture_cosim.vvp"
 EDGE = 1e-9
@@ -81,10 +81,6 @@ def includes(copy):
             f".include {ARRAY}", f".include {spice.standard_cells()}", f".include {copy}",
             ".options method=gear reltol=1e-4 rshunt=1e12"]
 
-
-def capture_load(node, factor=1, vddl="vddl_far", gndl="gndl_far"):
-    """The capture registers' clock load on one CMP_L, or on a copy's, on the column's own logic supply."""
-    return f"xclock_{node} {node} {vddl} {gndl} capture_load" + (f"_x{factor}" if factor != 1 else "")
 
 
 def shared_blocks(controls, vddl):

@@ -193,13 +193,16 @@ class Cases:
         self.odd_job = self.pool.submit(window.first_odd, self.bench, conversion, self.plan)
 
     def measure_later(self):
-        """The odd columns' later crossing in volts, aligned so that in image their edges come with the even ones'."""
+        """The odd columns' later crossing in volts, aligned so that in image their edges come with the even ones'.
+        The aligned run is the image case at lead 0."""
         self.later = window.later_crossing(self.wait([("quiet", 0.0)])[0], self.odd_job.result())
         for index in range(ALIGN_RUNS):
             name = f"{self.tag}align_{index}"
-            leads = measured_leads(conversion.checked(self.run("image", 0.0, name).result(), name), "image")
+            result = conversion.checked(self.run("image", 0.0, name).result(), name)
+            leads = measured_leads(result, "image")
             self.misalignment = leads["odd"] - leads["signal"]
             if abs(self.misalignment) <= ALIGNED:
+                self.results["image", 0.0] = result
                 return self.later
             self.later -= self.misalignment * measure.LSB
         raise measure.MeasurementError(f"the odd neighbours' edge still stands {self.misalignment:.3g} counts from the "

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy
 
 from . import array, conversion, delay, linearity, measure, neighbours, ramp, spice, window
+from .neighbours import capture_load
 
 AGREEMENT = (0.005, 0.25, 0.5, 0.75, 0.99)
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32)
@@ -105,7 +106,7 @@ def neighbour_deck(title, copy, controls, vddl):
             f"gnda_far vddl_far gndl_far {array.plates(True)} column_x{odd}",
             "xeven pix_even ramp_far vref_far vbp_far vbpc_far vcl_far az_far cmp_even vdda_far "
             f"gnda_far vddl_far gndl_far {array.plates(False)} column_x{even}",
-            array.capture_load("cmp_odd", odd), array.capture_load("cmp_even", even)]
+            capture_load("cmp_odd", odd), capture_load("cmp_even", even)]
 
 
 def comparator_deck(copy, rest, trim, vddl):
@@ -134,7 +135,7 @@ def comparator_deck(copy, rest, trim, vddl):
         lines += [f"xpixel{index} fd pix{index} vddpix gnda_far vbn az_far pixel",
                   f"xtest{index} pix{index} {line} vref_far vbp_far vbpc_far vcl_far az_far cmp{index} "
                   f"vdda_far gnda_far vddl_far gndl_far {array.plates(False)} column",
-                  array.capture_load(f"cmp{index}")]
+                  capture_load(f"cmp{index}")]
         probes += [f"v(xtest{index}.inp,xtest{index}.inn)", f"v(cmp{index})", f"v({line})"]
     lines += [f".tran 2n {stop:.9g}", ".control", "run", f"wrdata comparator.data {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines)
@@ -164,7 +165,7 @@ def reversal_deck(copy, rest, vddl, falls, stop):
                   f"xpixel{index} fd pix{index} vddpix gnda_far vbn az_far pixel",
                   f"xtest{index} pix{index} ramp_far{index} vref_far vbp_far vbpc_far vcl_far az_far cmp{index} "
                   f"vdda_far gnda_far vddl_far gndl_far {array.plates(False)} column",
-                  array.capture_load(f"cmp{index}")]
+                  capture_load(f"cmp{index}")]
         probes += [f"v(xtest{index}.inp,xtest{index}.inn)", f"v(cmp{index})"]
     lines += [f".tran 1n {stop:.9g}", ".control", "run", f"wrdata reversal.data {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines)

@@ -26,6 +26,11 @@ def cells_text():
     return "\n".join(re.sub(r"(?mi)^\.end\s*$", "", re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", text)) for text in texts)
 
 
+def capture_load(node, factor=1, vddl="vddl_far", gndl="gndl_far"):
+    """The capture registers' clock load on one CMP_L, or on a copy's, on the column's own logic supply."""
+    return f"xclock_{node} {node} {vddl} {gndl} capture_load" + (f"_x{factor}" if factor != 1 else "")
+
+
 def write_copy(folder, cells=None):
     """Write the neighbours as a column and a pixel multiplied by 128 and by 127; return the file."""
     text = ((cells if cells is not None else cells_text()) + COLUMN.read_text() + ARRAY.read_text()
@@ -49,7 +54,7 @@ def _fixture(tag, cell, scale, odd):
     lifted 80 mV from then on, near the shift at tt (45 to 109 mV over the corners), so that it still starts
     below its trip point and flips inside the rising step."""
     lift = "+0.08" if odd else ""
-    load = "capture_load" if scale == 1 else f"capture_load_x{scale}"
+    load = capture_load(f"cmp_{tag}", scale, f"vddl_{tag}", "0")
     if odd:
         plates = f"plate_supply_{tag} plate_reference_{tag}"
         sources = (f"vplate_supply_{tag} plate_supply_{tag} 0 pwl(0 0 2.04u 0 2.05u {{vdd}})\n"
@@ -71,7 +76,7 @@ vvdda_{tag} vdda_{tag} 0 {{vdd}}
 vvddl_{tag} vddl_{tag} 0 {{vddl}}
 {sources}
 x{tag} pix_{tag} ramp_{tag} vref_{tag} vbp_{tag} vbpc_{tag} vcl_{tag} az_{tag} cmp_{tag} vdda_{tag} 0 vddl_{tag} 0 {plates} {cell}
-xclock_{tag} cmp_{tag} vddl_{tag} 0 {load}
+{load}
 .meas tran static_{tag} avg i(vvdda_{tag}) from=1.5u to=2u
 .meas tran idle_{tag} avg i(vvdda_{tag}) from=2.6u to=2.95u
 .meas tran ramp_{tag} integ i(vramp_{tag}) from=2.95u to=3.45u

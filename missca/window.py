@@ -276,12 +276,10 @@ def deck(prepared, conversion, vddl, reset, signal, with_logic, name, held=False
         plan = after_previous(plan, previous, vddl)
     pixel = prepared.pixel
     victim_fd = moved([(0, pixel.reset), (transfer, pixel.gate_for_step(conversion.victim))], lead)
-    neighbour_fd = moved([(0, pixel.reset), (QUIET_SHIFT, pixel.gate_for_step(conversion.neighbours_reset)),
-                          (transfer, pixel.gate_for_step(conversion.neighbours_signal))], lead)
-    odd_fd = None
-    if conversion.odd_signal is not None:
-        odd_fd = moved([(0, pixel.reset), (QUIET_SHIFT, pixel.gate_for_step(conversion.neighbours_reset)),
-                        (transfer, pixel.gate_for_step(conversion.odd_signal))], lead)
+    neighbours = lambda signal: moved([(0, pixel.reset), (QUIET_SHIFT, pixel.gate_for_step(conversion.neighbours_reset)),
+                                       (transfer, pixel.gate_for_step(signal))], lead)
+    neighbour_fd = neighbours(conversion.neighbours_signal)
+    odd_fd = None if conversion.odd_signal is None else neighbours(conversion.odd_signal)
     logic = array.Logic(reset_n=moved([(0, 0), (reset.release - 50e-9, vddl)], lead),
                         enable=moved([(0, 0), (reset.load - 5e-9, vddl)], lead),
                         load=moved([(0, 0), (reset.load - 7e-9, vddl), (reset.load + 3e-9, 0),

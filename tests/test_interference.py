@@ -264,3 +264,16 @@ def test_odd_neighbours_that_do_not_align_fail_the_search(monkeypatch, capsys):
 
     with pytest.raises(measure.MeasurementError):
         searched(monkeypatch, capsys, drifting)
+
+
+def test_aligned_run_serves_as_the_image_case_at_lead_zero(monkeypatch, capsys):
+    names = []
+
+    def recording(*arguments, **keywords):
+        names.append(arguments[2])
+        return synthetic(*arguments, **keywords)
+
+    figures = searched(monkeypatch, capsys, recording, first_later=LATER + 0.7 * LSB)
+    assert [name for name in names if name.startswith("align")] == ["align_0", "align_1"]
+    assert "image_0" not in names
+    assert figures["image_0_lsb"] == pytest.approx(SIGNAL_SHIFT(0) + ODD_SHIFT(0), abs=1e-5)

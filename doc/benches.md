@@ -138,7 +138,7 @@ A lead L counts is positive where the neighbours cross before the victim and neg
 | both | column lines L LSB up at 1.05 us | pixel L LSB less than the victim's | both_L_lsb |
 | image | column lines 200 LSB down at 1.05 us | even pixels L LSB less than the victim's, odd pixels one timing shift less again, so that all 255 cross together | image_L_lsb |
 
-The image case is the signal window of an image whose odd pixels differ from the even ones by the timing shift. The odd neighbours' later crossing is first read from an odd victim's input step under the same plan (later_crossing, as in the parity bench), and then corrected from image runs at lead 0 until the odd neighbours' edge comes within 0.05 counts of the even ones', at most three runs; the bench stops if it does not.
+The image case is the signal window of an image whose odd pixels differ from the even ones by the timing shift. The odd neighbours' later crossing is first read from an odd victim's input step under the same plan (later_crossing, as in the parity bench), and then corrected from image runs at lead 0 until the odd neighbours' edge comes within 0.05 counts of the even ones', at most three runs; the bench stops if it does not. The aligned run is the image case at lead 0.
 
 In a name, a minus sign reads m and a decimal point p: reset_m4_lsb is the reset case at L = -4, signal_0p25_lsb the signal case at L = 0.25. The pixel's transfer is swept to 0.2 V above its reset level, so that its column line can step up.
 
@@ -158,7 +158,7 @@ The quiet reference gives the victim's delay D in its reset window (edge less cr
 | reset_L_lsb, signal_L_lsb, both_L_lsb, image_L_lsb | every case's signed shift |
 | later_mv, alignment_counts | the odd neighbours' later crossing that the image case uses, and their edge's last distance from the even ones' at lead 0 |
 | delay_counts | D, the victim's delay in the quiet reference's reset window |
-| refinement_rounds, array_runs | rounds of the search, and array runs with the quiet reference; the odd victim's run and the alignment runs come on top |
+| refinement_rounds, array_runs | rounds of the search, and array runs with the quiet reference; the odd victim's run and the alignment runs before the aligned one come on top |
 | shift_held_lsb, held_MODE_L_lsb | the same at the worst lead of each mode but image with every plate held on VREF, so that odd and even columns cross together, against a held quiet reference; quoted by the row interference_held and never judged |
 
 `python3 -m missca.interference --confirm LEAD MODE` runs outside sign-off. It reruns the quiet reference and one case at the bench's time step and at a 0.5 ns maximum step and prints both shifts (MODE_L_lsb and MODE_L_fine_lsb). It takes the sign-off tool's environment (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the corner's SIGNOFF_ parameters) or, without it, the typical corner on the schematic.
