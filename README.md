@@ -7,9 +7,9 @@ against a ramp shared by 256 columns, captures a global 100 MHz Gray count at it
 keeps a constant supply current (RUSH current compensation, after Kato et al., "Circuit Techniques to
 Improve Low-Light Characteristics and High-Accuracy Evaluation System for CMOS Image Sensor", Section 2):
 a PMOS clamp takes whatever current its common-source device does not, so 256 columns flipping together
-do not step the shared analog ground. Odd columns convert a fixed 46 to 113 counts later than even ones
-through a shift capacitor on their comparator input (timing shift, same paper and section), so that only
-half the array commits at once.
+do not step the shared analog ground. Odd columns convert a fixed 46 to 113 counts later than even ones (the shift
+row below) through a shift capacitor on their comparator input (timing shift, same paper and section), so
+that only half the array commits at once.
 
 ```
  pixel SF ──column line───► C_pix ──┐
@@ -54,7 +54,7 @@ All figures below come from one clean-clone `bash .ci/run` of commit 7a3a2df, st
 | ramp_inl: the ramp's own INL from the model's fit (own) | 2 LSB | 0.173 | 0.123 | 0.244 | model fit of schematic ramp runs | met |
 | row_step: second row's CDS code less the first's at 0, 512 and 1000 LSB (own) | 0.5 LSB | 0.010 | 0.007 | 0.007 | schematic ramp generator, bias and control shifters | met, and the 0.1 LSB stretch row |
 
-The level shifter's threshold stages run from VDDL and GNDL through a filter of about 143 ns, so that the charge that every column's capture registers draw on its edge does not move the threshold of a column still deciding (design failure note: interference through the capture registers' clock load). The image case has all 255 neighbours cross the victim's signal window, as an image whose odd pixels stand one timing shift from the even ones has them. function_mismatch turns on the C_pix to C_ramp ratio's mismatch, about 1 LSB sigma at half scale: sample 2's edge code stands 1.62 LSB below its expected code, and where its edges fall against the clock decides whether it reads 1.13 or 2.13 LSB. An input network eight times larger held thirty samples within 2 LSB but failed the model's INL at ff_hot (5.45 LSB), so it is not in this design (the failure note on function_mismatch). The function row at tt reads 0.76 LSB for the same reason: its edge code is 0.02 LSB from the expected code, and it quantises to the count above. The design note Interference path in the reset window gives the path that moved the victim before the column bias sampling.
+The level shifter's threshold stages run from VDDL and GNDL through a filter of about 143 ns (39.2 kOhm and 1.8 pF from an operating point and a 1 MHz AC run of the devices alone at tt, 2026-12-24 00:05 UTC, schematic), so that the charge that every column's capture registers draw on its edge does not move the threshold of a column still deciding (design failure note: interference through the capture registers' clock load). The image case has all 255 neighbours cross the victim's signal window, as an image whose odd pixels stand one timing shift from the even ones has them. function_mismatch turns on the C_pix to C_ramp ratio's mismatch, about 1 LSB sigma at half scale by the kit's mismatch law (design review case L17). In the run of record sample 2's edge code stands 1.62 LSB below its expected code and reads 2.13 LSB; where its edges fall against the clock decides between that and 1.13 LSB, which `signoff run signoff/missca.toml` on the first filter read (2026-12-23 from 23:11 UTC, schematic, comparator extracted). An input network eight times larger held thirty samples within 2 LSB (`make mismatch` on its own branch, 2026-12-23 10:05 to 10:30 UTC, schematic, comparator extracted) but failed the model's INL at ff_hot (5.45 LSB, model) in a clean-clone `bash .ci/run` of that design (12:24 to 12:57 UTC), so it is not in this design (the failure note on function_mismatch). The function row at tt reads 0.76 LSB in the run of record for the same reason: its edge code is 0.02 LSB from the expected code, and it quantises to the count above. The design note Interference path in the reset window gives the path that moved the victim before the column bias sampling.
 
 Two items stand on `signoff/pending` with their reasons: the column's width against a pitch that a sensor can use, and function_mismatch. The datasheet (MISSCA datasheet) is the reference manual with pins, timing, calibration, power and plots. `doc/failures/` holds a note for each design failure met on the way, and the design review table the reviews' cases with their fixes.
 
@@ -71,7 +71,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
 | `make plots`, `make picture` | redraw the datasheet's plots from the typical corner of the last `make test`, and doc/comparator-layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
-In a clean clone on 8 cores with an empty HOME and no other work on the machine, `bash .ci/run` on 7a3a2df (2026-12-24 00:35 UTC) took 1734 s; the comparator ended SIGNOFF PASS. The margin to 30 minutes is thin, and the machine's speed varies by about 30% between runs. Most of the time is the interference bench's search at the three corners, 81 to 97 array runs each on a pool of six ngspice processes, and the model bench's array runs at each corner.
+In a clean clone on 8 cores with an empty HOME and no other work on the machine, `bash .ci/run` on 7a3a2df (2026-12-24 00:35 UTC) took 1734 s; the comparator ended SIGNOFF PASS. The same command on edbc7f5, which adds only documents, pending and plots, took 1874 s from 01:06 UTC with the same figures, over the 30-minute aim, and the machine's speed varies by about 30% between runs. Most of the time is the interference bench's search at the three corners, 81 to 97 array runs each on a pool of six ngspice processes, and the model bench's array runs at each corner.
 
 ## Layout of the repository
 
