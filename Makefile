@@ -27,7 +27,8 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 LOGIC := rtl/gray_counter.sv rtl/capture.sv rtl/readout.sv rtl/capture_cosim.sv
 TOP := rtl/gray_counter.sv rtl/capture.sv rtl/readout.sv rtl/sequencer.sv rtl/calibration.sv rtl/missca_logic.sv
 
-logic: build/logic/capture_cosim.vvp build/logic/capture_tb.vvp build/logic/sequencer_cosim.vvp build/logic/missca_logic.vvp
+logic: build/logic/capture_cosim.vvp build/logic/capture_tb.vvp build/logic/sequencer_cosim.vvp build/logic/logic_cosim.vvp \
+	build/logic/missca_logic.vvp
 
 build/logic/capture_cosim.vvp: $(LOGIC)
 	@mkdir -p build/logic
@@ -40,6 +41,10 @@ build/logic/capture_tb.vvp: $(LOGIC) rtl/capture_tb.sv
 build/logic/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $^
+
+build/logic/logic_cosim.vvp: $(TOP) rtl/logic_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -s logic_cosim -o $@ $^
 
 # the logic bench compiles its own copy with the model; this one is the top alone, for the flow and a quick check
 build/logic/missca_logic.vvp: $(TOP)
