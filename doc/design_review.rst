@@ -398,3 +398,9 @@ table; function_mismatch stands on signoff/pending meanwhile.
      - high
      - Threshold stages run from VDDL and GNDL through a 143 ns filter.
      - interference bench, image case
+   * - L24
+     - Calibration requested 2 us after power-up kept code 33 at ff_hot, 934.9 counts, while VREF and the
+       ramp's bias lines still settled.
+     - high
+     - Least wait before calibrate_request in the datasheet's operating conditions.
+     - fullscale bench, power-up case; full_scale_power_up

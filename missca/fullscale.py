@@ -4,11 +4,10 @@ from pathlib import Path
 
 import numpy
 
-from . import array, measure, model, neighbours, ramp, spice
+from . import array, measure, model, neighbours, powerup, ramp, spice
 
 TARGET = 1023
 MID_CODE = 32
-RANGE = 1.0
 # the calibration rows convert the two references alone, so no neighbour flips in this bench
 NO_NEIGHBOURS = 0.0
 
@@ -18,7 +17,7 @@ def full_scale(times, far, rest, offset):
     line risen by 0 and by 1 V from its auto-zero level, less the input offset that the release leaves."""
     running = times >= ramp.RELEASE
     bottom = measure.time_at_level(times[running], far[running], rest - offset)
-    top = measure.time_at_level(times[running], far[running], rest + RANGE - offset)
+    top = measure.time_at_level(times[running], far[running], rest + measure.RANGE - offset)
     return (top - bottom) / measure.COUNT
 
 
@@ -26,17 +25,10 @@ def gain_percent(counts):
     return (counts / TARGET - 1.0) * 100.0
 
 
-def main():
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+def calibrated(bench, folder, corner, rest):
+    """The model's calibration from block runs at the corner, and the transistor ramp again at its code."""
     # the calibration converts even reference columns alone, so no timing shift enters
     timing_shift = 0.0
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/fullscale")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.spiceinit(folder)
-    rest = array.conditions()["ramp_rest"]
-    bench = array.Prepared(folder, neighbours.prepared(folder))
-
-    # block runs for the model's ramp and comparator
     with ThreadPoolExecutor(max_workers=2) as pool:
         fulls = {code: pool.submit(ramp.run, bench, code, model.full_counts(code) * measure.COUNT, f"full_{code}")
                  for code in model.BOW_CODES}
@@ -55,7 +47,6 @@ def main():
                                 timing_shift, reversal_ns, fall_ns)
     (folder / "model_parameters.svh").write_text(model.parameters(corner, values))
 
-    # calibration on the model, then the transistor ramp again at its code
     trim, rows, model_counts = model.calibrate(folder)
     times, far, _ = ramp.run(bench, trim, model.full_counts(trim) * measure.COUNT, f"rerun_{trim}")
     offset = release / attenuation
@@ -69,6 +60,33 @@ def main():
     print(f"gain_trimmed_pct = {gain_percent(counts):.4g}")
     print(f"counts = {counts:.6g}")
 
+
+def powered_up(bench, found):
+    """The code that the power-up case kept, rerun on the transistor ramp from its operating point. The references
+    there have no offset, so none is taken off here."""
+    code, length, rows = found
+    times, far, _ = ramp.run(bench, code, model.full_counts(code) * measure.COUNT, f"power_up_rerun_{code}")
+    print(f"power_up_wait_us = {powerup.WAIT * 1e6:.6g}")
+    print(f"power_up_calibration_us = {length * 1e6:.6g}")
+    print(f"power_up_calibration_rows = {len(rows)}")
+    for index, count in enumerate(rows[:4], 1):
+        print(f"power_up_first_trial_row_{index}_counts = {count:.6g}")
+    print(f"power_up_trim_code = {code}")
+    print(f"power_up_counts = {full_scale(times, far, float(numpy.interp(ramp.HOLD_END, times, far)), 0.0):.6g}")
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/fullscale")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.spiceinit(folder)
+    rest = array.conditions()["ramp_rest"]
+    bench = array.Prepared(folder, neighbours.prepared(folder))
+    # the power-up case takes longest, so it runs beside the calibration from the operating point
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        power_up = pool.submit(powerup.case, bench, powerup.WAIT)
+        calibrated(bench, folder, corner, rest)
+        powered_up(bench, power_up.result())
 
 if __name__ == "__main__":
     main()

@@ -4,6 +4,8 @@ import numpy
 
 COUNT = 10e-9
 LSB = 1.0 / 1024
+# the input range, a pixel fall of 0 to 1 V
+RANGE = 1.0
 
 
 class MeasurementError(ValueError):

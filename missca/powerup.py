@@ -1,26 +1,28 @@
 import math
-import os
 import re
 from pathlib import Path
 
 import numpy
 
-from . import array, fullscale, measure, model, neighbours, ramp, spice
+from . import array, measure, spice
 
 LOGIC = spice.ROOT / "build/logic/logic_cosim.vvp"
 RISE = 0.5e-6
 # the logic leaves reset early, so that only the request waits
 RESET_RELEASE = 1.9e-6
-WAIT = 1.5e-6
+# the least wait of the datasheet's operating conditions, from the supplies being up to calibrate_request
+WAIT = 200e-6
 # a calibration row in counts: auto-zero, release and preset, one window, readout
 CALIBRATION_ROW = 1716
 TO_WINDOW = 20
 WINDOW = 1536
 LONGEST = 28
 MISSING = 2047
+# as in the other ramp decks: with 5 ns the Icarus shim reported time reversals of 1 to 1.5 ns in two of eight runs
 STEP = 2e-9
-PROBES = ["v(bottom_difference)", "v(top_difference)", "v(az_far)", "v(trim_code)"]
-EVENT = re.compile(rf"^\s*({spice.NUMBER})\s+([01UZ])[srzu]?\s*$", re.M)
+PROBES = ["v(bottom_difference)", "v(top_difference)", "v(az_far)"]
+# ngspice's progress lines end in a carriage return, so the harness's line may follow one
+CALIBRATED = re.compile(rf"calibrated at ({spice.NUMBER}) ns with trim code (\d+)\r?$", re.M)
 
 
 def supplies():
@@ -46,7 +48,7 @@ def logic(request):
              "ainputs [reset_n_source start_source calibrate_source] [reset_n_d start_d calibrate_d] input_bridge",
              ".model input_bridge adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p",
              f"alogic [clock_d reset_n_d start_d calibrate_d cmp_bottom_d cmp_top_d] "
-             f"[az_d ramp_release_d preset_d {' '.join(name + '_d' for name in trims)} calibrated_d] missca_logic",
+             f"[az_d ramp_release_d preset_d {' '.join(name + '_d' for name in trims)}] missca_logic",
              f'.model missca_logic d_cosim simulation="ivlng" sim_args=["{LOGIC}"] delay=10p',
              f"aoutputs [{' '.join(name + '_d' for name in bridged)}] [{' '.join(name + '_full' for name in bridged)}] "
              "control_bridge",
@@ -63,8 +65,7 @@ def logic(request):
     lines += ["rhold_logic reset_level hold_logic 1k", "xhold_up hold_logic hold vddl 0 vdda 0 level_up",
               "xplate_supply_up vddl plate_supply vddl 0 vdda 0 level_up",
               "xplate_reference_up 0 plate_reference vddl 0 vdda 0 level_up",
-              f"xramp ramp vrst reset hold {' '.join(reversed(trims))} vbr vbrc vbf vdda 0 ramp_generator",
-              "btrim_code trim_code 0 v=(" + "+".join(f"{1 << bit}*v(trim{bit}_full)" for bit in range(6)) + ")/{vddl}"]
+              f"xramp ramp vrst reset hold {' '.join(reversed(trims))} vbr vbrc vbf vdda 0 ramp_generator"]
     return lines
 
 
@@ -75,7 +76,7 @@ def references():
     left out, as they would move both edges alike."""
     lines = [f"vpix_reference pix_bottom 0 {array.pwl(pixels(), array.PIXEL_EDGE)}",
              "apixel_step [preset_d] [pixel_step] pixel_bridge",
-             f".model pixel_bridge dac_bridge out_low=0 out_high={-fullscale.RANGE:g} out_undef=0 "
+             f".model pixel_bridge dac_bridge out_low=0 out_high={-measure.RANGE:g} out_undef=0 "
              f"t_rise={array.PIXEL_EDGE:g} t_fall={array.PIXEL_EDGE:g}",
              "bpix_top pix_top 0 v=v(pix_bottom)+v(pixel_step)",
              "eauto_zero_level auto_zero_level 0 vdda 0 0.5",
@@ -101,7 +102,7 @@ def deck(copy, request, stop, name):
              *array.ramp_load(pixels(), pixels()),
              f".save {' '.join(PROBES)}", f".tran {STEP:.12g} {stop:.12g} uic",
              ".control", "run", "set wr_singlescale", f"wrdata {name}.data {' '.join(PROBES)}",
-             f"eprint calibrated_d > {name}.calibrated", ".endc", ".end"]
+             ".endc", ".end"]
     return "\n".join(lines)
 
 
@@ -126,52 +127,25 @@ def row_counts(times, bottom, top, az, after=0.0):
     return counts
 
 
-def calibration_end(text):
-    """When calibrated first rose, from ngspice's print of its events; a run where it has not fails."""
-    events = EVENT.findall(text)
-    if not events:
-        raise measure.MeasurementError("no events of calibrated in the run")
-    for time, level in events:
-        if level == "1":
-            return float(time)
-    raise measure.MeasurementError("the calibration has not ended within the run")
-
-
-def kept_code(trim_code):
-    """The trim code that the logic holds at the end of the run."""
-    code = float(measure.finite(trim_code, "trim code")[-1])
-    if abs(code - round(code)) > 0.05 or not 0 <= round(code) <= 63:
-        raise measure.MeasurementError(f"trim code {code:g} is not a 6-bit code")
-    return int(round(code))
+def calibration(log):
+    """The code kept and when the calibration ended, as the logic's harness prints them; a run where the
+    calibration has not ended, or has ended twice, fails."""
+    found = CALIBRATED.findall(log)
+    if len(found) != 1:
+        raise measure.MeasurementError(f"the run reports {len(found)} ends of the calibration, not one")
+    time, code = found[0]
+    if not 0 <= int(code) <= 63:
+        raise measure.MeasurementError(f"trim code {code} is not a 6-bit code")
+    return int(code), float(time) * 1e-9
 
 
 def case(prepared, wait, name="powerup"):
     """A calibration requested the wait after the supplies are up, on the transistor ramp from power-up."""
     request = RISE + wait
     stop = request + (LONGEST * CALIBRATION_ROW + 100) * measure.COUNT
-    spice.run(deck(prepared.copy, request, stop, name), prepared.folder, name, minutes=40)
+    log = spice.run(deck(prepared.copy, request, stop, name), prepared.folder, name, minutes=40)
     table = numpy.array(spice.read_table(Path(prepared.folder) / f"{name}.data", 1 + len(PROBES)))
-    times, bottom, top, az, trim_code = table.T
-    end = calibration_end((Path(prepared.folder) / f"{name}.calibrated").read_text())
-    return kept_code(trim_code), end - request, row_counts(times, bottom, top, az, after=request)
+    times, bottom, top, az = table.T
+    code, end = calibration(log)
+    return code, end - request, row_counts(times, bottom, top, az, after=request)
 
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/powerup")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.spiceinit(folder)
-    bench = array.Prepared(folder, neighbours.prepared(folder))
-    code, length, counts = case(bench, WAIT)
-    times, far, _ = ramp.run(bench, code, model.full_counts(code) * measure.COUNT, f"rerun_{code}")
-    scale = fullscale.full_scale(times, far, float(numpy.interp(ramp.HOLD_END, times, far)), 0.0)
-    print(f"wait_us = {WAIT * 1e6:.6g}")
-    print(f"calibration_us = {length * 1e6:.6g}")
-    print(f"calibration_rows = {len(counts)}")
-    for index, count in enumerate(counts[:4], 1):
-        print(f"first_trial_row_{index}_counts = {count:.6g}")
-    print(f"trim_code = {code}")
-    print(f"counts = {scale:.6g}")
-
-
-if __name__ == "__main__":
-    main()

@@ -3,10 +3,14 @@
 // one vector each way because Verilator's d_cosim wrapper reorders separate ports;
 // d_cosim maps the first node of each list in the deck onto the most significant bit.
 // the ramp control leaves as its complement (ramp_release), as in sequencer_cosim, so that it reads as
-// reset before the logic first runs. The column's own capture is not used, so cmp stays low
+// reset before the logic first runs. The column's own capture is not used, so cmp stays low.
+// No output changes as the calibration ends: an output that changed on its last clock, while the analog side
+// took 2 ns steps, drew a time reversal of about 1 ns from the Icarus shim. The ramp therefore takes the trim
+// code one clock late, in the first count of a row's auto-zero, and holds the code under trial once calibrated
+// rises; the kept code and the end of the calibration are printed instead
 module logic_cosim (
-    input  logic [5:0]  inputs,
-    output logic [9:0] outputs
+    input  logic [5:0] inputs,
+    output logic [8:0] outputs
 );
 
     logic        clock;
@@ -27,6 +31,8 @@ module logic_cosim (
     logic        over_range;
     logic        under_range;
     logic        result_valid;
+    logic [5:0]  ramp_trim;
+    realtime     ended;
 
     assign {clock, reset_n, start_row, calibrate_request, cmp_bottom, cmp_top} = inputs;
 
@@ -51,6 +57,18 @@ module logic_cosim (
         .result_valid      (result_valid)
     );
 
-    assign outputs = {az, !ramp_reset, preset, trim, calibrated};
+    // 32 is the logic's code after reset, so that this output does not change on the first clock either
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n)
+            ramp_trim <= 6'd32;
+        else if (!calibrated)
+            ramp_trim <= trim;
+
+    always @(posedge calibrated) begin
+        ended = $realtime;
+        #1 $display("calibrated at %0.3f ns with trim code %0d", ended, trim);
+    end
+
+    assign outputs = {az, !ramp_reset, preset, ramp_trim};
 
 endmodule

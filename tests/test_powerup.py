@@ -63,40 +63,29 @@ def test_references_swapped_read_missing():
     assert powerup.row_counts(times, top, bottom, az) == [powerup.MISSING]
 
 
-EVENTS = """
-Time or Step
-calibrated_d
+LOG = (" Reference value :  6.81673e-04\r Reference value :  6.81900e-04\rcalibrated at 681920.010 ns with trim "
+       "code 19\n\nNo. of Data Rows : 363358\n")
 
 
-0.000000000e+00    0s
-4.127600000e-04    1s
-
-"""
-
-
-def test_end_of_calibration_read():
-    assert powerup.calibration_end(EVENTS) == pytest.approx(412.76e-6)
+def test_kept_code_and_end_read():
+    assert powerup.calibration(LOG) == (19, pytest.approx(681.92001e-6))
 
 
 def test_calibration_that_has_not_ended_fails():
     with pytest.raises(measure.MeasurementError):
-        powerup.calibration_end(EVENTS.replace("1s", "0s"))
+        powerup.calibration(LOG.replace("calibrated at 681920.010 ns with trim code 19", ""))
 
 
-def test_missing_events_fail():
+def test_calibration_that_ended_twice_fails():
     with pytest.raises(measure.MeasurementError):
-        powerup.calibration_end("Time or Step\ncalibrated_d\n")
+        powerup.calibration(LOG + "calibrated at 700000.000 ns with trim code 20\n")
 
 
-def test_kept_code_read_at_the_end():
-    assert powerup.kept_code(numpy.array([32.0, 48.0, 19.0])) == 19
-
-
-def test_garbled_code_fails():
+def test_garbled_end_fails():
     with pytest.raises(measure.MeasurementError):
-        powerup.kept_code(numpy.array([32.0, 17.5]))
+        powerup.calibration(LOG.replace("trim code 19", "trim code 1x9"))
     with pytest.raises(measure.MeasurementError):
-        powerup.kept_code(numpy.array([32.0, numpy.nan]))
+        powerup.calibration(LOG.replace("trim code 19", "trim code 64"))
 
 
 def test_auto_zero_before_the_request_is_no_row():

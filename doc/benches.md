@@ -54,6 +54,7 @@ Every array run of a bench starts from one operating point for each kind of deck
 | Bench | Circuit | Figures |
 |---|---|---|
 | conversion | trim search on the ramp generator alone (six binary steps and a seventh comparison toward 97.66 mV/us), a full-length ramp at the chosen code, then three CDS pairs in the array with quiet neighbours: dark, half scale, and half scale behind a previous row. The capture logic runs in Icarus through d_cosim. | error_lsb (largest magnitude of code less expected code over the three pairs), offset_lsb (dark), code, edge_code (the code from edge times, unquantised), follow_counts (the worst window's count error at its crossing), trim_code; for the pair behind a previous row previous_error_lsb, previous_code, previous_edge_code, previous_step_lsb (its edge code less the half-scale pair's) and previous_follow_counts |
+| fullscale, power-up case | the ramp generator, bias and control shifters from 0 V supplies, missca_logic in Icarus through d_cosim, and the reference columns' input networks with ideal comparators, through a start-up calibration requested the least wait after the supplies are up; then the ramp generator alone at the kept code from its operating point (Power-up case) | power_up_counts (full scale at the kept code; row full_scale_power_up), power_up_trim_code, power_up_calibration_rows, power_up_calibration_us, power_up_first_trial_row_N_counts, power_up_wait_us |
 | rows | trim search as in conversion, then the ramp generator, bias and control shifters over two whole rows on the sequencer's timing, the ramp line loaded by the input networks of 256 columns (Two-row bench) | step_lsb (largest magnitude of the second row's code less the first's at 0, 512 and 1000 LSB), the codes and steps at each level, rest_step_mv, vbf_step_mv, source_vsd_min_v |
 | interference | as conversion at half scale, with 224-count windows under one plan; the even copy crosses the reset window, the signal window or both (the odd copy its shift later), or both copies cross the signal window together (image), at leads from minus the victim's delay to 48 counts, against neighbours quiet in both (Interference bench) | shift_lsb, the largest magnitude of the victim's CDS shift taken from its edge times, over every case; shift_image_lsb, that of the image case |
 | stage2 | comparator with its input network and level shifter, bias block, ramp from a bench source through 300 Ohm across -80 to +160 counts | step_pct: VDDA2 and GNDA2 current over counts -64 to -48 of the crossing against 8-count averages 2, 8, 32, 56 and 96 counts after the CMP_L edge |
@@ -65,6 +66,20 @@ Every array run of a bench starts from one operating point for each kind of deck
 | stage2 (comparator configuration) | the extracted comparator alone, biased by copies of the bias block's masters fed through 10 kOhm, with the input network's capacitors and a copy of the level shifter's devices as its load, which tests hold equal to their cells | step_pct, as the stage2 bench |
 
 The interference bench leaves the capture logic out. Its figure is a fraction of a count and comes from edge times, and the Icarus shim of d_cosim reports a time reversal where ngspice takes back a step as 256 columns flip. The conversion bench accepts such reports below 100 ps, a hundredth of a count, and fails on a longer one.
+
+## Power-up case
+
+The fullscale bench runs this case beside its calibration from the operating point, since it is the longest of its runs. VDDA, VDDL and the pixel supply rise from 0 V to the corner's levels in 0.5 us, every node starting at 0 V, and the 2 uA reference current follows VDDA. missca_logic runs in Icarus through d_cosim (harness logic_cosim) on the 100 MHz count clock. It leaves reset at 1.9 us, and calibrate_request rises the least wait of the datasheet's operating conditions after the supplies are up. Its AZ, ramp reset and hold and six trim bits reach the ramp generator through level_up, at the level of VDDL as it rises, and its preset line steps VRST 64 LSB down through 100 Ohm. The ramp line carries the input networks of 256 columns as in the two-row bench, their column lines rising with the pixel supply, and the odd columns' plates stay on VREF. The two reference columns are input networks at the far end of the lines with ideal comparators: both inputs auto-zero to one level while AZ is high, and the comparator trips where INP passes INN, so that VREF enters each edge through C_ref as in a column. The bottom reference's pixel stands at its level and the top one's steps 1 V down on the preset line. The comparators' offset and delay are left out, as they would move both edges alike.
+
+The run lasts until 28 calibration rows after the request could have ended, with a 2 ns print step; with 5 ns the run took half the time, but the Icarus shim reported time reversals of 1 to 1.5 ns in two of eight runs, which void a run. An output of the logic that changed on the calibration's last clock, while the analog side took 2 ns steps, drew such a reversal of about 1 ns at ff_hot. So no output changes then: the harness passes the trim code to the ramp one clock late, in the first count of a row's auto-zero, holds the code under trial once calibrated rises, and prints the kept code and the time at which calibrated rose. The bench reads those, and the count between the reference edges in each row after the request as the logic would read it, 2047 where the top edge misses the window. It then reruns the ramp generator alone at the kept code from its operating point and takes its full scale as for the calibration from the operating point.
+
+| Figure | Meaning |
+|---|---|
+| power_up_counts | full scale of the ramp rerun at the kept code; row full_scale_power_up, 1015 to 1031 counts |
+| power_up_trim_code | the code kept |
+| power_up_calibration_rows, power_up_calibration_us | rows of the calibration, and the time from the request to calibrated |
+| power_up_first_trial_row_N_counts | count of each of the first trial's four rows at code 32 |
+| power_up_wait_us | the wait from the supplies being up to the request |
 
 ## Two-row bench
 

@@ -50,6 +50,9 @@ The ports of missca_logic are listed in the logic reference (Logic, Ports of mis
 | Ground rail from the farthest column to the pad | | 5.0 Ohm | 5.85 Ohm |
 | Input range, pixel fall below its reset level | 0 | | 1 V (1023 counts) |
 | Load on CMP_L, on the column's VDDL and GNDL | | one sg13g2_buf_1 driving 90 fF | |
+| Wait from VDDA, VDDL and the reference current being up to calibrate_request and to the first row, which is the calibration's | 200 us | | |
+
+After power-up the bias block's VREF settles with a time constant of about 43 to 63 us, and the ramp's bias lines within about 0.1 ms. A calibration requested before the wait keeps a wrong code, and the code is held until the next calibration (Calibration). The first row after power-up is the start-up calibration's, and conversion rows follow its end, by which VREF has settled (design failure note: calibration requested soon after power-up).
 
 The pixel array's column current sinks must hold their bias during a row. The test array samples each sink's gate from the shared bias line while AZ is high and holds it on 1.35 pF to the pad ground (column bias sampling, after Hyeon et al., "A Low-Power CMOS Image Sensor With Multiple-Column-Parallel Readout Structure", Section III). With a shared, unsampled bias line, bright neighbours whose column lines fall after auto-zero moved a column's reset level by 0.16 mV at ff_hot (design note: Interference path in the reset window).
 
@@ -101,6 +104,16 @@ The fullscale bench judges the calibration's result. It runs the calibration on 
 | ss_cold | 50 | 1137.5 counts (+11.19%) | 1023.1 counts (+0.01%) |
 | ff_hot | 19 | 940.4 counts (-8.07%) | 1024.2 counts (+0.12%) |
 
+A calibration is requested no sooner than the least wait after power-up (Operating conditions). The fullscale bench's power-up case runs the start-up calibration from 0 V supplies with the request at that wait: missca_logic in Icarus drives the transistor ramp generator and bias through level_up, and the reference columns' input networks with ideal comparators give its edges. The code it keeps is judged by the full scale of the ramp generator rerun at that code from its operating point (row full_scale_power_up; Benches, Power-up case). The table comes from `signoff sim signoff/missca.toml powerup --corner tt,ss_cold,ff_hot` (2026-12-24 04:59 UTC, when the case was a bench of its own; ramp generator, bias, level_up and input networks schematic, comparators ideal). In its first trial, at code 32, the rows still read slower than the settled ramp in the table above, because VREF is still rising.
+
+| Corner | Kept code | Full scale at the kept code | First trial's four rows |
+|---|---|---|---|
+| tt | 34 | 1026.3 counts | 1050.0, 1046.9, 1044.6, 1043.0 |
+| ss_cold | 50 | 1023.1 counts | 1160.9, 1155.2, 1151.0, 1147.7 |
+| ff_hot | 19 | 1024.2 counts | 944.8, 943.4, 942.4, 941.7 |
+
+At tt the calibration keeps code 34, where the model's calibration on the settled ramp keeps 35; the two codes lie 3.3 and 2.7 counts from 1023, and both are within the row.
+
 ## Results
 
 Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean clone of commit 7a3a2df, started 2026-12-24 00:35 UTC (1734 s in all). Every CMP_L carries the capture registers' clock load, the kit's sg13g2_buf_1 driving 90 fF on the column's VDDL and GNDL (Benches, Test array). The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor run, and the input network, level shifter, ramp generator, bias and control shifters as schematics with estimated wire loads. The model's parameters come from block runs of the same sign-off run at the same corner.
@@ -120,6 +133,7 @@ Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean 
 | inl: peak after calibration, endpoint line | 2 LSB | 0.171 | 0.106 | 0.173 | model |
 | model_agreement: five inputs, odd and even columns | 1 LSB | 1 | 1 | 1 | model against schematic, comparator extracted |
 | full_scale: after calibration | 1015 to 1031 counts | 1020.3 | 1023.1 | 1024.2 | model's calibration, schematic ramp generator rerun |
+| full_scale_power_up: after a calibration requested the least wait after power-up (own) | 1015 to 1031 counts | 1026.3 | 1023.1 | 1024.2 | calibration on the schematic ramp generator, bias, level_up and input networks with ideal comparators, ramp generator rerun |
 | offset after auto-zero and CDS, dark pixel, quiet neighbours (quoted) | | 0.0015 LSB | 0.0014 LSB | 0.0016 LSB | schematic, comparator extracted |
 | gain before trim, code 32 (quoted) | | 1.54% | 11.19% | -8.07% | schematic ramp generator |
 | gain after trim (quoted) | | -0.26% | 0.01% | 0.12% | model's calibration, schematic ramp generator rerun |
@@ -134,7 +148,7 @@ Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean 
 | row_step: second row against the first (own) | 0.5 LSB | 0.010 | 0.007 | 0.007 | schematic ramp generator, bias and control shifters |
 | interference_image: all 255 neighbours in the signal window, odd pixels one timing shift lower (own) | 0.3 LSB | 0.057 | 0.070 | 0.081 | schematic, comparator extracted |
 
-Every row with a limit is met at every corner where it is judged, except function_mismatch, which reads 2.13 LSB in its second sample and stands on the pending list. The stretch rows interference_stretch (0.1 LSB) and row_step_stretch (0.1 LSB) are printed, gate nothing, and are met at every corner. The offset is that of a dark pixel with the neighbours quiet. model_agreement sits at its limit: the edge codes of the model and the transistors agree within 0.05 counts, and one count comes from where each edge falls against the clock. The same holds for the function rows: at tt the half-scale edge code reads 510.27 against 510.24 expected, and its quantised code reads 511, 0.76 LSB off. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time, because ngspice has no periodic noise analysis; it weights a .noise run of 20 points a decade, which does not resolve the CDS weight above about 1 MHz. At ff_low_hot the noise bench gives 353.6 uVrms as computed and 376.0 uVrms with its spectra resampled by hand on a 500 Hz grid (`signoff sim crossings/missca.toml noise --corner ff_low_hot`, 2026-12-24 00:25 UTC, schematic, comparator extracted; design failure note: interference through the capture registers' clock load). DNL and INL come from the model only. The function rows convert at dark, at half scale, and at half scale behind a previous row (Row timing), whose pair reads within 0.008 LSB of the first row's at every corner.
+Every row with a limit is met at every corner where it is judged, except function_mismatch, which reads 2.13 LSB in its second sample and stands on the pending list. The row full_scale_power_up is newer than the run of record; its figures come from the power-up case's run named under Calibration. The stretch rows interference_stretch (0.1 LSB) and row_step_stretch (0.1 LSB) are printed, gate nothing, and are met at every corner. The offset is that of a dark pixel with the neighbours quiet. model_agreement sits at its limit: the edge codes of the model and the transistors agree within 0.05 counts, and one count comes from where each edge falls against the clock. The same holds for the function rows: at tt the half-scale edge code reads 510.27 against 510.24 expected, and its quantised code reads 511, 0.76 LSB off. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time, because ngspice has no periodic noise analysis; it weights a .noise run of 20 points a decade, which does not resolve the CDS weight above about 1 MHz. At ff_low_hot the noise bench gives 353.6 uVrms as computed and 376.0 uVrms with its spectra resampled by hand on a 500 Hz grid (`signoff sim crossings/missca.toml noise --corner ff_low_hot`, 2026-12-24 00:25 UTC, schematic, comparator extracted; design failure note: interference through the capture registers' clock load). DNL and INL come from the model only. The function rows convert at dark, at half scale, and at half scale behind a previous row (Row timing), whose pair reads within 0.008 LSB of the first row's at every corner.
 
 function_mismatch turns on the C_pix to C_ramp ratio, whose mismatch moves the half-scale edge code by about 1 LSB sigma, with up to one count of quantisation on top. Sample 2's edge code stands 1.62 LSB below its expected code, so where its two edges fall against the clock decides whether it reads 1.13 LSB (`signoff run signoff/missca.toml` on the first filter, 2026-12-23 from 23:11 UTC) or 2.13 LSB (the run of record). An input network eight times larger held thirty samples within 2 LSB at half scale and at 990 mV, but took the odd column's reset edge to the end of its window at ff_hot, where the model's INL read 5.45 LSB, so it is not in this design (failure note on function_mismatch). At 990 mV the five mismatch samples read -0.66 to +1.70 LSB in runs outside CI on the code before the shared trim shifters (Conversion sweep, With mismatch).
 

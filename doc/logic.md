@@ -78,7 +78,7 @@ In the array benches the capture logic runs in ngspice through d_cosim as captur
 
 Each trial sets the trim code and converts four calibration rows. In each row the two reference edges pass two synchronizer flip-flops each, and the window count at each rising edge is stored. The row's count is the top time less the bottom time. A missing edge, or a top edge before the bottom one, reads 2047, so the trial counts as too slow. The four counts are summed and compared with 4 x 1023 = 4092.
 
-The search tries codes from the most significant bit down and keeps a bit while the sum is at or above 4092, because a higher code gives a faster ramp. After six trials the final code and the next code up are compared, and the one whose sum lies nearer 4092 is kept (a tie keeps the final code). The search has already converted the next code up when it cleared bit 0, and the final code when it kept any bit, so at most one of the two is unknown and a seventh trial converts it. A calibration therefore takes 24 or 28 rows, 0.41 to 0.48 ms. While it runs, the calibration starts the rows itself and start_row is ignored. A request during a row waits until that row has been read out.
+The search tries codes from the most significant bit down and keeps a bit while the sum is at or above 4092, because a higher code gives a faster ramp. After six trials the final code and the next code up are compared, and the one whose sum lies nearer 4092 is kept (a tie keeps the final code). The search has already converted the next code up when it cleared bit 0, and the final code when it kept any bit, so at most one of the two is unknown and a seventh trial converts it. A calibration therefore takes 24 or 28 rows, 0.41 to 0.48 ms. While it runs, the calibration starts the rows itself and start_row is ignored. A request during a row waits until that row has been read out. After power-up the request comes no sooner than the least wait of the datasheet's operating conditions (MISSCA datasheet, Operating conditions): an earlier calibration reads the ramp while VREF and the ramp's bias lines still settle, and keeps a wrong code.
 
 | Register | Width | Function |
 |---|---|---|
