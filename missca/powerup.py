@@ -49,7 +49,7 @@ def logic(request):
              ".model input_bridge adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p",
              f"alogic [clock_d reset_n_d start_d calibrate_d cmp_bottom_d cmp_top_d] "
              f"[az_d ramp_release_d preset_d {' '.join(name + '_d' for name in trims)}] missca_logic",
-             f'.model missca_logic d_cosim simulation="ivlng" sim_args=["{LOGIC}"] delay=10p',
+             f'.model missca_logic d_cosim simulation="ivlng" sim_args=["./{LOGIC.name}"] delay=10p',
              f"aoutputs [{' '.join(name + '_d' for name in bridged)}] [{' '.join(name + '_full' for name in bridged)}] "
              "control_bridge",
              ".model control_bridge dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=1n t_fall=1n",
@@ -143,6 +143,10 @@ def case(prepared, wait, name="powerup"):
     """A calibration requested the wait after the supplies are up, on the transistor ramp from power-up."""
     request = RISE + wait
     stop = request + (LONGEST * CALIBRATION_ROW + 100) * measure.COUNT
+    # ngspice lowercases the path in sim_args, so the harness is linked into the run folder
+    link = Path(prepared.folder) / LOGIC.name
+    if not link.exists():
+        link.symlink_to(LOGIC)
     log = spice.run(deck(prepared.copy, request, stop, name), prepared.folder, name, minutes=40)
     table = numpy.array(spice.read_table(Path(prepared.folder) / f"{name}.data", 1 + len(PROBES)))
     times, bottom, top, az = table.T

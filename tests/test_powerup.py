@@ -98,5 +98,6 @@ def test_request_waits_after_the_supplies_are_up():
     assert "vcalibrate calibrate_source 0 pwl(0 0 4.05e-05 0 4.0501e-05 {vddl})" in text
     assert "giref vdda iref_source vdda 0 {iref/vdd}" in text
     assert ".tran 2e-09 0.0006 uic" in text
+    assert 'sim_args=["./logic_cosim.vvp"]' in text
     assert "xreference_top pix_top ramp_far vref_far inp_top inn_top vdda_far vdda_far gnda_far input_network" in text
     assert " trim0 trim1 trim2 trim3 trim4 trim5 vbr " in text
