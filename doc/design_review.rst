@@ -404,3 +404,9 @@ table; function_mismatch stands on signoff/pending meanwhile.
      - high
      - Least wait before calibrate_request in the datasheet's operating conditions.
      - fullscale bench, power-up case; full_scale_power_up
+   * - L25
+     - The noise estimate weighted 20 points a decade of .noise by the 80 kHz CDS weight, which
+       aliased above 1 MHz: 5 to 7% low.
+     - medium
+     - Spectra interpolated onto 16 points a period first.
+     - noise bench; the crossings record

@@ -88,11 +88,25 @@ def cds_weight(frequency, integration, separation):
     return average * difference
 
 
-def integrated_noise(frequency, density, weight):
-    """Root of the integral of density squared times weight over frequency (trapezoidal)."""
+def spectrum(frequency, density):
     frequency, density = finite(frequency, "frequencies"), finite(density, "noise density")
     if frequency.shape != density.shape or frequency.size < 2 or numpy.any(numpy.diff(frequency) <= 0):
         raise MeasurementError("frequencies must rise and match the densities")
+    return frequency, density
+
+
+def resample(frequency, density, spacing):
+    """The density on its grid joined with a uniform one of the given spacing, interpolated log-log where positive."""
+    frequency, density = spectrum(frequency, density)
+    grid = numpy.union1d(frequency, numpy.arange(frequency[0], frequency[-1], spacing))
+    if frequency[0] > 0 and numpy.all(density > 0):
+        return grid, numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency), numpy.log(density)))
+    return grid, numpy.interp(grid, frequency, density)
+
+
+def integrated_noise(frequency, density, weight):
+    """Root of the integral of density squared times weight over frequency (trapezoidal)."""
+    frequency, density = spectrum(frequency, density)
     power = density ** 2 * numpy.asarray(weight, dtype=float)
     return math.sqrt(float(numpy.sum((power[1:] + power[:-1]) / 2 * numpy.diff(frequency))))
 

@@ -75,8 +75,12 @@ def test_delay_fails_without_an_edge():
         delay.difference(times, bottom, (top[0], numpy.zeros_like(times)), 1.2)
 
 
+# the bench's grid: 20 points a decade, which alone would read the CDS noise about 9% low
+GRID = numpy.logspace(2, 9, 141)
+
+
 def white(density, share=0.01):
-    frequency = numpy.logspace(2, 9, 1401)
+    frequency = GRID
     flat = numpy.full(frequency.size, density)
     comparator = {"frequency": frequency, "inoise_spectrum": flat, "onoise_spectrum": flat,
                   "onoise_n.xbias.xr1.nr1": flat * math.sqrt(share)}
@@ -88,15 +92,15 @@ def test_noise_of_white_density_through_cds():
     # two independent box averages of length t: variance 2 d^2 / (2 t)
     comparator, quiet = white(100e-9)
     figures = noise.estimate(comparator, quiet, quiet, 250e-9)
-    assert figures["comparator_uvrms"] == pytest.approx(100e-9 / math.sqrt(250e-9) * 1e6, rel=0.03)
+    assert figures["comparator_uvrms"] == pytest.approx(100e-9 / math.sqrt(250e-9) * 1e6, rel=0.02)
     assert figures["rppd_share_pct"] == pytest.approx(1.0, rel=1e-3)
     assert figures["cds_uvrms"] == pytest.approx(figures["comparator_uvrms"])
     longer = noise.estimate(comparator, quiet, quiet, 500e-9)
-    assert longer["comparator_uvrms"] == pytest.approx(figures["comparator_uvrms"] / math.sqrt(2), rel=0.03)
+    assert longer["comparator_uvrms"] == pytest.approx(figures["comparator_uvrms"] / math.sqrt(2), rel=0.02)
 
 
 def test_noise_of_ramp_source_grows_with_crossing_time():
-    frequency = numpy.logspace(2, 9, 1401)
+    frequency = GRID
     current = {"frequency": frequency, "onoise_spectrum": numpy.full(frequency.size, 1e-13)}
     comparator, quiet = white(0.0)
     comparator["onoise_n.xbias.xr1.nr1"] = numpy.full(frequency.size, 1e-12)
@@ -104,7 +108,7 @@ def test_noise_of_ramp_source_grows_with_crossing_time():
     figures = noise.estimate(comparator, current, quiet, 250e-9)
     # white current noise i on c for t: variance i^2 t / (2 c^2), summed over both crossings
     expected = math.sqrt(1e-26 * (noise.RESET_CROSSING + noise.SIGNAL_CROSSING) / 2) / noise.INTEGRATOR
-    assert figures["ramp_uvrms"] == pytest.approx(expected * 1e6, rel=0.05)
+    assert figures["ramp_uvrms"] == pytest.approx(expected * 1e6, rel=0.02)
 
 
 def test_noise_without_resistor_noise_fails():

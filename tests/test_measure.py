@@ -103,6 +103,30 @@ def test_integrated_white_noise_through_box_average():
     assert measure.integrated_noise(frequency, density, weight) == pytest.approx(expected, rel=0.01)
 
 
+def test_resample_keeps_the_grid_and_follows_a_power_law():
+    frequency = numpy.array([1e3, 1e4, 1e5])
+    grid, density = measure.resample(frequency, 1 / numpy.sqrt(frequency), 1e3)
+    assert grid[0] == 1e3 and grid[-1] == 1e5 and numpy.all(numpy.isin(frequency, grid))
+    assert numpy.all(numpy.diff(grid) <= 1e3 + 1e-9)
+    assert density[grid == 4e4][0] == pytest.approx(1 / math.sqrt(4e4), rel=1e-9)
+    assert density[grid == 2e3][0] == pytest.approx(1 / math.sqrt(2e3), rel=1e-9)
+
+
+def test_resample_of_a_zero_density_stays_zero_and_linear():
+    grid, density = measure.resample([0.0, 10.0], [0.0, 1.0], 2.5)
+    assert list(grid) == [0.0, 2.5, 5.0, 7.5, 10.0]
+    assert list(density) == pytest.approx([0.0, 0.25, 0.5, 0.75, 1.0])
+
+
+def test_resample_rejects_bad_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.resample([1.0, 2.0], [1e-9], 0.1)
+    with pytest.raises(measure.MeasurementError):
+        measure.resample([2.0, 1.0], [1e-9, 1e-9], 0.1)
+    with pytest.raises(measure.MeasurementError):
+        measure.resample([1.0, 2.0], [1e-9, float("nan")], 0.1)
+
+
 def test_integrated_noise_rejects_bad_input():
     with pytest.raises(measure.MeasurementError):
         measure.integrated_noise([1.0, 2.0], [1e-9], [1.0, 1.0])

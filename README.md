@@ -23,7 +23,7 @@ that only half the array commits at once.
 
 ## Results
 
-The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor row. The input network, level shifter, ramp generator, bias and control shifters are schematics with estimated wire loads, so the sign-off tool calls a transistor row "met on the schematic". The model rows come from the real-number model, whose parameters the same run takes from block runs at the same corner. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time.
+The comparator is simulated as Magic's extraction of its drawn layout (capacitance only) in every transistor row. The input network, level shifter, ramp generator, bias and control shifters are schematics with estimated wire loads, so the sign-off tool calls a transistor row "met on the schematic". The model rows come from the real-number model, whose parameters the same run takes from block runs at the same corner. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time after its spectra are interpolated finer than the CDS weight's 80 kHz period.
 
 All figures below come from one clean-clone `bash .ci/run` of commit 7a3a2df, started 2026-12-24 00:35 UTC, which took 1734 s on 8 cores with no other work on the machine (the run of record). Every row is met except function_mismatch, which that commit did not yet carry on `signoff/pending`, so that run ended SIGNOFF FAIL; the row stands there now. Every CMP_L carries the capture registers' clock load, the kit's sg13g2_buf_1 driving 90 fF on the column's own VDDL and GNDL. Each window's worst and its lead are in the datasheet's Interference by window.
 
@@ -38,7 +38,7 @@ All figures below come from one clean-clone `bash .ci/run` of commit 7a3a2df, st
 | stage2_step: supply current step | 10% | 1.73 | 2.02 | 1.31 | schematic, comparator extracted | met |
 | stage2_step_mismatch: ten samples at tt | 10% | 1.69 to 1.77 | | | schematic, comparator extracted | met |
 | delay_difference | 5 ns | 0.43 | 0.05 | 0.34 | schematic, comparator extracted | met |
-| noise: one CDS pair, estimate from .noise | 400 uVrms | 285 | 249 | 330 | schematic, comparator extracted | met |
+| noise: one CDS pair, estimate from .noise | 400 uVrms | 301 | 262 | 352 | schematic, comparator extracted | met, from the noise bench's run (below) |
 | power: column, ramp generator excluded | 20 uW | 17.46 | | | schematic, comparator extracted | met |
 | dnl, inl: after calibration | 0.5, 2 LSB | 0.059, 0.171 | 0.062, 0.106 | 0.063, 0.173 | model | met |
 | model_agreement: five inputs, odd and even columns | 1 LSB | 1 | 1 | 1 | model against schematic, comparator extracted | met |
@@ -57,7 +57,7 @@ All figures below come from one clean-clone `bash .ci/run` of commit 7a3a2df, st
 
 The level shifter's threshold stages run from VDDL and GNDL through a filter of about 143 ns (39.2 kOhm and 1.8 pF from an operating point and a 1 MHz AC run of the devices alone at tt, 2026-12-24 00:05 UTC, schematic), so that the charge that every column's capture registers draw on its edge does not move the threshold of a column still deciding (design failure note: interference through the capture registers' clock load). The image case has all 255 neighbours cross the victim's signal window, as an image whose odd pixels stand one timing shift from the even ones has them. function_mismatch turns on the C_pix to C_ramp ratio's mismatch, about 1 LSB sigma at half scale by the kit's mismatch law (design review case L17). In the run of record sample 2's edge code stands 1.62 LSB below its expected code and reads 2.13 LSB; where its edges fall against the clock decides between that and 1.13 LSB, which `signoff run signoff/missca.toml` on the first filter read (2026-12-23 from 23:11 UTC, schematic, comparator extracted). An input network eight times larger held thirty samples within 2 LSB (`make mismatch` on its own branch, 2026-12-23 10:05 to 10:30 UTC, schematic, comparator extracted) but failed the model's INL at ff_hot (5.45 LSB, model) in a clean-clone `bash .ci/run` of that design (12:24 to 12:57 UTC), so it is not in this design (the failure note on function_mismatch). The function row at tt reads 0.76 LSB in the run of record for the same reason: its edge code is 0.02 LSB from the expected code, and it quantises to the count above. The design note Interference path in the reset window gives the path that moved the victim before the column bias sampling.
 
-The start-up calibration needs the least wait after power-up that the datasheet's operating conditions give, because the bias block's VREF and the ramp's bias lines are still settling before it. The row full_scale_power_up, newer than the run of record, comes from `signoff sim signoff/missca.toml powerup --corner tt,ss_cold,ff_hot` (2026-12-24 04:59 UTC, schematic, comparators ideal), when the case was a bench of its own; it now runs within the fullscale bench (design failure note: calibration requested soon after power-up).
+The start-up calibration needs the least wait after power-up that the datasheet's operating conditions give, because the bias block's VREF and the ramp's bias lines are still settling before it. The noise row comes from `signoff sim signoff/missca.toml noise --corner tt,ss_cold,ff_hot` (2026-12-24 08:31 UTC, schematic, comparator extracted), on the design of the run of record, whose estimate weighted the .noise run's 20 points a decade directly and read 285, 249 and 330 uVrms; the crossing ff_low_hot reads 378 uVrms (Crossings of the operating ranges). The row full_scale_power_up, newer than the run of record, comes from `signoff sim signoff/missca.toml powerup --corner tt,ss_cold,ff_hot` (2026-12-24 04:59 UTC, schematic, comparators ideal), when the case was a bench of its own; it now runs within the fullscale bench (design failure note: calibration requested soon after power-up).
 
 Two items stand on `signoff/pending` with their reasons: the column's width against a pitch that a sensor can use, and function_mismatch. The datasheet (MISSCA datasheet) is the reference manual with pins, timing, calibration, power and plots. `doc/failures/` holds a note for each design failure met on the way, and the design review table the reviews' cases with their fixes.
 

@@ -59,11 +59,13 @@ Every array run of a bench starts from one operating point for each kind of deck
 | interference | as conversion at half scale, with 224-count windows under one plan; the even copy crosses the reset window, the signal window or both (the odd copy its shift later), or both copies cross the signal window together (image), at leads from minus the victim's delay to 48 counts, against neighbours quiet in both (Interference bench) | shift_lsb, the largest magnitude of the victim's CDS shift taken from its edge times, over every case; shift_image_lsb, that of the image case |
 | stage2 | comparator with its input network and level shifter, bias block, ramp from a bench source through 300 Ohm across -80 to +160 counts | step_pct: VDDA2 and GNDA2 current over counts -64 to -48 of the crossing against 8-count averages 2, 8, 32, 56 and 96 counts after the CMP_L edge |
 | delay | two comparators on the transistor ramp: a dark pixel crossing after the row's 64-count run-in, and a pixel 0.97 V down crossing after about a thousand counts | difference_ns, taken where each comparator's own input difference returns to its auto-zero value |
-| noise | .noise at the trip point with the stage 2 output held at mid swing, weighted by a box average over the integration time that a transient at the same corner measures and by the CDS difference of a full-scale pixel; the ramp source's current noise integrated on the 10 pF integrator up to each crossing; the ramp buffer's noise | cds_uvrms, an estimate from .noise, and rppd_share_pct, the share of the weighted noise from rppd resistors |
+| noise | .noise at the trip point with the stage 2 output held at mid swing, each spectrum interpolated log-log onto 16 points of the CDS difference's 80 kHz period and weighted by a box average over the integration time that a transient at the same corner measures and by the CDS difference of a full-scale pixel; the ramp source's current noise integrated on the 10 pF integrator up to each crossing; the ramp buffer's noise | cds_uvrms, an estimate from .noise, and rppd_share_pct, the share of the weighted noise from rppd resistors |
 | power | one column, its pixel, the bias block and the ramp generator over one 17.52 us row, whose auto-zero, ramp reset and hold, and reset level step come from the row sequencer in Icarus through d_cosim and the control shifters | column_uw: VDDA and VDDL power of the column plus 1/256 of the bias block, ramp generator excluded |
 | logic | missca_logic in Icarus around the real-number model (the column, two reference columns and the ramp) with a typical and a slow ramp of typed-in figures, self-checking: reset test, phase order, calibration against an exhaustive search of the 64 codes, the seventh comparison both ways, a slow ramp whose first trial misses its top edge, conversions from -2 LSB to 1.2 V | failures (failed checks), unknown_outputs (outputs unknown after reset), checks |
 | model | block runs of the transistor circuit (trim search, the ramp generator alone at code 0 and each trim bit alone, full-length ramps at codes 0, 32, 63 and the searched code, the comparator on bench ramps at five rates and one column held on the shared ramp line beside the neighbours' two copies, whose odd columns switch their plates after auto-zero, five quiet conversions in the array and one with the neighbours crossing 16 counts ahead), then the real-number model in Icarus with the parameters that they give | dnl_lsb and inl_lsb from a code density sweep of the model, agreement_lsb against the five array conversions, and the fitted figures (Real-number model) |
 | stage2 (comparator configuration) | the extracted comparator alone, biased by copies of the bias block's masters fed through 10 kOhm, with the input network's capacitors and a copy of the level shifter's devices as its load, which tests hold equal to their cells | step_pct, as the stage2 bench |
+
+The noise figures of the design notes and the comparator layout record were made before the bench resampled its spectra, so they read low; on the present circuit that estimate read 5 to 7% below the resampled one.
 
 The interference bench leaves the capture logic out. Its figure is a fraction of a count and comes from edge times, and the Icarus shim of d_cosim reports a time reversal where ngspice takes back a step as 256 columns flip. The conversion bench accepts such reports below 100 ps, a hundredth of a count, and fails on a longer one.
 

@@ -11,21 +11,21 @@ The three sign-off corners put the supplies with the process: slow and cold at t
 
 ## Results
 
-Run with `make crossings` on 2026-12-22 from 04:04 to 04:21 UTC. The comparator is its extracted layout and the other blocks are schematics with estimated wire loads. The noise figures are estimates from .noise.
+Run with `make crossings` on 2026-12-24 from 08:37 to 08:43 UTC, on the design of the README's run of record. The comparator is its extracted layout and the other blocks are schematics with estimated wire loads. The noise figures are estimates from .noise, whose spectra the bench interpolates onto 16 points of the CDS weight's 80 kHz period before it weights them, because the run's 20 points a decade do not resolve that weight above about 1 MHz.
 
 | Bench and figure | Limit | ss_high_cold | ff_low_hot | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| conversion, error_lsb | 2 LSB | 0.22 | 0.83 | 0.08 | 0.24 |
-| conversion, offset_lsb | | -0.08 | 0.83 | -0.08 | -0.15 |
-| conversion, trim code of 63 | | 51 | 20 | 19 | 51 |
-| conversion, worst window against the full ramp | 0.1 counts | 0.035 | 0.042 | 0.038 | 0.040 |
-| stage2, step_pct | 10% | 2.10 | 1.32 | 1.99 | 1.48 |
-| stage2, comparator delay | | 331 ns | 234 ns | 322 ns | 270 ns |
-| delay, difference_ns | 5 ns | 0.65 | 0.29 | 0.58 | 0.54 |
-| delay, bottom crossing | | 435 ns | 304 ns | 384 ns | 370 ns |
-| noise, cds_uvrms | 400 uVrms | 246 | 350 | 258 | 316 |
+| conversion, error_lsb | 2 LSB | 0.49 | 0.57 | 0.40 | 0.77 |
+| conversion, offset of a dark pixel | | 0.0012 LSB | 0.0018 LSB | 0.0017 LSB | 0.0013 LSB |
+| conversion, trim code of 63 | | 50 | 19 | 19 | 50 |
+| conversion, worst window against the full ramp | 0.1 counts | 0.037 | 0.045 | 0.041 | 0.045 |
+| stage2, step_pct | 10% | 2.07 | 1.31 | 1.96 | 1.48 |
+| stage2, comparator delay | | 331 ns | 233 ns | 317 ns | 278 ns |
+| delay, difference_ns | 5 ns | 0.16 | 0.40 | 0.21 | 0.21 |
+| delay, bottom crossing | | 445 ns | 313 ns | 389 ns | 391 ns |
+| noise, cds_uvrms | 400 uVrms | 255 | 378 | 274 | 337 |
 
-Every block works and every row is met at every crossing, so no crossing is kept as a corner of the sign-off configuration. The hardest cases are noise at ff_low_hot, where the level shifter's threshold is lowest and the comparator integrates for the shortest time (314 ns), and the delay at ss_high_cold, where the threshold is highest: the edge comes 43.5 counts after the crossing, 105 counts into the 128-count reset window after the bench's 61.6-count run-in.
+Every block works and every row is met at every crossing, so no crossing is kept as a corner of the sign-off configuration. The hardest cases are noise at ff_low_hot, where the level shifter's threshold is lowest and the comparator integrates for the shortest time (324 ns), with 5.5% left to the row, and the delay at ss_high_cold, where the threshold is highest: the edge comes 44.5 counts after the crossing, 105 counts into the 128-count reset window after the bench's 60.0-count run-in.
 
 ## The first cut at the same corners
 

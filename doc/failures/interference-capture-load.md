@@ -21,4 +21,4 @@ The figures are LSB. Attempt 1 came from `signoff run signoff/missca.toml` from 
 
 ## Noise
 
-The filter slows the victim's edge by about a count, and the longer integration lowers the noise estimate slightly. On the design of attempt 3, the noise bench at ff_low_hot (ff, 3.0 V, 1.08 V, 90 C) integrates for 323.8 ns and gives 353.6 uVrms as the project's estimate, which weights a .noise run of 20 points a decade by the CDS difference (`signoff sim crossings/missca.toml noise --corner ff_low_hot`, 2026-12-24 00:25 UTC, comparator extracted). The same spectra, resampled by log interpolation on a 500 Hz grid up to 200 MHz before the weight was applied, give 376.0 uVrms, within the 400 uVrms row. That resampling was computed by hand outside CI and is not part of the bench.
+The filter slows the victim's edge by about a count, and the longer integration lowers the noise estimate slightly. On the design of attempt 3, the noise bench at ff_low_hot (ff, 3.0 V, 1.08 V, 90 C) integrates for 323.8 ns and gives 353.6 uVrms as the project's estimate, which weights a .noise run of 20 points a decade by the CDS difference (`signoff sim crossings/missca.toml noise --corner ff_low_hot`, 2026-12-24 00:25 UTC, comparator extracted). The same spectra, resampled by log interpolation on a 500 Hz grid up to 200 MHz before the weight was applied, give 376.0 uVrms, within the 400 uVrms row. That resampling was computed by hand outside CI; the bench has resampled its spectra itself since, on a grid of 16 points to the CDS weight's period.
