@@ -74,7 +74,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
 | `make plots`, `make picture` | redraw the datasheet's plots from the typical corner of the last `make test`, and doc/comparator-layout.png from the built GDS |
 | `bash .ci/run` | what CI runs: installs what the flow needs, then `make test`, then prints `signoff/pending` |
 
-In a clean clone on 8 cores with an empty HOME and no other work on the machine, `bash .ci/run` on 7a3a2df (2026-12-24 00:35 UTC) took 1734 s; the comparator ended SIGNOFF PASS. The same command on edbc7f5, which adds only documents, pending and plots, took 1874 s from 01:06 UTC with the same figures, over the 30-minute aim, and the machine's speed varies by about 30% between runs. Most of the time is the interference bench's search at the three corners, 81 to 97 array runs each on a pool of six ngspice processes, and the model bench's array runs at each corner.
+In a clean clone on 8 cores with an empty HOME and no other work on the machine, `bash .ci/run` on 7a3a2df (2026-12-24 00:35 UTC) took 1734 s; the comparator ended SIGNOFF PASS. Since the power-up case runs within the fullscale bench it takes about 48 minutes (2831 s for 92e1557 from 06:27 UTC), well over the 30-minute aim, and the machine's speed varies by about 30% between runs. Most of the time is the interference bench's search at the three corners, 81 to 97 array runs each on a pool of six ngspice processes, the model bench's array runs at each corner, and the power-up case, which cannot start at ff_hot until one of those ends (design failure note: bench time-outs under CI's load).
 
 ## Layout of the repository
 
