@@ -57,7 +57,7 @@ All figures below come from one clean-clone `bash .ci/run` of commit 7a3a2df, st
 
 The level shifter's threshold stages run from VDDL and GNDL through a filter of about 143 ns (39.2 kOhm and 1.8 pF from an operating point and a 1 MHz AC run of the devices alone at tt, 2026-12-24 00:05 UTC, schematic), so that the charge that every column's capture registers draw on its edge does not move the threshold of a column still deciding (design failure note: interference through the capture registers' clock load). The image case has all 255 neighbours cross the victim's signal window, as an image whose odd pixels stand one timing shift from the even ones has them. function_mismatch turns on the C_pix to C_ramp ratio's mismatch, about 1 LSB sigma at half scale by the kit's mismatch law (design review case L17). In the run of record sample 2's edge code stands 1.62 LSB below its expected code and reads 2.13 LSB; where its edges fall against the clock decides between that and 1.13 LSB, which `signoff run signoff/missca.toml` on the first filter read (2026-12-23 from 23:11 UTC, schematic, comparator extracted). An input network eight times larger held thirty samples within 2 LSB (`make mismatch` on its own branch, 2026-12-23 10:05 to 10:30 UTC, schematic, comparator extracted) but failed the model's INL at ff_hot (5.45 LSB, model) in a clean-clone `bash .ci/run` of that design (12:24 to 12:57 UTC), so it is not in this design (the failure note on function_mismatch). The function row at tt reads 0.76 LSB in the run of record for the same reason: its edge code is 0.02 LSB from the expected code, and it quantises to the count above. The design note Interference path in the reset window gives the path that moved the victim before the column bias sampling.
 
-The start-up calibration needs the least wait after power-up that the datasheet's operating conditions give, because the bias block's VREF and the ramp's bias lines are still settling before it. The noise row comes from `signoff sim signoff/missca.toml noise --corner tt,ss_cold,ff_hot` (2026-12-24 08:31 UTC, schematic, comparator extracted), on the design of the run of record, whose estimate weighted the .noise run's 20 points a decade directly and read 285, 249 and 330 uVrms; the crossing ff_low_hot reads 378 uVrms (Crossings of the operating ranges). The row full_scale_power_up, newer than the run of record, comes from `signoff sim signoff/missca.toml powerup --corner tt,ss_cold,ff_hot` (2026-12-24 04:59 UTC, schematic, comparators ideal), when the case was a bench of its own; it now runs within the fullscale bench (design failure note: calibration requested soon after power-up).
+The start-up calibration needs the least wait after power-up that the datasheet's operating conditions give, because the bias block's VREF and the ramp's bias lines are still settling before it. The noise row comes from `signoff sim signoff/missca.toml noise --corner tt,ss_cold,ff_hot` (2026-12-24 08:31 UTC, schematic, comparator extracted), on the design of the run of record, whose estimate weighted the .noise run's 20 points a decade directly and read 285, 249 and 330 uVrms; the crossing ff_low_hot reads 378 uVrms in `make crossings` (2026-12-24 08:37 UTC, schematic, comparator extracted; Crossings of the operating ranges). The row full_scale_power_up, newer than the run of record, comes from `signoff sim signoff/missca.toml powerup --corner tt,ss_cold,ff_hot` (2026-12-24 04:59 UTC, schematic, comparators ideal), when the case was a bench of its own; it now runs within the fullscale bench (design failure note: calibration requested soon after power-up).
 
 Two items stand on `signoff/pending` with their reasons: the column's width against a pitch that a sensor can use, and function_mismatch. The datasheet (MISSCA datasheet) is the reference manual with pins, timing, calibration, power and plots. `doc/failures/` holds a note for each design failure met on the way, and the design review table the reviews' cases with their fixes.
 

@@ -148,7 +148,7 @@ Figures from `signoff run signoff/missca.toml` inside `bash .ci/run` in a clean 
 | row_step: second row against the first (own) | 0.5 LSB | 0.010 | 0.007 | 0.007 | schematic ramp generator, bias and control shifters |
 | interference_image: all 255 neighbours in the signal window, odd pixels one timing shift lower (own) | 0.3 LSB | 0.057 | 0.070 | 0.081 | schematic, comparator extracted |
 
-Every row with a limit is met at every corner where it is judged, except function_mismatch, which reads 2.13 LSB in its second sample and stands on the pending list. The row full_scale_power_up is newer than the run of record; its figures come from the power-up case's run named under Calibration. The noise row comes from `signoff sim signoff/missca.toml noise --corner tt,ss_cold,ff_hot` (2026-12-24 08:31 UTC, schematic, comparator extracted) on the same design. The stretch rows interference_stretch (0.1 LSB) and row_step_stretch (0.1 LSB) are printed, gate nothing, and are met at every corner. The offset is that of a dark pixel with the neighbours quiet. model_agreement sits at its limit: the edge codes of the model and the transistors agree within 0.05 counts, and one count comes from where each edge falls against the clock. The same holds for the function rows: at tt the half-scale edge code reads 510.27 against 510.24 expected, and its quantised code reads 511, 0.76 LSB off. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time, because ngspice has no periodic noise analysis. The CDS weight repeats every 80 kHz, which the .noise run's 20 points a decade do not resolve above about 1 MHz, so the bench interpolates each spectrum onto 16 points of that period before it weights it; weighted on the run's own grid, the same spectra read 5 to 7% lower (285, 249 and 330 uVrms in the run of record). At the crossing ff_low_hot the estimate reads 378 uVrms, 5.5% inside the row (Crossings of the operating ranges). DNL and INL come from the model only. The function rows convert at dark, at half scale, and at half scale behind a previous row (Row timing), whose pair reads within 0.008 LSB of the first row's at every corner.
+Every row with a limit is met at every corner where it is judged, except function_mismatch, which reads 2.13 LSB in its second sample and stands on the pending list. The row full_scale_power_up is newer than the run of record; its figures come from the power-up case's run named under Calibration. The noise row comes from `signoff sim signoff/missca.toml noise --corner tt,ss_cold,ff_hot` (2026-12-24 08:31 UTC, schematic, comparator extracted) on the same design. The stretch rows interference_stretch (0.1 LSB) and row_step_stretch (0.1 LSB) are printed, gate nothing, and are met at every corner. The offset is that of a dark pixel with the neighbours quiet. model_agreement sits at its limit: the edge codes of the model and the transistors agree within 0.05 counts, and one count comes from where each edge falls against the clock. The same holds for the function rows: at tt the half-scale edge code reads 510.27 against 510.24 expected, and its quantised code reads 511, 0.76 LSB off. The noise figure is an estimate from .noise, weighted for CDS and for the comparator's integration time, because ngspice has no periodic noise analysis. The CDS weight repeats every 80 kHz, which the .noise run's 20 points a decade do not resolve above about 1 MHz, so the bench interpolates each spectrum onto 16 points of that period before it weights it; weighted on the run's own grid, the same spectra read 5 to 7% lower (285, 249 and 330 uVrms in the run of record). At the crossing ff_low_hot the estimate reads 378 uVrms, 5.5% inside the row, in `make crossings` (2026-12-24 08:37 UTC, schematic, comparator extracted; Crossings of the operating ranges). DNL and INL come from the model only. The function rows convert at dark, at half scale, and at half scale behind a previous row (Row timing), whose pair reads within 0.008 LSB of the first row's at every corner.
 
 function_mismatch turns on the C_pix to C_ramp ratio, whose mismatch moves the half-scale edge code by about 1 LSB sigma, with up to one count of quantisation on top. Sample 2's edge code stands 1.62 LSB below its expected code, so where its two edges fall against the clock decides whether it reads 1.13 LSB (`signoff run signoff/missca.toml` on the first filter, 2026-12-23 from 23:11 UTC) or 2.13 LSB (the run of record). An input network eight times larger held thirty samples within 2 LSB at half scale and at 990 mV, but took the odd column's reset edge to the end of its window at ff_hot, where the model's INL read 5.45 LSB, so it is not in this design (failure note on function_mismatch). At 990 mV the five mismatch samples read -0.66 to +1.70 LSB in runs outside CI on the code before the shared trim shifters (Conversion sweep, With mismatch).
 
